@@ -1,0 +1,4 @@
+* FILL: one-site filler
+.SUBCKT FILL VDD VSS VGG VBB
+*.PININFO VDD:B VSS:B VGG:B VBB:B
+.ENDS

@@ -1,0 +1,4 @@
+// FILL function, no logic
+
+module FILL ();
+endmodule

@@ -1,0 +1,8 @@
+* INV_2: inverter, drive 2
+.SUBCKT INV_2 A Y VDD VSS VGG VBB
+*.PININFO A:I Y:O VDD:B VSS:B VGG:B VBB:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.5u
+MP1 Y A VDD VDD sg13_lv_pmos w=1u l=0.5u
+MN0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+.ENDS

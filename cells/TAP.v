@@ -1,0 +1,4 @@
+// TAP function, no logic
+
+module TAP ();
+endmodule

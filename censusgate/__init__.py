@@ -1,0 +1,1 @@
+"""censusgate: subthreshold threshold-logic cells for IHP SG13G2."""

@@ -1,0 +1,179 @@
+# Cell drawing
+
+import klayout.db as db
+
+from censusgate import pcells
+from censusgate import template as row
+from censusgate.netlist import SUPPLIES
+from censusgate.pcells import box, draw_tap, tap_geometry
+from censusgate.solver import RowGeometry
+
+LABEL_SIZE = 200
+
+
+class Canvas:
+    """One row cell being drawn, with its layers by name."""
+
+    def __init__(self, rules, name, width):
+        self.rules = rules
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.width = width
+        self.layer = {key: self.layout.layer(*numbers) for key, numbers in rules.layers.items()}
+
+    def add(self, layer, shape):
+        self.cell.shapes(self.layer[layer]).insert(shape)
+
+    def label(self, layer, text, x, y):
+        """Put a port's pin text on metal."""
+        self.cell.shapes(self.layer[layer]).insert(db.Text(text, db.Trans(int(x), int(y)), LABEL_SIZE, -1))
+
+    def pin(self, metal, text, shape, x, y):
+        self.add(metal + ".pin", shape)
+        self.label(metal + ".text", text, x, y)
+
+
+def draw_frame(canvas, geometry):
+    """Draw what every row cell has: boundary, rails, bias lines, well and implant."""
+    rules = canvas.rules
+    width = canvas.width
+    half_rail = row.RAIL_WIDTH // 2
+
+    # Draw boundary and rails
+    canvas.add("prBoundary", box(0, 0, width, row.HEIGHT))
+    for net, y in (("VSS", 0), ("VDD", row.HEIGHT)):
+        rail = box(0, y - half_rail, width, y + half_rail)
+        canvas.add("Metal1", rail)
+        canvas.pin("Metal1", net, rail, width // 2, y)
+
+    # Draw VGG and VBB across the cell
+    for net, track in (("VGG", row.VGG_TRACK), ("VBB", row.VBB_TRACK)):
+        low, high = geometry.template.bias_span(track)
+        line = box(0, low, width, high)
+        canvas.add("Metal2", line)
+        canvas.pin("Metal2", net, line, width // 2, row.track_y(track))
+
+    # Draw NWell and pSD over the upper half
+    overhang = nwell_overhang(geometry)
+    canvas.add("NWell", box(-overhang, geometry.well_edge, width + overhang, row.HEIGHT + overhang))
+
+
+def nwell_overhang(geometry):
+    """Return how far NWell reaches past a cell's sides and top."""
+    rules = geometry.rules
+    tap_margin, _, _ = tap_geometry(rules, 2)
+    return max(rules.NW_c - geometry.activ_margin, rules.NW_e - tap_margin, 0)
+
+
+def draw_implant(canvas, geometry):
+    canvas.add("pSD", box(0, geometry.well_edge, canvas.width, row.HEIGHT))
+
+
+def draw_cell(cell, placement, rules):
+    """Draw a solved cell and return its canvas."""
+    geometry = RowGeometry(rules)
+    canvas = Canvas(rules, cell.name, placement.width)
+    draw_frame(canvas, geometry)
+    draw_implant(canvas, geometry)
+    devices = {device.name: device for device in cell.devices}
+
+    # Place each device from the PCell library
+    contacts = {(column.device, column.index): column.contact for column in placement.columns}
+    for name, solved in placement.devices.items():
+        device = devices[name]
+        params = {"type": device.kind, "w": device.width / 1000.0, "l": device.length / 1000.0,
+                  "gates": device.fingers, "left_contact": contacts[(name, 0)],
+                  "right_contact": contacts[(name, device.fingers)]}
+        variant = canvas.layout.create_cell("unit_mos", pcells.LIBRARY_NAME, params)
+        y = geometry.n_bottom if device.kind == "n" else geometry.p_top - device.width
+        canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(solved["x"], y)))
+
+    # Run each column's strip to its rail or track
+    strip_half = row.WIRE_WIDTH // 2
+    for column in placement.columns:
+        device = devices[column.device]
+        low, high = geometry.strip_offsets(device.width)
+        if device.kind == "n":
+            bottom, top = geometry.n_bottom + low, geometry.n_bottom + high
+        else:
+            bottom, top = geometry.p_top - device.width + low, geometry.p_top - device.width + high
+        if column.net in SUPPLIES:
+            if device.kind == "n":
+                bottom = 0
+            else:
+                top = row.HEIGHT
+        elif device.kind == "n":
+            top = max(top, row.track_y(placement.tracks[column.net]))
+        else:
+            bottom = min(bottom, row.track_y(placement.tracks[column.net]))
+        canvas.add("Metal1", box(column.centre - strip_half, bottom, column.centre + strip_half, top))
+
+    # Bring each gate to its net's track with a contacted pad
+    _, _, n_top, p_bottom = geometry.channel(cell.devices)
+    pad = geometry.pad_half
+    for gate in placement.gates:
+        device = devices[gate.device]
+        y = row.track_y(placement.tracks[gate.net])
+        if device.kind == "n":
+            canvas.add("GatPoly", box(gate.left, geometry.n_bottom + device.width, gate.left + gate.length, y))
+        else:
+            canvas.add("GatPoly", box(gate.left, y, gate.left + gate.length, geometry.p_top - device.width))
+        canvas.add("GatPoly", box(gate.centre - pad, y - pad, gate.centre + pad, y + pad))
+        half_contact = rules.Cnt_a // 2
+        canvas.add("Cont", box(gate.centre - half_contact, y - half_contact, gate.centre + half_contact, y + half_contact))
+
+    # Draw each net's wire and label its pins
+    for net, (left, right) in placement.spans.items():
+        y = row.track_y(placement.tracks[net])
+        half_height = placement.heights[net] // 2
+        wire = box(left, y - half_height, right, y + half_height)
+        canvas.add("Metal1", wire)
+        if net in placement.access:
+            canvas.pin("Metal1", net, wire, placement.access[net], y)
+
+    canvas.cell.flatten(True)
+    return canvas
+
+
+def draw_tap_cell(name, sites, rules):
+    """Draw the well and substrate tap cell."""
+    geometry = RowGeometry(rules)
+    canvas = Canvas(rules, name, sites * row.SITE_WIDTH)
+    draw_frame(canvas, geometry)
+    margin, _, columns = tap_geometry(rules, sites)
+    height = rules.Cnt_a + 2 * rules.Cnt_c
+    metal_half = max(rules.M1_a, rules.Cnt_a) // 2
+    left = columns[0] - rules.M1_c1
+    right = columns[-1] + rules.Cnt_a + rules.M1_c1
+
+    # Draw a substrate tap on VSS and a well tap on VDD, inside the cell
+    for kind, centre, rail in (("ptap", margin + height // 2, 0), ("ntap", row.HEIGHT - margin - height // 2, row.HEIGHT)):
+        variant = canvas.layout.create_cell("tap", pcells.LIBRARY_NAME, {"kind": kind, "sites": sites})
+        canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(0, centre)))
+        low, high = sorted((rail, centre + (metal_half if rail == 0 else -metal_half)))
+        canvas.add("Metal1", box(left, low, right, high))
+
+    # Run the substrate tap's pSD to the cell's edges, so that abutted taps merge
+    canvas.add("pSD", box(0, 0, canvas.width, margin + height + rules.pSD_c1))
+
+    canvas.cell.flatten(True)
+    return canvas
+
+
+def draw_fill_cell(name, sites, rules):
+    """Draw a filler that keeps rails, bias lines, well and implant continuous."""
+    geometry = RowGeometry(rules)
+    canvas = Canvas(rules, name, sites * row.SITE_WIDTH)
+    draw_frame(canvas, geometry)
+    draw_implant(canvas, geometry)
+    canvas.cell.flatten(True)
+    return canvas
+
+
+def write_gds(canvas, path):
+    """Write a flat GDS without KLayout's context cell."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    canvas.layout.write(str(path), options)

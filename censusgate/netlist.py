@@ -1,0 +1,182 @@
+# CDL reader
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+SUPPLIES = {"VDD", "VSS"}
+BIAS_NETS = {"VGG", "VBB"}
+SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+class NetlistError(Exception):
+    """A CDL file cannot be read as a cell."""
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: int
+    length: int
+    fingers: int = 1
+
+    def terminal_nets(self):
+        return {self.drain, self.source}
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    directions: dict
+    devices: list = field(default_factory=list)
+    path: str = ""
+
+    def signal_ports(self):
+        return [port for port in self.ports if port not in SUPPLIES | BIAS_NETS]
+
+    def row(self, kind):
+        return [device for device in self.devices if device.kind == kind]
+
+
+def parse_length(text, where):
+    """Read a SPICE length such as 0.5u or 500n into nm."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munp]?)", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a length")
+    metres = float(match.group(1)) * SCALES[match.group(2)]
+    nanometres = metres * 1e9
+    if abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) <= 0:
+        raise NetlistError(f"{where}: {text!r} is not a whole positive number of nm")
+    return int(round(nanometres))
+
+
+def parse_device(fields, where):
+    """Read one MOS line."""
+    if len(fields) < 6:
+        raise NetlistError(f"{where}: a MOS line needs name, four nets and a model")
+    name, drain, gate, source, bulk, model = fields[:6]
+    if model not in MODELS:
+        raise NetlistError(f"{where}: model {model!r} is not one of {sorted(MODELS)}")
+
+    # Read parameters
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"{where}: {item!r} is not a parameter")
+        key, value = item.split("=", 1)
+        params[key.lower()] = value
+    unknown = set(params) - {"w", "l", "m", "ng"}
+    if unknown:
+        raise NetlistError(f"{where}: unknown parameters {sorted(unknown)}")
+    if "w" not in params or "l" not in params:
+        raise NetlistError(f"{where}: w and l are both needed")
+    try:
+        multiplier = int(params.get("m", "1"))
+        fingers = int(params.get("ng", "1"))
+    except ValueError:
+        raise NetlistError(f"{where}: m and ng must be whole numbers") from None
+    if multiplier != 1:
+        raise NetlistError(f"{where}: write each device on its own line instead of m={multiplier}")
+    if fingers < 1:
+        raise NetlistError(f"{where}: ng must be at least 1")
+
+    # Split the total width over the fingers
+    width = parse_length(params["w"], where)
+    if width % fingers:
+        raise NetlistError(f"{where}: w does not split evenly over {fingers} fingers")
+    return Device(name=name, kind=MODELS[model], drain=drain, gate=gate, source=source, bulk=bulk,
+                  width=width // fingers, length=parse_length(params["l"], where), fingers=fingers)
+
+
+def read(path):
+    """Read one cell from a CDL file."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    cell = None
+    ended = False
+
+    # Join continuation lines
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), start=1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+
+    for number, raw in lines:
+        where = f"{path}:{number}"
+        text = raw.strip()
+        if not text:
+            continue
+
+        # Read pin directions
+        if text.upper().startswith("*.PININFO"):
+            if cell is None:
+                raise NetlistError(f"{where}: PININFO before .SUBCKT")
+            for item in text.split()[1:]:
+                port, _, direction = item.partition(":")
+                if direction not in ("I", "O", "B"):
+                    raise NetlistError(f"{where}: {item!r} is not PORT:I, PORT:O or PORT:B")
+                cell.directions[port] = direction
+            continue
+        if text.startswith("*"):
+            continue
+
+        fields = text.split()
+        keyword = fields[0].upper()
+        if keyword == ".SUBCKT":
+            if cell is not None:
+                raise NetlistError(f"{where}: one .SUBCKT per file")
+            if len(fields) < 2:
+                raise NetlistError(f"{where}: .SUBCKT needs a name")
+            cell = Cell(name=fields[1], ports=fields[2:], directions={}, path=str(path))
+        elif keyword == ".ENDS":
+            if cell is None:
+                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
+            ended = True
+        elif keyword.startswith("M") and cell is not None and not ended:
+            cell.devices.append(parse_device(fields, where))
+        else:
+            raise NetlistError(f"{where}: cannot read {text!r}")
+
+    if cell is None or not ended:
+        raise NetlistError(f"{path}: no complete .SUBCKT")
+    check(cell)
+    return cell
+
+
+def check(cell):
+    """Stop on a cell the generator cannot draw."""
+    where = cell.path
+    if len(set(cell.ports)) != len(cell.ports):
+        raise NetlistError(f"{where}: a port is listed twice")
+    missing = (SUPPLIES | BIAS_NETS) - set(cell.ports)
+    if missing:
+        raise NetlistError(f"{where}: every row cell has VDD, VSS, VGG and VBB; {sorted(missing)} missing")
+    undirected = set(cell.ports) - set(cell.directions)
+    if undirected:
+        raise NetlistError(f"{where}: no PININFO direction for {sorted(undirected)}")
+
+    # Check bulks and device names
+    names = set()
+    for device in cell.devices:
+        if device.name in names:
+            raise NetlistError(f"{where}: device {device.name} is listed twice")
+        names.add(device.name)
+        expected = "VSS" if device.kind == "n" else "VDD"
+        if device.bulk != expected:
+            raise NetlistError(f"{where}: {device.name} has bulk {device.bulk}, the row ties it to {expected}")
+        wrong_supply = "VDD" if device.kind == "n" else "VSS"
+        if wrong_supply in device.terminal_nets() or device.gate in SUPPLIES:
+            raise NetlistError(f"{where}: {device.name} reaches {wrong_supply if wrong_supply in device.terminal_nets() else device.gate}, "
+                               f"which its row cannot reach")
+        if device.gate in BIAS_NETS or device.terminal_nets() & BIAS_NETS:
+            raise NetlistError(f"{where}: {device.name} connects to a bias net, which the generator does not draw yet")
