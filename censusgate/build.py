@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from censusgate import draw, lef, netlist, rules as kit_rules, solver
+from censusgate import draw, lef, netlist, pcells, rules as kit_rules, solver
 
 COMMAND = "make cells (python -m censusgate.build)"
 
@@ -57,7 +57,7 @@ def main(argv=None):
     for name in args.cells:
         try:
             status = build_cell(name, rules, args.cells_folder, args.out)
-        except (netlist.NetlistError, solver.SolveError, lef.AbstractError) as error:
+        except (netlist.NetlistError, solver.SolveError, pcells.DeviceError, lef.AbstractError) as error:
             print(f"cells: {name} failed: {error}", file=sys.stderr)
             return 1
         print(f"cells: {name} {status}")

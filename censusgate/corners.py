@@ -33,7 +33,7 @@ CURRENT_TOLERANCE = 1e-4
 # Stop a hung ngspice; the deck's iteration limit is the real bound, so this only guards a crash.
 CRASH_GUARD_SECONDS = 120
 
-BIAS_VALUES = ("vdd", "vgg", "pmos_current", "nmos_current")
+BIAS_VALUES = ("vdd", "vgg", "vdd_step", "vgg_step", "pmos_current", "nmos_current")
 ERROR_PATTERN = re.compile(r"\berror\b|DC solution failed|aborted|iteration limit", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 PLACEHOLDER = re.compile(r"@\w+@")
@@ -64,6 +64,8 @@ class Corner:
 class Bias:
     vdd: float
     vgg: float
+    vdd_step: float = math.nan
+    vgg_step: float = math.nan
 
 
 def corner_name(process, temperature):
@@ -201,7 +203,7 @@ def target_bias(process, temperature, folder=None):
                 f"{folder}: {device} carries {current:.6e} A at the solved voltage, "
                 f"not Iref = {REFERENCE_CURRENT:.0e} A within {CURRENT_TOLERANCE:.2%}"
             )
-    return Bias(values["vdd"], values["vgg"])
+    return Bias(values["vdd"], values["vgg"], values["vdd_step"], values["vgg_step"])
 
 
 def target_biases(corners, run_root):
@@ -304,17 +306,20 @@ def study_text(biases):
         "Written by python -m censusgate.corners --study",
         "",
         "Unit devices W = 0.5 um, L = 5 um at Iref = 100 nA; voltages in mV.",
+        "VDD+10% and VGG+10% are the rise of each voltage for 10% more current.",
         "",
-        f"{'corner':8} {'VDD':>7} {'VGG':>7} {'VDD-VGG':>8} {'4kT/q':>7}  {'VDD-VGG >= 4kT/q':16}  VGG >= 4kT/q",
+        f"{'corner':8} {'VDD':>7} {'VGG':>7} {'VDD-VGG':>8} {'4kT/q':>7}  {'VDD-VGG >= 4kT/q':16}  {'VGG >= 4kT/q':12}"
+        f"  {'VDD+10%':>7} {'VGG+10%':>7}",
     ]
-    for corner in STUDY_CORNERS:
+    for corner in CI_CORNERS + STUDY_CORNERS:
         bias = biases[corner.name]
         headroom = bias.vdd - bias.vgg
         floor = thermal_floor(corner.temperature)
         lines.append(
             f"{corner.name:8} {bias.vdd * 1e3:7.1f} {bias.vgg * 1e3:7.1f} {headroom * 1e3:8.1f} {floor * 1e3:7.1f}  "
             f"{'yes' if meets_floor(headroom, corner.temperature) else 'no':16}  "
-            f"{'yes' if meets_floor(bias.vgg, corner.temperature) else 'no'}"
+            f"{'yes' if meets_floor(bias.vgg, corner.temperature) else 'no':12}"
+            f"  {bias.vdd_step * 1e3:7.1f} {bias.vgg_step * 1e3:7.1f}"
         )
     return "\n".join(lines) + "\n"
 
@@ -336,7 +341,7 @@ def main(arguments=None):
     try:
         # Tabulate the study corners
         if options.study:
-            text = study_text(target_biases(STUDY_CORNERS, RUN_ROOT / "study"))
+            text = study_text(target_biases(CI_CORNERS + STUDY_CORNERS, RUN_ROOT / "study"))
             print(text, end="")
             STUDY_FILE.parent.mkdir(parents=True, exist_ok=True)
             STUDY_FILE.write_text(text)

@@ -5,7 +5,8 @@ import klayout.db as db
 from censusgate import pcells
 from censusgate import template as row
 from censusgate.netlist import SUPPLIES
-from censusgate.pcells import box, draw_tap, tap_geometry
+from censusgate.pcells import box, tap_geometry
+from censusgate.rules import half_down, span
 from censusgate.solver import RowGeometry
 
 LABEL_SIZE = 200
@@ -86,11 +87,14 @@ def draw_cell(cell, placement, rules):
                   "gates": device.fingers, "left_contact": contacts[(name, 0)],
                   "right_contact": contacts[(name, device.fingers)]}
         variant = canvas.layout.create_cell("unit_mos", pcells.LIBRARY_NAME, params)
+
+        # Stop on an empty variant, because KLayout only prints a PCell's error
+        if variant is None or variant.bbox().empty():
+            raise pcells.DeviceError(f"{cell.name}: the PCell drew nothing for {name} with {params}")
         y = geometry.n_bottom if device.kind == "n" else geometry.p_top - device.width
         canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(solved["x"], y)))
 
     # Run each column's strip to its rail or track
-    strip_half = row.WIRE_WIDTH // 2
     for column in placement.columns:
         device = devices[column.device]
         low, high = geometry.strip_offsets(device.width)
@@ -107,11 +111,10 @@ def draw_cell(cell, placement, rules):
             top = max(top, row.track_y(placement.tracks[column.net]))
         else:
             bottom = min(bottom, row.track_y(placement.tracks[column.net]))
-        canvas.add("Metal1", box(column.centre - strip_half, bottom, column.centre + strip_half, top))
+        left, right = span(column.centre, row.WIRE_WIDTH)
+        canvas.add("Metal1", box(left, bottom, right, top))
 
     # Bring each gate to its net's track with a contacted pad
-    _, _, n_top, p_bottom = geometry.channel(cell.devices)
-    pad = geometry.pad_half
     for gate in placement.gates:
         device = devices[gate.device]
         y = row.track_y(placement.tracks[gate.net])
@@ -119,15 +122,18 @@ def draw_cell(cell, placement, rules):
             canvas.add("GatPoly", box(gate.left, geometry.n_bottom + device.width, gate.left + gate.length, y))
         else:
             canvas.add("GatPoly", box(gate.left, y, gate.left + gate.length, geometry.p_top - device.width))
-        canvas.add("GatPoly", box(gate.centre - pad, y - pad, gate.centre + pad, y + pad))
-        half_contact = rules.Cnt_a // 2
-        canvas.add("Cont", box(gate.centre - half_contact, y - half_contact, gate.centre + half_contact, y + half_contact))
+        pad_left, pad_right = span(gate.centre, geometry.pad_size)
+        pad_low, pad_high = span(y, geometry.pad_size)
+        canvas.add("GatPoly", box(pad_left, pad_low, pad_right, pad_high))
+        contact_left, contact_right = span(gate.centre, rules.Cnt_a)
+        contact_low, contact_high = span(y, rules.Cnt_a)
+        canvas.add("Cont", box(contact_left, contact_low, contact_right, contact_high))
 
     # Draw each net's wire and label its pins
     for net, (left, right) in placement.spans.items():
         y = row.track_y(placement.tracks[net])
-        half_height = placement.heights[net] // 2
-        wire = box(left, y - half_height, right, y + half_height)
+        low, high = span(y, placement.heights[net])
+        wire = box(left, low, right, high)
         canvas.add("Metal1", wire)
         if net in placement.access:
             canvas.pin("Metal1", net, wire, placement.access[net], y)
@@ -143,15 +149,16 @@ def draw_tap_cell(name, sites, rules):
     draw_frame(canvas, geometry)
     margin, _, columns = tap_geometry(rules, sites)
     height = rules.Cnt_a + 2 * rules.Cnt_c
-    metal_half = max(rules.M1_a, rules.Cnt_a) // 2
+    metal_low, metal_high = span(0, max(rules.M1_a, rules.Cnt_a))
     left = columns[0] - rules.M1_c1
     right = columns[-1] + rules.Cnt_a + rules.M1_c1
 
     # Draw a substrate tap on VSS and a well tap on VDD, inside the cell
-    for kind, centre, rail in (("ptap", margin + height // 2, 0), ("ntap", row.HEIGHT - margin - height // 2, row.HEIGHT)):
+    for kind, centre, rail in (("ptap", margin + half_down(height), 0),
+                               ("ntap", row.HEIGHT - margin - height + half_down(height), row.HEIGHT)):
         variant = canvas.layout.create_cell("tap", pcells.LIBRARY_NAME, {"kind": kind, "sites": sites})
         canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(0, centre)))
-        low, high = sorted((rail, centre + (metal_half if rail == 0 else -metal_half)))
+        low, high = sorted((rail, centre + (metal_high if rail == 0 else metal_low)))
         canvas.add("Metal1", box(left, low, right, high))
 
     # Run the substrate tap's pSD to the cell's edges, so that abutted taps merge

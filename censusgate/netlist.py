@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from censusgate.rules import GRID_NM
+
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = {"VDD", "VSS"}
 BIAS_NETS = {"VGG", "VBB"}
@@ -54,6 +56,8 @@ def parse_length(text, where):
     nanometres = metres * 1e9
     if abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) <= 0:
         raise NetlistError(f"{where}: {text!r} is not a whole positive number of nm")
+    if round(nanometres) % GRID_NM:
+        raise NetlistError(f"{where}: {text!r} is off the {GRID_NM} nm grid")
     return int(round(nanometres))
 
 
@@ -89,8 +93,8 @@ def parse_device(fields, where):
 
     # Split the total width over the fingers
     width = parse_length(params["w"], where)
-    if width % fingers:
-        raise NetlistError(f"{where}: w does not split evenly over {fingers} fingers")
+    if width % (fingers * GRID_NM):
+        raise NetlistError(f"{where}: w does not split over {fingers} fingers on the {GRID_NM} nm grid")
     return Device(name=name, kind=MODELS[model], drain=drain, gate=gate, source=source, bulk=bulk,
                   width=width // fingers, length=parse_length(params["l"], where), fingers=fingers)
 

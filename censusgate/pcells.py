@@ -24,6 +24,8 @@ class MosGeometry:
     """Column and gate positions of a multi-finger MOS, in nm from its Activ's lower left."""
 
     def __init__(self, rules, width, length, gates):
+        if not (kit_rules.on_grid(width) and kit_rules.on_grid(length)):
+            raise DeviceError(f"width {width} nm or length {length} nm is off the {kit_rules.GRID_NM} nm grid")
         if length < rules.Gat_a:
             raise DeviceError(f"gate length {length} nm is under Gat.a {rules.Gat_a} nm")
         if width < self.least_width(rules):
@@ -52,7 +54,7 @@ class MosGeometry:
     @staticmethod
     def column_inset(rules):
         """Return the centre of an end column from the Activ's end."""
-        return MosGeometry.end_extension(rules) - rules.Cnt_f - rules.Cnt_a // 2
+        return MosGeometry.end_extension(rules) - rules.Cnt_f - rules.Cnt_a + kit_rules.half_down(rules.Cnt_a)
 
     @property
     def pitch(self):
@@ -91,6 +93,8 @@ def box(left, bottom, right, top):
 
 def draw_mos(layout, cell, rules, kind, width, length, gates, left_contact=True, right_contact=True):
     """Draw a straight-gate MOS with its Activ's lower left at the origin."""
+    if kind not in ("n", "p"):
+        raise DeviceError(f"device type {kind!r} is neither n nor p")
     geometry = MosGeometry(rules, width, length, gates)
     layer = {name: layout.layer(*numbers) for name, numbers in rules.layers.items()}
     shapes = lambda name: cell.shapes(layer[name])
@@ -107,17 +111,16 @@ def draw_mos(layout, cell, rules, kind, width, length, gates, left_contact=True,
         if (index == 0 and not left_contact) or (index == gates and not right_contact):
             continue
         centre = geometry.column_centre(index)
+        left, right = kit_rules.span(centre, rules.Cnt_a)
         for bottom in geometry.contact_rows():
-            shapes("Cont").insert(box(centre - rules.Cnt_a // 2, bottom, centre + rules.Cnt_a // 2, bottom + rules.Cnt_a))
-        half = max(rules.M1_a, rules.Cnt_a) // 2
-        shapes("Metal1").insert(box(centre - half, strip_low, centre + half, strip_high))
+            shapes("Cont").insert(box(left, bottom, right, bottom + rules.Cnt_a))
+        left, right = kit_rules.span(centre, max(rules.M1_a, rules.Cnt_a))
+        shapes("Metal1").insert(box(left, strip_low, right, strip_high))
 
     # Draw implant and well of a pMOS
     if kind == "p":
         shapes("pSD").insert(box(-rules.pSD_c, -rules.pSD_i, geometry.extent + rules.pSD_c, width + rules.pSD_i))
         shapes("NWell").insert(box(-rules.NW_c, -rules.NW_c, geometry.extent + rules.NW_c, width + rules.NW_c))
-    elif kind != "n":
-        raise DeviceError(f"device type {kind!r} is neither n nor p")
     return geometry
 
 
@@ -136,29 +139,28 @@ def tap_geometry(rules, sites):
 
 
 def draw_tap(layout, cell, rules, kind, sites):
-    """Draw a tap row centred on y = 0 across a number of sites."""
+    """Draw a tap row about y = 0 across a number of sites."""
+    if kind not in ("ntap", "ptap"):
+        raise DeviceError(f"tap kind {kind!r} is neither ntap nor ptap")
     margin, length, columns = tap_geometry(rules, sites)
     layer = {name: layout.layer(*numbers) for name, numbers in rules.layers.items()}
     shapes = lambda name: cell.shapes(layer[name])
-    height = rules.Cnt_a + 2 * rules.Cnt_c
+    low, high = kit_rules.span(0, rules.Cnt_a + 2 * rules.Cnt_c)
 
     # Draw Activ, contacts and Metal1
-    shapes("Activ").insert(box(margin, -height // 2, margin + length, height // 2))
+    shapes("Activ").insert(box(margin, low, margin + length, high))
+    contact_low, contact_high = kit_rules.span(0, rules.Cnt_a)
     for left in columns:
-        shapes("Cont").insert(box(left, -rules.Cnt_a // 2, left + rules.Cnt_a, rules.Cnt_a // 2))
-    metal_half = max(rules.M1_a, rules.Cnt_a) // 2
-    shapes("Metal1").insert(box(columns[0] - rules.M1_c1, -metal_half,
-                                columns[-1] + rules.Cnt_a + rules.M1_c1, metal_half))
+        shapes("Cont").insert(box(left, contact_low, left + rules.Cnt_a, contact_high))
+    metal_low, metal_high = kit_rules.span(0, max(rules.M1_a, rules.Cnt_a))
+    shapes("Metal1").insert(box(columns[0] - rules.M1_c1, metal_low, columns[-1] + rules.Cnt_a + rules.M1_c1, metal_high))
 
     # Draw implant or well
     if kind == "ptap":
-        shapes("pSD").insert(box(margin - rules.pSD_c1, -height // 2 - rules.pSD_c1,
-                                 margin + length + rules.pSD_c1, height // 2 + rules.pSD_c1))
-    elif kind == "ntap":
-        shapes("NWell").insert(box(margin - rules.NW_e, -height // 2 - rules.NW_e,
-                                   margin + length + rules.NW_e, height // 2 + rules.NW_e))
+        shapes("pSD").insert(box(margin - rules.pSD_c1, low - rules.pSD_c1, margin + length + rules.pSD_c1,
+                                 high + rules.pSD_c1))
     else:
-        raise DeviceError(f"tap kind {kind!r} is neither ntap nor ptap")
+        shapes("NWell").insert(box(margin - rules.NW_e, low - rules.NW_e, margin + length + rules.NW_e, high + rules.NW_e))
     return margin, length, columns
 
 

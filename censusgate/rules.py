@@ -141,6 +141,21 @@ def half(value):
     return int(math.ceil(value / 2 / GRID_NM) * GRID_NM)
 
 
+def half_down(value):
+    """Return half a length, rounded down to the grid."""
+    return int(math.floor(value / 2 / GRID_NM) * GRID_NM)
+
+
+def span(centre, size):
+    """Return the edges of a shape of exact size about a centre on the grid."""
+    low = centre - half_down(size)
+    return low, low + size
+
+
+def on_grid(value):
+    return value % GRID_NM == 0
+
+
 class Rules:
     """The kit's rules in nm on the 5 nm grid, and its layers."""
 

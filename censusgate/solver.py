@@ -7,7 +7,7 @@ from ortools.sat.python import cp_model
 from censusgate import template as row
 from censusgate.netlist import SUPPLIES
 from censusgate.pcells import MosGeometry
-from censusgate.rules import GRID_NM, half
+from censusgate.rules import GRID_NM, half, half_down
 
 CONFLICT_LIMIT = 200000
 SEED = 1
@@ -37,7 +37,7 @@ class Gate:
 
     @property
     def centre(self):
-        return self.left + self.length // 2
+        return self.left + half_down(self.length)
 
 
 @dataclass
@@ -78,7 +78,8 @@ class RowGeometry:
         # Keep Activ clear of the cell's sides and of a neighbour's implant
         self.activ_margin = max(half(rules.Act_b), rules.pSD_c, rules.pSD_d - self.tap_implant_inset())
         self.metal_margin = half(rules.M1_b)
-        self.pad_half = rules.Cnt_a // 2 + rules.Cnt_d
+        self.pad_size = rules.Cnt_a + 2 * rules.Cnt_d
+        self.pad_half = half(self.pad_size)
         self.wire_height = rules.M1_a
         self.pin_height = self.template.access_pad[1]
 
@@ -91,31 +92,30 @@ class RowGeometry:
         return MosGeometry(self.rules, width, self.rules.Gat_a, 1).strip()
 
     def channel(self, devices):
-        """Return the lowest and highest free y between the two device rows."""
-        rules = self.rules
+        """Return the tops of the nMOS row's Activ and strips and the bottoms of the pMOS row's."""
         n_widths = [device.width for device in devices if device.kind == "n"]
         p_widths = [device.width for device in devices if device.kind == "p"]
+        rail = self.template.rail_edge
         n_top = self.n_bottom + max(n_widths, default=0)
         p_bottom = self.p_top - max(p_widths, default=0)
-        if n_widths:
-            strip_top = self.n_bottom + max(self.strip_offsets(width)[1] for width in n_widths)
-            low = max(strip_top + rules.M1_b, n_top + rules.Cnt_e - rules.Cnt_a // 2 + self.pad_half,
-                      n_top + rules.Gat_d)
-        else:
-            low = self.template.rail_edge + rules.M1_b
-        if p_widths:
-            strip_bottom = self.p_top - max(width - self.strip_offsets(width)[0] for width in p_widths)
-            high = min(strip_bottom - rules.M1_b, p_bottom - rules.Cnt_e + rules.Cnt_a // 2 - self.pad_half,
-                       p_bottom - rules.Gat_d)
-        else:
-            high = row.HEIGHT - self.template.rail_edge - rules.M1_b
-        return low, high, n_top, p_bottom
+        strip_top = self.n_bottom + max((self.strip_offsets(width)[1] for width in n_widths), default=rail - self.n_bottom)
+        strip_bottom = self.p_top - max((width - self.strip_offsets(width)[0] for width in p_widths),
+                                        default=self.p_top - row.HEIGHT + rail)
+        return n_top, p_bottom, strip_top, strip_bottom
 
     def usable_tracks(self, devices, height, candidates):
-        """Return the tracks whose wire of a height fits the channel."""
-        low, high, _, _ = self.channel(devices)
-        return [track for track in candidates
-                if row.track_y(track) - height // 2 >= low and row.track_y(track) + height // 2 <= high]
+        """Return the tracks where a wire, a gate contact and its poly pad all fit between the rows."""
+        rules = self.rules
+        n_top, p_bottom, strip_top, strip_bottom = self.channel(devices)
+        usable = []
+        for track in candidates:
+            y = row.track_y(track)
+            wire_fits = y - half(height) >= strip_top + rules.M1_b and y + half(height) <= strip_bottom - rules.M1_b
+            contact_fits = y - half(rules.Cnt_a) >= n_top + rules.Cnt_e and y + half(rules.Cnt_a) <= p_bottom - rules.Cnt_e
+            pad_fits = y - self.pad_half >= n_top + rules.Gat_d and y + self.pad_half <= p_bottom - rules.Gat_d
+            if wire_fits and contact_fits and pad_fits:
+                usable.append(track)
+        return usable
 
 
 def check_devices(cell, geometry):
@@ -258,7 +258,7 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
 
         # Give each pin a landing on a vertical Metal2 track
         if net in pins:
-            landing = geometry.template.access_pad[0] // 2
+            landing = half(geometry.template.access_pad[0])
             access[net] = model.NewIntVar(0, most_sites - 1, f"access_{net}")
             centre = row.METAL2_OFFSET + access[net] * row.METAL2_PITCH
             model.Add(span_left[net] * grid <= centre - landing)
@@ -268,8 +268,8 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
         model.AddAllDifferent(list(access.values()))
 
     # Cover every terminal with its net's span
-    strip_half = row.WIRE_WIDTH // 2
-    gate_half = rules.Cnt_a // 2 + rules.M1_c1
+    strip_half = half(row.WIRE_WIDTH)
+    gate_half = half(rules.Cnt_a) + rules.M1_c1
     has_strip = {net: False for net in routed}
     for name, index, net_plain, net_flipped, centre in columns:
         for net in {net_plain, net_flipped}:
@@ -280,7 +280,7 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
             model.Add(span_left[net] * grid <= centre - strip_half).OnlyEnforceIf(literal)
             model.Add(span_right[net] * grid >= centre + strip_half).OnlyEnforceIf(literal)
     for name, index, net, left, length in gates:
-        centre = left + length // 2
+        centre = left + half_down(length)
         model.Add(span_left[net] * grid <= centre - gate_half)
         model.Add(span_right[net] * grid >= centre + gate_half)
 
@@ -356,9 +356,9 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
     pad = geometry.pad_half
     for n_name, n_index, n_net, n_left, n_length in [gate for gate in gates if devices[gate[0]].kind == "n"]:
         for p_name, p_index, p_net, p_left, p_length in [gate for gate in gates if devices[gate[0]].kind == "p"]:
-            reach_x = max(n_length // 2, pad) + max(p_length // 2, pad) + rules.Gat_b
-            n_centre = n_left + n_length // 2
-            p_centre = p_left + p_length // 2
+            reach_x = max(half(n_length), pad) + max(half(p_length), pad) + rules.Gat_b
+            n_centre = n_left + half_down(n_length)
+            p_centre = p_left + half_down(p_length)
             options = []
             far_left = model.NewBoolVar("")
             model.Add(n_centre + reach_x <= p_centre).OnlyEnforceIf(far_left)

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from censusgate.rules import half
+
 # Fixed numbers of the template, in nm
 SITE_NAME = "censusgate_site"
 SITE_WIDTH = 480
@@ -58,8 +60,8 @@ class Template:
         """Return the tracks where a minimum wire keeps its space to both rails."""
         tracks = []
         for track in range(1, TRACK_COUNT):
-            low = track_y(track) - self.rules.M1_a // 2
-            high = track_y(track) + self.rules.M1_a // 2
+            low = track_y(track) - half(self.rules.M1_a)
+            high = track_y(track) + half(self.rules.M1_a)
             if low - self.rail_edge >= self.rules.M1_b and HEIGHT - self.rail_edge - high >= self.rules.M1_b:
                 tracks.append(track)
         if not tracks:
@@ -83,7 +85,7 @@ class Template:
         """Return the tracks where a Via1 fits with its Metal2 pad along the row."""
         _, short = self.metal2_pad
         return [track for track in self.metal1_tracks()
-                if track not in (VGG_TRACK, VBB_TRACK) and self.pad_clear(track, short // 2)]
+                if track not in (VGG_TRACK, VBB_TRACK) and self.pad_clear(track, half(short))]
 
     def pin_tracks(self):
         """Return the tracks where the router may land a Via1 in either orientation."""
@@ -91,9 +93,9 @@ class Template:
         landing, _ = self.access_pad
         tracks = []
         for track in self.via_tracks():
-            clear_of_rails = (track_y(track) - landing // 2 - self.rail_edge >= self.rules.M1_b and
-                              HEIGHT - self.rail_edge - track_y(track) - landing // 2 >= self.rules.M1_b)
-            if clear_of_rails and self.pad_clear(track, long // 2):
+            clear_of_rails = (track_y(track) - half(landing) - self.rail_edge >= self.rules.M1_b and
+                              HEIGHT - self.rail_edge - track_y(track) - half(landing) >= self.rules.M1_b)
+            if clear_of_rails and self.pad_clear(track, half(long)):
                 tracks.append(track)
         if not tracks:
             raise TemplateError("no track can hold a router pin")

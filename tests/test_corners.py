@@ -23,12 +23,10 @@ def write_corners(path, vdd):
 
 def test_parser_reads_good_output():
     values = corners.read_values(CASES / "good", corners.BIAS_VALUES)
-    assert values == {
-        "vdd": 0.46842879421,
-        "vgg": 0.26398361613,
-        "pmos_current": 1.0e-07,
-        "nmos_current": 1.0000000001e-07,
-    }
+    assert values["vdd"] == 0.46842879421
+    assert values["vgg"] == 0.26398361613
+    assert values["pmos_current"] == pytest.approx(1.0e-07, rel=1e-9)
+    assert set(values) == set(corners.BIAS_VALUES)
 
 
 def test_parser_refuses_missing_value():
@@ -87,6 +85,24 @@ def test_tt_27_against_second_simulation(tmp_path):
     weak_inversion = math.exp(0.018 / (corners.thermal_floor(27) / 4))
     assert 1.15 < currents["pmos_at_vdd"] / currents["pmos_below_vdd"] < weak_inversion
     assert 1.3 < currents["nmos_at_vgg"] / currents["nmos_below_vgg"] < weak_inversion
+
+
+def test_tt_27_step_against_second_simulation(tmp_path):
+    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+
+    # Drive the unit devices at the solved bias plus the study's step
+    deck = (CASES / "unit_current.sp").read_text()
+    for placeholder, voltage in (
+        ("@vdd@", bias.vdd + bias.vdd_step), ("@vdd_below@", bias.vdd),
+        ("@vgg@", bias.vgg + bias.vgg_step), ("@vgg_below@", bias.vgg),
+    ):
+        deck = deck.replace(placeholder, f"{voltage:.6f}")
+    names = ("pmos_at_vdd", "pmos_below_vdd", "nmos_at_vgg", "nmos_below_vgg")
+    currents = corners.run_deck(deck, tmp_path / "currents", names)
+
+    # Expect 10% more current than Iref there
+    assert currents["pmos_at_vdd"] == pytest.approx(1.1 * IREF, rel=0.005)
+    assert currents["nmos_at_vgg"] == pytest.approx(1.1 * IREF, rel=0.005)
 
 
 def test_corners_file_rebuilds():

@@ -17,6 +17,12 @@ XMP 0 0 vdd_solve vdd_solve sg13_lv_pmos w=0.5u l=5u ng=1 m=1
 Inmos 0 vgg_solve 100n
 XMN vgg_solve vgg_solve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
 
+* Solve again at 10% more current, for the study's sensitivity columns
+Ipmos_step 0 vdd_step_solve 110n
+XMPS 0 0 vdd_step_solve vdd_step_solve sg13_lv_pmos w=0.5u l=5u ng=1 m=1
+Inmos_step 0 vgg_step_solve 110n
+XMNS vgg_step_solve vgg_step_solve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+
 * Add copies for the current check, driven at the solved voltages in the control section
 Vpmos vdd_check 0 0
 XMPC 0 0 vdd_check vdd_check sg13_lv_pmos w=0.5u l=5u ng=1 m=1
@@ -31,8 +37,12 @@ set numdgt=10
 op
 let vdd = v(vdd_solve)
 let vgg = v(vgg_solve)
+let vdd_step = v(vdd_step_solve) - vdd
+let vgg_step = v(vgg_step_solve) - vgg
 print vdd
 print vgg
+print vdd_step
+print vgg_step
 
 * Drive the check copies at the solved voltages
 alter Vpmos dc = vdd

@@ -1,0 +1,46 @@
+# censusgate build and sign-off
+
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIGS = signoff/central.toml
+
+.PHONY: all cells corners views signoff pending test pytest clean
+
+# Build and sign off the library
+all: cells signoff
+
+# Draw every row cell and its LEF
+cells:
+	$(PYTHON) -m censusgate.build
+
+# Recompute the target bias of each corner (developers only; CI compares)
+corners:
+	$(PYTHON) -m censusgate.corners
+
+# Copy freshly built views over the committed ones
+views: cells
+	cp build/lef/*.lef lef/
+
+# Run every configuration whole, stopping at the first that fails
+signoff: cells pending
+	@for config in $(CONFIGS); do \
+		echo "signoff: $$config"; \
+		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; status=$$?; \
+		cat build/signoff-$$(basename $$config .toml).txt; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+# Print what is not met or not built yet
+pending:
+	@echo "pending: open rows of signoff/pending"
+	@grep -v '^#' signoff/pending | grep -v '^$$' || true
+
+# Run the tests, then the whole build and sign-off
+test: pytest all
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

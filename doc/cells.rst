@@ -1,0 +1,84 @@
+Row cells
+=========
+
+This page describes the row template, the release-1 cells built so far, their device sizes, and how the generator draws them.
+
+The row template
+----------------
+
+Every row cell is drawn on one template. Its numbers live in ``censusgate/template.py`` and in ``lef/censusgate_site.lef``.
+
+======================  =====================================================
+item                    value
+======================  =====================================================
+site                    ``censusgate_site``, CLASS CORE, 0.48 um wide
+height                  5.88 um, 14 Metal1 tracks at 0.42 um
+VSS rail                Metal1, 0.28 um wide, centred on the bottom edge
+VDD rail                Metal1, 0.28 um wide, centred on the top edge
+VGG line                Metal2, 0.20 um wide, on Metal1 track 1, across the cell
+VBB line                Metal2, 0.20 um wide, on Metal1 track 13, across the cell
+Metal2 tracks           vertical, 0.48 um pitch, 0.24 um offset
+signal pins             Metal1, on tracks 3 to 11, each with a Via1 landing on a Metal2 track
+NWell and pSD           the upper half, from 2.94 um up
+boundary                prBoundary, boundary purpose, equal to the LEF size
+======================  =====================================================
+
+The generator derives the usable tracks from the kit's rules instead of taking them as fixed. A Metal1 wire is allowed on a track when it keeps the Metal1 space M1.b from both rails, which holds for tracks 1 to 13. A Via1 is allowed on tracks 2 to 12, where its Metal2 pad, stretched along the row, keeps the Metal2 space from VGG and VBB. Pins go only on tracks 3 to 11, where the router may turn that pad either way. The tests change a rule and check that the track lists move with it.
+
+The cells have no ties of their own. The TAP cell ties NWell to VDD and the substrate to VSS.
+
+Cells
+-----
+
+=======  ==========  ======  ======================================================
+cell     ports       sites   function
+=======  ==========  ======  ======================================================
+INV_1    A, Y        4       Y = not A
+INV_2    A, Y        6       Y = not A, with two fingers in each row
+TIEHI    Y           4       Y = 1, a pMOS held on by a diode-connected nMOS
+TIELO    Y           4       Y = 0, an nMOS held on by a diode-connected pMOS
+TAP      none        2       a substrate tap under VSS and a well tap under VDD
+FILL     none        1       rails, bias lines, NWell and pSD only
+=======  ==========  ======  ======================================================
+
+Every cell also has VDD, VSS, VGG and VBB. The widths are what ``make cells`` gives from the schematics and rules of this release.
+
+Device sizes
+------------
+
+The logic cells run on the regulated VDD, which BIASGEN sets so that one unit pMOS of the majority gates (0.5 um by 5 um) carries Iref = 100 nA with its gate at VSS. The target of each corner is in ``signoff/corners.toml``, written by ``make corners``.
+
+=============  ==============  ==============  ================================================
+cell           pMOS W/L (um)   nMOS W/L (um)   reason
+=============  ==============  ==============  ================================================
+INV_1          1.0 / 0.5       0.3 / 0.5       see below
+INV_2          2 x 1.0 / 0.5   2 x 0.3 / 0.5   INV_1 doubled, as two fingers sharing diffusion
+TIEHI, TIELO   1.0 / 0.5       0.3 / 0.5       the inverter's devices, one of them diode-connected
+=============  ==============  ==============  ================================================
+
+The sizes follow from three choices.
+
+* The gate length is 0.5 um, not the kit's least 0.13 um. A short device leaks more at ff 125 C through drain-induced barrier lowering, and on a supply of a few hundred millivolts that leakage is a large share of the on current.
+* The pMOS has 20 times the W/L of the unit pMOS, so that at the corner's VDD it drives an order of magnitude more than Iref. An inverter that drives a majority gate's input is then much faster than the majority gate itself, at no static cost, since a CMOS inverter draws only leakage.
+* An nMOS with its gate at VDD carries far more current than a pMOS of the same W/L with its gate at VSS, because VDD is set by the pMOS and lies well above the voltage an nMOS needs for the same current. The nMOS is therefore the narrowest device that holds a contact, 0.3 um, at the pMOS's length, so that both share one straight gate. That moves the switching threshold up from the low value an inverter of equal devices would have.
+
+The TIE cells use the same two devices. A diode-connected device holds the gate of the other device at its own rail, so the output sits at the other rail through a device that is on.
+
+signoff's logic check simulates each cell after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG, and every output settles within 10% of its rail there.
+
+How the generator draws a cell
+------------------------------
+
+``make cells`` runs ``python -m censusgate.build``, which takes each cell through these steps.
+
+1. ``censusgate/netlist.py`` reads the hand-written CDL in ``cells/NAME.cdl``. It refuses a device whose bulk is not its row's supply, a device that reaches the other row's supply, and anything it cannot parse, naming the file and line.
+2. ``censusgate/solver.py`` builds one CP-SAT model of the cell. The model orders the nMOS row and the pMOS row, chooses each device's orientation, shares a diffusion column between neighbours whose touching terminals are on one net and whose widths are equal, and aligns an nMOS and a pMOS on one input into one straight poly where their lengths and fingers are equal. It gives every net that needs the channel between the rows a Metal1 track and a span, and every signal pin a landing on a distinct Metal2 track. It keeps wires on one track apart, keeps contact strips clear of the wires they cross, and keeps gate poly of the two rows apart. The objective is the cell width in sites first, then the total wire length. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts. Any status but OPTIMAL stops the build with the cell's name and the status.
+3. ``censusgate/draw.py`` draws the solution with the PCells ``unit_mos`` and ``tap`` of the library ``censusgate``, adds the contact strips, gate contacts, wires, rails, VGG and VBB lines, well and implant, labels every port on metal in the top cell, flattens the cell and writes ``build/gds/NAME.gds``.
+4. ``censusgate/lef.py`` writes ``build/lef/NAME.lef`` from the drawn layout. Each port's pin is the metal its label touches, and the rest of the metal goes under OBS.
+
+Every length the generator uses comes from ``censusgate/rules.py``, which reads the kit's techParams and, for rules that file lacks, the DRC deck's default values, rounds each rule up to the 5 nm grid and stops on a missing file, a missing rule or a value that is not a positive number. The layer numbers come from the kit's layer properties, by the layer's name.
+
+What the generator does not draw yet
+------------------------------------
+
+The generator draws no Metal2 wiring inside a cell and no connection to VGG or VBB. A cell that needs either, such as MAJ3_1 with its threshold device on VGG, stops with a message that says so. Those parts come with MAJ3_1, and ``signoff/pending`` lists them.

@@ -1,0 +1,6 @@
+* Inverter without a VGG port
+.SUBCKT NO_VGG A Y VDD VSS VBB
+*.PININFO A:I Y:O VDD:B VSS:B VBB:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.5u
+MN0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+.ENDS

@@ -1,0 +1,73 @@
+# CDL reader tests
+
+import re
+from pathlib import Path
+
+import pytest
+
+from censusgate import netlist
+from censusgate.netlist import NetlistError
+
+CELLS = Path(__file__).parents[1] / "cells"
+CASES = Path(__file__).parent / "cases" / "netlist"
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.cdl")), ids=lambda path: path.stem)
+def test_reads_every_library_cell(path):
+    cell = netlist.read(path)
+    assert cell.name == path.stem
+    assert {"VDD", "VSS", "VGG", "VBB"} <= set(cell.ports)
+    assert set(cell.directions) == set(cell.ports)
+
+
+def test_inverter_devices():
+    cell = netlist.read(CELLS / "INV_1.cdl")
+    assert cell.ports == ["A", "Y", "VDD", "VSS", "VGG", "VBB"]
+    assert cell.signal_ports() == ["A", "Y"]
+    assert cell.directions["A"] == "I" and cell.directions["Y"] == "O"
+    pmos, nmos = cell.devices
+    assert (pmos.name, pmos.kind, pmos.drain, pmos.gate, pmos.source, pmos.bulk) == ("MP0", "p", "Y", "A", "VDD", "VDD")
+    assert (pmos.width, pmos.length, pmos.fingers) == (1000, 500, 1)
+    assert (nmos.name, nmos.kind, nmos.width, nmos.length) == ("MN0", "n", 300, 500)
+
+
+def test_continuation_line_and_fingers():
+    cell = netlist.read(CASES / "fingers.cdl")
+    pmos, nmos = cell.devices
+    assert (pmos.width, pmos.length, pmos.fingers) == (1000, 500, 2)
+    assert (nmos.width, nmos.length) == (300, 130)
+
+
+@pytest.mark.parametrize("name, line, problem", [
+    ("missing_ends", None, "no complete .SUBCKT"),
+    ("short_device", 5, "a MOS line needs name, four nets and a model"),
+    ("unknown_model", 5, "model 'sg13_hv_nmos' is not one of"),
+    ("bad_length", 4, "'half' is not a length"),
+    ("no_direction", None, "no PININFO direction for ['Y']"),
+    ("bare_direction", 3, "'Y' is not PORT:I, PORT:O or PORT:B"),
+    ("wrong_bulk", None, "MN0 has bulk VDD, the row ties it to VSS"),
+    ("no_vgg", None, "every row cell has VDD, VSS, VGG and VBB; ['VGG'] missing"),
+    ("multiplier", 4, "write each device on its own line instead of m=2"),
+])
+def test_refuses_garbled_cell(name, line, problem):
+    path = CASES / f"{name}.cdl"
+    where = f"{path}:{line}: " if line else f"{path}: "
+    with pytest.raises(NetlistError, match=re.escape(where + problem)):
+        netlist.read(path)
+
+
+def test_refuses_missing_file():
+    path = CASES / "absent.cdl"
+    with pytest.raises(NetlistError, match=re.escape(f"{path}: no such file")):
+        netlist.read(path)
+
+
+@pytest.mark.parametrize("text, nanometres", [("0.5u", 500), ("500n", 500), ("0.13U", 130), ("2e-6", 2000)])
+def test_parse_length(text, nanometres):
+    assert netlist.parse_length(text, "here") == nanometres
+
+
+@pytest.mark.parametrize("text", ["half", "-1u", "0.5x", "0.1n"])
+def test_parse_length_refuses(text):
+    with pytest.raises(NetlistError, match="^here: "):
+        netlist.parse_length(text, "here")

@@ -1,0 +1,114 @@
+# Placement and track solver tests
+
+from pathlib import Path
+
+import pytest
+
+from censusgate import netlist, solver
+from censusgate import rules as kit_rules
+from censusgate.netlist import Device
+from censusgate.solver import RowGeometry, SolveError, end_nets
+
+CELLS = Path(__file__).parents[1] / "cells"
+CASES = Path(__file__).parent / "cases" / "solver"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return kit_rules.load()
+
+
+@pytest.fixture(scope="module")
+def inverter(rules):
+    return solver.solve(netlist.read(CELLS / "INV_1.cdl"), rules)
+
+
+def test_inverter_is_optimal_in_four_sites(inverter):
+    assert inverter.status == "OPTIMAL"
+    assert inverter.sites == 4
+    assert inverter.width == 1920
+
+
+def test_inverter_gates_are_aligned(inverter):
+    lefts = {gate.device: gate.left for gate in inverter.gates}
+    assert lefts["MP0"] == lefts["MN0"]
+    assert inverter.devices["MP0"]["x"] == inverter.devices["MN0"]["x"]
+
+
+def test_inverter_pins_on_pin_tracks(inverter):
+    assert set(inverter.tracks) == {"A", "Y"}
+    for net in ("A", "Y"):
+        assert 3 <= inverter.tracks[net] <= 11
+
+
+def test_inverter_access_on_distinct_metal2_tracks(inverter):
+    access = inverter.access
+    assert set(access) == {"A", "Y"}
+    assert len(set(access.values())) == 2
+    for net, x in access.items():
+        assert (x - 240) % 480 == 0
+        assert 0 < x < inverter.width
+
+        # Check the landing lies inside the wire
+        left, right = inverter.spans[net]
+        assert left <= x - 145 and x + 145 <= right
+
+
+def test_inverter_columns_carry_their_nets(inverter):
+    nets = {(column.device, column.index): column.net for column in inverter.columns}
+    assert {nets[("MP0", 0)], nets[("MP0", 1)]} == {"VDD", "Y"}
+    assert {nets[("MN0", 0)], nets[("MN0", 1)]} == {"VSS", "Y"}
+
+
+def test_device_wider_than_its_row(rules):
+    cell = netlist.read(CASES / "wide_nmos.cdl")
+    with pytest.raises(SolveError, match="WIDE_NMOS: MN0 is 3000 nm wide, the nMOS row holds 2330 nm"):
+        solver.solve(cell, rules)
+
+
+def test_narrow_channel_leaves_one_track(rules):
+    cell = netlist.read(CASES / "narrow_channel.cdl")
+    geometry = RowGeometry(rules)
+    assert geometry.usable_tracks(cell.devices, geometry.wire_height, geometry.template.metal1_tracks()) == [7]
+
+
+def test_narrow_channel_is_infeasible(rules):
+    cell = netlist.read(CASES / "narrow_channel.cdl")
+    with pytest.raises(SolveError, match="NARROW_CHANNEL: solver status INFEASIBLE, not OPTIMAL"):
+        solver.solve(cell, rules)
+
+
+def test_nand3_is_optimal_with_the_default_limit(rules):
+    placement = solver.solve(netlist.read(CASES / "nand3.cdl"), rules)
+    assert placement.status == "OPTIMAL"
+
+
+@pytest.mark.parametrize("limit", [0, 1])
+def test_conflict_limit_stops_the_solve(rules, limit):
+    cell = netlist.read(CASES / "nand3.cdl")
+    with pytest.raises(SolveError, match="NAND3: solver status (UNKNOWN|FEASIBLE), not OPTIMAL"):
+        solver.solve(cell, rules, conflict_limit=limit)
+
+
+def test_solve_is_deterministic(rules):
+    cell = netlist.read(CELLS / "INV_2.cdl")
+    first = solver.solve(cell, rules)
+    second = solver.solve(cell, rules)
+    assert first.status == "OPTIMAL"
+    assert first == second
+
+
+def device(fingers):
+    return Device(name="M0", kind="n", drain="D", gate="G", source="S", bulk="VSS",
+                  width=300, length=130, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers, flipped, ends", [
+    (1, False, ("S", "D")),
+    (1, True, ("D", "S")),
+    (2, False, ("S", "S")),
+    (2, True, ("D", "D")),
+    (3, False, ("S", "D")),
+])
+def test_end_nets(fingers, flipped, ends):
+    assert end_nets(device(fingers), flipped) == ends

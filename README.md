@@ -1,0 +1,65 @@
+# censusgate
+
+censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, such as in-pixel logic of detector and imager front-ends. It re-makes the subthreshold current-mode threshold-logic gate of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3) as generated cells. Every row cell is drawn from Python on `klayout.db`, with device order and wiring tracks chosen by a CP-SAT model, and is checked with the kit's decks.
+
+## What you get
+
+| view | where | written by |
+|---|---|---|
+| hand-written schematics (CDL) | `cells/NAME.cdl` | hand |
+| Verilog function models | `cells/NAME.v` | hand |
+| layouts (GDS) | `build/gds/NAME.gds` | `make cells` |
+| LEF abstracts and the site | `lef/` (committed), `build/lef/` (fresh) | `make cells`, copied by `make views` |
+| target bias of each corner | `signoff/corners.toml` | `make corners` |
+| KLayout PCell library `censusgate` | `censusgate/pcells.py` | hand |
+
+Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
+
+| cell | ports | function |
+|---|---|---|
+| INV_1 | A, Y | Y = not A |
+| INV_2 | A, Y | Y = not A, twice the drive |
+| TIEHI | Y | Y = 1 |
+| TIELO | Y | Y = 0 |
+| TAP | none | ties NWell to VDD and the substrate to VSS |
+| FILL | none | fills one site |
+
+`doc/cells.rst` describes the row template and the device sizes. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
+
+## Tools you need
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the other checks of `signoff/central.toml` |
+| KLayout 0.30 (Python module `klayout`) | drawing |
+| OR-Tools CP-SAT (Python module `ortools`) | placement and track assignment |
+| ngspice 45 | the corner bench |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, layers and device models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds the library and signs it off |
+| `make test` | runs the tests, then `make` |
+
+You install the Python packages into `.venv` with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`, as `.ci/run` does.
+
+These targets serve while you work on the library.
+
+| target | does |
+|---|---|
+| `make cells` | draws every row cell into `build/gds` and `build/lef` |
+| `make views` | copies the freshly built LEF into `lef/`, for a commit |
+| `make corners` | recomputes `signoff/corners.toml` with ngspice; CI only compares it |
+| `make pending` | prints the open rows |
+
+## Using the cells
+
+The cells sit in rows of the site `censusgate_site` (0.48 um by 5.88 um). The Metal1 rails carry VSS at the bottom edge and the regulated VDD at the top edge. VGG and VBB run along each row on Metal2, so abutted cells join them as the rails join the supplies. Signal pins lie on Metal1 tracks 3 to 11, each with a landing for a Via1 on a vertical Metal2 track.
+
+The cells have no well or substrate ties of their own. Place TAP cells along each row so that no transistor lies more than 20 um from a TAP, as the kit's latch-up rules LU.a and LU.b ask.
+
+To draw with the PCells in the KLayout application, start it with `KLAYOUT_PATH` naming the folder `klayout/tech` of this repository (after the kit's own folder, if you use its PCells too), and keep `PDK_ROOT` set. The autorun macro `klayout/tech/pymacros/censusgate.lym` puts the package on Python's path and imports `censusgate.pcells`, which registers the library `censusgate` with the PCells `unit_mos` and `tap`.
