@@ -11,7 +11,8 @@ all: cells signoff
 
 # Draw every row cell and its LEF
 cells:
-	$(PYTHON) -m censusgate.build
+	@start=$$(date +%s); $(PYTHON) -m censusgate.build || exit 1; \
+	echo "time: cells $$(( $$(date +%s) - start )) s"
 
 # Recompute the target bias of each corner (developers only; CI compares)
 corners:
@@ -24,11 +25,12 @@ views: cells
 # Run every configuration whole, stopping at the first that fails
 signoff: cells pending
 	@for config in $(CONFIGS); do \
-		echo "signoff: $$config"; \
+		echo "signoff: $$config"; start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; status=$$?; \
 		cat build/signoff-$$(basename $$config .toml).txt; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 		[ $$status -eq 0 ] || exit $$status; \
+		echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
 	done
 
 # Print what is not met or not built yet
@@ -40,7 +42,8 @@ pending:
 test: pytest all
 
 pytest:
-	$(PYTHON) -m pytest -q
+	@start=$$(date +%s); $(PYTHON) -m pytest -q || exit 1; \
+	echo "time: pytest $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

@@ -53,7 +53,7 @@ def macro_text(name, layout, cell, rules, directions, width):
     """Return the LEF MACRO of one drawn row cell."""
     pins, left_over = pin_regions(layout, cell, rules)
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {um(width)} BY {um(row.HEIGHT)} ;", "  SYMMETRY X ;", f"  SITE {row.SITE_NAME} ;"]
+             f"  SIZE {um(width)} BY {um(row.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {row.SITE_NAME} ;"]
 
     # Write pins in the schematic's order
     for port, direction in directions.items():
@@ -99,7 +99,7 @@ def site_lef(command):
     lines = header(command) + [
         f"SITE {row.SITE_NAME}",
         "  CLASS CORE ;",
-        "  SYMMETRY X ;",
+        "  SYMMETRY Y ;",
         f"  SIZE {um(row.SITE_WIDTH)} BY {um(row.HEIGHT)} ;",
         f"END {row.SITE_NAME}",
         "",

@@ -187,3 +187,9 @@ def test_replace_changes_one_rule():
 def test_replace_refuses_an_unknown_rule():
     with pytest.raises(rules.RuleError, match="rule M9_a is not in the table"):
         rules.load().replace(M9_a=100)
+
+
+@pytest.mark.parametrize("size, low, high", [(160, -80, 80), (165, -80, 85), (170, -85, 85)])
+def test_span_keeps_the_exact_size_on_the_grid(size, low, high):
+    assert rules.span(0, size) == (low, high)
+    assert rules.half_down(size) == -low

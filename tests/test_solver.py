@@ -112,3 +112,27 @@ def device(fingers):
 ])
 def test_end_nets(fingers, flipped, ends):
     assert end_nets(device(fingers), flipped) == ends
+
+
+def make_device(name, kind, width):
+    supply = "VSS" if kind == "n" else "VDD"
+    return Device(name=name, kind=kind, drain="Y", gate="A", source=supply, bulk=supply, width=width, length=500)
+
+
+@pytest.mark.parametrize("widths", [(300, 500), (500, 300)])
+def test_channel_takes_the_widest_device_in_either_order(rules, widths):
+    geometry = RowGeometry(rules)
+    n_devices = [make_device(f"MN{index}", "n", width) for index, width in enumerate(widths)]
+    p_devices = [make_device(f"MP{index}", "p", width) for index, width in enumerate(widths)]
+    n_top, p_bottom, strip_top, strip_bottom = geometry.channel(n_devices + p_devices)
+    assert n_top == geometry.n_bottom + 500
+    assert p_bottom == geometry.p_top - 500
+    assert strip_top < n_top and strip_bottom > p_bottom
+
+
+def test_bias_net_device_is_refused(tmp_path):
+    path = tmp_path / "BIASED.cdl"
+    path.write_text(".SUBCKT BIASED A Y VDD VSS VGG VBB\n*.PININFO A:I Y:O VDD:B VSS:B VGG:B VBB:B\n"
+                    "MN0 Y VGG VSS VSS sg13_lv_nmos w=0.5u l=5u\n.ENDS\n")
+    with pytest.raises(netlist.NetlistError, match="bias net"):
+        netlist.read(path)
