@@ -34,10 +34,18 @@ class Canvas:
         self.add(metal + ".pin", shape)
         self.label(metal + ".text", text, x, y)
 
+    def place(self, pcell, params, x, y):
+        """Place a variant of a library PCell."""
+        variant = self.layout.create_cell(pcell, pcells.LIBRARY_NAME, params)
+
+        # Stop on an empty variant, because KLayout only prints a PCell's error
+        if variant is None or variant.bbox().empty():
+            raise pcells.DeviceError(f"{self.cell.name}: the PCell {pcell} drew nothing with {params}")
+        self.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(int(x), int(y))))
+
 
 def draw_frame(canvas, geometry):
-    """Draw what every row cell has: boundary, rails, bias lines, well and implant."""
-    rules = canvas.rules
+    """Draw what every row cell has: boundary, rails, bias lines and well."""
     width = canvas.width
     half_rail = row.RAIL_WIDTH // 2
 
@@ -55,7 +63,7 @@ def draw_frame(canvas, geometry):
         canvas.add("Metal2", line)
         canvas.pin("Metal2", net, line, width // 2, row.track_y(track))
 
-    # Draw NWell and pSD over the upper half
+    # Draw NWell over the upper half
     overhang = nwell_overhang(geometry)
     canvas.add("NWell", box(-overhang, geometry.well_edge, width + overhang, row.HEIGHT + overhang))
 
@@ -86,13 +94,8 @@ def draw_cell(cell, placement, rules):
         params = {"type": device.kind, "w": device.width / 1000.0, "l": device.length / 1000.0,
                   "gates": device.fingers, "left_contact": contacts[(name, 0)],
                   "right_contact": contacts[(name, device.fingers)]}
-        variant = canvas.layout.create_cell("unit_mos", pcells.LIBRARY_NAME, params)
-
-        # Stop on an empty variant, because KLayout only prints a PCell's error
-        if variant is None or variant.bbox().empty():
-            raise pcells.DeviceError(f"{cell.name}: the PCell drew nothing for {name} with {params}")
         y = geometry.n_bottom if device.kind == "n" else geometry.p_top - device.width
-        canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(solved["x"], y)))
+        canvas.place("unit_mos", params, solved["x"], y)
 
     # Run each column's strip to its rail or track
     for column in placement.columns:
@@ -156,8 +159,7 @@ def draw_tap_cell(name, sites, rules):
     # Draw a substrate tap on VSS and a well tap on VDD, inside the cell
     for kind, centre, rail in (("ptap", margin + half_down(height), 0),
                                ("ntap", row.HEIGHT - margin - height + half_down(height), row.HEIGHT)):
-        variant = canvas.layout.create_cell("tap", pcells.LIBRARY_NAME, {"kind": kind, "sites": sites})
-        canvas.cell.insert(db.CellInstArray(variant.cell_index(), db.Trans(0, centre)))
+        canvas.place("tap", {"kind": kind, "sites": sites}, 0, centre)
         low, high = sorted((rail, centre + (metal_high if rail == 0 else metal_low)))
         canvas.add("Metal1", box(left, low, right, high))
 

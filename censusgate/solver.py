@@ -405,11 +405,11 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
         placement.heights[net] = heights[net]
         if net in access:
             placement.access[net] = row.metal2_x(solver.Value(access[net]))
-    mark_shared_contacts(placement, devices, shapes, shared, solver)
+    mark_shared_contacts(placement, shared, solver)
     return placement
 
 
-def mark_shared_contacts(placement, devices, shapes, shared, solver):
+def mark_shared_contacts(placement, shared, solver):
     """Draw each shared column's contacts once, from the left device."""
     for (first, second), share in shared.items():
         if solver.Value(share):
