@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the project's record of review findings on the plan, with what was run for each and what covers it.
+This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. The table of the first review's findings, DR1 to DR11, is not written yet and stands in ``signoff/pending`` as ``censusgate:todo:design_review``.
 
 Second review of the plan
 -------------------------
