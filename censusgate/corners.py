@@ -64,8 +64,8 @@ class Corner:
 class Bias:
     vdd: float
     vgg: float
-    vdd_step: float = math.nan
-    vgg_step: float = math.nan
+    vdd_step: float
+    vgg_step: float
 
 
 def corner_name(process, temperature):

@@ -98,9 +98,12 @@ class RowGeometry:
         rail = self.template.rail_edge
         n_top = self.n_bottom + max(n_widths, default=0)
         p_bottom = self.p_top - max(p_widths, default=0)
-        strip_top = self.n_bottom + max((self.strip_offsets(width)[1] for width in n_widths), default=rail - self.n_bottom)
-        strip_bottom = self.p_top - max((width - self.strip_offsets(width)[0] for width in p_widths),
-                                        default=self.p_top - row.HEIGHT + rail)
+        strip_top = rail
+        if n_widths:
+            strip_top = self.n_bottom + max(self.strip_offsets(width)[1] for width in n_widths)
+        strip_bottom = row.HEIGHT - rail
+        if p_widths:
+            strip_bottom = self.p_top - max(width - self.strip_offsets(width)[0] for width in p_widths)
         return n_top, p_bottom, strip_top, strip_bottom
 
     def usable_tracks(self, devices, height, candidates):

@@ -6,16 +6,10 @@ import klayout.db as db
 import pytest
 
 from censusgate import build, lef, netlist, solver
-from censusgate import rules as kit_rules
 from censusgate.pcells import DeviceError
 
 CELLS = Path(__file__).parents[1] / "cells"
 CASES = Path(__file__).parent / "cases" / "build"
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return kit_rules.load()
 
 
 @pytest.fixture(scope="module")

@@ -6,15 +6,9 @@ import klayout.db as db
 import pytest
 
 from censusgate import pcells
-from censusgate import rules as kit_rules
 from censusgate.pcells import DeviceError, draw_mos, draw_tap, to_nm
 
 SITE_WIDTH = 480
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return kit_rules.load()
 
 
 @pytest.fixture

@@ -5,17 +5,11 @@ from pathlib import Path
 import pytest
 
 from censusgate import netlist, solver
-from censusgate import rules as kit_rules
 from censusgate.netlist import Device
 from censusgate.solver import RowGeometry, SolveError, end_nets
 
 CELLS = Path(__file__).parents[1] / "cells"
 CASES = Path(__file__).parent / "cases" / "solver"
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return kit_rules.load()
 
 
 @pytest.fixture(scope="module")

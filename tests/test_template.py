@@ -2,13 +2,7 @@
 
 import pytest
 
-from censusgate import rules as kit_rules
 from censusgate.template import HEIGHT, Template, TemplateError, metal2_x, track_y
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return kit_rules.load()
 
 
 def test_row_height():
