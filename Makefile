@@ -1,6 +1,8 @@
 # censusgate build and sign-off
 
-PYTHON ?= .venv/bin/python
+VENV = .venv
+VENV_STAMP = $(VENV)/installed
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
 
@@ -9,13 +11,21 @@ CONFIGS = signoff/central.toml
 # Build and sign off the library
 all: cells signoff
 
+# Make the Python environment from pyproject.toml
+# Stamp the install, so that a newer pyproject.toml installs again.
+$(VENV_STAMP): pyproject.toml
+	@echo "venv: installing the Python packages into $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
 # Draw every row cell and its LEF
-cells:
+cells: $(VENV_STAMP)
 	@start=$$(date +%s); $(PYTHON) -m censusgate.build || exit 1; \
 	echo "time: cells $$(( $$(date +%s) - start )) s"
 
 # Recompute the target bias of each corner (developers only; CI compares)
-corners:
+corners: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.corners
 
 # Copy freshly built views over the committed ones
@@ -41,7 +51,7 @@ pending:
 # Run the tests, then the whole build and sign-off
 test: pytest all
 
-pytest:
+pytest: $(VENV_STAMP)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q || exit 1; \
 	echo "time: pytest $$(( $$(date +%s) - start )) s"
 

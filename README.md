@@ -28,24 +28,30 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 
 ## Tools you need
 
+These tools must be on the machine before you start.
+
 | tool | for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the other checks of `signoff/central.toml` |
-| KLayout 0.30 (Python module `klayout`) | drawing |
-| OR-Tools CP-SAT (Python module `ortools`) | placement and track assignment |
+| Python 3.11 or later, with `venv` (Debian's `python3-venv`) | the generator and the tests |
+| GNU make and `patch` | the build, and the seeded faults |
 | ngspice 45 | the corner bench |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, layers and device models |
+
+The build installs the Python packages it imports (KLayout 0.30 as the module `klayout`, OR-Tools CP-SAT as `ortools`, and pytest) into `.venv` from `pyproject.toml`. It does so on the first `make` or `make test`, and again whenever `pyproject.toml` is newer than the install.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
+On a fresh clone these two commands do all the set-up.
+
 | command | does |
 |---|---|
-| `make` | builds the library and signs it off |
-| `make test` | runs the tests, then `make` |
+| `make` | makes `.venv` if needed, builds the library and signs it off |
+| `make test` | makes `.venv` if needed, runs the tests, then `make` |
 
-You install the Python packages into `.venv` with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`, as `.ci/run` does.
+`.ci/run` installs the Debian packages above and then calls `make test`.
 
 These targets serve while you work on the library.
 
