@@ -33,7 +33,10 @@ CURRENT_TOLERANCE = 1e-4
 # Stop a hung ngspice; the deck's iteration limit is the real bound, so this only guards a crash.
 CRASH_GUARD_SECONDS = 120
 
-BIAS_VALUES = ("vdd", "vgg", "vdd_step", "vgg_step", "pmos_current", "nmos_current")
+STEP_VALUES = (
+    "vdd_step", "vgg_step", "vdd_up5", "vdd_down5", "vdd_down10", "vgg_up5", "vgg_down5", "vgg_up2", "vgg_down2",
+)
+BIAS_VALUES = ("vdd", "vgg") + STEP_VALUES + ("pmos_current", "nmos_current")
 ERROR_PATTERN = re.compile(r"\berror\b|DC solution failed|aborted|iteration limit", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 PLACEHOLDER = re.compile(r"@\w+@")
@@ -62,10 +65,37 @@ class Corner:
 
 @dataclass(frozen=True)
 class Bias:
+    """Target bias, and the voltage steps that move a unit's current by a given share."""
     vdd: float
     vgg: float
     vdd_step: float
     vgg_step: float
+    vdd_up5: float
+    vdd_down5: float
+    vdd_down10: float
+    vgg_up5: float
+    vgg_down5: float
+    vgg_up2: float
+    vgg_down2: float
+
+
+@dataclass(frozen=True)
+class DerivedLimits:
+    """Millivolt limits of one corner, derived from the specification's current limits."""
+    target_vdd: float
+    target_vgg: float
+    vgg_kick: float
+    low_output_rise: float
+
+
+def derived_limits(bias):
+    """Derive a corner's voltage limits, taking the tighter side of each current limit."""
+    return DerivedLimits(
+        target_vdd=min(bias.vdd_up5, bias.vdd_down5),
+        target_vgg=min(bias.vgg_up5, bias.vgg_down5),
+        vgg_kick=min(bias.vgg_up2, bias.vgg_down2),
+        low_output_rise=bias.vdd_down10,
+    )
 
 
 def corner_name(process, temperature):
@@ -203,7 +233,11 @@ def target_bias(process, temperature, folder=None):
                 f"{folder}: {device} carries {current:.6e} A at the solved voltage, "
                 f"not Iref = {REFERENCE_CURRENT:.0e} A within {CURRENT_TOLERANCE:.2%}"
             )
-    return Bias(values["vdd"], values["vgg"], values["vdd_step"], values["vgg_step"])
+    # Refuse a step of the wrong sign, which a swapped current source would give
+    for name in STEP_VALUES:
+        if values[name] <= 0:
+            raise BenchError(f"{folder}: {name} = {values[name]:.6e} V, expected a positive step")
+    return Bias(**{name: values[name] for name in ("vdd", "vgg") + STEP_VALUES})
 
 
 def target_biases(corners, run_root):
@@ -301,7 +335,7 @@ def compare_corners(committed_path, rebuilt_path):
 
 
 def study_text(biases):
-    """Tabulate the study corners against the 4 kT/q floor."""
+    """Tabulate every corner against the 4 kT/q floor, with the limits derived from current."""
     lines = [
         "Written by python -m censusgate.corners --study",
         "",
@@ -320,6 +354,23 @@ def study_text(biases):
             f"{'yes' if meets_floor(headroom, corner.temperature) else 'no':16}  "
             f"{'yes' if meets_floor(bias.vgg, corner.temperature) else 'no':12}"
             f"  {bias.vdd_step * 1e3:7.1f} {bias.vgg_step * 1e3:7.1f}"
+        )
+
+    # Tabulate the millivolt limits derived from the current limits
+    lines += [
+        "",
+        "Limits derived from the specification's current limits, in mV. Each is the smaller voltage step",
+        "of the two directions that moves a unit's current by the share named:",
+        "target VDD and target VGG by 5% (target bias), VGG kick by 2% (VGG disturbance),",
+        "low-output rise by 10% less current in a driven input pMOS (quiet gates).",
+        "",
+        f"{'corner':8} {'target VDD':>10} {'target VGG':>10} {'VGG kick':>9} {'low-output rise':>16}",
+    ]
+    for corner in CI_CORNERS + STUDY_CORNERS:
+        limits = derived_limits(biases[corner.name])
+        lines.append(
+            f"{corner.name:8} {limits.target_vdd * 1e3:10.2f} {limits.target_vgg * 1e3:10.2f} "
+            f"{limits.vgg_kick * 1e3:9.2f} {limits.low_output_rise * 1e3:16.2f}"
         )
     return "\n".join(lines) + "\n"
 

@@ -3,51 +3,143 @@ Specification
 
 This page lists the rows the library is held to. A row gates a release once its bench exists and runs in ``signoff/central.toml``. Until then it stands in ``signoff/pending`` under the key given here.
 
-Bias is stated in current, because the gates decide on current ratios. A millivolt limit is derived from a current limit and never stated apart from it.
+Bias is stated in current, because the gates decide on current ratios. A millivolt limit is derived from a current limit at each corner and is never stated apart from it.
 
 Corners
 -------
 
-=========  =======  ===========  ==================================================
-corner     process  temperature  use
-=========  =======  ===========  ==================================================
-tt_27      tt       27 C         CI, logic and every row
-ss_125     ss       125 C        CI, logic and every row
-ff_125     ff       125 C        CI, logic and every row; it sets Iref and the VGG floor
-tt_m40     tt       -40 C        rows whose range includes -40 C (pending ``censusgate:todo:review2:cold_gating``)
-ss_m40     ss       -40 C        rows whose range includes -40 C, and timing (pending ``censusgate:todo:review2:cold_timing``)
-sf, fs     sf, fs   -40, 125 C   bias, threshold-ratio and sum-line rows (pending ``censusgate:todo:review2:skewed_corners``)
-tt_150     tt       150 C        reported only
-ff_150     ff       150 C        reported only
-=========  =======  ===========  ==================================================
+======  =======  ============  ============================================================================
+corner  process  temperature   use
+======  =======  ============  ============================================================================
+tt_27   tt       27 C          logic, Liberty and every row
+ss_125  ss       125 C         logic, Liberty and every row
+ff_125  ff       125 C         logic, Liberty and every row, because it sets Iref and the VGG floor
+ss_m40  ss       -40 C         Liberty and every row, because the swing on a fixed current is largest there
+tt_m40  tt       -40 C         every row whose range reaches -40 C
+sf, fs  sf, fs   -40 C, 125 C  the bias, replica-headroom, threshold-ratio and sum-line rows
+tt_150  tt       150 C         every row and Liberty, reported and not gating
+ff_150  ff       150 C         every row and Liberty, reported and not gating
+======  =======  ============  ============================================================================
 
-``make corners`` writes the target VDD and VGG of the CI corners into ``signoff/corners.toml`` from a bench with ideal sources. ``python -m censusgate.corners --study`` prints the same figures for the other corners into ``doc/corner_study.txt``.
+Every row whose range reaches -40 C gates at tt_m40 and at ss_m40. ``signoff/corners.toml`` holds the target VDD and VGG of tt_27, ss_125 and ff_125 so far, written by ``make corners`` from a bench with ideal sources. The gating at -40 C and at the skewed corners is pending as ``censusgate:todo:review2:cold_gating`` and ``censusgate:todo:review2:skewed_corners``.
 
 Rows
 ----
 
-Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with the rail load of the largest routed block.
+Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with the rail load of the largest routed block. Until BIASGEN exists, a gate's rows take their bias from ``signoff/corners.toml``, and the versions of those rows with BIASGEN in the bench stay pending.
 
-================================  ===============================================================  ========================  ===========================================
-row                               limit                                                            where                     pending key
-================================  ===============================================================  ========================  ===========================================
-sum-line margin                   at least 60 mV on the correct side of the output inverter's      -40 to 125 C              ``censusgate:todo:spec:sum_line_margin``
-                                  threshold, for every input count
-sum-line margin under mismatch    every one of 30 fixed-seed samples at least 0 mV                 tt_27, each majority gate ``censusgate:todo:spec:sum_line_mismatch``
-I0 tracking                       probe unit current within 5% of Iref                             -40 to 125 C              ``censusgate:todo:spec:i0_tracking``
-threshold ratio                   r inside each gate's window, with the 4-sigma spread to spare    -40 to 125 C              ``censusgate:todo:spec:threshold_ratio``
-target bias                       VDD and VGG within the millivolts that 5% of current allows      every corner              ``censusgate:todo:spec:target_bias``
-VGG floor                         VGG at least 4 kT/q                                              -40 to 125 C              ``censusgate:todo:spec:vgg_floor``
-replica headroom                  VDD - VGG at least 4 kT/q                                        -40 to 125 C              ``censusgate:todo:review2:skewed_corners``
-VGG disturbance                   less than 1 mV in a block-wide switching event                   tt_27, ff_125             ``censusgate:todo:spec:vgg_disturbance``
-quiet gates under supply steps    quiet majority gates keep their output levels through load      -40 to 125 C              ``censusgate:todo:review2:quiet_gates``
-                                  steps in both directions and through block-wide switching
-start-up                          from a fully discharged state, after a 10 us and a slow VDDX    every corner              ``censusgate:todo:spec:startup``,
-                                  ramp, VDD and VGG within the 5% current limit of the targets                               ``censusgate:todo:review2:startup_state``
-                                  by 100 us, and staying there
-stability                         VDD overshoot at most 10% after a step of rail load              every corner              ``censusgate:todo:spec:stability``
-static current                    MAJ3_1 supply current at most 3.5 Iref at its worst input count  every corner              ``censusgate:todo:spec:static_current``
-150 C and -40 C data              every row above, reported, not gating                            ff_150, tt_150            ``censusgate:todo:spec:extreme_data``
-================================  ===============================================================  ========================  ===========================================
+==============================  ==============================================================  ===========================  ==========================================
+row                             limit                                                           where                        pending key
+==============================  ==============================================================  ===========================  ==========================================
+sum-line margin                 the sum-line level on the correct side of the output            every corner, -40 to 125 C   ``censusgate:todo:spec:sum_line_margin``
+                                inverter's switching threshold by at least 60 mV, for every
+                                input count
+sum-line margin under mismatch  every one of 30 fixed-seed samples at least 0 mV, BIASGEN in    tt_27, each majority gate    ``censusgate:todo:spec:sum_line_mismatch``
+                                the bench
+I0 tracking                     current of a probe unit device on the rails within 5% of Iref   every corner, -40 to 125 C   ``censusgate:todo:spec:i0_tracking``
+threshold ratio                 r of each majority gate inside its window, with the 4-sigma     every corner, -40 to 125 C   ``censusgate:todo:spec:threshold_ratio``
+                                mismatch spread to spare
+target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of current  every corner                 ``censusgate:todo:spec:target_bias``
+                                allows at that corner (table below)
+VGG floor                       VGG at least 4 kT/q                                             every corner, -40 to 125 C   ``censusgate:todo:spec:vgg_floor``
+replica headroom                VDD - VGG at least 4 kT/q                                       every corner, -40 to 125 C,  ``censusgate:todo:spec:replica_headroom``
+                                                                                                skewed corners included
+VGG disturbance                 threshold current moves by less than 2% in a block-wide         every gating corner, ss_m40  ``censusgate:todo:spec:vgg_disturbance``
+                                switching event (table below)                                   the hardest
+quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps in      every corner, -40 to 125 C   ``censusgate:todo:spec:quiet_gates``
+                                both directions and block-wide switching, the sum-line margin
+                                of quiet majority gates, and of the gates they drive with one
+                                and with two inputs high, stays above 0 mV, and a low output
+                                rises by less than the voltage that costs a driven input 10%
+                                of its current (table below)
+start-up                        from a fully discharged state, VDD and VGG within the 5%        every corner                 ``censusgate:todo:spec:startup``
+                                current limit of the ``signoff/corners.toml`` targets by 100
+                                us after the VDDX ramp ends, and staying there
+stability                       overshoot of VDD after a step of rail load at most 10%          every corner                 ``censusgate:todo:spec:stability``
+static current                  MAJ3_1 supply current at its worst input count at most 3.5      every corner                 ``censusgate:todo:spec:static_current``
+                                Iref
+150 C data                      every row above, reported and not gating                        tt_150, ff_150               ``censusgate:todo:spec:extreme_data``
+==============================  ==============================================================  ===========================  ==========================================
 
-The rows for replica headroom and quiet gates, the second start-up condition, and the gating at -40 C come from the second review of the plan, described in ``doc/design_review.rst``.
+The start-up row runs a 10 us VDDX ramp at every corner and a 1 ms ramp at tt_27, ss_m40 and ff_125. Those three corners give the loop's least and greatest start-up current and the typical case. The row judges against the targets of ``signoff/corners.toml``, because a loop latched at a wrong VDD would pass a test against the final value of its own transient.
+
+The quiet-gates row judges sum-line margins and not output levels at half of VDD. A low output that rises by a few tens of millivolts already takes current from the input pMOS it drives, so a driven gate with one input high can lose its pull-up while every output still reads correctly.
+
+Limits derived from current
+---------------------------
+
+Three rows state their limit in current, and their benches judge a voltage. ``python -m censusgate.corners --study`` derives the voltage at each corner by solving a unit device at the shifted current in each direction, and takes the smaller step of the two. It wrote the table below into ``doc/corner_study.txt``, with the same unit devices as ``make corners`` (0.5 um by 5 um, Iref = 100 nA).
+
+======  ===============  ===============  ====================  ====================
+corner  target VDD (mV)  target VGG (mV)  VGG disturbance (mV)  low-output rise (mV)
+======  ===============  ===============  ====================  ====================
+tt_27   4.01             2.64             1.07                  8.41
+ss_125  4.94             3.52             1.42                  10.37
+ff_125  4.80             3.38             1.36                  10.08
+tt_m40  3.43             2.15             0.87                  7.18
+ss_m40  3.46             2.18             0.88                  7.24
+sf_m40  3.42             2.16             0.87                  7.15
+fs_m40  3.44             2.13             0.86                  7.21
+sf_125  4.84             3.50             1.41                  10.15
+fs_125  4.91             3.44             1.39                  10.30
+======  ===============  ===============  ====================  ====================
+
+The target columns move a unit's current by 5%. The VGG disturbance column moves the threshold current by 2%. The low-output rise takes 10% of the current of a driven input pMOS. The limits are smallest in the cold, because they scale with kT/q. A test drives the unit devices at the tt_27 bias moved by each step, in a second simulation, and finds the stated share of Iref within 0.2%.
+
+Bias generator
+--------------
+
+BIASGEN is the regulated supply of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.2), drawn as one block. Its ports are VDDX, VSS, IREF, VDD, VGG and VBB. A pMOS pass device from VDDX to VDD is driven by a loop that holds a monitor pMOS, with its source on VDD and its gate on VSS, at Iref. VGG is made from the monitor's own current. A replica of the pMOS monitor feeds a diode-connected nMOS monitor, whose gate is VGG, so an error in VDD moves the input current and the threshold current together.
+
+Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L and carries Iref at the unit's bias, while its offset is averaged over 64 units. VGG and VBB each have a cap_cmim decoupling capacitor sized for the VGG disturbance row. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
+
+Seeded faults
+-------------
+
+Each fault is a patch that signoff's faults check applies to a copy of the project. Each must turn a passing check into a failing one, and each is added with the part it tests.
+
+=============================  ==================================================  =================  ===============================================
+fault                          patch                                               must fail          state
+=============================  ==================================================  =================  ===============================================
+solver spacing loosened        the nMOS strips 5 nm closer to VSS, a spacing that  drc                built, ``tests/faults/solver_rail_space.patch``
+                               binds in INV_1
+threshold device too wide      MAJ3_1's threshold device at the least grid width   lvs                ``censusgate:todo:fault:threshold_width``
+                               more than 1% off
+VGG connection cut             the via from the threshold device's gate to the     lvs                ``censusgate:todo:fault:vgg_cut``
+                               VGG track left out
+MAJ3B_1 body-bias pin swapped  the VBB and A labels exchanged                      lvs                ``censusgate:todo:fault:vbb_label_swap``
+BIASGEN mirror off             one mirror array drawn with 20% more width, on      spec: target bias  ``censusgate:todo:fault:biasgen_mirror``
+                               grid
+=============================  ==================================================  =================  ===============================================
+
+The mirror fault is 20% wide so that it fails whatever BIASGEN's own offset is. A mirror 5% wide would move I0 by exactly the row's limit, and the sign of the regulator's own offset would then decide the outcome.
+
+CI budget
+---------
+
+CI must end within 60 minutes and keep 20% of that spare on a machine with 2 cores, so the whole stays within 48 minutes there. A step run by a pool of workers takes four times as long on 2 cores as on 8. The lines below are targets for release 1. A step that measures over its line changes its method, never its checks or corners, before another corner or cell is added.
+
+==================================  ==========  ==========  ========================================================
+CI step                             on 8 cores  on 2 cores  what holds it there
+==================================  ==========  ==========  ========================================================
+install and pytest                  2 min       3 min
+cells, LEF, corners file check      1 min       2 min
+extract and characterise, four      2 min       8 min       every table point of an arc in one ngspice process, both
+Liberty corners                                             edges in one transient
+routed block                        3 min       8 min       no resizer
+signoff: drawn checks and logic at  1 min       4 min
+nine corners
+signoff: arcs at four corners       2 min       8 min
+signoff: spec rows at nine          2 min       8 min       the 1 ms start-up ramp at three corners only, mismatch
+corners, BIASGEN transients                                 samples on the smallest bench that shows the figure
+included
+signoff: faults                     1 min       4 min       each fault rebuilds only what its patch touches
+whole                               14 min      45 min
+==================================  ==========  ==========  ========================================================
+
+The measured step times of each release are pending as ``censusgate:todo:ci_times``.
+
+Review cases
+------------
+
+The rows for replica headroom and quiet gates, the start-up conditions, the gating at -40 C, the per-corner millivolt limits, the 20% mirror fault, the 8-by-8 monitor arrays and this budget come from the reviews of the plan. ``doc/design_review.rst`` gives each case with what was run for it.

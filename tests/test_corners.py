@@ -111,3 +111,85 @@ def test_corners_file_rebuilds():
         cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
     )
     assert completed.returncode == 0, completed.stderr
+
+
+def bias_with(**steps):
+    """Make a tt_27-like bias with every step 1 mV unless given."""
+    values = {name: 1e-3 for name in corners.STEP_VALUES}
+    values.update(steps)
+    return corners.Bias(vdd=0.4684, vgg=0.2640, **values)
+
+
+@pytest.mark.parametrize("up, down", [(4.0e-3, 4.2e-3), (4.2e-3, 4.0e-3)])
+def test_derived_limits_take_the_tighter_side(up, down):
+    limits = corners.derived_limits(bias_with(
+        vdd_up5=up, vdd_down5=down, vgg_up5=up / 2, vgg_down5=down / 2, vgg_up2=up / 4, vgg_down2=down / 4,
+    ))
+    assert limits.target_vdd == 4.0e-3
+    assert limits.target_vgg == 2.0e-3
+    assert limits.vgg_kick == 1.0e-3
+
+
+def test_low_output_rise_is_the_step_for_ten_percent_less():
+    assert corners.derived_limits(bias_with(vdd_down10=8.4e-3, vdd_down5=4.1e-3)).low_output_rise == 8.4e-3
+
+
+def test_bench_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
+    good = corners.read_values(CASES / "good", corners.BIAS_VALUES)
+    monkeypatch.setattr(corners, "run_deck", lambda deck, folder, names: dict(good, vgg_down2=-1.08e-3))
+    with pytest.raises(corners.BenchError, match="vgg_down2 = -1.080000e-03 V, expected a positive step"):
+        corners.target_bias("tt", 27, tmp_path)
+
+
+@pytest.mark.parametrize("share, step_name", [
+    (1.05, "vdd_up5"), (0.95, "vdd_down5"), (0.90, "vdd_down10"),
+])
+def test_pmos_limit_steps_against_second_simulation(tmp_path, share, step_name):
+    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+    step = getattr(bias, step_name)
+    moved = bias.vdd + step if share > 1 else bias.vdd - step
+
+    # Drive the unit pMOS at the moved VDD and expect the share of Iref
+    deck = (CASES / "unit_current.sp").read_text()
+    for placeholder, voltage in (
+        ("@vdd@", moved), ("@vdd_below@", bias.vdd), ("@vgg@", bias.vgg), ("@vgg_below@", bias.vgg),
+    ):
+        deck = deck.replace(placeholder, f"{voltage:.7f}")
+    currents = corners.run_deck(deck, tmp_path / "currents", ("pmos_at_vdd",))
+    assert currents["pmos_at_vdd"] == pytest.approx(share * IREF, rel=0.002)
+
+
+@pytest.mark.parametrize("share, step_name", [
+    (1.05, "vgg_up5"), (0.95, "vgg_down5"), (1.02, "vgg_up2"), (0.98, "vgg_down2"),
+])
+def test_nmos_limit_steps_against_second_simulation(tmp_path, share, step_name):
+    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+    step = getattr(bias, step_name)
+    moved = bias.vgg + step if share > 1 else bias.vgg - step
+
+    # Drive the diode-connected unit nMOS at the moved VGG and expect the share of Iref
+    deck = (CASES / "unit_current.sp").read_text()
+    for placeholder, voltage in (
+        ("@vdd@", bias.vdd), ("@vdd_below@", bias.vdd), ("@vgg@", moved), ("@vgg_below@", bias.vgg),
+    ):
+        deck = deck.replace(placeholder, f"{voltage:.7f}")
+    currents = corners.run_deck(deck, tmp_path / "currents", ("nmos_at_vgg",))
+    assert currents["nmos_at_vgg"] == pytest.approx(share * IREF, rel=0.002)
+
+
+def test_derived_limits_against_hand_calculation():
+    bias = corners.Bias(**{
+        name: value for name, value in corners.read_values(CASES / "good", corners.BIAS_VALUES).items()
+        if name in ("vdd", "vgg") + corners.STEP_VALUES
+    })
+    limits = corners.derived_limits(bias)
+
+    # Scale the 10% steps by ln(1 + share) / ln(1.1), as an exponential law gives
+    # The unit devices sit in moderate inversion, so allow 10%: a factor of 2 still fails.
+    def scaled(step, share):
+        return step * math.log(1 + share) / math.log(1.1)
+
+    assert limits.target_vdd == pytest.approx(scaled(bias.vdd_step, 0.05), rel=0.1)
+    assert limits.target_vgg == pytest.approx(scaled(bias.vgg_step, 0.05), rel=0.1)
+    assert limits.vgg_kick == pytest.approx(scaled(bias.vgg_step, 0.02), rel=0.1)
+    assert limits.low_output_rise == pytest.approx(-scaled(bias.vdd_step, -0.10), rel=0.1)
