@@ -19,18 +19,20 @@ $(VENV_STAMP): pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-# Draw every row cell and its LEF
+# Draw every row cell and the PCell sample block, with their LEF
 cells: $(VENV_STAMP)
 	@start=$$(date +%s); $(PYTHON) -m censusgate.build || exit 1; \
+	$(PYTHON) -m censusgate.samples || exit 1; \
 	echo "time: cells $$(( $$(date +%s) - start )) s"
 
 # Recompute the target bias of each corner (developers only; CI compares)
 corners: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.corners
 
-# Copy freshly built views over the committed ones
+# Copy freshly built views and the row-fit report over the committed ones
 views: cells
 	cp build/lef/*.lef lef/
+	cp build/isolated_fit.txt doc/isolated_fit.txt
 
 # Run every configuration whole, stopping at the first that fails
 signoff: cells pending

@@ -49,19 +49,27 @@ def pin_regions(layout, cell, rules):
     return pins, left_over
 
 
-def macro_text(name, layout, cell, rules, directions, width):
-    """Return the LEF MACRO of one drawn row cell."""
+def port_use(port):
+    """Return a port's LEF USE, taking supplies of a block's own rows as power."""
+    if port.startswith("VDD_"):
+        return "POWER"
+    return USES.get(port, "SIGNAL")
+
+
+def macro_text(name, layout, cell, rules, directions, width, height=row.HEIGHT, block=False):
+    """Return the LEF MACRO of one drawn row cell, or of a block with its lower left at the origin."""
     pins, left_over = pin_regions(layout, cell, rules)
-    lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {um(width)} BY {um(row.HEIGHT)} ;", "  SYMMETRY X Y ;", f"  SITE {row.SITE_NAME} ;"]
+    lines = [f"MACRO {name}", f"  CLASS {'BLOCK' if block else 'CORE'} ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;", f"  SIZE {um(width)} BY {um(height)} ;", "  SYMMETRY X Y ;"]
+    if not block:
+        lines.append(f"  SITE {row.SITE_NAME} ;")
 
     # Write pins in the schematic's order
     for port, direction in directions.items():
         if port not in pins:
             raise AbstractError(f"{name}: port {port} has no label on metal")
-        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[direction]} ;",
-                  f"    USE {USES.get(port, 'SIGNAL')} ;"]
-        if port in USES:
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTIONS[direction]} ;", f"    USE {port_use(port)} ;"]
+        if port in USES and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal, region in pins[port]:
@@ -92,6 +100,15 @@ def header(command):
 
 def cell_lef(name, layout, cell, rules, directions, width, command):
     return "\n".join(header(command) + [macro_text(name, layout, cell, rules, directions, width), "", "END LIBRARY", ""])
+
+
+def block_lef(name, layout, cell, rules, directions, command):
+    """Return the LEF of a block drawn with its lower left at the origin."""
+    size = cell.bbox()
+    if size.left != 0 or size.bottom != 0:
+        raise AbstractError(f"{name}: the block's lower left is at {size.left}, {size.bottom} nm, not at the origin")
+    macro = macro_text(name, layout, cell, rules, directions, size.width(), size.height(), block=True)
+    return "\n".join(header(command) + [macro, "", "END LIBRARY", ""])
 
 
 def site_lef(command):

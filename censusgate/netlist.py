@@ -99,8 +99,8 @@ def parse_device(fields, where):
                   width=width // fingers, length=parse_length(params["l"], where), fingers=fingers)
 
 
-def read(path):
-    """Read one cell from a CDL file."""
+def read(path, row_cell=True):
+    """Read one cell from a CDL file, checked as a row cell unless told it is a block."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
@@ -153,21 +153,38 @@ def read(path):
 
     if cell is None or not ended:
         raise NetlistError(f"{path}: no complete .SUBCKT")
-    check(cell)
+    if row_cell:
+        check(cell)
+    else:
+        check_ports(cell)
     return cell
+
+
+def read_ports(path):
+    """Read a block's CDL for its ports and their directions."""
+    return read(path, row_cell=False)
+
+
+def check_ports(cell):
+    """Stop on a port listed twice or without a direction."""
+    where = cell.path
+    if len(set(cell.ports)) != len(cell.ports):
+        raise NetlistError(f"{where}: a port is listed twice")
+    undirected = set(cell.ports) - set(cell.directions)
+    if undirected:
+        raise NetlistError(f"{where}: no PININFO direction for {sorted(undirected)}")
+    unknown = set(cell.directions) - set(cell.ports)
+    if unknown:
+        raise NetlistError(f"{where}: PININFO names {sorted(unknown)}, which are not ports")
 
 
 def check(cell):
     """Stop on a cell the generator cannot draw."""
     where = cell.path
-    if len(set(cell.ports)) != len(cell.ports):
-        raise NetlistError(f"{where}: a port is listed twice")
     missing = (SUPPLIES | BIAS_NETS) - set(cell.ports)
     if missing:
         raise NetlistError(f"{where}: every row cell has VDD, VSS, VGG and VBB; {sorted(missing)} missing")
-    undirected = set(cell.ports) - set(cell.directions)
-    if undirected:
-        raise NetlistError(f"{where}: no PININFO direction for {sorted(undirected)}")
+    check_ports(cell)
 
     # Check bulks and device names
     names = set()

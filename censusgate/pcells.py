@@ -164,6 +164,144 @@ def draw_tap(layout, cell, rules, kind, sites):
     return margin, length, columns
 
 
+def tie_width(rules):
+    """Return the Activ width of a tie that holds one column of contacts."""
+    return rules.Cnt_a + 2 * rules.Cnt_c
+
+
+def area_side(area, side):
+    """Return the least grid length that gives a rectangle of one known side its area."""
+    return kit_rules.GRID_NM * -(-area // (side * kit_rules.GRID_NM))
+
+
+def tie_length(rules, height, implant):
+    """Return the least Activ length of a tie whose Activ and implant meet their areas."""
+    length = max(tie_width(rules), area_side(rules.Act_d, height))
+    if implant:
+        enclosure = 2 * rules.pSD_c1
+        length = max(length, area_side(rules.pSD_k, height + enclosure) - enclosure)
+    return length
+
+
+def tie_contacts(rules, length):
+    """Return the lower edges of the contacts along a tie of a given length."""
+    room = length - 2 * rules.Cnt_c - rules.Cnt_a
+    if room < 0:
+        raise DeviceError(f"a tie of {length} nm cannot hold a contact")
+    count = room // (rules.Cnt_a + rules.Cnt_b) + 1
+    span = count * rules.Cnt_a + (count - 1) * rules.Cnt_b
+    first = (length - span) // 2
+    first -= first % kit_rules.GRID_NM
+    return [first + index * (rules.Cnt_a + rules.Cnt_b) for index in range(count)]
+
+
+class IsolatedGeometry:
+    """Shapes of an nMOS in an isolated PWell, in nm from the device's Activ lower left."""
+
+    def __init__(self, rules, width, length, gates, ring):
+        self.rules = rules
+        self.device = MosGeometry(rules, width, length, gates)
+        self.ring = ring
+        if not kit_rules.on_grid(ring):
+            raise DeviceError(f"ring width {ring} nm is off the {kit_rules.GRID_NM} nm grid")
+        if ring < self.least_ring(rules):
+            raise DeviceError(f"ring width {ring} nm is under the least {self.least_ring(rules)} nm "
+                              f"that reaches past the nBuLay and holds a ring tie")
+
+    @staticmethod
+    def nbulay_enclosure(rules):
+        """Return the nBuLay past the isolated Activ, so that the NWell-nBuLay ring is wide enough."""
+        return max(rules.nmosi_b, rules.nmosi_c + rules.nmosi_d)
+
+    @staticmethod
+    def least_ring(rules):
+        """Return the least NWell ring that covers the nBuLay's edge and holds a ring tie."""
+        return max(rules.NW_a, IsolatedGeometry.nbulay_enclosure(rules) - rules.nmosi_c,
+                   tie_width(rules) + 2 * rules.NW_e)
+
+    def tap_gap(self):
+        """Return the space from the PWell tie's Activ to the device's Activ."""
+        rules = self.rules
+        metal = max(rules.M1_a, rules.Cnt_a)
+        tie_metal_right = kit_rules.half(tie_width(rules)) + kit_rules.half(metal)
+        device_metal_left = self.device.column_centre(0) - kit_rules.half_down(metal)
+        return max(rules.Act_b, rules.pSD_c1 + rules.pSD_d,
+                   rules.pSD_j + rules.pSD_c1 - self.device.gate_left(0),
+                   rules.M1_b + tie_metal_right - tie_width(rules) - device_metal_left)
+
+    def tap_box(self):
+        """Return the PWell tie's Activ, left of the device and as tall as it."""
+        right = -self.tap_gap()
+        return box(right - tie_length(self.rules, self.device.width, "pSD"), 0, right, self.device.width)
+
+    def isolated_box(self):
+        """Return the box around every Activ in the isolated PWell."""
+        return self.tap_box() + box(0, 0, self.device.extent, self.device.width)
+
+    def hole(self):
+        """Return the inner edge of the NWell ring."""
+        return self.isolated_box().enlarged(self.rules.nmosi_c, self.rules.nmosi_c)
+
+    def outer(self):
+        return self.hole().enlarged(self.ring, self.ring)
+
+    def nbulay(self):
+        enclosure = self.nbulay_enclosure(self.rules)
+        return self.isolated_box().enlarged(enclosure, enclosure)
+
+    def ring_tie_box(self):
+        """Return the ring tie's Activ, in the middle of the ring's left side."""
+        hole = self.hole()
+        centre = hole.left - kit_rules.half_down(self.ring)
+        left = centre - kit_rules.half_down(tie_width(self.rules))
+        return box(left, hole.bottom, left + tie_width(self.rules), hole.top)
+
+
+def draw_tie(shapes, rules, activ, implant):
+    """Draw a tie's Activ, a row of contacts along its long side and Metal1 of Metal1 area over them."""
+    shapes("Activ").insert(activ)
+    vertical = activ.height() >= activ.width()
+    length, side = (activ.height(), activ.width()) if vertical else (activ.width(), activ.height())
+    edges = tie_contacts(rules, length)
+    centre = activ.center().x if vertical else activ.center().y
+    low, high = kit_rules.span(centre, rules.Cnt_a)
+    for edge in edges:
+        start = (activ.bottom if vertical else activ.left) + edge
+        shapes("Cont").insert(box(low, start, high, start + rules.Cnt_a) if vertical
+                              else box(start, low, start + rules.Cnt_a, high))
+
+    # Widen the Metal1 across the tie until it meets the Metal1 area
+    first = (activ.bottom if vertical else activ.left) + edges[0] - rules.M1_c1
+    last = (activ.bottom if vertical else activ.left) + edges[-1] + rules.Cnt_a + rules.M1_c1
+    across = max(rules.M1_a, rules.Cnt_a, area_side(rules.M1_d, last - first))
+    across += across % (2 * kit_rules.GRID_NM)
+    low, high = kit_rules.span(centre, across)
+    shapes("Metal1").insert(box(low, first, high, last) if vertical else box(first, low, last, high))
+    if implant:
+        shapes(implant).insert(activ.enlarged(rules.pSD_c1, rules.pSD_c1))
+
+
+def draw_isolated_nmos(layout, cell, rules, width, length, gates, ring, ring_tie=True):
+    """Draw an nMOS in an isolated PWell with its PWell tie, nBuLay and NWell ring."""
+    geometry = IsolatedGeometry(rules, width, length, gates, ring)
+    layer = {name: layout.layer(*numbers) for name, numbers in rules.layers.items()}
+    shapes = lambda name: cell.shapes(layer[name])
+
+    # Draw the device and the PWell tie beside it
+    draw_mos(layout, cell, rules, "n", width, length, gates)
+    draw_tie(shapes, rules, geometry.tap_box(), "pSD")
+
+    # Draw the nBuLay and the NWell ring around both
+    shapes("nBuLay").insert(geometry.nbulay())
+    ring = db.Region(geometry.outer()) - db.Region(geometry.hole())
+    shapes("NWell").insert(ring)
+
+    # Tie the ring where it is not joined to a row's NWell
+    if ring_tie:
+        draw_tie(shapes, rules, geometry.ring_tie_box(), None)
+    return geometry
+
+
 class UnitMos(db.PCellDeclarationHelper):
     """A straight-gate MOS of one or more fingers."""
 
@@ -201,6 +339,27 @@ class Tap(db.PCellDeclarationHelper):
         draw_tap(self.layout, self.cell, self.rules, self.kind, self.sites)
 
 
+class IsolatedNmos(db.PCellDeclarationHelper):
+    """An nMOS in an isolated PWell, with its PWell tie and an NWell ring on nBuLay."""
+
+    def __init__(self, rules):
+        super().__init__()
+        self.rules = rules
+        least_ring = IsolatedGeometry.least_ring(rules) / 1000.0
+        self.param("w", self.TypeDouble, "Width (um)", default=0.5)
+        self.param("l", self.TypeDouble, "Length (um)", default=5.0)
+        self.param("gates", self.TypeInt, "Gates", default=1)
+        self.param("ring", self.TypeDouble, "Ring width (um)", default=least_ring)
+        self.param("ring_tie", self.TypeBoolean, "Ring tie", default=True)
+
+    def display_text_impl(self):
+        return f"isolated_nmos {self.w}/{self.l} x{self.gates} ring {self.ring}"
+
+    def produce_impl(self):
+        draw_isolated_nmos(self.layout, self.cell, self.rules, to_nm(self.w), to_nm(self.l), self.gates,
+                           to_nm(self.ring), self.ring_tie)
+
+
 class CensusgateLibrary(db.Library):
     """The censusgate PCell library."""
 
@@ -208,6 +367,7 @@ class CensusgateLibrary(db.Library):
         self.description = "censusgate subthreshold threshold-logic devices"
         self.layout().register_pcell("unit_mos", UnitMos(rules))
         self.layout().register_pcell("tap", Tap(rules))
+        self.layout().register_pcell("isolated_nmos", IsolatedNmos(rules))
         self.register(LIBRARY_NAME)
 
 

@@ -14,10 +14,12 @@ NEEDED = {
     "Act_a": "Activ width",
     "Act_b": "Activ space",
     "Act_c": "Activ extension past the gate",
+    "Act_d": "Activ area (kept in nm2)",
     "Gat_a": "GatPoly width",
     "Gat_b": "GatPoly space",
     "Gat_c": "GatPoly extension past Activ",
     "Gat_d": "GatPoly space to Activ",
+    "Gat_e": "GatPoly area (kept in nm2)",
     "Cnt_a": "Cont size",
     "Cnt_b": "Cont space",
     "Cnt_c": "Activ enclosure of Cont",
@@ -33,12 +35,14 @@ NEEDED = {
     "Mn_b": "Metal2 space",
     "Mn_c": "Metal2 enclosure of Via1",
     "Mn_c1": "Metal2 endcap enclosure of Via1",
+    "Mn_d": "Metal2 area (kept in nm2)",
     "V1_a": "Via1 size",
     "V1_b": "Via1 space",
     "V1_c": "Metal1 enclosure of Via1",
     "V1_c1": "Metal1 endcap enclosure of Via1",
     "NW_a": "NWell width",
     "NW_b": "NWell space",
+    "NW_b1": "PWell width between NWell regions of different nets",
     "NW_c": "NWell enclosure of P+Activ",
     "NW_d": "NWell space to N+Activ",
     "NW_e": "NWell enclosure of an NWell tie",
@@ -51,6 +55,15 @@ NEEDED = {
     "pSD_d1": "pSD space to N+Activ in NWell",
     "pSD_i": "pSD enclosure of a PFET gate",
     "pSD_j": "pSD space to an NFET gate",
+    "pSD_k": "pSD area (kept in nm2)",
+    "NBL_a": "nBuLay width",
+    "NBL_b": "nBuLay space of one net",
+    "NBL_c": "PWell width between nBuLay regions of different nets",
+    "NBL_e": "nBuLay space to unrelated N+Activ",
+    "NBL_f": "nBuLay space to an unrelated substrate tie",
+    "nmosi_b": "nBuLay enclosure of Activ in an isolated PWell",
+    "nmosi_c": "NWell space to Activ in an isolated PWell",
+    "nmosi_d": "NWell-nBuLay ring width around an isolated PWell",
 }
 
 # Layers the generator draws, by the kit's layer-properties names
@@ -74,7 +87,7 @@ LAYERS = {
 
 
 # Rules that are areas rather than lengths
-AREAS = {"M1_d"}
+AREAS = {"Act_d", "Gat_e", "M1_d", "Mn_d", "pSD_k"}
 
 
 class RuleError(Exception):

@@ -6,7 +6,7 @@ from ortools.sat.python import cp_model
 
 from censusgate import template as row
 from censusgate.netlist import SUPPLIES
-from censusgate.pcells import MosGeometry
+from censusgate.pcells import IsolatedGeometry, MosGeometry
 from censusgate.rules import GRID_NM, half, half_down
 
 CONFLICT_LIMIT = 200000
@@ -57,6 +57,29 @@ class Placement:
     status: str = ""
 
 
+@dataclass(frozen=True)
+class IsolatedStack:
+    """Heights of an isolated unit nMOS in a row, from the VSS edge up, in nm."""
+
+    nbulay_bottom: int
+    activ_bottom: int
+    activ_top: int
+    well_edge: int
+    nbulay_top: int
+
+
+def isolated_stack(rules, n_bottom, width=row.ISOLATED_UNIT_WIDTH):
+    """Stack an isolated unit nMOS above the VSS edge, clear of whatever the row below puts there."""
+
+    # Keep the nBuLay from the facing row's nBuLay, NWell ring and nMOS across the VSS edge
+    nbulay_bottom = max(half(rules.NBL_c), half(rules.NBL_b), half(rules.NW_b1),
+                        rules.NBL_e - n_bottom, rules.NW_d - n_bottom)
+    activ_bottom = nbulay_bottom + IsolatedGeometry.nbulay_enclosure(rules)
+    activ_top = activ_bottom + width
+    return IsolatedStack(nbulay_bottom, activ_bottom, activ_top, activ_top + rules.nmosi_c,
+                         activ_top + IsolatedGeometry.nbulay_enclosure(rules))
+
+
 class RowGeometry:
     """Vertical positions shared by every cell, derived from the rules."""
 
@@ -70,8 +93,9 @@ class RowGeometry:
         self.n_bottom = rail + rules.M1_b - strip_inset
         self.p_top = row.HEIGHT - max(rail + rules.M1_b - strip_inset, rules.pSD_i)
 
-        # Split the row between substrate and NWell
-        self.well_edge = row.HEIGHT // 2
+        # Split the row between substrate and NWell, high enough for an isolated unit nMOS below
+        self.isolated = isolated_stack(rules, self.n_bottom)
+        self.well_edge = max(row.HEIGHT // 2, self.isolated.well_edge)
         self.n_limit = self.well_edge - rules.NW_d
         self.p_limit = self.well_edge + max(rules.NW_c, rules.pSD_c)
 

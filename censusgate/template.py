@@ -18,6 +18,10 @@ VBB_TRACK = TRACK_COUNT - 1
 BIAS_WIDTH = 200
 WIRE_WIDTH = 160
 
+# Hold in one row the unit nMOS of the majority gates in an isolated PWell, as MAJ3B_1 draws it.
+# The width is the unit's of the corner bench; a change of unit regenerates the library.
+ISOLATED_UNIT_WIDTH = 500
+
 
 class TemplateError(Exception):
     """The rule table and the template do not fit together."""

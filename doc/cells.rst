@@ -19,13 +19,22 @@ VGG line                Metal2, 0.20 um wide, on Metal1 track 1, across the cell
 VBB line                Metal2, 0.20 um wide, on Metal1 track 13, across the cell
 Metal2 tracks           vertical, 0.48 um pitch, 0.24 um offset
 signal pins             Metal1, on tracks 3 to 11, each with a Via1 landing on a Metal2 track
-NWell and pSD           the upper half, from 2.94 um up
+NWell and pSD           the upper part, from 3.73 um up (see below)
 boundary                prBoundary, boundary purpose, equal to the LEF size
 ======================  =====================================================
 
 The generator derives the usable tracks from the kit's rules instead of taking them as fixed. A Metal1 wire is allowed on a track when it keeps the Metal1 space M1.b from both rails, which holds for tracks 1 to 13. A Via1 is allowed on tracks 2 to 12, where its Metal2 pad, stretched along the row, keeps the Metal2 space from VGG and VBB. Pins go only on tracks 3 to 11, where the router may turn that pad either way. The tests change a rule and check that the track lists move with it.
 
 The cells have no ties of their own. The TAP cell ties NWell to VDD and the substrate to VSS.
+
+The well edge and the isolated unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MAJ3B_1 draws its nMOS in an isolated PWell, so the unit nMOS of the majority gates must fit in one row together with its nBuLay and NWell ring. The template keeps 14 tracks and raises the NWell edge instead. The generator derives the edge from the rule table and the unit's width, 0.5 um, and draws every row cell with it.
+
+Stacked from the VSS edge, the nBuLay keeps half of NBL.c from the nBuLay of a facing row, whose VDD may be another net. The unit's Activ sits nmosi.b above the nBuLay's edge, and the row's NWell starts nmosi.c above the Activ, so that the row's NWell closes the ring at the top. The nMOS row of an ordinary cell then holds devices up to 3.12 um wide, and the pMOS row up to 1.54 um.
+
+``make cells`` draws this stack twice in the sample block, in two rows that face each other across one VSS rail, and measures it on the drawing. The measured heights are in ``doc/isolated_fit.txt``, which ``make views`` copies from the build and a test compares with a fresh drawing. signoff's drc check runs the kit's decks on the block, so the two facing units are held to NBL.c, nmosi.b, nmosi.c and nmosi.d there.
 
 Cells
 -----
@@ -77,6 +86,32 @@ How the generator draws a cell
 4. ``censusgate/lef.py`` writes ``build/lef/NAME.lef`` from the drawn layout. Each port's pin is the metal its label touches, and the rest of the metal goes under OBS.
 
 Every length the generator uses comes from ``censusgate/rules.py``, which reads the kit's techParams and, for rules that file lacks, the DRC deck's default values, rounds each rule up to the 5 nm grid and stops on a missing file, a missing rule or a value that is not a positive number. The layer numbers come from the kit's layer properties, by the layer's name.
+
+PCell library
+-------------
+
+The KLayout library ``censusgate`` holds three PCells. Each draws from the rule table, with its Activ's lower left at the origin.
+
+=============  ==================================================  ==========================================================
+PCell          parameters                                          draws
+=============  ==================================================  ==========================================================
+unit_mos       type (n or p), w, l, gates, left and right contact  Activ, straight GatPoly, contacts and Metal1 strips, with
+                                                                   pSD and NWell for a pMOS
+tap            kind (ntap or ptap), width in sites                 a tie of Activ, contacts and Metal1, with pSD or NWell
+isolated_nmos  w, l, gates, ring width, ring tie (bool)            an nMOS and a PWell tie beside it, inside nBuLay and an
+                                                                   NWell ring, with an optional NWell tie in the ring
+=============  ==================================================  ==========================================================
+
+The isolated nMOS puts its PWell tie left of the device, as tall as the device and long enough for the Activ and pSD areas. Its nBuLay encloses both by nmosi.b, and the NWell ring starts nmosi.c from them. The least ring, 0.85 um, reaches the nBuLay's edge and holds a ring tie. In a row you leave the ring tie out, because the row's NWell closes the ring and the TAP cells tie it.
+
+The sample block
+~~~~~~~~~~~~~~~~
+
+``PCELL_SAMPLES`` is a block (LEF CLASS BLOCK) that places each PCell at its smallest size and at a large one, together with the two facing rows of the row fit. The smallest MOS is 0.3 um by 0.13 um with one gate, and the large one has four gates of 2 um by 4 um. Each MOS has its own gate, drain and source ports, its gates joined by a poly bar with a contact, and each isolated nMOS has its PWell tie and its ring as ports. ``cells/PCELL_SAMPLES.cdl`` is its hand-written schematic.
+
+signoff runs drc, lvs, pex and lef on the block. It has no logic, so a bench stands in. ``benches/pcell_samples/on_off.sp`` drives one copy with every gate on and one with every gate off, and a row of ``signoff/central.toml`` asks at least 10 for each device's on current over its off current at each corner. A cut gate or a shorted channel gives about 1. The lowest ratio is 123, for the isolated units of the row fit at ff_125 (``signoff sim signoff/central.toml pcell_samples --corner ff_125``).
+
+Magic's extraction keeps the isolated PWell apart from the substrate, so each isolated nMOS is compared with its own body net. The kit's KLayout LVS was not run on the block, because signoff's lvs serves it.
 
 What the generator does not draw yet
 ------------------------------------

@@ -1,12 +1,136 @@
 Design review
 =============
 
-This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. The table of the first review's findings, DR1 to DR11, is not written yet and stands in ``signoff/pending`` as ``censusgate:todo:design_review``.
+This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. It has three sections. The first review of the plan gives findings DR1 to DR11, the second review gives five numbered cases, and the third review gives findings DR12 to DR16.
+
+First review of the plan
+------------------------
+
+The eleven findings below were found by reading the plan before any design work began. The review of the plan gives each with its hand calculation, and the plan now carries every fix. Each finding was held against the project as it stands.
+
+Under "Covered by", a test is named by its file and function. Each named test was read to see that it tests the case, and each passed when this table was written. A signoff check is named from ``signoff/central.toml`` and from signoff's own list of checks. Signoff was not run for this table. A finding whose part is not built yet keeps a row in ``signoff/pending`` until its test or run exists.
+
+DR1. Metal1 tracks next to the rails broke the kit's spacing rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A wire on track 1 sat closer to a wide VSS rail than the Metal1 space allows. A Via1 on track 2 with its Metal2 pad stretched across the row came too close to the VGG line.
+
+* Severity: serious.
+* Fix: the rails are 0.28 um wide, which keeps a minimum wire on track 1 clear of the rail and keeps the rail under the width where the wide-line space starts. VGG and VBB run on Metal2 over tracks 1 and 13. A Via1 sits only on tracks 2 to 12, with its Metal2 pad stretched along the row, and pins for the router lie on tracks 3 to 11. ``censusgate/template.py`` derives these track lists from the rule table, as the section The row template of the Row cells page describes.
+* Covered by:
+
+  - In ``tests/test_template.py``, ``test_metal1_tracks_from_the_kit``, ``test_via_tracks_from_the_kit`` and ``test_pin_tracks_from_the_kit`` derive the three track lists from the kit's rules. ``test_metal1_space_just_kept_by_the_outer_tracks`` and ``test_wider_metal1_space_drops_the_outer_tracks`` set the Metal1 space just at and just past what the outer tracks keep. ``test_metal2_space_just_kept_by_track_3`` and ``test_wider_metal2_space_takes_pin_status_from_track_3`` do the same for the Metal2 space to VGG and VBB. ``test_check_refuses_rails_at_or_above_the_wide_line_width`` and ``test_check_passes_rails_just_under_the_wide_line_width`` hold the rail width against the wide-line rule.
+  - In ``tests/test_solver.py``, ``test_inverter_pins_on_pin_tracks`` finds INV_1's pins on the pin tracks.
+  - In ``tests/test_build.py``, ``test_bias_pins_are_full_width_metal2`` finds VGG and VBB in INV_1's LEF as Metal2 across the whole cell on their tracks.
+  - In ``tests/test_faults.py``, ``test_rail_space_patch_changes_the_drawn_cell`` builds INV_1 with the nMOS contact strips one grid step closer to VSS and finds the Metal1 space broken there, while the clean cell keeps it. ``signoff/central.toml`` plants the same patch as the fault ``solver_rail_space``, which signoff's drc check must catch.
+  - Signoff's drc and abutment checks run on each of the six row cells that ``signoff/central.toml`` lists.
+
+* Pending: the solver draws no Metal2 wiring yet, so its model keeps wires from the rails and pins on tracks clear of VGG and VBB, but holds no Metal2 wire against VGG or VBB. A cell that needs such a wire stops with a message. ``censusgate:todo:solver_metal2``.
+
+DR2. No ff corner, although ff hot is the limiting case
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff 125 C VGG is small, and an output inverter of unit devices switches near half of VGG. The low sum-line level of MAJ9 with five inputs high then lies on the wrong side of it. At such a low VGG the diode-connected monitor also leaves saturation while the threshold devices stay saturated, which takes r out of the MAJ5 and MAJ9 windows.
+
+* Severity: serious.
+* Fix: ff_125 is a corner in CI. A specification row holds VGG at least 4 kT/q at every corner, and the unit W/L is chosen to meet it. The output inverter is skewed for the levels at ff 125 C. The section The gate of the plan gives the first DC simulation with ideal bias that set the skew at about 16 in current. That simulation was not repeated for this table.
+* Covered by: the sum-line margin row and the VGG floor row at ff_125. Neither is built yet, because MAJ3_1 does not exist. What exists now is the ff_125 corner in ``signoff/corners.toml``, which ``signoff/central.toml`` includes, so signoff's logic check of the row cells runs at ff_125 as well. In ``tests/test_corners.py``, ``test_floor_either_side`` puts a voltage just above and just below the floor at 27 C and at 125 C. The corner study (``python -m censusgate.corners --study``) reports VGG above the floor at ff_125 with ideal sources, but it does not gate.
+* Pending: ``censusgate:todo:spec:sum_line_margin`` and ``censusgate:todo:spec:vgg_floor``, with the output inverter in ``censusgate:todo:MAJ3_1``.
+
+DR3. Regulation limits in millivolts allowed current errors the gates cannot absorb
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A VGG 10 mV high at tt 27 C, which the plan's millivolt row allowed, gives about a third more threshold current, and MAJ3 then decides a single input high as 1. At ss -40 C an error of the same size in VDD moves r far enough to break the MAJ9 window.
+
+* Severity: serious.
+* Fix: BIASGEN makes VGG from the pMOS monitor's own current through a replica, so an error in VDD moves the input current and the threshold current together and r stays matched. The specification states the bias in current, with I0 within 5% of Iref, and derives each millivolt limit from it at each corner. Every row that involves BIASGEN runs at both ends of the VDDX range, with no rail load and with full load, as the section Rows of the Specification page states.
+* Covered by: the I0 tracking, threshold ratio and target bias rows with BIASGEN in the bench. None is built yet, because BIASGEN does not exist. The derivation of the millivolt limits from current exists. In ``tests/test_corners.py``, ``test_pmos_limit_steps_against_second_simulation`` and ``test_nmos_limit_steps_against_second_simulation`` drive a unit device at each derived step in a second simulation and find the stated share of Iref. ``test_derived_limits_take_the_tighter_side`` gives unequal steps in both orders, and ``test_derived_limits_against_hand_calculation`` compares the limits with a hand calculation.
+* Pending: ``censusgate:todo:spec:i0_tracking``, ``censusgate:todo:spec:threshold_ratio`` and ``censusgate:todo:spec:target_bias``, with BIASGEN as ``censusgate:todo:BIASGEN``.
+
+DR4. Corner values copied from BIASGEN made the regulation row unable to fail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make corners`` wrote BIASGEN's own outputs into the limits file as each corner's VDD and VGG, and the regulation row then compared BIASGEN with those same numbers. The difference was zero whatever BIASGEN did. A locked limits file would also have failed CI at the next change of a printed digit.
+
+* Severity: serious.
+* Fix: the target bias comes from a bench of the unit devices with ideal sources at Iref. A developer runs ``make corners``, which writes ``signoff/corners.toml``, and the file is committed. CI never rewrites it, and a test rebuilds it and compares. Fault entries and paths stay in the configuration, so the limits file holds only numbers of the specification and can be locked. ``make corners`` runs before ``make lib``.
+* Covered by: in ``tests/test_corners.py``, ``test_corners_file_rebuilds`` runs ``python -m censusgate.corners --check``, which rebuilds the corners in a temporary folder, writes nothing and compares them with the committed file. ``test_rebuild_tolerance_either_side`` puts a rebuilt VDD just inside and just past the tolerance, in both orders. ``signoff/censusgate.limits.toml`` holds only the kind and the kit so far, and the fault entry and paths are in ``signoff/central.toml``. The planted BIASGEN mirror fault, which must fail the target bias row, is not built yet, because BIASGEN does not exist. DR14 below made it wider.
+* Pending: ``censusgate:todo:fault:biasgen_mirror`` and ``censusgate:todo:spec:target_bias``. ``make lib`` does not exist yet, and its place after ``make corners`` comes with the characteriser, pending as ``central:liberty``.
+
+DR5. Single small devices could not hold the ratio windows under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MAJ3 with a small input pMOS and monitors of a single unit keeps a margin of only about 2 sigma with one input high. A set of fixed-seed mismatch samples then passes whole only about one time in ten, and for MAJ9 almost never. The monitors alone cause most of the spread of r.
+
+* Severity: serious.
+* Fix: each gate's unit device is sized for 4 sigma of the kit's local mismatch, with half-unit fingers for fractional counts and one W/L shared with the monitors. The section The gate of the plan gives the least unit area of each majority gate. Each monitor and mirror is a common-centroid array of 64 units, connected as DR15 below describes.
+* Covered by: the sum-line margin row under mismatch, 30 fixed-seed samples with BIASGEN in the bench for each majority gate, and the threshold ratio row. Neither is built yet, because MAJ3_1 and BIASGEN do not exist, and MAJ5_1 and MAJ9_1 belong to release 2. The corner bench already uses a unit of 0.5 um by 5 um, the 2.5 um2 that MAJ3 asks for, but no test checks a gate's unit area yet.
+* Pending: ``censusgate:todo:spec:sum_line_mismatch`` and ``censusgate:todo:spec:threshold_ratio``, with the gates as ``censusgate:todo:MAJ3_1``, ``censusgate:todo:MAJ5_1`` and ``censusgate:todo:MAJ9_1``, and the arrays as ``censusgate:todo:BIASGEN`` and ``censusgate:todo:review3:monitor_strings``.
+
+DR6. The routed block could not pass the place stage without a buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenROAD-flow-scripts always runs repair_design in its place stage, and repair_design stops with RSZ-0022 when no Liberty cell is a buffer. Release 1 has no buffer, so the block would stop there.
+
+* Severity: serious.
+* Fix: the project's own OpenROAD Tcl script places and routes the block from a structural netlist, with no resizer, buffering or clock tree.
+* Covered by: signoff's routed check of the central configuration in CI. It is not built yet, because the routed block needs BIASGEN and the cells of release 1, and ``signoff/central.toml`` has no ``[routed]`` entry yet.
+* Pending: ``central:routed``.
+
+DR7. CI time on 2 cores overran
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's budget on 2 cores summed to 59 of the 60 minutes. It underrated how much slower a step run by a pool of workers is on 2 cores, and it held no work of release 2. A characterisation of the whole library with one ngspice run for each table point would take between 25 and 50 minutes on 2 cores by itself.
+
+* Severity: serious.
+* Fix: budgets come from measured run times. Many table points run in one ngspice process, and both edges share one transient. Each release keeps part of the hour spare on 2 cores, as DR12 below states. Configurations run in stages, the central one first, and CI stops at the first that fails.
+* Covered by: a measured CI run on 8 cores and one restricted to 2 cores, with step times reported at each release. The whole run cannot be measured yet, because the characteriser, BIASGEN and the routed block do not exist. Only the central configuration exists so far, so there is no later stage to stop.
+* Pending: ``censusgate:todo:ci_times`` and ``censusgate:todo:review3:ci_budget``.
+
+DR8. VGG is a shared high-impedance node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When many sum lines switch together, each threshold device kicks VGG through its gate-drain capacitance. Six of them together can push MAJ9 out of its window for longer than a gate delay. Liberty, made with an ideal VGG source, cannot show it.
+
+* Severity: moderate.
+* Fix: cap_cmim decoupling on VGG and VBB, and a transient bench of the whole block driven by BIASGEN. DR16 below turned the row's limit from a bare millivolt figure into a share of the threshold current at every gating corner.
+* Covered by: the VGG disturbance row. It is not built yet, because BIASGEN and the routed block do not exist. The derivation of its limit exists. In ``tests/test_corners.py``, ``test_nmos_limit_steps_against_second_simulation`` drives the unit nMOS at the derived step up and down and finds the stated share of Iref.
+* Pending: ``censusgate:todo:spec:vgg_disturbance`` and ``censusgate:todo:review3:vgg_disturbance``.
+
+DR9. Release 1 could never be tagged while rows of release 2 stood in the pending list
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every part of release 1 could pass while the list still held MAJ5_1, MAJ9_1 and the adders, so no tag could be cut for release 1.
+
+* Severity: moderate.
+* Fix: releases 1 and 2 are milestones, and a tag is cut only when the list is empty. Rows for parts not built use the project's own keys, under ``censusgate:todo:``, so signoff does not take them for its own rows under which nothing fails.
+* Covered by: the pending list that CI prints. ``make pending`` prints every open row, and ``make`` runs it before signoff. Signoff's verdict is SIGNOFF OPEN, not SIGNOFF PASS, while a row stands over a failure. ``signoff/pending`` holds every part not built under a ``censusgate:todo:`` key, and only signoff's own items under ``central:``. No release step and no test yet refuses a tag while a row stands.
+* Pending: ``censusgate:todo:review1:release_gate``.
+
+DR10. The full adder's second inverter was described as inverting CO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An inverter fed from CO gives NOT CO at the cell's output, not CO.
+
+* Severity: minor.
+* Fix: the second inverter is driven by NOT C and gives CO. The section Cells of the plan now says so.
+* Covered by: signoff's logic check of FA_1 at every corner of its configuration. It is not built yet, because FA_1 does not exist. ``cells/`` holds no schematic and no Verilog model of FA_1 yet.
+* Pending: ``censusgate:todo:FA_1``.
+
+DR11. Rising-input delays of the majority gates can approach zero at slow input slews
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inputs of a majority gate switch close to VSS, so at slow input slews a delay measured from the 50% point can turn negative. A Verilog specify delay cannot be negative.
+
+* Severity: minor.
+* Fix: the characterisation grid stays where delays are positive, and the characteriser refuses a negative delay.
+* Covered by: a test of the characteriser with a case just past zero, and signoff's liberty check, which holds each specify delay within the range of its Liberty tables. Neither exists yet, because the characteriser, the Liberty files and the Verilog specify delays are not built.
+* Pending: ``censusgate:todo:review1:negative_delay`` for the characteriser's test, with ``central:liberty`` and ``censusgate:todo:verilog_specify`` for the liberty check.
 
 Second review of the plan
 -------------------------
 
-The five cases below were found by reading the plan and the specification. Each was held against the project as it stands. A case whose part is not built yet has its rule written into ``doc/specification.rst`` and a row in ``signoff/pending``.
+The five cases below were found by reading the plan and the specification. Each was held against the project as it stands. A case whose part is not built yet has its rule written into the Specification page and a row in ``signoff/pending``.
 
 1. VDD transients can flip quiet gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -66,7 +190,7 @@ The case holds for the plan.
 Third review of the plan
 ------------------------
 
-The five cases below were found by reading the change that folded the second review into the plan. Each was held against the project as it stands. Its rule is in ``doc/specification.rst``, and each keeps a row in ``signoff/pending`` until the test or run that covers it exists.
+The five cases below were found by reading the change that folded the second review into the plan. Each was held against the project as it stands. Its rule is in the Specification page, and each keeps a row in ``signoff/pending`` until the test or run that covers it exists.
 
 DR12. The CI budget no longer fit on 2 cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -74,7 +198,7 @@ DR12. The CI budget no longer fit on 2 cores
 A fourth Liberty corner, logic at nine corners, spec rows at nine corners and eight BIASGEN transients a corner summed to about 57 minutes on 2 cores, against the 48 minutes that keep 20% of the hour spare. A step run by a pool of workers takes four times as long on 2 cores as on 8.
 
 * Severity: serious.
-* Fix: the budget of ``doc/specification.rst`` is costed step by step, each line with the method that holds it, to 45 minutes on 2 cores. A step that measures over its line changes its method before another corner or cell is added.
+* Fix: the budget in the section CI budget of the Specification page is costed step by step, each line with the method that holds it, to 45 minutes on 2 cores. A step that measures over its line changes its method before another corner or cell is added.
 * Covered by: measured CI step times on 8 cores and under ``taskset -c 0,1``, in the closing note of every issue that adds a step. Only the steps built so far (install, pytest, cells and signoff of six row cells) have been measured.
 * Pending: ``censusgate:todo:review3:ci_budget``.
 

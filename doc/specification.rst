@@ -142,4 +142,4 @@ The measured step times of each release are pending as ``censusgate:todo:ci_time
 Review cases
 ------------
 
-The rows for replica headroom and quiet gates, the start-up conditions, the gating at -40 C, the per-corner millivolt limits, the 20% mirror fault, the 8-by-8 monitor arrays and this budget come from the reviews of the plan. ``doc/design_review.rst`` gives each case with what was run for it.
+The rows for replica headroom and quiet gates, the start-up conditions, the gating at -40 C, the per-corner millivolt limits, the 20% mirror fault, the 8-by-8 monitor arrays and this budget come from the reviews of the plan. The Design review page gives each case with what was run for it.

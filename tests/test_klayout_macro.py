@@ -15,6 +15,8 @@ library = db.Library.library_by_name("censusgate")
 layout = db.Layout()
 cell = layout.create_cell("unit_mos", "censusgate", {"type": "p", "w": 0.5, "l": 5.0})
 print("library", library is not None, "cell", cell.bbox())
+isolated = layout.create_cell("isolated_nmos", "censusgate", {"w": 0.5, "l": 5.0, "gates": 2})
+print("isolated", isolated.bbox())
 """
 
 
@@ -28,3 +30,10 @@ def test_macro_registers_the_library_in_klayout(tmp_path):
                             env=environment, timeout=120)
     assert result.returncode == 0, result.stderr
     assert "library True cell (-310,-310;5990,810)" in result.stdout, result.stdout + result.stderr
+
+    # Expect the isolated nMOS the build draws
+    from censusgate.pcells import IsolatedGeometry
+    from censusgate.rules import load
+    rules = load()
+    outer = IsolatedGeometry(rules, 500, 5000, 2, IsolatedGeometry.least_ring(rules)).outer()
+    assert f"isolated {outer}" in result.stdout, result.stdout + result.stderr

@@ -12,7 +12,10 @@ CELLS = Path(__file__).parents[1] / "cells"
 CASES = Path(__file__).parent / "cases" / "netlist"
 
 
-@pytest.mark.parametrize("path", sorted(CELLS.glob("*.cdl")), ids=lambda path: path.stem)
+ROW_CELLS = sorted(path for path in CELLS.glob("*.cdl") if path.stem != "PCELL_SAMPLES")
+
+
+@pytest.mark.parametrize("path", ROW_CELLS, ids=lambda path: path.stem)
 def test_reads_every_library_cell(path):
     cell = netlist.read(path)
     assert cell.name == path.stem

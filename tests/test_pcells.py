@@ -80,7 +80,7 @@ def expected_tap(rules, kind, sites):
 def test_import_registers_the_library():
     library = db.Library.library_by_name("censusgate")
     assert library is not None
-    assert sorted(library.layout().pcell_names()) == ["tap", "unit_mos"]
+    assert sorted(library.layout().pcell_names()) == ["isolated_nmos", "tap", "unit_mos"]
 
 
 def test_register_again_returns_the_same_library():

@@ -56,14 +56,20 @@ def test_inverter_columns_carry_their_nets(inverter):
 
 def test_device_wider_than_its_row(rules):
     cell = netlist.read(CASES / "wide_nmos.cdl")
-    with pytest.raises(SolveError, match="WIDE_NMOS: MN0 is 3000 nm wide, the nMOS row holds 2330 nm"):
+    with pytest.raises(SolveError, match="WIDE_NMOS: MN0 is 3200 nm wide, the nMOS row holds 3120 nm"):
+        solver.solve(cell, rules)
+
+
+def test_pmos_wider_than_its_row(rules):
+    cell = netlist.read(CASES / "wide_pmos.cdl")
+    with pytest.raises(SolveError, match="WIDE_PMOS: MP0 is 1600 nm wide, the pMOS row holds 1540 nm"):
         solver.solve(cell, rules)
 
 
 def test_narrow_channel_leaves_one_track(rules):
     cell = netlist.read(CASES / "narrow_channel.cdl")
     geometry = RowGeometry(rules)
-    assert geometry.usable_tracks(cell.devices, geometry.wire_height, geometry.template.metal1_tracks()) == [7]
+    assert geometry.usable_tracks(cell.devices, geometry.wire_height, geometry.template.metal1_tracks()) == [9]
 
 
 def test_narrow_channel_is_infeasible(rules):

@@ -12,6 +12,8 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | LEF abstracts and the site | `lef/` (committed), `build/lef/` (fresh) | `make cells`, copied by `make views` |
 | target bias of each corner | `signoff/corners.toml` | `make corners` |
 | KLayout PCell library `censusgate` | `censusgate/pcells.py` | hand |
+| sample block of the PCells (GDS and LEF) | `build/gds/PCELL_SAMPLES.gds`, `lef/PCELL_SAMPLES.lef` | `make cells` |
+| heights of the isolated unit nMOS in a row | `doc/isolated_fit.txt` | `make cells`, copied by `make views` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
 
@@ -57,8 +59,8 @@ These targets serve while you work on the library.
 
 | target | does |
 |---|---|
-| `make cells` | draws every row cell into `build/gds` and `build/lef` |
-| `make views` | copies the freshly built LEF into `lef/`, for a commit |
+| `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
+| `make views` | copies the freshly built LEF into `lef/` and the row-fit report into `doc/`, for a commit |
 | `make corners` | recomputes `signoff/corners.toml` with ngspice; CI only compares it |
 | `make pending` | prints the open rows |
 
@@ -68,4 +70,4 @@ The cells sit in rows of the site `censusgate_site` (0.48 um by 5.88 um). The Me
 
 The cells have no well or substrate ties of their own. Place TAP cells along each row so that no transistor lies more than 20 um from a TAP, as the kit's latch-up rules LU.a and LU.b ask.
 
-To draw with the PCells in the KLayout application, start it with `KLAYOUT_PATH` naming the folder `klayout/tech` of this repository (after the kit's own folder, if you use its PCells too), and keep `PDK_ROOT` set. The autorun macro `klayout/tech/pymacros/censusgate.lym` puts the package on Python's path and imports `censusgate.pcells`, which registers the library `censusgate` with the PCells `unit_mos` and `tap`.
+To draw with the PCells in the KLayout application, start it with `KLAYOUT_PATH` naming the folder `klayout/tech` of this repository (after the kit's own folder, if you use its PCells too), and keep `PDK_ROOT` set. The autorun macro `klayout/tech/pymacros/censusgate.lym` puts the package on Python's path and imports `censusgate.pcells`, which registers the library `censusgate` with the PCells `unit_mos`, `tap` and `isolated_nmos`.
