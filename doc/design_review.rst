@@ -44,7 +44,7 @@ A VGG 10 mV high at tt 27 C, which the plan's millivolt row allowed, gives about
 
 * Severity: serious.
 * Fix: BIASGEN makes VGG from the pMOS monitor's own current through a replica, so an error in VDD moves the input current and the threshold current together and r stays matched. The specification states the bias in current, with I0 within 5% of Iref, and derives each millivolt limit from it at each corner. Every row that involves BIASGEN runs at both ends of the VDDX range, with no rail load and with full load, as the section Rows of the Specification page states.
-* Covered by: the I0 tracking, threshold ratio and target bias rows with BIASGEN in the bench. None is built yet, because BIASGEN does not exist. The derivation of the millivolt limits from current exists. In ``tests/test_corners.py``, ``test_pmos_limit_steps_against_second_simulation`` and ``test_nmos_limit_steps_against_second_simulation`` drive a unit device at each derived step in a second simulation and find the stated share of Iref. ``test_derived_limits_take_the_tighter_side`` gives unequal steps in both orders, and ``test_derived_limits_against_hand_calculation`` compares the limits with a hand calculation.
+* Covered by: the I0 tracking, threshold ratio and target bias rows with BIASGEN in the bench. None is built yet, because BIASGEN does not exist. The derivation of the millivolt limits from current exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives a unit device at each derived step in a second simulation and finds the stated share of Iref. ``test_derived_limits_take_the_tighter_side`` gives unequal steps in both orders, and ``test_derived_limits_against_hand_calculation`` compares the limits with a hand calculation.
 * Pending: ``censusgate:todo:spec:i0_tracking``, ``censusgate:todo:spec:threshold_ratio`` and ``censusgate:todo:spec:target_bias``, with BIASGEN as ``censusgate:todo:BIASGEN``.
 
 DR4. Corner values copied from BIASGEN made the regulation row unable to fail
@@ -94,7 +94,7 @@ When many sum lines switch together, each threshold device kicks VGG through its
 
 * Severity: moderate.
 * Fix: cap_cmim decoupling on VGG and VBB, and a transient bench of the whole block driven by BIASGEN. DR16 below turned the row's limit from a bare millivolt figure into a share of the threshold current at every gating corner.
-* Covered by: the VGG disturbance row. It is not built yet, because BIASGEN and the routed block do not exist. The derivation of its limit exists. In ``tests/test_corners.py``, ``test_nmos_limit_steps_against_second_simulation`` drives the unit nMOS at the derived step up and down and finds the stated share of Iref.
+* Covered by: the VGG disturbance row. It is not built yet, because BIASGEN and the routed block do not exist. The derivation of its limit exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives the unit nMOS at the derived step up and down and finds the stated share of Iref.
 * Pending: ``censusgate:todo:spec:vgg_disturbance`` and ``censusgate:todo:review3:vgg_disturbance``.
 
 DR9. Release 1 could never be tagged while rows of release 2 stood in the pending list

@@ -141,40 +141,25 @@ def test_bench_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
         corners.target_bias("tt", 27, tmp_path)
 
 
-@pytest.mark.parametrize("share, step_name", [
-    (1.05, "vdd_up5"), (0.95, "vdd_down5"), (0.90, "vdd_down10"),
+@pytest.mark.parametrize("device, share, step_name", [
+    ("pmos", 1.05, "vdd_up5"), ("pmos", 0.95, "vdd_down5"), ("pmos", 0.90, "vdd_down10"),
+    ("nmos", 1.05, "vgg_up5"), ("nmos", 0.95, "vgg_down5"), ("nmos", 1.02, "vgg_up2"), ("nmos", 0.98, "vgg_down2"),
 ])
-def test_pmos_limit_steps_against_second_simulation(tmp_path, share, step_name):
+def test_limit_steps_against_second_simulation(tmp_path, device, share, step_name):
     bias = corners.target_bias("tt", 27, tmp_path / "bias")
     step = getattr(bias, step_name)
-    moved = bias.vdd + step if share > 1 else bias.vdd - step
+    base = bias.vdd if device == "pmos" else bias.vgg
+    moved = base + step if share > 1 else base - step
 
-    # Drive the unit pMOS at the moved VDD and expect the share of Iref
+    # Drive the unit device at the moved voltage, the other at its bias, and expect the share of Iref
+    voltages = {"@vdd@": bias.vdd, "@vdd_below@": bias.vdd, "@vgg@": bias.vgg, "@vgg_below@": bias.vgg}
+    voltages["@vdd@" if device == "pmos" else "@vgg@"] = moved
     deck = (CASES / "unit_current.sp").read_text()
-    for placeholder, voltage in (
-        ("@vdd@", moved), ("@vdd_below@", bias.vdd), ("@vgg@", bias.vgg), ("@vgg_below@", bias.vgg),
-    ):
+    for placeholder, voltage in voltages.items():
         deck = deck.replace(placeholder, f"{voltage:.7f}")
-    currents = corners.run_deck(deck, tmp_path / "currents", ("pmos_at_vdd",))
-    assert currents["pmos_at_vdd"] == pytest.approx(share * IREF, rel=0.002)
-
-
-@pytest.mark.parametrize("share, step_name", [
-    (1.05, "vgg_up5"), (0.95, "vgg_down5"), (1.02, "vgg_up2"), (0.98, "vgg_down2"),
-])
-def test_nmos_limit_steps_against_second_simulation(tmp_path, share, step_name):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
-    step = getattr(bias, step_name)
-    moved = bias.vgg + step if share > 1 else bias.vgg - step
-
-    # Drive the diode-connected unit nMOS at the moved VGG and expect the share of Iref
-    deck = (CASES / "unit_current.sp").read_text()
-    for placeholder, voltage in (
-        ("@vdd@", bias.vdd), ("@vdd_below@", bias.vdd), ("@vgg@", moved), ("@vgg_below@", bias.vgg),
-    ):
-        deck = deck.replace(placeholder, f"{voltage:.7f}")
-    currents = corners.run_deck(deck, tmp_path / "currents", ("nmos_at_vgg",))
-    assert currents["nmos_at_vgg"] == pytest.approx(share * IREF, rel=0.002)
+    name = "pmos_at_vdd" if device == "pmos" else "nmos_at_vgg"
+    currents = corners.run_deck(deck, tmp_path / "currents", (name,))
+    assert currents[name] == pytest.approx(share * IREF, rel=0.002)
 
 
 def test_derived_limits_against_hand_calculation():
