@@ -141,8 +141,31 @@ def draw_cell(cell, placement, rules):
         if net in placement.access:
             canvas.pin("Metal1", net, wire, placement.access[net], y)
 
+    # Drop each bias net's wire to its Metal2 line through a Via1
+    for net, x in placement.drops.items():
+        draw_drop(canvas, geometry, x, row.track_y(placement.tracks[net]), net)
+
     canvas.cell.flatten(True)
     return canvas
+
+
+def draw_drop(canvas, geometry, x, y, net):
+    """Join a wire at (x, y) to the VGG or VBB line with a Via1 and a vertical Metal2."""
+    rules = geometry.rules
+    line = row.VGG_TRACK if net == "VGG" else row.VBB_TRACK
+    left, right = span(x, rules.V1_a)
+    low, high = span(y, rules.V1_a)
+    canvas.add("Via1", box(left, low, right, high))
+
+    # Run the Metal2 from the via's far end to the middle of the line
+    width = max(rules.Mn_a, rules.V1_a + 2 * rules.Mn_c)
+    line_y = row.track_y(line)
+    if line_y < y:
+        bottom, top = line_y, high + rules.Mn_c1
+    else:
+        bottom, top = low - rules.Mn_c1, line_y
+    left, right = span(x, width)
+    canvas.add("Metal2", box(left, bottom, right, top))
 
 
 def draw_tap_cell(name, sites, rules):

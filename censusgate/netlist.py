@@ -199,5 +199,5 @@ def check(cell):
         if wrong_supply in device.terminal_nets() or device.gate in SUPPLIES:
             raise NetlistError(f"{where}: {device.name} reaches {wrong_supply if wrong_supply in device.terminal_nets() else device.gate}, "
                                f"which its row cannot reach")
-        if device.gate in BIAS_NETS or device.terminal_nets() & BIAS_NETS:
-            raise NetlistError(f"{where}: {device.name} connects to a bias net, which the generator does not draw yet")
+        if device.terminal_nets() & BIAS_NETS:
+            raise NetlistError(f"{where}: {device.name} has a source or drain on a bias net, which only a gate may reach")

@@ -130,9 +130,29 @@ def test_channel_takes_the_widest_device_in_either_order(rules, widths):
     assert strip_top < n_top and strip_bottom > p_bottom
 
 
-def test_bias_net_device_is_refused(tmp_path):
+def test_bias_net_diffusion_is_refused(tmp_path):
     path = tmp_path / "BIASED.cdl"
     path.write_text(".SUBCKT BIASED A Y VDD VSS VGG VBB\n*.PININFO A:I Y:O VDD:B VSS:B VGG:B VBB:B\n"
-                    "MN0 Y VGG VSS VSS sg13_lv_nmos w=0.5u l=5u\n.ENDS\n")
-    with pytest.raises(netlist.NetlistError, match="bias net"):
+                    "MN0 VGG A VSS VSS sg13_lv_nmos w=0.5u l=5u\n.ENDS\n")
+    with pytest.raises(netlist.NetlistError, match="MN0 has a source or drain on a bias net"):
         netlist.read(path)
+
+
+def test_bias_gate_drops_to_its_line(rules):
+    placement = solver.solve(netlist.read(CASES / "vgg_gate.cdl"), rules)
+    assert placement.status == "OPTIMAL"
+    assert set(placement.drops) == {"VGG"}
+    assert placement.tracks["VGG"] in RowGeometry(rules).template.via_tracks()
+    assert placement.drops["VGG"] not in placement.access.values()
+    left, right = placement.spans["VGG"]
+    assert left <= placement.drops["VGG"] <= right
+
+
+# Widen the Via1 landing until the one channel track no longer holds it: 115 nm of side enclosure just fits
+@pytest.mark.parametrize("side_enclosure, blocked", [(120, True), (115, False)])
+def test_bias_gate_that_cannot_reach_its_line(rules, side_enclosure, blocked):
+    cell = netlist.read(CASES / "vgg_blocked.cdl")
+    with pytest.raises(SolveError) as stopped:
+        solver.solve(cell, rules.replace(V1_c=side_enclosure))
+    message = "VGG_BLOCKED: the gate of MN1 on VGG cannot reach the VGG line"
+    assert (message in str(stopped.value)) == blocked, str(stopped.value)
