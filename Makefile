@@ -6,7 +6,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
 
-.PHONY: all cells corners views signoff pending test pytest clean
+.PHONY: all cells corners views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -33,6 +33,10 @@ corners: $(VENV_STAMP)
 views: cells
 	cp build/lef/*.lef lef/
 	cp build/isolated_fit.txt doc/isolated_fit.txt
+
+# Render each row cell's layout for the cells page
+pictures: cells
+	$(PYTHON) -m censusgate.pictures
 
 # Run every configuration whole, stopping at the first that fails
 signoff: cells pending
