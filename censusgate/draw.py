@@ -6,7 +6,7 @@ from censusgate import pcells
 from censusgate import template as row
 from censusgate.netlist import SUPPLIES
 from censusgate.pcells import box, tap_geometry
-from censusgate.rules import half_down, span
+from censusgate.rules import half, half_down, span
 from censusgate.solver import RowGeometry
 
 LABEL_SIZE = 200
@@ -114,8 +114,9 @@ def draw_cell(cell, placement, rules):
             top = max(top, row.track_y(placement.tracks[column.net]))
         else:
             bottom = min(bottom, row.track_y(placement.tracks[column.net]))
-        left, right = span(column.centre, row.WIRE_WIDTH)
-        canvas.add("Metal1", box(left, bottom, right, top))
+        crossed = [bridge.track for bridge in placement.bridges
+                   if (bridge.device, bridge.index) == (column.device, column.index)]
+        draw_strip(canvas, geometry, column.centre, bottom, top, crossed)
 
     # Bring each gate to its net's track with a contacted pad
     for gate in placement.gates:
@@ -147,6 +148,42 @@ def draw_cell(cell, placement, rules):
 
     canvas.cell.flatten(True)
     return canvas
+
+
+def draw_strip(canvas, geometry, x, bottom, top, crossed):
+    """Draw a column's Metal1 strip, crossing the wires on some tracks over Metal2 bridges."""
+    rules = geometry.rules
+    along, across = geometry.template.access_pad[0], geometry.template.access_pad[1]
+
+    # Join crossings that share a pad into one bridge
+    spans = []
+    for track in sorted(crossed):
+        if spans and spans[-1][1] == track - 1:
+            spans[-1][1] = track + 1
+        else:
+            spans.append([track - 1, track + 1])
+
+    pieces = [(bottom, top)]
+    for low_track, high_track in spans:
+        low_pad, high_pad = row.track_y(low_track), row.track_y(high_track)
+
+        # Cut the strip between the pads and join the cut on Metal2
+        start, end = pieces.pop()
+        pieces += [(start, low_pad + half(along)), (high_pad - half(along), end)]
+        for y in (low_pad, high_pad):
+            left, right = span(x, across)
+            low, high = span(y, along)
+            canvas.add("Metal1", box(left, low, right, high))
+            left, right = span(x, rules.V1_a)
+            low, high = span(y, rules.V1_a)
+            canvas.add("Via1", box(left, low, right, high))
+        width = max(rules.Mn_a, rules.V1_a + 2 * rules.Mn_c)
+        left, right = span(x, width)
+        canvas.add("Metal2", box(left, low_pad - half(rules.V1_a) - rules.Mn_c1, right,
+                                 high_pad + half(rules.V1_a) + rules.Mn_c1))
+    for start, end in pieces:
+        left, right = span(x, row.WIRE_WIDTH)
+        canvas.add("Metal1", box(left, start, right, end))
 
 
 def draw_drop(canvas, geometry, x, y, net):

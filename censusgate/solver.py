@@ -12,6 +12,7 @@ from censusgate.rules import GRID_NM, half, half_down
 CONFLICT_LIMIT = 200000
 SEED = 1
 WIDTH_WEIGHT = 1000000
+BRIDGE_WEIGHT = 10000
 
 
 class SolveError(Exception):
@@ -41,6 +42,16 @@ class Gate:
 
 
 @dataclass
+class Bridge:
+    """A column strip that crosses the wire on a track over Metal2."""
+
+    device: str
+    index: int
+    net: str
+    track: int
+
+
+@dataclass
 class Placement:
     """The solved layout of one cell, in nm."""
 
@@ -55,6 +66,7 @@ class Placement:
     heights: dict = field(default_factory=dict)
     access: dict = field(default_factory=dict)
     drops: dict = field(default_factory=dict)
+    bridges: list = field(default_factory=list)
     status: str = ""
 
 
@@ -360,8 +372,9 @@ class CellModel:
                 model.AddBoolOr([same.Not(), first_left, second_left])
 
     def clear_strips(self):
-        """Keep strips clear of the wires they pass on their way to their track."""
+        """Keep strips clear of the wires they pass, or let them cross a wire on a Metal2 bridge."""
         model, rules, grid = self.model, self.rules, GRID_NM
+        self.bridges = []
         for name, index, net_plain, net_flipped, centre in self.columns:
             kind = self.devices[name].kind
             for net in {net_plain, net_flipped} - SUPPLIES:
@@ -376,11 +389,62 @@ class CellModel:
                     else:
                         model.Add(self.track[other] > self.track[net]).OnlyEnforceIf(passes)
                         model.Add(self.track[other] <= self.track[net]).OnlyEnforceIf(passes.Not())
-                    side = model.NewBoolVar("")
+                    left = model.NewBoolVar("")
                     model.Add(self.span_right[other] * grid + rules.M1_b <= centre - self.strip_half).OnlyEnforceIf(
-                        [literal, passes, side])
+                        [literal, passes, left])
+                    right = model.NewBoolVar("")
                     model.Add(self.span_left[other] * grid >= centre + self.strip_half + rules.M1_b).OnlyEnforceIf(
-                        [literal, passes, side.Not()])
+                        [literal, passes, right])
+                    bridge = model.NewBoolVar(f"bridge_{name}_{index}_{net}_{other}")
+                    model.AddBoolOr([literal.Not(), passes.Not(), left, right, bridge])
+                    model.AddImplication(bridge, literal)
+                    model.AddImplication(bridge, passes)
+                    self.bridges.append((name, index, net, other, centre, bridge))
+
+    def place_bridges(self):
+        """Land each Metal2 bridge on Via1 pads one track either side of the wire it crosses."""
+        model, rules, grid, template = self.model, self.rules, GRID_NM, self.geometry.template
+        pad_half = half(template.access_pad[1])
+        pins = template.pin_tracks()
+        metal2_reach = 2 * half(template.metal2_pad[1]) + rules.Mn_b
+        for name, index, net, other, centre, bridge in self.bridges:
+            # Keep both pads where their Metal2 clears the VGG and VBB lines
+            model.Add(self.track[other] - 1 >= pins[0]).OnlyEnforceIf(bridge)
+            model.Add(self.track[other] + 1 <= pins[-1]).OnlyEnforceIf(bridge)
+
+            # Keep other nets' wires clear of the pads
+            for third in self.routed:
+                if third in (net, other):
+                    continue
+                beside = model.NewBoolVar("")
+                distance = model.NewIntVar(0, row.TRACK_COUNT, "")
+                model.AddAbsEquality(distance, self.track[third] - self.track[other])
+                model.Add(distance == 1).OnlyEnforceIf(beside)
+                model.Add(distance != 1).OnlyEnforceIf(beside.Not())
+                left = model.NewBoolVar("")
+                model.Add(self.span_right[third] * grid + rules.M1_b <= centre - pad_half).OnlyEnforceIf(
+                    [bridge, beside, left])
+                right = model.NewBoolVar("")
+                model.Add(self.span_left[third] * grid >= centre + pad_half + rules.M1_b).OnlyEnforceIf(
+                    [bridge, beside, right])
+                model.AddBoolOr([bridge.Not(), beside.Not(), left, right])
+
+            # Keep the bridge's Metal2 from pin landings, bias drops and other bridges
+            landings = list(self.access.values()) + list(self.drops.values())
+            for column in landings:
+                self.keep_apart(bridge, centre, row.METAL2_OFFSET + column * row.METAL2_PITCH,
+                                metal2_reach + half(template.metal2_pad[0]) - half(template.metal2_pad[1]))
+        for first, second in ((a, b) for position, a in enumerate(self.bridges) for b in self.bridges[position + 1:]):
+            if first[:2] != second[:2]:
+                self.keep_apart(model.NewBoolVar(""), first[4], second[4], metal2_reach, both=(first[5], second[5]))
+
+    def keep_apart(self, literal, first, second, distance, both=None):
+        """Keep two x positions a distance apart while a literal, or both of two literals, hold."""
+        model = self.model
+        condition = list(both) if both else [literal]
+        before = model.NewBoolVar("")
+        model.Add(first + distance <= second).OnlyEnforceIf(condition + [before])
+        model.Add(second + distance <= first).OnlyEnforceIf(condition + [before.Not()])
 
     def separate_facing_strips(self):
         """Keep facing strips of two nets on separate tracks."""
@@ -436,9 +500,10 @@ class CellModel:
                 model.AddBoolOr(options)
 
     def minimise(self):
-        """Minimise width, then wire length."""
+        """Minimise width, then bridges, then wire length."""
         length = sum(self.span_right[net] - self.span_left[net] for net in self.routed)
-        self.model.Minimize(self.sites * WIDTH_WEIGHT + length)
+        bridges = sum(bridge for *_, bridge in self.bridges)
+        self.model.Minimize(self.sites * WIDTH_WEIGHT + bridges * BRIDGE_WEIGHT + length)
 
     def solve(self, conflict_limit):
         """Solve deterministically with a conflict limit and read the placement."""
@@ -475,6 +540,10 @@ class CellModel:
                 placement.access[net] = row.metal2_x(solver.Value(self.access[net]))
             if net in self.drops:
                 placement.drops[net] = row.metal2_x(solver.Value(self.drops[net]))
+        for name, index, net, other, _, bridge in self.bridges:
+            if solver.Value(bridge):
+                placement.bridges.append(Bridge(device=name, index=index, net=net,
+                                                track=solver.Value(self.track[other])))
         mark_shared_contacts(placement, self.shared, solver)
         return placement
 
@@ -497,6 +566,7 @@ def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
     cell_model.cover_terminals()
     cell_model.separate_wires()
     cell_model.clear_strips()
+    cell_model.place_bridges()
     cell_model.separate_facing_strips()
     cell_model.align_gates()
     cell_model.minimise()

@@ -81,7 +81,7 @@ How the generator draws a cell
 ``make cells`` runs ``python -m censusgate.build``, which takes each cell through these steps.
 
 1. ``censusgate/netlist.py`` reads the hand-written CDL in ``cells/NAME.cdl``. It refuses a device whose bulk is not its row's supply, a device that reaches the other row's supply, and anything it cannot parse, naming the file and line.
-2. ``censusgate/solver.py`` builds one CP-SAT model of the cell. The model orders the nMOS row and the pMOS row, chooses each device's orientation, shares a diffusion column between neighbours whose touching terminals are on one net and whose widths are equal, and aligns an nMOS and a pMOS on one input into one straight poly where their lengths and fingers are equal. It gives every net that needs the channel between the rows a Metal1 track and a span, and every signal pin a landing on a distinct Metal2 track. It keeps wires on one track apart, keeps contact strips clear of the wires they cross, and keeps gate poly of the two rows apart. The objective is the cell width in sites first, then the total wire length. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts. Any status but OPTIMAL stops the build with the cell's name and the status.
+2. ``censusgate/solver.py`` builds one CP-SAT model of the cell. The model orders the nMOS row and the pMOS row, chooses each device's orientation, shares a diffusion column between neighbours whose touching terminals are on one net and whose widths are equal, and aligns an nMOS and a pMOS on one input into one straight poly where their lengths and fingers are equal. It gives every net that needs the channel between the rows a Metal1 track and a span, and every signal pin a landing on a distinct Metal2 track. It keeps wires on one track apart and keeps gate poly of the two rows apart. A contact strip passes a wire of another net either beside it or over a Metal2 bridge, which lands on Via1 pads one track below and one track above the wire. The pads stay on the pin tracks, clear of other wires, and each bridge keeps the Metal2 space from pin landings, bias drops and other bridges. A gate on VGG or VBB joins its net's wire, which carries a Via1 on its own vertical Metal2 track and drops on Metal2 to the bias line. A gate on a bias net that has no via track left in the channel stops the build with the cell's and the device's names. The objective is the cell width in sites first, then the number of bridges, then the total wire length. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts. Any status but OPTIMAL stops the build with the cell's name and the status.
 3. ``censusgate/draw.py`` draws the solution with the PCells ``unit_mos`` and ``tap`` of the library ``censusgate``, adds the contact strips, gate contacts, wires, rails, VGG and VBB lines, well and implant, labels every port on metal in the top cell, flattens the cell and writes ``build/gds/NAME.gds``.
 4. ``censusgate/lef.py`` writes ``build/lef/NAME.lef`` from the drawn layout. Each port's pin is the metal its label touches, and the rest of the metal goes under OBS.
 
@@ -116,4 +116,4 @@ Magic's extraction keeps the isolated PWell apart from the substrate, so each is
 What the generator does not draw yet
 ------------------------------------
 
-The generator draws no Metal2 wiring inside a cell and no connection to VGG or VBB. A cell that needs either, such as MAJ3_1 with its threshold device on VGG, stops with a message that says so. Those parts come with MAJ3_1, and ``signoff/pending`` lists them.
+The generator reaches a bias line only from a gate. A source or drain on VGG or VBB, which no cell of the plan has, stops the build when the schematic is read. The isolated PWell of MAJ3B_1 and its connection to VBB come with that cell in release 2.

@@ -25,7 +25,7 @@ A wire on track 1 sat closer to a wide VSS rail than the Metal1 space allows. A 
   - In ``tests/test_faults.py``, ``test_rail_space_patch_changes_the_drawn_cell`` builds INV_1 with the nMOS contact strips one grid step closer to VSS and finds the Metal1 space broken there, while the clean cell keeps it. ``signoff/central.toml`` plants the same patch as the fault ``solver_rail_space``, which signoff's drc check must catch.
   - Signoff's drc and abutment checks run on each of the six row cells that ``signoff/central.toml`` lists.
 
-* Pending: the solver draws no Metal2 wiring yet, so its model keeps wires from the rails and pins on tracks clear of VGG and VBB, but holds no Metal2 wire against VGG or VBB. A cell that needs such a wire stops with a message. ``censusgate:todo:solver_metal2``.
+* Pending: none. The solver's Metal2 bridges land their pads on the pin tracks only, which keeps their Metal2 clear of VGG and VBB, and ``tests/test_solver.py`` solves a cell that needs a bridge (``test_crossing_nets_take_a_metal2_bridge``). signoff's checks on a cell with a bridge come with the first library cell that needs one.
 
 DR2. No ff corner, although ff hot is the limiting case
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

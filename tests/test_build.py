@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from censusgate import build, lef, netlist, solver
+from censusgate import template
 from censusgate.pcells import DeviceError
 
 CELLS = Path(__file__).parents[1] / "cells"
@@ -151,3 +152,27 @@ def test_odd_metal1_width_rule_keeps_wires_wide_enough(rules, tmp_path):
     metal1 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*study.layers["Metal1"]))).merged()
     assert metal1.width_check(155).is_empty()
     assert metal1.grid_check(5, 5).is_empty()
+
+
+def test_bridged_strip_is_cut_under_the_crossed_wire(rules, tmp_path):
+    cases = Path(__file__).parent / "cases" / "solver"
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "BRIDGE.cdl").write_text((cases / "bridge.cdl").read_text())
+    print("build: drawing BRIDGE")
+    build.build_cell("BRIDGE", rules, tmp_path / "cells", tmp_path / "out")
+    layout = read_gds(tmp_path / "out" / "gds" / "BRIDGE.gds")
+    placement = solver.solve(netlist.read(tmp_path / "cells" / "BRIDGE.cdl"), rules)
+    metal1 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.layers["Metal1"]))).merged()
+    metal2 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.layers["Metal2"]))).merged()
+    via1 = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*rules.layers["Via1"])))
+
+    # Expect the strip to stop short of each crossed wire and Metal2 to pass over it
+    for bridge in placement.bridges:
+        column = next(column for column in placement.columns
+                      if (column.device, column.index) == (bridge.device, bridge.index))
+        y = template.track_y(bridge.track)
+        for gap in (y - 200, y + 200):
+            probe = db.Region(db.Box(column.centre - 1, gap - 1, column.centre + 1, gap + 1))
+            assert (metal1 & probe).is_empty()
+            assert not (metal2 & probe).is_empty()
+    assert via1.count() >= 2

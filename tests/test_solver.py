@@ -156,3 +156,21 @@ def test_bias_gate_that_cannot_reach_its_line(rules, side_enclosure, blocked):
         solver.solve(cell, rules.replace(V1_c=side_enclosure))
     message = "VGG_BLOCKED: the gate of MN1 on VGG cannot reach the VGG line"
     assert (message in str(stopped.value)) == blocked, str(stopped.value)
+
+
+def test_crossing_nets_take_a_metal2_bridge(rules):
+    placement = solver.solve(netlist.read(CASES / "bridge.cdl"), rules)
+    assert placement.status == "OPTIMAL"
+    assert placement.bridges
+    for bridge in placement.bridges:
+        crossed = [net for net, track in placement.tracks.items() if track == bridge.track]
+        assert crossed and bridge.net not in crossed
+        left, right = placement.spans[crossed[0]]
+        column = next(column for column in placement.columns
+                      if (column.device, column.index) == (bridge.device, bridge.index))
+        assert left < column.centre < right
+
+
+def test_cells_that_need_no_bridge_take_none(rules):
+    for name in ("INV_1", "INV_2", "TIEHI", "TIELO"):
+        assert solver.solve(netlist.read(CELLS / f"{name}.cdl"), rules).bridges == []
