@@ -6,7 +6,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
 
-.PHONY: all cells corners views pictures signoff pending test pytest clean
+.PHONY: all cells corners sizing yardstick views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -28,6 +28,14 @@ cells: $(VENV_STAMP)
 # Recompute the target bias of each corner (developers only; CI compares)
 corners: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.corners
+
+# Rerun the MAJ3_1 sizing study into doc/maj3_sizing.txt (developers only; about 5 minutes on 4 workers)
+sizing: $(VENV_STAMP)
+	$(PYTHON) -m censusgate.sizing
+
+# Map a three-input majority onto the kit's cells, for MAJ3_1's yardstick area
+yardstick:
+	flow/yardstick/run.sh
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells

@@ -12,6 +12,6 @@ MPS D_PS G_PS S_PS VDD sg13_lv_pmos w=0.3u l=0.13u
 MPL D_PL G_PL S_PL VDD sg13_lv_pmos w=8u l=4u ng=4
 MIS D_IS G_IS S_IS B_IS sg13_lv_nmos w=0.3u l=0.13u
 MIL D_IL G_IL S_IL B_IL sg13_lv_nmos w=8u l=4u ng=4
-MFA D_FA G_FA S_FA B_FA sg13_lv_nmos w=1u l=5u ng=2
-MFB D_FB G_FB S_FB B_FB sg13_lv_nmos w=1u l=5u ng=2
+MFA D_FA G_FA S_FA B_FA sg13_lv_nmos w=1u l=6.36u ng=2
+MFB D_FB G_FB S_FB B_FB sg13_lv_nmos w=1u l=6.36u ng=2
 .ENDS

@@ -9,7 +9,7 @@ from censusgate import draw, lef, netlist, pcells, rules as kit_rules, solver
 COMMAND = "make cells (python -m censusgate.build)"
 
 # Row cells of the library, with the drawing of those that have no devices
-CELLS = ["INV_1", "INV_2", "TIEHI", "TIELO", "TAP", "FILL"]
+CELLS = ["INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "TAP", "FILL"]
 FIXED = {"TAP": (draw.draw_tap_cell, 2), "FILL": (draw.draw_fill_cell, 1)}
 
 

@@ -216,15 +216,24 @@ def draw_tap_cell(name, sites, rules):
     left = columns[0] - rules.M1_c1
     right = columns[-1] + rules.Cnt_a + rules.M1_c1
 
+    # Keep the substrate tie's pSD half a pSD space from the VSS edge, so that taps facing each other
+    # across the edge from staggered places never meet at a corner
+    psd_bottom = half(rules.pSD_b)
+    ptap_centre = psd_bottom + rules.pSD_c1 + half_down(height)
+
+    # Lower the well tie under a pSD band along the VDD edge, which joins the pSD of every neighbour there
+    psd_band = max(rules.pSD_a, half(rules.pSD_b))
+    ntap_centre = row.HEIGHT - psd_band - rules.pSD_d1 - height + half_down(height)
+
     # Draw a substrate tap on VSS and a well tap on VDD, inside the cell
-    for kind, centre, rail in (("ptap", margin + half_down(height), 0),
-                               ("ntap", row.HEIGHT - margin - height + half_down(height), row.HEIGHT)):
+    for kind, centre, rail in (("ptap", ptap_centre, 0), ("ntap", ntap_centre, row.HEIGHT)):
         canvas.place("tap", {"kind": kind, "sites": sites}, 0, centre)
         low, high = sorted((rail, centre + (metal_high if rail == 0 else metal_low)))
         canvas.add("Metal1", box(left, low, right, high))
 
-    # Run the substrate tap's pSD to the cell's edges, so that abutted taps merge
-    canvas.add("pSD", box(0, 0, canvas.width, margin + height + rules.pSD_c1))
+    # Run both pSD regions to the cell's sides, so that abutted taps and their neighbours merge
+    canvas.add("pSD", box(0, psd_bottom, canvas.width, ptap_centre - half_down(height) + height + rules.pSD_c1))
+    canvas.add("pSD", box(0, row.HEIGHT - psd_band, canvas.width, row.HEIGHT))
 
     canvas.cell.flatten(True)
     return canvas

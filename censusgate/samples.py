@@ -52,8 +52,9 @@ ISOLATED_BAND = [
     Sample("IL", "isolated_nmos", dict(LARGE_MOS, ring=1.5, ring_tie=True)),
 ]
 
-# Draw the row-fit unit as MAJ3B_1 would: two fingers of the unit, the ring joined to the row's NWell
-FIT_UNIT = {"w": row.ISOLATED_UNIT_WIDTH / 1000.0, "l": 5.0, "gates": 2}
+# Draw the row-fit unit as MAJ3B_1 would, two fingers at the unit's length and the row's widest finger,
+# with the ring joined to the row's NWell
+FIT_UNIT = {"w": row.ISOLATED_UNIT_WIDTH / 1000.0, "l": 6.36, "gates": 2}
 
 
 def nm(value_um):
@@ -319,8 +320,9 @@ def fit_text(rules, fit):
         f"Written by {COMMAND}",
         "",
         f"Isolated unit nMOS in one row of the template, {row.TRACK_COUNT} tracks or {um(row.HEIGHT)} um high.",
-        f"Unit W = {um(unit.device.width)} um, L = {um(unit.device.length)} um, {unit.device.gates} gates, "
-        f"NWell ring {um(unit.ring)} um wide and joined to the row's NWell.",
+        f"An nMOS of {unit.device.gates} fingers, each {um(unit.device.width)} um wide (the widest isolated finger "
+        f"the row holds) and {um(unit.device.length)} um long (the nMOS unit's length),",
+        f"in an NWell ring {um(unit.ring)} um wide that joins the row's NWell.",
         "Heights in um above the row's VSS edge, measured on the upper of the two facing rows in PCELL_SAMPLES.",
         "",
         f"{'item':24} {'height':>7}  set by",

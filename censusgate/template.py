@@ -18,8 +18,8 @@ VBB_TRACK = TRACK_COUNT - 1
 BIAS_WIDTH = 200
 WIRE_WIDTH = 160
 
-# Hold in one row the unit nMOS of the majority gates in an isolated PWell, as MAJ3B_1 draws it.
-# The width is the unit's of the corner bench; a change of unit regenerates the library.
+# Hold in one row an nMOS unit in an isolated PWell, as MAJ3B_1 will draw it, up to this finger width.
+# MAJ3_1's unit fingers are 0.3 um wide; the spare width is for units that grow, and a change regenerates the library.
 ISOLATED_UNIT_WIDTH = 500
 
 

@@ -30,7 +30,7 @@ The cells have no ties of their own. The TAP cell ties NWell to VDD and the subs
 The well edge and the isolated unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MAJ3B_1 draws its nMOS in an isolated PWell, so the unit nMOS of the majority gates must fit in one row together with its nBuLay and NWell ring. The template keeps 14 tracks and raises the NWell edge instead. The generator derives the edge from the rule table and the unit's width, 0.5 um, and draws every row cell with it.
+MAJ3B_1 draws its nMOS in an isolated PWell, so the unit nMOS of the majority gates must fit in one row together with its nBuLay and NWell ring. The template keeps 14 tracks and raises the NWell edge instead. The generator derives the edge from the rule table and the widest finger the row must hold in an isolated PWell, 0.5 um, and draws every row cell with it. MAJ3_1's nMOS unit has fingers 0.3 um wide, so the row keeps room for a wider unit.
 
 Stacked from the VSS edge, the nBuLay keeps half of NBL.c from the nBuLay of a facing row, whose VDD may be another net. The unit's Activ sits nmosi.b above the nBuLay's edge, and the row's NWell starts nmosi.c above the Activ, so that the row's NWell closes the ring at the top. The nMOS row of an ordinary cell then holds devices up to 3.12 um wide, and the pMOS row up to 1.54 um.
 
@@ -46,6 +46,7 @@ INV_1    A, Y        4       Y = not A
 INV_2    A, Y        6       Y = not A, with two fingers in each row
 TIEHI    Y           4       Y = 1, a pMOS held on by a diode-connected nMOS
 TIELO    Y           4       Y = 0, an nMOS held on by a diode-connected pMOS
+MAJ3_1   A, B, C, Y  46      Y = at least two of A, B and C, a threshold gate on VGG
 TAP      none        2       a substrate tap under VSS and a well tap under VDD
 FILL     none        1       rails, bias lines, NWell and pSD only
 =======  ==========  ======  ======================================================
@@ -55,7 +56,7 @@ Every cell also has VDD, VSS, VGG and VBB. The widths are what ``make cells`` gi
 Device sizes
 ------------
 
-The logic cells run on the regulated VDD, which BIASGEN sets so that one unit pMOS of the majority gates (0.5 um by 5 um) carries Iref = 100 nA with its gate at VSS. The target of each corner is in ``signoff/corners.toml``, written by ``make corners``.
+The logic cells run on the regulated VDD, which BIASGEN sets so that one unit pMOS of the majority gates (0.3 um by 2.295 um, from the MAJ3_1 sizing page) carries Iref = 100 nA with its gate at VSS. The target of each corner is in ``signoff/corners.toml``, written by ``make corners``.
 
 =============  ==============  ==============  ================================================
 cell           pMOS W/L (um)   nMOS W/L (um)   reason
@@ -68,10 +69,38 @@ TIEHI, TIELO   1.0 / 0.5       0.3 / 0.5       the inverter's devices, one of th
 The sizes follow from three choices.
 
 * The gate length is 0.5 um, not the kit's least 0.13 um. A short device leaks more at ff 125 C through drain-induced barrier lowering, and on a supply of a few hundred millivolts that leakage is a large share of the on current.
-* The pMOS has 20 times the W/L of the unit pMOS, so that at the corner's VDD it drives an order of magnitude more than Iref. An inverter that drives a majority gate's input is then much faster than the majority gate itself, at no static cost, since a CMOS inverter draws only leakage.
+* The pMOS has about 15 times the W/L of the unit pMOS, so that at the corner's VDD it drives an order of magnitude more than Iref. An inverter that drives a majority gate's input is then much faster than the majority gate itself, at no static cost, since a CMOS inverter draws only leakage.
 * An nMOS with its gate at VDD carries far more current than a pMOS of the same W/L with its gate at VSS, because VDD is set by the pMOS and lies well above the voltage an nMOS needs for the same current. The nMOS is therefore the narrowest device that holds a contact, 0.3 um, at the pMOS's length, so that both share one straight gate. That moves the switching threshold up from the low value an inverter of equal devices would have.
 
 The TIE cells use the same two devices. A diode-connected device holds the gate of the other device at its own rail, so the output sits at the other rail through a device that is on.
+
+MAJ3_1
+------
+
+MAJ3_1 is the three-input threshold gate of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.1). Three input pMOS units pull the sum line up, a threshold nMOS of 1.5 units on VGG pulls it down, and a skewed inverter drives Y from the sum line. The MAJ3_1 sizing page gives the study that chose these sizes.
+
+==========  ============  ===================  ====================================================
+device      model         W / L (um)           role
+==========  ============  ===================  ====================================================
+MPA to MPC  sg13_lv_pmos  0.3 / 2.295          input units, one for each of A, B and C
+MNT         sg13_lv_nmos  3 x 0.3 / 6.36       threshold device, three fingers of the nMOS unit
+MPI         sg13_lv_pmos  0.825 / 0.5          output inverter, skewed towards the pMOS
+MNI         sg13_lv_nmos  0.3 / 0.5            output inverter
+==========  ============  ===================  ====================================================
+
+The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The long gates run across the row, so the threshold device's 19 um of gate length sets the cell's width of 46 sites, 22.08 um. The cell takes 129.8 um2, against 8.35 um2 of gate area in its devices.
+
+The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.67 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
+
+signoff's logic check runs MAJ3_1 after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG. ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on a current near Iref, and states its output swing as within 10 mV of each rail.
+
+Layouts
+-------
+
+``make pictures`` draws each row cell's layout into ``doc/pictures`` with the kit's layer properties. This is MAJ3_1, with the pMOS row and its NWell at the top.
+
+.. image:: pictures/MAJ3_1.png
+   :alt: Layout of MAJ3_1
 
 signoff's logic check simulates each cell after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG, and every output settles within 10% of its rail there.
 

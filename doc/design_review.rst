@@ -64,7 +64,7 @@ MAJ3 with a small input pMOS and monitors of a single unit keeps a margin of onl
 
 * Severity: serious.
 * Fix: each gate's unit device is sized for 4 sigma of the kit's local mismatch, with half-unit fingers for fractional counts and one W/L shared with the monitors. The section The gate of the plan gives the least unit area of each majority gate. Each monitor and mirror is a common-centroid array of 64 units, connected as DR15 below describes.
-* Covered by: the sum-line margin row under mismatch, 30 fixed-seed samples with BIASGEN in the bench for each majority gate, and the threshold ratio row. Neither is built yet, because MAJ3_1 and BIASGEN do not exist, and MAJ5_1 and MAJ9_1 belong to release 2. The corner bench already uses a unit of 0.5 um by 5 um, the 2.5 um2 that MAJ3 asks for, but no test checks a gate's unit area yet.
+* Covered by: the sum-line margin row under mismatch, 30 fixed-seed samples with BIASGEN in the bench for each majority gate, and the threshold ratio row. Neither is built yet, because MAJ3_1 and BIASGEN do not exist, and MAJ5_1 and MAJ9_1 belong to release 2. The sizing study of MAJ3_1 (``python -m censusgate.sizing``) finds that its units hold the decision beyond 6 sigma of the kit's local mismatch at every corner with less than the plan's 2.5 um2, and ``tests/test_sizing.py`` compares its spreads with mismatch samples. The rows with BIASGEN in the bench are not built.
 * Pending: ``censusgate:todo:spec:sum_line_mismatch`` and ``censusgate:todo:spec:threshold_ratio``, with the gates as ``censusgate:todo:MAJ3_1``, ``censusgate:todo:MAJ5_1`` and ``censusgate:todo:MAJ9_1``, and the arrays as ``censusgate:todo:BIASGEN`` and ``censusgate:todo:review3:monitor_strings``.
 
 DR6. The routed block could not pass the place stage without a buffer
@@ -137,7 +137,7 @@ The five cases below were found by reading the plan and the specification. Each 
 
 A load step lets VDD overshoot within the stability row's 10%. The input pMOS currents follow VDD at once, while VGG follows only through its diode and decoupling capacitor, so the ratio r of a quiet gate can leave its window for a while. A droop after a load increase is limited by no row at all. The VGG disturbance row checks VGG alone, and Liberty uses ideal supplies, so nothing in the plan would see a false output.
 
-The case holds for the plan, with a smaller sensitivity than the case assumed. The corner study (``python -m censusgate.corners --study``, written to ``doc/corner_study.txt``) finds that 10% more current in the unit pMOS takes 7.9 mV at tt_27, because at 100 nA the unit devices are in moderate inversion rather than weak inversion. Taken at that slope, a 42 mV overshoot with VGG held still raises the input current by about 1.7 times, not 3 times. That is still enough to take MAJ3 with two inputs high past r = 1.5.
+The case holds for the plan, with a smaller sensitivity than the case assumed. The corner study (``python -m censusgate.corners --study``, written to ``doc/corner_study.txt``) finds that 10% more current in the unit pMOS takes 7.0 mV at tt_27, because at 100 nA the unit devices are in moderate inversion rather than weak inversion. Taken at that slope, a 42 mV overshoot with VGG held still raises the input current by about 1.8 times, not 3 times. That is still enough to take MAJ3 with two inputs high past r = 1.5.
 
 * Status: not built yet. BIASGEN and MAJ3_1 do not exist.
 * Rule: a gating row in which quiet majority gates, supplied by BIASGEN, go through load steps in both directions and through block-wide switching. DR13 below changed what the row judges, from output levels to sum-line margins and the rise of low outputs.
@@ -159,7 +159,7 @@ The case holds for the plan.
 
 VGG is made by a replica pMOS feeding a diode-connected nMOS, so the replica has only VDD - VGG across it. With fast pMOS and slow nMOS that headroom shrinks, and no corner of the plan skews the two.
 
-The shortest simulation that shows the mechanism is the target bias of the unit devices with ideal sources at the skewed corners, which ``python -m censusgate.corners --study`` runs. It wrote ``doc/corner_study.txt``. VDD - VGG stays above 4 kT/q at every skewed corner, by 52 mV at -40 C and by 30 mV at 125 C. At this bias point the replica keeps its headroom, so the failure the case describes does not appear. The plan still has no skewed corner, and the headroom after BIASGEN's own errors is not measured.
+The shortest simulation that shows the mechanism is the target bias of the unit devices with ideal sources at the skewed corners, which ``python -m censusgate.corners --study`` runs. It wrote ``doc/corner_study.txt``. VDD - VGG stays above 4 kT/q at every skewed corner, by 35 mV at -40 C and by 8 mV at 125 C, both at sf. At this bias point the replica keeps its headroom, so the failure the case describes does not appear. The plan still has no skewed corner, and the headroom after BIASGEN's own errors is not measured.
 
 * Status: not built yet. The bias point holds; BIASGEN and its rows do not exist.
 * Rule: the bias, threshold-ratio and sum-line rows run at sf and fs at -40 and 125 C, and a row holds VDD - VGG at least 4 kT/q.
@@ -179,7 +179,7 @@ The case holds for the plan.
 5. ss at -40 C has no timing data
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With Iref fixed, delay grows with the voltage swing, which is largest for slow devices in the cold. The corner bench puts VDD at 538 mV at ss -40 C, the highest of all corners in ``doc/corner_study.txt``. The plan characterises no ss_m40 Liberty, so the worst-corner report could name a faster corner as the worst.
+With Iref fixed, delay grows with the voltage swing, which is largest for slow devices in the cold. The corner bench puts VDD at 524 mV at ss -40 C, the highest of all corners in ``doc/corner_study.txt``. The plan characterises no ss_m40 Liberty, so the worst-corner report could name a faster corner as the worst.
 
 The case holds for the plan.
 
@@ -207,7 +207,7 @@ DR13. The quiet-gates row judged outputs at half of VDD
 
 A quiet gate's low output that rises to 150 mV for 1 us passes a test at VDD/2. A far smaller rise already takes current from the input pMOS it drives, so a driven MAJ3 with one input high loses its pull-up.
 
-The corner study (``python -m censusgate.corners --study``) puts the rise that costs a unit input pMOS 10% of its current at 8.41 mV at tt_27 and 7.18 mV at tt_m40.
+The corner study (``python -m censusgate.corners --study``) puts the rise that costs a unit input pMOS 10% of its current at 7.42 mV at tt_27 and 6.27 mV at tt_m40.
 
 * Severity: serious.
 * Fix: the row judges the sum-line margin of the quiet gates and of the gates they drive with one and with two inputs high, and limits the rise of a low output to that voltage at each corner.
@@ -219,7 +219,7 @@ DR14. The target-bias limit came from the weak-inversion slope
 
 The plan gave 1.6 mV for 5% of current at tt_27. The unit devices sit in moderate inversion at Iref, so that limit would fail a regulator that the I0 tracking row passes. With the correct limit, a mirror drawn 5% wide moves I0 by exactly 5%, so the sign of BIASGEN's own offset would decide whether the planted fault is caught.
 
-The corner study now solves each unit device at 5% more and 5% less current and takes the smaller step. At tt_27 that gives 4.01 mV on VDD and 2.64 mV on VGG. A test drives the devices at those steps in a second simulation and finds 1.05 and 0.95 Iref within 0.2%.
+The corner study now solves each unit device at 5% more and 5% less current and takes the smaller step. At tt_27 that gives 3.53 mV on VDD and 2.71 mV on VGG. A test drives the devices at those steps in a second simulation and finds 1.05 and 0.95 Iref within 0.2%.
 
 * Severity: serious.
 * Fix: every millivolt limit is derived per corner from the corner study, and the planted mirror fault is 20% wide, on grid.
@@ -241,7 +241,7 @@ DR16. The VGG disturbance row used a bare millivolt limit
 
 The row allowed 1 mV at tt_27 and ff_125 only. A kick of 0.95 mV passes there, while the same block kicks more at ss_m40, where the row never ran, and the nMOS slope there turns it into a larger share of the threshold current.
 
-The corner study puts 2% of threshold current at 1.07 mV on VGG at tt_27 and 0.88 mV at ss_m40.
+The corner study puts 2% of threshold current at 1.09 mV on VGG at tt_27 and 0.91 mV at ss_m40.
 
 * Severity: moderate.
 * Fix: the limit is 2% of threshold current, derived per corner, at every gating corner, with ss_m40 the hardest.

@@ -68,20 +68,20 @@ The quiet-gates row judges sum-line margins and not output levels at half of VDD
 Limits derived from current
 ---------------------------
 
-Three rows state their limit in current, and their benches judge a voltage. ``python -m censusgate.corners --study`` derives the voltage at each corner by solving a unit device at the shifted current in each direction, and takes the smaller step of the two. It wrote the table below into ``doc/corner_study.txt``, with the same unit devices as ``make corners`` (0.5 um by 5 um, Iref = 100 nA).
+Three rows state their limit in current, and their benches judge a voltage. ``python -m censusgate.corners --study`` derives the voltage at each corner by solving a unit device at the shifted current in each direction, and takes the smaller step of the two. It wrote the table below into ``doc/corner_study.txt``, with the same unit devices as ``make corners``, the units that the MAJ3_1 sizing page chose, at Iref = 100 nA.
 
 ======  ===============  ===============  ====================  ====================
 corner  target VDD (mV)  target VGG (mV)  VGG disturbance (mV)  low-output rise (mV)
 ======  ===============  ===============  ====================  ====================
-tt_27   4.01             2.64             1.07                  8.41
-ss_125  4.94             3.52             1.42                  10.37
-ff_125  4.80             3.38             1.36                  10.08
-tt_m40  3.43             2.15             0.87                  7.18
-ss_m40  3.46             2.18             0.88                  7.24
-sf_m40  3.42             2.16             0.87                  7.15
-fs_m40  3.44             2.13             0.86                  7.21
-sf_125  4.84             3.50             1.41                  10.15
-fs_125  4.91             3.44             1.39                  10.30
+tt_27   3.53             2.71             1.09                  7.42
+ss_125  4.40             3.59             1.45                  9.25
+ff_125  4.28             3.38             1.36                  9.01
+tt_m40  2.99             2.22             0.90                  6.27
+ss_m40  3.02             2.25             0.91                  6.33
+sf_m40  2.98             2.23             0.90                  6.25
+fs_m40  3.01             2.20             0.89                  6.30
+sf_125  4.31             3.57             1.44                  9.06
+fs_125  4.37             3.49             1.41                  9.18
 ======  ===============  ===============  ====================  ====================
 
 The target columns move a unit's current by 5%. The VGG disturbance column moves the threshold current by 2%. The low-output rise takes 10% of the current of a driven input pMOS. The limits are smallest in the cold, because they scale with kT/q. A test drives the unit devices at the tt_27 bias moved by each step, in a second simulation, and finds the stated share of Iref within 0.2%.

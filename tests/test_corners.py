@@ -23,8 +23,8 @@ def write_corners(path, vdd):
 
 def test_parser_reads_good_output():
     values = corners.read_values(CASES / "good", corners.BIAS_VALUES)
-    assert values["vdd"] == 0.46842879421
-    assert values["vgg"] == 0.26398361613
+    assert values["vdd"] == 0.44752554877
+    assert values["vgg"] == 0.25635114772
     assert values["pmos_current"] == pytest.approx(1.0e-07, rel=1e-9)
     assert set(values) == set(corners.BIAS_VALUES)
 

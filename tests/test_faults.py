@@ -14,22 +14,27 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def build_copy(folder, patch=None):
-    """Copy the generator and cells, plant a patch, and build INV_1."""
+def build_copy(folder, patch=None, cell="INV_1"):
+    """Copy the generator and cells, plant a patch, and build one cell."""
+    print(f"faults: building {cell} in {folder.name}")
     shutil.copytree(ROOT / "censusgate", folder / "censusgate")
     shutil.copytree(ROOT / "cells", folder / "cells")
     if patch is not None:
         subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
-    subprocess.run([sys.executable, "-m", "censusgate.build", "--out", "build", "INV_1"], cwd=folder, check=True,
+    subprocess.run([sys.executable, "-m", "censusgate.build", "--out", "build", cell], cwd=folder, check=True,
                    capture_output=True)
     layout = db.Layout()
-    layout.read(str(folder / "build" / "gds" / "INV_1.gds"))
+    layout.read(str(folder / "build" / "gds" / f"{cell}.gds"))
     return layout
 
 
-def metal1(layout):
-    layer = layout.layer(*kit_rules.load().layers["Metal1"])
+def shapes(layout, name):
+    layer = layout.layer(*kit_rules.load().layers[name])
     return db.Region(layout.top_cell().begin_shapes_rec(layer)).merged()
+
+
+def metal1(layout):
+    return shapes(layout, "Metal1")
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[patch.stem for patch in PATCHES])
@@ -49,3 +54,28 @@ def test_rail_space_patch_changes_the_drawn_cell(tmp_path):
     space = kit_rules.load().M1_b
     assert clean.space_check(space).is_empty()
     assert not planted.space_check(space).is_empty()
+
+
+@pytest.fixture(scope="module")
+def clean_majority(tmp_path_factory):
+    return build_copy(tmp_path_factory.mktemp("clean"), cell="MAJ3_1")
+
+
+def test_threshold_width_patch_widens_only_the_threshold_device(clean_majority, tmp_path):
+    planted = build_copy(tmp_path / "planted", ROOT / "tests" / "faults" / "threshold_width.patch", "MAJ3_1")
+    clean_activ, planted_activ = shapes(clean_majority, "Activ"), shapes(planted, "Activ")
+
+    # Expect one Activ to grow by one grid step in height and every other to stay
+    changed = planted_activ - clean_activ
+    assert not changed.is_empty()
+    assert changed.bbox().height() == kit_rules.GRID_NM
+    assert (clean_activ - planted_activ).is_empty()
+
+
+def test_vgg_cut_patch_removes_only_the_drop_via(clean_majority, tmp_path):
+    planted = build_copy(tmp_path / "planted", ROOT / "tests" / "faults" / "vgg_cut.patch", "MAJ3_1")
+    clean_vias = shapes(clean_majority, "Via1")
+    planted_vias = shapes(planted, "Via1")
+    assert clean_vias.count() - planted_vias.count() == 1
+    assert (planted_vias - clean_vias).is_empty()
+    assert (shapes(planted, "Metal2") ^ shapes(clean_majority, "Metal2")).is_empty()

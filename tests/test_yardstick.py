@@ -29,6 +29,8 @@ def run(folder, environment=None):
 def copy(tmp_path):
     """Copy the yardstick scripts into an empty project folder."""
     shutil.copytree(ROOT / "flow" / "yardstick", tmp_path / "flow" / "yardstick")
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "MAJ3_1.v", tmp_path / "cells" / "MAJ3_1.v")
     return tmp_path
 
 
@@ -49,10 +51,10 @@ def liberty_area(cell):
 
 
 def test_maj3_against_the_liberty_areas(copy):
-    print("yardstick: mapping maj3 with Yosys and ABC")
+    print("yardstick: mapping MAJ3_1 with Yosys and ABC")
     status, output = run(copy)
     assert status == 0, output
-    match = re.search(r"yardstick: maj3 area_um2=([0-9.]+) cells=(\S+)", output)
+    match = re.search(r"yardstick: MAJ3_1 area_um2=([0-9.]+) cells=(\S+)", output)
     assert match, output
 
     # Add up the chosen cells' areas from the Liberty file

@@ -10,12 +10,13 @@
 * Tighten the tolerances as the corner bench does, and bound the Newton iterations by count
 .options reltol=1e-6 vntol=1e-9 itl1=200
 
-* Name the sizes; ngspice reserves short names such as ln, so every name is long
+* Name the sizes with long names, because ngspice reserves short ones such as ln
 .param unit_pw=@pmos_width@ unit_pl=@pmos_length@
 .param unit_nf=@nmos_finger_width@ unit_nl=@nmos_length@
 .param inv_pw=@inverter_pmos_width@ inv_pl=@inverter_pmos_length@ inv_pg=@inverter_pmos_fingers@
 .param inv_nw=@inverter_nmos_width@ inv_nl=@inverter_nmos_length@ inv_ng=@inverter_nmos_fingers@
-.param sigma_dw=@width_sigma@ sigma_dl=@length_sigma@
+.param pmos_dw=@pmos_width_sigma@ pmos_dl=@pmos_length_sigma@
+.param nmos_dw=@nmos_width_sigma@ nmos_dl=@nmos_length_sigma@
 
 * Solve VDD: Iref into the source of a unit pMOS, gate and drain at VSS
 Ipmos 0 vdd_solve 100n
@@ -35,6 +36,15 @@ XMNU vgg_up_solve vgg_up_solve 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl} ng=2 m
 Inmos_down 0 vgg_down_solve 99n
 XMND vgg_down_solve vgg_down_solve 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl} ng=2 m=1
 
+* Solve again with the bias off by the target-bias row's current limit, for the floors' guard band
+.param low_current=@low_current@ high_current=@high_current@
+Ipmos_low 0 vdd_low_solve {low_current}
+XMPLOW 0 0 vdd_low_solve vdd_low_solve sg13_lv_pmos w={unit_pw} l={unit_pl} ng=1 m=1
+Inmos_low 0 vgg_low_solve {low_current}
+XMNLOW vgg_low_solve vgg_low_solve 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl} ng=2 m=1
+Inmos_high 0 vgg_high_solve {high_current}
+XMNHIGH vgg_high_solve vgg_high_solve 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl} ng=2 m=1
+
 * Copy the solved bias onto ideal rails, so that nothing the gates draw moves it
 Evdd vdd 0 vdd_solve 0 1
 Evgg vgg 0 vgg_solve 0 1
@@ -42,19 +52,19 @@ Ehalf half 0 vdd_solve 0 0.5
 
 * Drive each unit and the threshold device at the bias with one kit sigma more width or length
 Vpmos_wide vdd pmos_wide 0
-XMPW 0 0 pmos_wide pmos_wide sg13_lv_pmos w={unit_pw+sigma_dw} l={unit_pl} ng=1 m=1
+XMPW 0 0 pmos_wide pmos_wide sg13_lv_pmos w={unit_pw+pmos_dw} l={unit_pl} ng=1 m=1
 Vpmos_long vdd pmos_long 0
-XMPL 0 0 pmos_long pmos_long sg13_lv_pmos w={unit_pw} l={unit_pl+sigma_dl} ng=1 m=1
+XMPL 0 0 pmos_long pmos_long sg13_lv_pmos w={unit_pw} l={unit_pl+pmos_dl} ng=1 m=1
 Vnmos_wide vgg nmos_wide 0
-XMNW nmos_wide vgg 0 0 sg13_lv_nmos w={2*unit_nf+sigma_dw} l={unit_nl} ng=2 m=1
+XMNW nmos_wide vgg 0 0 sg13_lv_nmos w={2*unit_nf+nmos_dw} l={unit_nl} ng=2 m=1
 Vnmos_long vgg nmos_long 0
-XMNL nmos_long vgg 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl+sigma_dl} ng=2 m=1
+XMNL nmos_long vgg 0 0 sg13_lv_nmos w={2*unit_nf} l={unit_nl+nmos_dl} ng=2 m=1
 Vthreshold_nominal vgg threshold_nominal 0
 XMTN threshold_nominal vgg 0 0 sg13_lv_nmos w={3*unit_nf} l={unit_nl} ng=3 m=1
 Vthreshold_wide vgg threshold_wide 0
-XMTW threshold_wide vgg 0 0 sg13_lv_nmos w={3*unit_nf+sigma_dw} l={unit_nl} ng=3 m=1
+XMTW threshold_wide vgg 0 0 sg13_lv_nmos w={3*unit_nf+nmos_dw} l={unit_nl} ng=3 m=1
 Vthreshold_long vgg threshold_long 0
-XMTL threshold_long vgg 0 0 sg13_lv_nmos w={3*unit_nf} l={unit_nl+sigma_dl} ng=3 m=1
+XMTL threshold_long vgg 0 0 sg13_lv_nmos w={3*unit_nf} l={unit_nl+nmos_dl} ng=3 m=1
 
 * Hold one gate at each input count, inputs at VSS or VDD, each on its own supply ammeter
 Vsupply0 vdd vdd0 0
@@ -90,6 +100,9 @@ let vdd_up = v(vdd_up_solve)
 let vdd_down = v(vdd_down_solve)
 let vgg_up = v(vgg_up_solve)
 let vgg_down = v(vgg_down_solve)
+let vdd_low = v(vdd_low_solve)
+let vgg_low = v(vgg_low_solve)
+let vgg_high = v(vgg_high_solve)
 let pmos_wide_current = i(Vpmos_wide)
 let pmos_long_current = i(Vpmos_long)
 let nmos_wide_current = i(Vnmos_wide)
@@ -115,6 +128,9 @@ print vdd_up
 print vdd_down
 print vgg_up
 print vgg_down
+print vdd_low
+print vgg_low
+print vgg_high
 print pmos_wide_current
 print pmos_long_current
 print nmos_wide_current
@@ -136,13 +152,13 @@ print supply_2
 print supply_3
 
 * Find the inverter's input at which its output is VDD/2
-dc Vinverter 0 0.8 0.5m
+dc Vinverter 0 0.8 1m
 meas dc inverter_crossing when v(inverter_out)=v(half)
 let threshold = inverter_crossing
 print threshold
 
 * Find the threshold current at which each decision turns
-dc Voffset -0.2 0.2 0.25m
+dc Voffset -0.15 0.15 0.5m
 meas dc one_high_crossing find i(Vreference) when v(y_one)=v(half)
 meas dc two_high_crossing find i(Vreference) when v(y_two)=v(half)
 meas dc offset_free find i(Vreference) at=0

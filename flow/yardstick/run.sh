@@ -46,7 +46,7 @@ echo "yardstick: reading $statistics"
 # Parse the cells and the area
 total_pattern='^ *([0-9]+) +[0-9.]+ +cells$'
 cell_pattern='^ *([0-9]+) +[0-9.]+ +([A-Za-z0-9_]+)$'
-area_pattern="^ *Chip area for module '.maj3': ([0-9.]+)$"
+area_pattern="^ *Chip area for module '.MAJ3_1': ([0-9.]+)$"
 
 total=""
 area=""
@@ -79,4 +79,4 @@ done < "$statistics"
 [[ $area =~ [1-9] ]] || fail "chip area is zero in $statistics"
 
 # Print the result
-echo "yardstick: maj3 area_um2=$area cells=$cells"
+echo "yardstick: MAJ3_1 area_um2=$area cells=$cells"

@@ -8,15 +8,15 @@
 
 * Drive each unit pMOS at its source, gate and drain at 0
 Vpmos_at pmos_at 0 @vdd@
-XMPA 0 0 pmos_at pmos_at sg13_lv_pmos w=0.5u l=5u ng=1 m=1
+XMPA 0 0 pmos_at pmos_at sg13_lv_pmos w=0.3u l=2.295u ng=1 m=1
 Vpmos_below pmos_below 0 @vdd_below@
-XMPB 0 0 pmos_below pmos_below sg13_lv_pmos w=0.5u l=5u ng=1 m=1
+XMPB 0 0 pmos_below pmos_below sg13_lv_pmos w=0.3u l=2.295u ng=1 m=1
 
 * Drive each diode-connected unit nMOS
 Vnmos_at nmos_at 0 @vgg@
-XMNA nmos_at nmos_at 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+XMNA nmos_at nmos_at 0 0 sg13_lv_nmos w=0.6u l=6.36u ng=2 m=1
 Vnmos_below nmos_below 0 @vgg_below@
-XMNB nmos_below nmos_below 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+XMNB nmos_below nmos_below 0 0 sg13_lv_nmos w=0.6u l=6.36u ng=2 m=1
 
 .control
 set num_threads=1

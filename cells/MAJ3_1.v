@@ -1,6 +1,6 @@
-// MAJ3 yardstick function
+// MAJ3_1 function
 
-module maj3 (
+module MAJ3_1 (
     input  A,
     input  B,
     input  C,

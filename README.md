@@ -23,6 +23,7 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 | INV_2 | A, Y | Y = not A, twice the drive |
 | TIEHI | Y | Y = 1 |
 | TIELO | Y | Y = 0 |
+| MAJ3_1 | A, B, C, Y | Y = at least two of A, B and C |
 | TAP | none | ties NWell to VDD and the substrate to VSS |
 | FILL | none | fills one site |
 
@@ -62,6 +63,9 @@ These targets serve while you work on the library.
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF into `lef/` and the row-fit report into `doc/`, for a commit |
 | `make corners` | recomputes `signoff/corners.toml` with ngspice; CI only compares it |
+| `make pictures` | renders each row cell's layout into `doc/pictures` |
+| `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
+| `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
 | `make pending` | prints the open rows |
 
 ## Using the cells
