@@ -6,7 +6,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
 
-.PHONY: all cells corners sizing yardstick views pictures signoff pending test pytest clean
+.PHONY: all cells corners sizing yardstick rows views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -36,6 +36,10 @@ sizing: $(VENV_STAMP)
 # Map a three-input majority onto the kit's cells, for MAJ3_1's yardstick area
 yardstick:
 	flow/yardstick/run.sh
+
+# Tabulate MAJ3_1's row figures from the last sign-off into doc/maj3_rows.txt
+rows: $(VENV_STAMP)
+	$(PYTHON) -m censusgate.rows
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells

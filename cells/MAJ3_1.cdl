@@ -7,6 +7,6 @@ MPA SUM A VDD VDD sg13_lv_pmos w=0.3u l=2.295u
 MPB SUM B VDD VDD sg13_lv_pmos w=0.3u l=2.295u
 MPC SUM C VDD VDD sg13_lv_pmos w=0.3u l=2.295u
 MNT SUM VGG VSS VSS sg13_lv_nmos w=0.9u l=6.36u ng=3
-MPI Y SUM VDD VDD sg13_lv_pmos w=0.825u l=0.5u
+MPI Y SUM VDD VDD sg13_lv_pmos w=0.905u l=0.5u
 MNI Y SUM VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 .ENDS

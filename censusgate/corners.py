@@ -105,17 +105,19 @@ def corner_name(process, temperature):
     return f"{process}_{temperature}"
 
 
+# Gate at every corner from -40 to 125 C that the specification names, skewed ones included
 CI_CORNERS = tuple(
     Corner(corner_name(process, temperature), process, temperature)
-    for process, temperature in (("tt", 27), ("ss", 125), ("ff", 125))
+    for process, temperature in (
+        ("tt", 27), ("ss", 125), ("ff", 125), ("tt", -40), ("ss", -40),
+        ("sf", -40), ("fs", -40), ("sf", 125), ("fs", 125),
+    )
 )
 
+# Report the rest in the study only: ff at -40 C, and the 150 C stretch corners
 STUDY_CORNERS = tuple(
     Corner(corner_name(process, temperature), process, temperature)
-    for process, temperature in (
-        ("tt", -40), ("ss", -40), ("ff", -40), ("sf", -40), ("fs", -40),
-        ("sf", 125), ("fs", 125), ("tt", 150), ("ff", 150),
-    )
+    for process, temperature in (("ff", -40), ("tt", 150), ("ff", 150))
 )
 
 

@@ -33,6 +33,10 @@ WORKERS = 4
 
 # Hold the design to these bounds
 MARGIN_LIMIT = 0.060
+
+# Skew the inverter for 2 mV more than the margin limit, so that the specification's bench on the
+# extracted cell, which finds the threshold by another sweep, keeps the limit
+MARGIN_GUARD = 0.002
 STATIC_LIMIT = 3.5
 
 # Hold the floors with the bias off by the target-bias row's 5% of current, which BIASGEN may use
@@ -668,14 +672,14 @@ def low_side_slacks(design, spreads, corners, run_folder):
         for corner in corners
     ]
     figures = run_pool(jobs)
-    return {corner.name: figures[corner.name].low_side - MARGIN_LIMIT for corner in corners}
+    return {corner.name: figures[corner.name].low_side - MARGIN_LIMIT - MARGIN_GUARD for corner in corners}
 
 
 def search_inverters(design, spreads, corners, report):
     """Skew the output inverter for the margin at two or three inputs high, by each device in turn.
 
     The threshold rises with a wider inverter pMOS or a longer inverter nMOS, so each search
-    finds the least size that lifts it 60 mV above the low sum-line levels.
+    finds the least size that lifts it 60 mV and the guard above the low sum-line levels.
     """
     margin_corners = [corner for corner in corners if corner.name in MARGIN_NAMES]
     folder = RUN_ROOT / "inverter" / design.name

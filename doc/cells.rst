@@ -84,13 +84,13 @@ device      model         W / L (um)           role
 ==========  ============  ===================  ====================================================
 MPA to MPC  sg13_lv_pmos  0.3 / 2.295          input units, one for each of A, B and C
 MNT         sg13_lv_nmos  3 x 0.3 / 6.36       threshold device, three fingers of the nMOS unit
-MPI         sg13_lv_pmos  0.825 / 0.5          output inverter, skewed towards the pMOS
+MPI         sg13_lv_pmos  0.905 / 0.5          output inverter, skewed towards the pMOS
 MNI         sg13_lv_nmos  0.3 / 0.5            output inverter
 ==========  ============  ===================  ====================================================
 
-The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The long gates run across the row, so the threshold device's 19 um of gate length sets the cell's width of 46 sites, 22.08 um. The cell takes 129.8 um2, against 8.35 um2 of gate area in its devices.
+The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The long gates run across the row, so the threshold device's 19 um of gate length sets the cell's width of 46 sites, 22.08 um. The cell takes 129.8 um2, against 8.39 um2 of gate area in its devices.
 
-The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.67 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
+The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
 
 signoff's logic check runs MAJ3_1 after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG. ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on a current near Iref, and states its output swing as within 10 mV of each rail.
 

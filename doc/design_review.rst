@@ -150,9 +150,9 @@ Four rows hold from -40 to 125 C, but CI runs only tt_27, ss_125 and ff_125, and
 
 The case holds for the plan.
 
-* Status: not built yet. No specification row has a bench yet.
+* Status: built. ``signoff/corners.toml`` holds tt_m40 and ss_m40 among its nine corners, and signoff runs every check and MAJ3_1's rows there. The 150 C rows are stretch rows.
 * Rule: tt_m40 and ss_m40 gate every row whose range includes -40 C, with those benches run in CI. Only the 150 C data stay reported.
-* Pending: ``censusgate:todo:review2:cold_gating``.
+* Pending: none of its own. The BIASGEN rows that will gate there are pending under ``censusgate:todo:spec:``.
 
 3. No corner skews nMOS against pMOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -161,9 +161,9 @@ VGG is made by a replica pMOS feeding a diode-connected nMOS, so the replica has
 
 The shortest simulation that shows the mechanism is the target bias of the unit devices with ideal sources at the skewed corners, which ``python -m censusgate.corners --study`` runs. It wrote ``doc/corner_study.txt``. VDD - VGG stays above 4 kT/q at every skewed corner, by 35 mV at -40 C and by 8 mV at 125 C, both at sf. At this bias point the replica keeps its headroom, so the failure the case describes does not appear. The plan still has no skewed corner, and the headroom after BIASGEN's own errors is not measured.
 
-* Status: not built yet. The bias point holds; BIASGEN and its rows do not exist.
+* Status: built for MAJ3_1 with the corners' bias. sf_m40, fs_m40, sf_125 and fs_125 are corners of ``signoff/corners.toml``, and MAJ3_1's replica-headroom, threshold-ratio and sum-line rows run there. The MAJ3_1 sizing page holds the headroom with the bias 5% of current off. BIASGEN and its bias rows do not exist.
 * Rule: the bias, threshold-ratio and sum-line rows run at sf and fs at -40 and 125 C, and a row holds VDD - VGG at least 4 kT/q.
-* Pending: ``censusgate:todo:review2:skewed_corners``.
+* Pending: the BIASGEN rows, as ``censusgate:todo:spec:target_bias`` and ``censusgate:todo:spec:replica_headroom``.
 
 4. The start-up row accepts a stuck state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -17,7 +17,7 @@ device              model         finger W (um)  L (um)  fingers  devices
 ==================  ============  =============  ======  =======  =======
 input A, B and C    sg13_lv_pmos  0.300          2.295   1        3
 threshold, on VGG   sg13_lv_nmos  0.300          6.360   3        1
-inverter pMOS       sg13_lv_pmos  0.825          0.500   1        1
+inverter pMOS       sg13_lv_pmos  0.905          0.500   1        1
 inverter nMOS       sg13_lv_nmos  0.300          0.500   1        1
 ==================  ============  =============  ======  =======  =======
 
@@ -33,7 +33,7 @@ pMOS unit width        the narrowest finger that holds a contact
 pMOS unit length       the replica headroom at sf_125, with the bias off by 5% of current
 nMOS finger width      the narrowest finger that holds a contact
 nMOS unit length       the VGG floor at ff_125, with the bias off by 5% of current
-inverter pMOS width    the margin at ff_125 between the threshold and the level at two inputs high
+inverter pMOS width    the margin at ff_125 between the threshold and the level at two inputs high, with 2 mV to spare
 inverter lengths       the shortest length of the library's logic devices (Row cells, Device sizes)
 inverter nMOS width    the narrowest finger that holds a contact
 =====================  ==========================================================================
@@ -41,6 +41,8 @@ inverter nMOS width    the narrowest finger that holds a contact
 At a given W/L, a device's area grows as the square of its width, so each unit takes the narrowest finger. The VGG floor bounds the nMOS unit's W/L from above and so sets its length. The replica headroom then bounds the pMOS unit's W/L and sets its length. Local mismatch sets no size, because the chosen units hold the decision beyond 4 sigma at every corner.
 
 The two floors hold with the bias off by the target-bias row's limit, because BIASGEN will be held only to that row. The VGG floor is judged on VGG solved at 95% of Iref, and the replica headroom on VDD solved at 95% of Iref less VGG solved at 105%. In the run of ``python -m censusgate.sizing`` made before the guard band was added, the searches stopped at 5.965 um for the nMOS unit and 1.990 um for the pMOS unit. The guard band lengthens them to 6.360 um and 2.295 um.
+
+The inverter search asks for 62 mV, 2 mV more than the margin bound. The specification's bench on the extracted cell finds the inverter's threshold by another sweep, through the whole gate. With a margin of exactly 60 mV at ff_125, the two methods put the margin on either side of the bound by about 0.01 mV.
 
 How the study runs
 ------------------
@@ -50,12 +52,12 @@ How the study runs
 1. It reads the kit's mismatch parameters.
 2. It searches the shortest nMOS unit length, with the narrowest fingers, that holds the guarded VGG floor at every corner. The bench ``benches/maj3_sizing/bias.sp`` solves VDD and VGG with ideal sources as the corner bench does, but with the design point's own units.
 3. It searches the shortest pMOS unit length, at the narrowest width, that holds the guarded replica headroom at every corner with that nMOS unit. Both searches run from 0.5 um to the model's longest length of 10 um.
-4. For each of three sets of units it skews the output inverter two ways. One search widens the inverter pMOS over an nMOS of the least size. The other lengthens the inverter nMOS under a pMOS of the least size. Each finds the least size that lifts the threshold far enough above the sum level at two and three inputs high to meet the margin bound at the margin corners.
+4. For each of three sets of units it skews the output inverter two ways. One search widens the inverter pMOS over an nMOS of the least size. The other lengthens the inverter nMOS under a pMOS of the least size. Each finds the least size that lifts the threshold far enough above the sum level at two and three inputs high to meet the margin bound and 2 mV more at the margin corners.
 5. It runs ``benches/maj3_sizing/corner.sp`` on every design point at every corner and checks every bound.
 6. It chooses the point of least area that meets every bound.
 7. It runs fixed-seed mismatch samples of the chosen point at tt_27 with ``benches/maj3_sizing/mismatch.sp``.
 
-The whole study took 314 s on this machine, in the run that gave the figures on this page.
+The whole study took 387 s on this machine, in the run that gave the figures on this page.
 
 The corner bench
 ~~~~~~~~~~~~~~~~
@@ -120,10 +122,10 @@ ngspice runs the kit's mismatch sections cleanly here. In each sample, ``setseed
 =======================  ===================  ===================
 figure                   one input high       two inputs high
 =======================  ===================  ===================
-mean headroom            0.2983               0.3901
-its standard deviation   0.0410               0.0559
-standard error of that   0.0027               0.0036
-least headroom           0.2036               0.2361
+mean headroom            0.2977               0.3909
+its standard deviation   0.0409               0.0559
+standard error of that   0.0026               0.0036
+least headroom           0.2035               0.2362
 hand spread, gate only   0.0408               0.0493
 =======================  ===================  ===================
 
@@ -140,11 +142,11 @@ Point a is the plan's unit of 0.5 um by 5 um for the pMOS, with the nMOS unit's 
 =====  ==============  ===================  ==================  ==================
 point  pMOS unit (um)  nMOS unit (um)       inverter pMOS (um)  inverter nMOS (um)
 =====  ==============  ===================  ==================  ==================
-a-pw   0.5 by 5        2 fingers 0.3 by 6   0.400 by 0.5        0.3 by 0.5
-a-nl   0.5 by 5        2 fingers 0.3 by 6   0.3 by 0.5          0.3 by 1.465
+a-pw   0.5 by 5        2 fingers 0.3 by 6   0.440 by 0.5        0.3 by 0.5
+a-nl   0.5 by 5        2 fingers 0.3 by 6   0.3 by 0.5          0.3 by 1.655
 b-pw   0.3 by 10       2 fingers 0.3 by 10  0.3 by 0.5          0.3 by 0.5
 c-pw   as above        as above             as above            as above
-c-nl   as above        as above             0.3 by 0.5          0.3 by 3.560
+c-nl   as above        as above             0.3 by 0.5          0.3 by 3.905
 =====  ==============  ===================  ==================  ==================
 
 Here as above means the chosen sizes of the section The design.
@@ -155,11 +157,11 @@ The next table is from ``python -m censusgate.sizing``. Its margin is the least 
 point  area (um2)  margin (mV)      static (Iref)   VGG floor        headroom          sigma, one       sigma, two       all bounds
                                                     slack (mV)       slack (mV)        high             high
 =====  ==========  ===============  ==============  ===============  ================  ===============  ===============  ==========
-a-pw   13.250      60.1 at ff_125   1.67 at ff_125  -3.09 at ff_125  30.50 at sf_125   7.54 at fs_m40   8.39 at ss_m40   not met
-a-nl   13.489      60.0 at ff_125   1.65 at ff_125  -3.09 at ff_125  30.50 at sf_125   7.61 at fs_m40   8.33 at ss_m40   not met
+a-pw   13.270      62.2 at ff_125   1.67 at ff_125  -3.09 at ff_125  30.50 at sf_125   7.54 at fs_m40   8.40 at ss_m40   not met
+a-nl   13.546      62.0 at ff_125   1.65 at ff_125  -3.09 at ff_125  30.50 at sf_125   7.62 at fs_m40   8.29 at ss_m40   not met
 b-pw   18.300      104.2 at ff_125  1.73 at ff_125  27.34 at ff_125  131.42 at sf_m40  10.68 at fs_m40  12.54 at ss_m40  met
-c-pw   8.352       60.0 at ff_125   1.67 at ff_125  0.02 at ff_125   0.05 at sf_125    6.25 at fs_m40   6.42 at fs_m40   met
-c-nl   9.008       60.0 at ff_125   1.63 at ff_125  0.02 at ff_125   0.05 at sf_125    6.45 at fs_m40   6.14 at ss_m40   met
+c-pw   8.392       62.0 at ff_125   1.68 at ff_125  0.02 at ff_125   0.05 at sf_125    6.24 at fs_m40   6.42 at fs_m40   met
+c-nl   9.111       62.0 at ff_125   1.63 at ff_125  0.02 at ff_125   0.05 at sf_125    6.45 at fs_m40   6.14 at ss_m40   met
 =====  ==========  ===============  ==============  ===============  ================  ===============  ===============  ==========
 
 Points a-pw and a-nl miss the guarded VGG floor at ff_125, because their 6 um nMOS unit is too short for it. Of the points that meet every bound, c-pw has the least area. Widening the inverter pMOS gives the skew with less area than lengthening the inverter nMOS, for both a and c. The plan's first inverter, four 0.5 um by 5 um pMOS in parallel over a 0.5 um by 20 um nMOS, was not simulated, because its nMOS is longer than the model's range.
@@ -193,23 +195,23 @@ The figures are from ``python -m censusgate.sizing``. Voltages are in mV and cur
 ======  =======  =====  =====  =====  =====  =====  =========  ======  ===========  ========  ========
 corner  VDD-VGG  4kT/q  sum 0  sum 1  sum 2  sum 3  threshold  margin  static, max  sigma, 1  sigma, 2
 ======  =======  =====  =====  =====  =====  =====  =========  ======  ===========  ========  ========
-tt_27   191.2    103.5  407.5  374.5  48.2   0.0    182.9      134.7   1.57         7.32      7.88
-ss_125  209.6    137.2  407.9  368.0  61.7   0.0    194.8      133.1   1.57         8.85      9.76
-ff_125  191.4    137.2  283.7  243.1  56.2   0.2    116.3      60.0    1.67         10.14     9.29
-tt_m40  173.8    80.4   433.9  405.2  41.0   0.0    197.6      156.5   1.57         6.26      6.43
-ss_m40  175.5    80.4   489.4  460.5  42.7   0.0    236.0      193.4   1.56         6.39      6.43
-sf_m40  115.1    80.4   403.2  376.1  41.8   0.0    213.5      162.6   1.54         6.27      6.61
-fs_m40  228.2    80.4   460.8  430.6  40.3   0.0    182.0      141.7   1.59         6.25      6.42
-sf_125  145.3    137.2  318.6  281.2  60.7   0.1    171.2      110.0   1.57         8.78      10.01
-fs_125  260.9    137.2  377.6  335.7  58.3   0.0    139.9      81.7    1.61         9.45      9.56
+tt_27   191.2    103.5  407.5  374.5  48.2   0.0    184.2      136.0   1.57         7.31      7.88
+ss_125  209.6    137.2  407.9  368.0  61.7   0.0    196.8      135.2   1.57         8.79      9.81
+ff_125  191.4    137.2  283.7  243.1  56.2   0.2    118.2      62.0    1.68         9.94      9.41
+tt_m40  173.8    80.4   433.9  405.2  41.0   0.0    198.6      157.5   1.57         6.25      6.45
+ss_m40  175.5    80.4   489.4  460.5  42.7   0.0    237.2      194.5   1.56         6.38      6.48
+sf_m40  115.1    80.4   403.2  376.1  41.8   0.0    214.4      161.7   1.54         6.27      6.63
+fs_m40  228.2    80.4   460.8  430.6  40.3   0.0    183.1      142.8   1.59         6.24      6.42
+sf_125  145.3    137.2  318.6  281.2  60.7   0.1    173.0      108.1   1.56         8.70      10.05
+fs_125  260.9    137.2  377.6  335.7  58.3   0.0    142.2      83.9    1.61         9.32      9.65
 ======  =======  =====  =====  =====  =====  =====  =========  ======  ===========  ========  ========
 
-The output Y sits within 6.4 mV of its rail at every corner and input count, the largest distance being at ff_125.
+The output Y sits within 5.9 mV of its rail at every corner and input count, the largest distance being at ff_125.
 
 Slack against the bounds
 ------------------------
 
-The chosen point meets three bounds with almost nothing to spare beyond the guard band. These are the guarded VGG floor at ff_125, the guarded replica headroom at sf_125 and the margin at ff_125. This is what choosing the least area means. The floors keep the 5% of current that the target bias row allows BIASGEN, and nothing more. The margin has no guard band of its own, and the specification's margin row with BIASGEN in the bench will judge it.
+The chosen point meets three bounds with almost nothing to spare beyond their guard bands. These are the guarded VGG floor at ff_125, the guarded replica headroom at sf_125 and the margin at ff_125. This is what choosing the least area means. The floors keep the 5% of current that the target bias row allows BIASGEN, and the margin keeps 2 mV for the difference between this study's bench and the specification's.
 
 What was run and what was not
 -----------------------------

@@ -21,49 +21,61 @@ tt_150  tt       150 C         every row and Liberty, reported and not gating
 ff_150  ff       150 C         every row and Liberty, reported and not gating
 ======  =======  ============  ============================================================================
 
-Every row whose range reaches -40 C gates at tt_m40 and at ss_m40. ``signoff/corners.toml`` holds the target VDD and VGG of tt_27, ss_125 and ff_125 so far, written by ``make corners`` from a bench with ideal sources. The gating at -40 C and at the skewed corners is pending as ``censusgate:todo:review2:cold_gating`` and ``censusgate:todo:review2:skewed_corners``.
+Every row whose range reaches -40 C gates at tt_m40 and at ss_m40. ``signoff/corners.toml`` holds the target VDD and VGG of the nine corners from -40 C to 125 C, written by ``make corners`` from a bench with ideal sources, and signoff runs every check at each of them. The 150 C corners and ff_m40 stay in the corner study only.
 
 Rows
 ----
 
-Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with the rail load of the largest routed block. Until BIASGEN exists, a gate's rows take their bias from ``signoff/corners.toml``, and the versions of those rows with BIASGEN in the bench stay pending.
+Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with the rail load of the largest routed block. Until BIASGEN exists, a gate's rows take their bias from ``signoff/corners.toml``, and the versions of those rows with BIASGEN in the bench stay pending. The state column names the row of ``signoff/censusgate.limits.toml`` that runs now, and the pending key of what is not built.
 
-==============================  ==============================================================  ===========================  ==========================================
-row                             limit                                                           where                        pending key
-==============================  ==============================================================  ===========================  ==========================================
-sum-line margin                 the sum-line level on the correct side of the output            every corner, -40 to 125 C   ``censusgate:todo:spec:sum_line_margin``
-                                inverter's switching threshold by at least 60 mV, for every
-                                input count
-sum-line margin under mismatch  every one of 30 fixed-seed samples at least 0 mV, BIASGEN in    tt_27, each majority gate    ``censusgate:todo:spec:sum_line_mismatch``
-                                the bench
-I0 tracking                     current of a probe unit device on the rails within 5% of Iref   every corner, -40 to 125 C   ``censusgate:todo:spec:i0_tracking``
-threshold ratio                 r of each majority gate inside its window, with the 4-sigma     every corner, -40 to 125 C   ``censusgate:todo:spec:threshold_ratio``
-                                mismatch spread to spare
-target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of current  every corner                 ``censusgate:todo:spec:target_bias``
-                                allows at that corner (table below)
-VGG floor                       VGG at least 4 kT/q                                             every corner, -40 to 125 C   ``censusgate:todo:spec:vgg_floor``
-replica headroom                VDD - VGG at least 4 kT/q                                       every corner, -40 to 125 C,  ``censusgate:todo:spec:replica_headroom``
-                                                                                                skewed corners included
-VGG disturbance                 threshold current moves by less than 2% in a block-wide         every gating corner, ss_m40  ``censusgate:todo:spec:vgg_disturbance``
-                                switching event (table below)                                   the hardest
-quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps in      every corner, -40 to 125 C   ``censusgate:todo:spec:quiet_gates``
-                                both directions and block-wide switching, the sum-line margin
-                                of quiet majority gates, and of the gates they drive with one
-                                and with two inputs high, stays above 0 mV, and a low output
-                                rises by less than the voltage that costs a driven input 10%
-                                of its current (table below)
-start-up                        from a fully discharged state, VDD and VGG within the 5%        every corner                 ``censusgate:todo:spec:startup``
-                                current limit of the ``signoff/corners.toml`` targets by 100
-                                us after the VDDX ramp ends, and staying there
-stability                       overshoot of VDD after a step of rail load at most 10%          every corner                 ``censusgate:todo:spec:stability``
-static current                  MAJ3_1 supply current at its worst input count at most 3.5      every corner                 ``censusgate:todo:spec:static_current``
+==============================  ========================================================  ==========================  ==========================================================
+row                             limit                                                     where                       state
+==============================  ========================================================  ==========================  ==========================================================
+sum-line margin                 the sum-line level on the correct side of the output      every corner, -40 to 125 C  MAJ3_1 with the corners' bias: ``sum_line_margin``; with
+                                inverter's switching threshold by at least 60 mV, for                                 BIASGEN: ``censusgate:todo:spec:sum_line_margin``
+                                every input count
+sum-line margin under mismatch  every one of 30 fixed-seed samples at least 0 mV,         tt_27 and ss_m40, each      MAJ3_1 with the corners' bias: ``sum_line_mismatch``; with
+                                BIASGEN in the bench                                      majority gate               BIASGEN: ``censusgate:todo:spec:sum_line_mismatch``
+I0 tracking                     current of a probe unit device on the rails within 5% of  every corner, -40 to 125 C  ``censusgate:todo:spec:i0_tracking``
                                 Iref
-150 C data                      every row above, reported and not gating                        tt_150, ff_150               ``censusgate:todo:spec:extreme_data``
-==============================  ==============================================================  ===========================  ==========================================
+threshold ratio                 r of each majority gate inside its window, with the       every corner, -40 to 125    MAJ3_1 with the corners' bias: ``threshold_ratio_*``; with
+                                4-sigma mismatch spread to spare                          C; the spread at tt_27 and  BIASGEN: ``censusgate:todo:spec:threshold_ratio``
+                                                                                          ss_m40
+target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of    every corner                ``censusgate:todo:spec:target_bias``
+                                current allows at that corner (table below)
+VGG floor                       VGG at least 4 kT/q                                       every corner, -40 to 125 C  the corners' target: ``vgg_floor``; BIASGEN's:
+                                                                                                                      ``censusgate:todo:spec:vgg_floor``
+replica headroom                VDD - VGG at least 4 kT/q                                 every corner, -40 to 125    the corners' target: ``replica_headroom``; BIASGEN's:
+                                                                                          C, skewed corners included  ``censusgate:todo:spec:replica_headroom``
+VGG disturbance                 threshold current moves by less than 2% in a block-wide   every gating corner,        ``censusgate:todo:spec:vgg_disturbance``
+                                switching event (table below)                             ss_m40 the hardest
+quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps   every corner, -40 to 125 C  ``censusgate:todo:spec:quiet_gates``
+                                in both directions and block-wide switching, the
+                                sum-line margin of quiet majority gates, and of the
+                                gates they drive with one and with two inputs high,
+                                stays above 0 mV, and a low output rises by less than
+                                the voltage that costs a driven input 10% of its current
+                                (table below)
+start-up                        from a fully discharged state, VDD and VGG within the 5%  every corner                ``censusgate:todo:spec:startup``
+                                current limit of the ``signoff/corners.toml`` targets by
+                                100 us after the VDDX ramp ends, and staying there
+stability                       overshoot of VDD after a step of rail load at most 10%    every corner                ``censusgate:todo:spec:stability``
+static current                  MAJ3_1 supply current at its worst input count at most    every corner                ``static_current``
+                                3.5 Iref
+150 C data                      every row above, reported and not gating                  tt_150, ff_150              MAJ3_1: ``margin_150``, ``vgg_floor_150``; the rest:
+                                                                                                                      ``censusgate:todo:spec:extreme_data``
+==============================  ========================================================  ==========================  ==========================================================
 
 The start-up row runs a 10 us VDDX ramp at every corner and a 1 ms ramp at tt_27, ss_m40 and ff_125. Those three corners give the loop's least and greatest start-up current and the typical case. The row judges against the targets of ``signoff/corners.toml``, because a loop latched at a wrong VDD would pass a test against the final value of its own transient.
 
 The quiet-gates row judges sum-line margins and not output levels at half of VDD. A low output that rises by a few tens of millivolts already takes current from the input pMOS it drives, so a driven gate with one input high can lose its pull-up while every output still reads correctly.
+
+MAJ3_1 figures
+--------------
+
+``benches/maj3/maj3_dc.sp`` gives MAJ3_1's rows on the netlist that signoff extracts, with the corners' ideal bias. It holds one gate at each input count for the sum-line levels and the static current. A further gate sweeps its VGG with one and with two inputs high, which finds the output inverter's threshold and the VGG at which each decision turns. Swept again with no input high, the same gate's supply current is its threshold device's current, so the bench converts each turning VGG into a factor of threshold current. The natural log of that factor is the threshold-ratio figure, because r lies inside its window exactly while both logs are positive.
+
+``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew, and the VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
 
 Limits derived from current
 ---------------------------

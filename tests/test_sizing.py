@@ -12,7 +12,7 @@ from censusgate import corners, sizing
 CASES = Path(__file__).parent / "cases" / "sizing"
 IREF = 100e-9
 CORNERS = {corner.name: corner for corner in sizing.study_corners()}
-CHOSEN = sizing.Design("c-pw", 300, 2295, 300, 6360, inverter_pmos_width=825)
+CHOSEN = sizing.Design("c-pw", 300, 2295, 300, 6360, inverter_pmos_width=905)
 
 
 def good_figures(**changes):
@@ -48,13 +48,13 @@ def test_reader_reads_good_output():
     figures = sizing.read_figures(CASES / "good", CORNERS["tt_27"])
     assert figures.vdd == 0.44752554877
     assert figures.vgg == 0.25635114773
-    assert figures.vgg_low == 0.25354904906
-    assert figures.levels == (0.40753894786, 0.37445761899, 0.048211545364, 1.2973236968e-06)
-    assert figures.threshold == 0.1828693
-    assert figures.margin == pytest.approx(0.1828693 - 0.048211545364)
-    assert figures.static_currents[0] == pytest.approx(1.5693846144, rel=1e-9)
+    assert figures.vgg_low == 0.25354904907
+    assert figures.levels == (0.40753894465, 0.37445761237, 0.048211587778, 1.3244024475e-06)
+    assert figures.threshold == 0.1842448
+    assert figures.margin == pytest.approx(0.1842448 - 0.048211587778)
+    assert figures.static_currents[0] == pytest.approx(1.5693939138, rel=1e-9)
     assert figures.pmos_slope == pytest.approx(math.log(1.01 / 0.99) / (0.44824127084 - 0.44680528824))
-    assert figures.one_high_headroom == pytest.approx(math.log(2.007222e-07 / 1.483502e-07))
+    assert figures.one_high_headroom == pytest.approx(math.log(2.00687e-07 / 1.483502e-07))
 
 
 def test_reader_refuses_missing_value():
@@ -222,7 +222,7 @@ def test_design_check_passes_the_limits_themselves():
 
 
 def test_area_is_the_sum_of_width_times_length():
-    expected = 3 * 0.3 * 2.295 + 3 * 0.3 * 6.36 + 0.825 * 0.5 + 0.3 * 0.5
+    expected = 3 * 0.3 * 2.295 + 3 * 0.3 * 6.36 + 0.905 * 0.5 + 0.3 * 0.5
     assert CHOSEN.area() == pytest.approx(expected)
 
 
@@ -297,7 +297,7 @@ def second_simulation(figures, folder):
         "threshold": figures.threshold, "threshold_below": figures.threshold - 0.01,
         "threshold_above": figures.threshold + 0.01,
         "threshold_width": "0.9u", "nmos_length": "6.36u",
-        "inverter_pmos_width": "0.825u", "inverter_pmos_length": "0.5u",
+        "inverter_pmos_width": "0.905u", "inverter_pmos_length": "0.5u",
         "inverter_nmos_width": "0.3u", "inverter_nmos_length": "0.5u",
     }
     deck = sizing.fill(CASES / "operating_point.sp", values)

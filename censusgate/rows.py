@@ -1,0 +1,246 @@
+"""MAJ3_1 row figures."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from censusgate.corners import CI_CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+VALUES_FILE = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
+LIMITS_FILE = ROOT / "signoff" / "censusgate.limits.toml"
+TABLE_FILE = ROOT / "doc" / "maj3_rows.txt"
+COMMAND = "python -m censusgate.rows"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Rows of each corner, with the factor and unit they are shown in
+CORNER_ROWS = (
+    ("sum_line_margin", 1e3, "mV"),
+    ("threshold_ratio_one_high", 1.0, ""),
+    ("threshold_ratio_two_high", 1.0, ""),
+    ("vgg_floor", 1e3, "mV"),
+    ("replica_headroom", 1e3, "mV"),
+    ("static_current", 1.0, "Iref"),
+)
+SAMPLE_ROWS = ("sum_line_mismatch",)
+SPREAD_ROWS = ("threshold_ratio_one_high_spread", "threshold_ratio_two_high_spread")
+STRETCH_ROWS = ("margin_150", "vgg_floor_150", "margin_10n", "vgg_floor_10n")
+LOW_IREF_GROUPS = ("cold", "hot")
+LOW_IREF_FIGURES = ("margin", "vgg_floor", "headroom")
+
+SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
+SPREAD_WHERE = re.compile(r"^(\w+), sigma/mean of (\d+) samples$")
+AT_WHERE = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
+
+
+class RowsError(RuntimeError):
+    """A values file or limits file that cannot be read as the rows expect."""
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    where: str
+    value: float
+
+
+@dataclass(frozen=True)
+class Limit:
+    least: float | None
+    most: float | None
+
+    def holds(self, value):
+        return (self.least is None or value >= self.least) and (self.most is None or value <= self.most)
+
+    def worst(self, values):
+        """Return the value furthest towards the limit's side: least for a minimum, greatest for a maximum."""
+        if not values:
+            raise RowsError("no value to take a worst of")
+        return min(values) if self.most is None else max(values)
+
+
+def read_values(path):
+    """Read signoff's values file, refusing anything it cannot parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise RowsError(f"{path}: missing; run make first")
+    with path.open(newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != HEADER:
+        raise RowsError(f"{path}: header {lines[0] if lines else None} is not {HEADER}")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise RowsError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise RowsError(f"{path}:{number}: unparsed value {fields[2]!r}") from None
+        if not math.isfinite(value):
+            raise RowsError(f"{path}:{number}: value {fields[2]!r} is not finite")
+        values.append(Value(fields[0], fields[1], value))
+    return values
+
+
+def read_limits(path):
+    """Read each spec row's bounds from the limits file."""
+    path = Path(path)
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise RowsError(f"{path}: unreadable limits: {error!r}") from None
+    return {row["name"]: Limit(row.get("min"), row.get("max")) for row in rows}
+
+
+def of_row(values, row):
+    found = [value for value in values if value.row == row]
+    if not found:
+        raise RowsError(f"no value of row {row}")
+    return found
+
+
+def corner_table(values, limits):
+    """Tabulate each corner row at each corner, with its worst and where."""
+    names = [corner.name for corner in CI_CORNERS]
+    lines = [f"{'row':26} {'unit':5} " + " ".join(f"{name:>8}" for name in names) + f" {'worst':>8}  at"]
+    for row, factor, unit in CORNER_ROWS:
+        by_corner = {value.where: value.value for value in of_row(values, row)}
+        missing = [name for name in names if name not in by_corner]
+        if missing:
+            raise RowsError(f"row {row} has no value at {', '.join(missing)}")
+        worst = limits[row].worst(list(by_corner.values()))
+        where = next(name for name in names if by_corner[name] == worst)
+        lines.append(f"{row:26} {unit:5} " + " ".join(f"{by_corner[name] * factor:8.2f}" for name in names)
+                     + f" {worst * factor:8.2f}  {where}")
+    return lines
+
+
+def sample_lines(values, limits):
+    """Give the least margin over the mismatch samples at each sampled corner, and each spread."""
+    lines = []
+    for row in SAMPLE_ROWS:
+        by_corner = {}
+        for value in of_row(values, row):
+            match = SAMPLE_WHERE.match(value.where)
+            if not match:
+                raise RowsError(f"row {row}: unparsed place {value.where!r}")
+            by_corner.setdefault(match[1], []).append(value.value)
+        for corner, samples in by_corner.items():
+            worst = limits[row].worst(samples)
+            lines.append(f"{row} at {corner}: least {worst * 1e3:.2f} mV over {len(samples)} samples")
+    for row in SPREAD_ROWS:
+        for value in of_row(values, row):
+            match = SPREAD_WHERE.match(value.where)
+            if not match:
+                raise RowsError(f"row {row}: unparsed place {value.where!r}")
+            lines.append(f"{row} at {match[1]}: sigma/mean {value.value:.3f} over {match[2]} samples, "
+                         f"so the headroom is {1 / value.value:.2f} sigma")
+    return lines
+
+
+def stretch_lines(values):
+    """List the stretch rows' values where they ran."""
+    lines = []
+    for row in STRETCH_ROWS:
+        for value in of_row(values, row):
+            lines.append(f"{row:16} {value.where:40} {value.value * 1e3:8.2f} mV")
+    return lines
+
+
+def parse_at(where):
+    """Split a place such as 'tt_27 iref=10n self_bias=1' into the corner and its settings."""
+    match = AT_WHERE.match(where)
+    if not match:
+        raise RowsError(f"unparsed place {where!r}")
+    settings = dict(item.split("=", 1) for item in match[2].split())
+    return match[1], settings
+
+
+def current(text):
+    """Read a current written as 10n into amperes."""
+    match = re.fullmatch(r"([0-9.]+)n", text)
+    if not match:
+        raise RowsError(f"unparsed current {text!r}")
+    return float(match[1]) * 1e-9
+
+
+def lowest_iref(values, limits):
+    """Give, for each corner, the lowest reference current of the grid at which every low-Iref row holds."""
+    held = {}
+    for group in LOW_IREF_GROUPS:
+        for figure in LOW_IREF_FIGURES:
+            row = f"{figure}_low_iref_{group}"
+            for value in of_row(values, row):
+                corner, settings = parse_at(value.where)
+                key = (corner, current(settings["iref"]))
+                held[key] = held.get(key, True) and limits[row].holds(value.value)
+    corners = sorted({corner for corner, _ in held}, key=[corner.name for corner in CI_CORNERS].index)
+    lines = []
+    for corner in corners:
+        currents = sorted(iref for name, iref in held if name == corner)
+        lowest = lowest_holding(currents, lambda iref: held[(corner, iref)])
+        text = f"{lowest * 1e9:g} nA" if lowest else "none of the grid"
+        lines.append(f"{corner:8} grid {', '.join(f'{iref * 1e9:g}' for iref in currents)} nA: lowest holding {text}")
+    return lines
+
+
+def lowest_holding(currents, holds):
+    """Walk down the grid from its highest current and return the last that holds before the first that fails."""
+    lowest = None
+    for iref in sorted(currents, reverse=True):
+        if not holds(iref):
+            break
+        lowest = iref
+    return lowest
+
+
+def table_text(values, limits, source):
+    lines = [
+        f"Written by {COMMAND} from {source}, which signoff run signoff/central.toml wrote.",
+        "",
+        "MAJ3_1 rows on the extracted cell with the corners' ideal bias (benches/maj3/maj3_dc.sp).",
+        "threshold_ratio rows: natural log of the threshold-current factor at which a decision turns.",
+        "",
+        *corner_table(values, limits),
+        "",
+        "Mismatch, 30 fixed-seed samples:",
+        *sample_lines(values, limits),
+        "",
+        "Stretch rows, with the bias solved in the bench from Iref at the run's temperature:",
+        *stretch_lines(values),
+        "",
+        "Lowest Iref of the grid at which the margin, VGG floor and replica headroom rows all hold:",
+        *lowest_iref(values, limits),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--values", type=Path, default=VALUES_FILE)
+    parser.add_argument("--limits", type=Path, default=LIMITS_FILE)
+    parser.add_argument("--out", type=Path, default=TABLE_FILE)
+    options = parser.parse_args(arguments)
+    try:
+        text = table_text(read_values(options.values), read_limits(options.limits), shown(options.values))
+    except RowsError as error:
+        print(f"rows: error: {error}", file=sys.stderr)
+        return 1
+    options.out.write_text(text)
+    print(text, end="")
+    print(f"wrote {shown(options.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
