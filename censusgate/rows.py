@@ -29,7 +29,11 @@ CORNER_ROWS = (
 )
 SAMPLE_ROWS = ("sum_line_mismatch",)
 SPREAD_ROWS = ("threshold_ratio_one_high_spread", "threshold_ratio_two_high_spread")
-STRETCH_ROWS = ("margin_150", "vgg_floor_150", "margin_10n", "vgg_floor_10n")
+STRETCH_ROWS = (
+    ("margin_150", 1e3, "mV"), ("vgg_floor_150", 1e3, "mV"), ("headroom_150", 1e3, "mV"),
+    ("static_current_150", 1.0, "Iref"), ("margin_10n", 1e3, "mV"), ("vgg_floor_10n", 1e3, "mV"),
+    ("headroom_10n", 1e3, "mV"),
+)
 LOW_IREF_GROUPS = ("cold", "hot")
 LOW_IREF_FIGURES = ("margin", "vgg_floor", "headroom")
 
@@ -146,9 +150,9 @@ def sample_lines(values, limits):
 def stretch_lines(values):
     """List the stretch rows' values where they ran."""
     lines = []
-    for row in STRETCH_ROWS:
+    for row, factor, unit in STRETCH_ROWS:
         for value in of_row(values, row):
-            lines.append(f"{row:16} {value.where:40} {value.value * 1e3:8.2f} mV")
+            lines.append(f"{row:18} {value.where:40} {value.value * factor:8.2f} {unit}")
     return lines
 
 

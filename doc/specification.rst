@@ -77,6 +77,11 @@ MAJ3_1 figures
 
 ``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew, and the VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
 
+The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
+
+.. include:: maj3_rows.txt
+   :literal:
+
 Limits derived from current
 ---------------------------
 
