@@ -14,6 +14,9 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | KLayout PCell library `censusgate` | `censusgate/pcells.py` | hand |
 | sample block of the PCells (GDS and LEF) | `build/gds/PCELL_SAMPLES.gds`, `lef/PCELL_SAMPLES.lef` | `make cells` |
 | heights of the isolated unit nMOS in a row | `doc/isolated_fit.txt` | `make cells`, copied by `make views` |
+| layout pictures of the row cells | `doc/pictures/NAME.png` | `make pictures` |
+| MAJ3_1 sizing study | `doc/maj3_sizing.rst`, `doc/maj3_sizing.txt` | `make sizing` |
+| MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
 
@@ -27,7 +30,7 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 | TAP | none | ties NWell to VDD and the substrate to VSS |
 | FILL | none | fills one site |
 
-`doc/cells.rst` describes the row template and the device sizes. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
+`doc/cells.rst` describes the row template, the PCells and the device sizes, and `doc/specification.rst` the rows the library is held to. MAJ3_1 runs only with VGG from a bias generator, which is not built yet. Its rows run with ideal bias from `signoff/corners.toml`. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
 
 ## Tools you need
 
