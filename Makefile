@@ -5,8 +5,10 @@ VENV_STAMP = $(VENV)/installed
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
+LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
+LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners sizing yardstick rows views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended sizing yardstick rows views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -25,9 +27,24 @@ cells: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.samples || exit 1; \
 	echo "time: cells $$(( $$(date +%s) - start )) s"
 
-# Recompute the target bias of each corner (developers only; CI compares)
+# Extract the row cells and characterise them into build/lib, one Liberty file per corner, with the
+# Verilog models' specify delays from tt_27 in build/verilog (about 70 s on 4 workers)
+lib: cells
+	@start=$$(date +%s); $(SIGNOFF) extract signoff/central.toml $(LIB_CELLS) || exit 1; \
+	$(PYTHON) -m censusgate.char --corners $(LIB_CORNERS) --cells $(LIB_CELLS) --out build/lib || exit 1; \
+	echo "time: lib $$(( $$(date +%s) - start )) s"
+
+# Characterise the extended corners tt_m40, tt_150 and ff_150 into build/lib-extended, and check their
+# Liberty with signoff (reported, not part of make)
+lib-extended: lib
+	$(PYTHON) -m censusgate.char --corners-file signoff/extended_corners.toml --corners tt_m40 tt_150 ff_150 \
+		--cells $(LIB_CELLS) --out build/lib-extended --models build/verilog-extended
+	$(SIGNOFF) run signoff/extended.toml --only liberty,arcs
+
+# Recompute the target bias of each corner and of the extended corners (developers only; CI compares)
 corners: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.corners
+	$(PYTHON) -m censusgate.corners --extended
 
 # Rerun the MAJ3_1 sizing study into doc/maj3_sizing.txt (developers only; about 5 minutes on 4 workers)
 sizing: $(VENV_STAMP)
@@ -42,16 +59,17 @@ rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
 
 # Copy freshly built views and the row-fit report over the committed ones
-views: cells
+views: cells lib
 	cp build/lef/*.lef lef/
 	cp build/isolated_fit.txt doc/isolated_fit.txt
+	mkdir -p lib verilog && cp -R build/lib/. lib/ && cp build/verilog/*.v verilog/
 
 # Render each row cell's layout for the cells page
 pictures: cells
 	$(PYTHON) -m censusgate.pictures
 
 # Run every configuration whole, stopping at the first that fails
-signoff: cells pending
+signoff: cells lib pending
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; start=$$(date +%s); \
 		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; status=$$?; \

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "corners" / "unit_bias.sp"
 RUN_ROOT = ROOT / "build" / "corners"
 CORNERS_FILE = ROOT / "signoff" / "corners.toml"
+EXTENDED_FILE = ROOT / "signoff" / "extended_corners.toml"
 STUDY_FILE = ROOT / "doc" / "corner_study.txt"
 
 KIT = "ihp-sg13g2"
@@ -49,6 +50,7 @@ HEADER = """\
 #
 # vdd: Vsg at which a unit sg13_lv_pmos (W = 0.3 um, L = 2.295 um), gate and drain at VSS, carries Iref = 100 nA.
 # vgg: Vgs at which a diode-connected unit sg13_lv_nmos (two fingers of 0.3 um by 6.36 um) carries Iref.
+# lib: the Liberty file that make lib writes at the corners that have one (python -m censusgate.char).
 """
 
 
@@ -113,6 +115,10 @@ CI_CORNERS = tuple(
         ("sf", -40), ("fs", -40), ("sf", 125), ("fs", 125),
     )
 )
+
+# Characterise these corners into Liberty, in build/lib (make lib), and the extended ones in build/lib-extended
+LIBERTY_CORNERS = ("tt_27", "ss_125", "ff_125", "ss_m40")
+EXTENDED_CORNERS = ("tt_m40", "tt_150", "ff_150")
 
 # Report the rest in the study only: ff at -40 C, and the 150 C stretch corners
 STUDY_CORNERS = tuple(
@@ -277,10 +283,11 @@ def target_biases(corners, run_root):
     return {corner.name: results[corner.name] for corner in corners}
 
 
-def corners_text(biases):
-    """Write the corners file in signoff's [[corner]] format."""
+def corners_text(biases, corners=CI_CORNERS, libraries=None):
+    """Write a corners file in signoff's [[corner]] format, with each Liberty folder that libraries names."""
+    libraries = libraries or {name: "build/lib" for name in LIBERTY_CORNERS}
     lines = [HEADER]
-    for corner in CI_CORNERS:
+    for corner in corners:
         bias = biases[corner.name]
         lines += [
             "[[corner]]",
@@ -289,9 +296,19 @@ def corners_text(biases):
             f"vdd = {bias.vdd:.4f}",
             f"temp = {corner.temperature}",
             f"params = {{vgg = {bias.vgg:.4f}, vbb = 0.0}}",
-            "",
         ]
+        if corner.name in libraries:
+            lines.append(f'lib = ["{libraries[corner.name]}/{corner.name}/*.lib"]')
+        lines.append("")
     return "\n".join(lines)
+
+
+def extended_text(biases):
+    """Write the extended corners, with ss_m40 from make lib as the slow corner that signoff asks for."""
+    corners = {corner.name: corner for corner in CI_CORNERS + STUDY_CORNERS}
+    libraries = {name: "build/lib-extended" for name in EXTENDED_CORNERS}
+    libraries["ss_m40"] = "build/lib"
+    return corners_text(biases, [corners[name] for name in EXTENDED_CORNERS + ("ss_m40",)], libraries)
 
 
 def read_corners(path):
@@ -385,11 +402,22 @@ def shown(path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m censusgate.corners", description=__doc__)
-    parser.add_argument("--out", type=Path, default=CORNERS_FILE, help="corners file (default signoff/corners.toml)")
+    parser.add_argument("--out", type=Path, help="corners file (default signoff/corners.toml, or "
+                        "signoff/extended_corners.toml with --extended)")
+    parser.add_argument("--extended", action="store_true", help="the extended Liberty corners instead")
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--check", action="store_true", help="rebuild and compare with --out, writing nothing")
     mode.add_argument("--study", action="store_true", help="print the extra corners' table and write doc/corner_study.txt")
     options = parser.parse_args(arguments)
+
+    # Choose the corner set
+    if options.extended:
+        known = {corner.name: corner for corner in CI_CORNERS + STUDY_CORNERS}
+        wanted = tuple(known[name] for name in EXTENDED_CORNERS + ("ss_m40",))
+        render = extended_text
+        out = options.out or EXTENDED_FILE
+    else:
+        wanted, render, out = CI_CORNERS, corners_text, options.out or CORNERS_FILE
 
     try:
         # Tabulate the study corners
@@ -403,26 +431,26 @@ def main(arguments=None):
 
         # Rebuild into a temporary file and compare
         if options.check:
-            if not options.out.is_file():
-                print(f"corners: {shown(options.out)}: missing", file=sys.stderr)
+            if not out.is_file():
+                print(f"corners: {shown(out)}: missing", file=sys.stderr)
                 return 1
-            text = corners_text(target_biases(CI_CORNERS, RUN_ROOT / "check"))
+            text = render(target_biases(wanted, RUN_ROOT / "check"))
             with tempfile.TemporaryDirectory() as folder:
                 rebuilt = Path(folder) / "corners.toml"
                 rebuilt.write_text(text)
-                differences = compare_corners(options.out, rebuilt)
+                differences = compare_corners(out, rebuilt)
             for difference in differences:
                 print(f"corners: differs: {difference}", file=sys.stderr)
             if differences:
                 return 1
-            print(f"{shown(options.out)} rebuilds within {REBUILD_TOLERANCE * 1e3:.1f} mV")
+            print(f"{shown(out)} rebuilds within {REBUILD_TOLERANCE * 1e3:.1f} mV")
             return 0
 
         # Write the corners file
-        text = corners_text(target_biases(CI_CORNERS, RUN_ROOT / "file"))
-        options.out.parent.mkdir(parents=True, exist_ok=True)
-        options.out.write_text(text)
-        print(f"wrote {shown(options.out)}")
+        text = render(target_biases(wanted, RUN_ROOT / "file"))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        print(f"wrote {shown(out)}")
         return 0
 
     except BenchError as error:

@@ -92,7 +92,7 @@ The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal
 
 The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
 
-signoff's logic check runs MAJ3_1 after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG. ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on a current near Iref, and states its output swing as within 10 mV of each rail.
+signoff's logic check runs MAJ3_1 after extraction at the nine corners of ``signoff/corners.toml`` with the corners' VDD and VGG. At the corners without Liberty, ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on half of Iref, and it states the output swing as within 10 mV of each rail. The Liberty of ``make lib`` gives its delays at the four Liberty corners.
 
 Layouts
 -------
@@ -102,7 +102,7 @@ Layouts
 .. image:: pictures/MAJ3_1.png
    :alt: Layout of MAJ3_1
 
-signoff's logic check simulates each cell after extraction at tt_27, ss_125 and ff_125 with the corners' VDD and VGG, and every output settles within 10% of its rail there.
+signoff's logic check simulates each cell after extraction at the nine corners of ``signoff/corners.toml`` with the corners' VDD and VGG, and every output settles within 10% of its rail there.
 
 How the generator draws a cell
 ------------------------------

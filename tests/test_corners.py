@@ -178,3 +178,19 @@ def test_derived_limits_against_hand_calculation():
     assert limits.target_vgg == pytest.approx(scaled(bias.vgg_step, 0.05), rel=0.1)
     assert limits.vgg_kick == pytest.approx(scaled(bias.vgg_step, 0.02), rel=0.1)
     assert limits.low_output_rise == pytest.approx(-scaled(bias.vdd_step, -0.10), rel=0.1)
+
+
+def test_extended_corners_file_rebuilds():
+    completed = subprocess.run(
+        [sys.executable, "-m", "censusgate.corners", "--extended", "--check"],
+        cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
+    )
+    assert completed.returncode == 0, completed.stderr
+
+
+def test_extended_corners_take_ss_m40_from_make_lib():
+    bias = corners.Bias(0.4, 0.2, *([1e-3] * len(corners.STEP_VALUES)))
+    text = corners.extended_text({name: bias for name in corners.EXTENDED_CORNERS + ("ss_m40",)})
+    assert 'lib = ["build/lib/ss_m40/*.lib"]' in text
+    assert 'lib = ["build/lib-extended/tt_150/*.lib"]' in text
+    assert text.count("[[corner]]") == 4

@@ -1,0 +1,377 @@
+"""Tests of the Liberty characteriser."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from censusgate import corners
+from censusgate.char import __main__ as command
+from censusgate.char import benches, cells, grid, liberty, verilog
+from censusgate.corners import BenchError
+from censusgate.sizing import fill
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "char"
+IREF = 100e-9
+
+# Name the points of the saved INV_1 run in tests/cases/char/arc_good
+SAVED_POINTS = [benches.Point(0.5e-9, 2e-15), benches.Point(0.5e-9, 20e-15)]
+
+# Take MAJ3_1's sum-line levels and inverter threshold at tt_27 from benches/maj3/maj3_dc.sp on the extracted cell
+# (signoff sim signoff/probe.toml maj3_dc --corner tt_27)
+LEVEL_ONE_HIGH = 0.37428
+LEVEL_TWO_HIGH = 0.04812
+INVERTER_THRESHOLD = 0.18735
+
+# Give the synthetic probes a swing of half a volt
+SWING = 0.5
+
+
+@pytest.fixture(scope="module")
+def tt_27():
+    return benches.corner_bias(corners.read_corners(corners.CORNERS_FILE)["tt_27"])
+
+
+def saved_cell(name):
+    """Load a cell from the saved copy of its extracted netlist and the committed LEF."""
+    return cells.load_cell(name, netlist_folder=CASES, lef_folder=ROOT / "lef")
+
+
+def changed_copy(tmp_path, case, change):
+    """Copy a saved run and change the text of its ngspice.out."""
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
+    path = folder / "ngspice.out"
+    path.write_text(change(path.read_text()))
+    return folder
+
+
+def with_value(name, value):
+    """Replace one printed value."""
+    def change(text):
+        lines = [f"{name} = {value:.10e}" if line.startswith(f"{name} = ") else line for line in text.splitlines()]
+        assert lines != text.splitlines()
+        return "\n".join(lines) + "\n"
+    return change
+
+
+def printed(name):
+    """Read one printed value of the saved good run."""
+    for line in (CASES / "arc_good" / "ngspice.out").read_text().splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    raise AssertionError(f"{name} is not in the saved run")
+
+
+def transient(delay, transition=1e-9, energy=1e-15, charge=4e-15):
+    """Make one synthetic transient with the same figures on both edges."""
+    return benches.Transient(
+        point=benches.Point(1e-9, 1e-15),
+        delay={"rise": delay, "fall": delay},
+        transition={"rise": transition, "fall": transition},
+        energy={"rise": energy, "fall": energy},
+        charge={"rise": charge, "fall": -charge},
+    )
+
+
+# Command
+
+def test_command_refuses_an_unknown_corner(capsys):
+    assert command.main(["--corners", "tt_99", "--cells", "INV_1"]) == 1
+    assert "corners not in signoff/corners.toml: tt_99" in capsys.readouterr().err
+
+
+# Cells and arcs
+
+def test_arcs_follow_the_verilog_functions():
+    inverter = saved_cell("INV_1")
+    assert [(arc.related, arc.output, arc.sense, arc.when) for arc in inverter.arcs] == [("A", "Y", "negative_unate", "1")]
+
+    # Sensitise each majority input by the other two being unequal
+    majority = saved_cell("MAJ3_1")
+    assert [(arc.related, arc.sense) for arc in majority.arcs] == [(pin, "positive_unate") for pin in "ABC"]
+    assert majority.arcs[0].sides == ((("B", 0), ("C", 1)), (("B", 1), ("C", 0)))
+    assert majority.arcs[0].when == "(!B & C) | (B & !C)"
+    assert cells.liberty_text(majority.function("Y")) == "(A & B) | (B & C) | (A & C)"
+
+
+def test_area_comes_from_the_lef_size():
+    assert saved_cell("MAJ3_1").area == pytest.approx(22.08 * 5.88)
+
+
+def test_expression_reader_refuses_a_stray_token():
+    with pytest.raises(BenchError, match="cannot read"):
+        cells.parse_expression("A & ? B")
+
+
+# Reading an arc bench's output
+
+def test_reader_reads_good_output(tt_27):
+    arc = saved_cell("INV_1").arcs[0]
+    first, second = benches.read_arc(CASES / "arc_good", arc, SAVED_POINTS, tt_27)
+
+    # Pair Y's rise with A's fall and Y's fall with A's rise, since INV_1 inverts
+    assert first.delay["rise"] == pytest.approx(printed("output_rise_middle_0") - printed("input_fall_middle_0"), rel=1e-9)
+    assert first.delay["fall"] == pytest.approx(printed("output_fall_middle_0") - printed("input_rise_middle_0"), rel=1e-9)
+    assert first.delay["rise"] == pytest.approx(1.5385e-9, rel=1e-4)
+    assert second.delay["fall"] == pytest.approx(2.41607e-9, rel=1e-4)
+    rising = printed("output_rise_upper_1") - printed("output_rise_lower_1")
+    assert second.transition["rise"] == pytest.approx(rising, rel=1e-9)
+    assert first.charge["rise"] / tt_27.vdd == pytest.approx(4.7476e-15, rel=1e-3)
+
+
+def test_reader_refuses_missing_value(tt_27):
+    with pytest.raises(BenchError, match="missing value output_fall_middle_1"):
+        benches.read_arc(CASES / "arc_missing_value", saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_garbled_line(tt_27):
+    with pytest.raises(BenchError, match="output_rise_middle_0: unparsed value"):
+        benches.read_arc(CASES / "arc_garbled_line", saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_ngspice_error(tt_27):
+    with pytest.raises(BenchError, match="ngspice error: Error: measure  output_rise_lower"):
+        benches.read_arc(CASES / "arc_ngspice_error", saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_missing_output(tmp_path, tt_27):
+    shutil.copytree(CASES / "arc_good", tmp_path / "run")
+    (tmp_path / "run" / "ngspice.out").unlink()
+    with pytest.raises(BenchError, match="ngspice.out: missing"):
+        benches.read_arc(tmp_path / "run", saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_an_unsettled_output(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "arc_good", with_value("output_between_1", tt_27.vdd / 2))
+    with pytest.raises(BenchError, match="output_between = .* not settled"):
+        benches.read_arc(folder, saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_unsettled_inner_nodes(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "arc_good", with_value("vvdd_current_end_0", 2 * printed("vvdd_current_start_0")))
+    with pytest.raises(BenchError, match="the inner nodes did not settle"):
+        benches.read_arc(folder, saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_a_crossing_outside_its_edge(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "arc_good", with_value("output_rise_middle_0", printed("input_rise_middle_0")))
+    with pytest.raises(BenchError, match="output rise crosses middle .* outside its edge"):
+        benches.read_arc(folder, saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+def test_reader_refuses_a_wrong_input_slew(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "arc_good", with_value("input_rise_upper_0", printed("input_rise_upper_0") + 1e-12))
+    with pytest.raises(BenchError, match="input rise slew"):
+        benches.read_arc(folder, saved_cell("INV_1").arcs[0], SAVED_POINTS, tt_27)
+
+
+# Delays kept positive
+
+@pytest.mark.parametrize("offset, refused", [(-1e-15, True), (1e-15, False)])
+def test_delay_just_past_zero_is_refused(tmp_path, tt_27, offset, refused):
+    cell = saved_cell("INV_1")
+    arc = cell.arcs[0]
+    folder = changed_copy(tmp_path, "arc_good", with_value("output_fall_middle_0", printed("input_rise_middle_0") + offset))
+    transients = benches.read_arc(folder, arc, SAVED_POINTS, tt_27)
+    slews, loads = [SAVED_POINTS[0].slew], [point.load for point in SAVED_POINTS]
+    if refused:
+        with pytest.raises(BenchError, match="fall, slew .* delay -1.0+e-15 s is not positive"):
+            benches.arc_tables(cell, arc, slews, loads, [transients], tt_27)
+    else:
+        tables = benches.arc_tables(cell, arc, slews, loads, [transients], tt_27)
+        assert tables.delay["fall"][0][0] == pytest.approx(1e-15, abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [(-1e-15, 5e-9), (5e-9, -1e-15)])
+def test_a_negative_side_state_is_refused_behind_a_slower_one(tt_27, order):
+    cell = saved_cell("MAJ3_1")
+    sides = [[transient(delay)] for delay in order]
+    with pytest.raises(BenchError, match="is not positive"):
+        benches.arc_tables(cell, cell.arcs[0], [1e-9], [1e-15], sides, tt_27)
+
+
+def test_checked_delay_either_side_of_zero():
+    assert benches.checked_delay(1e-15, "here") == 1e-15
+    for delay in (0.0, -1e-15):
+        with pytest.raises(BenchError, match="here: delay .* is not positive"):
+            benches.checked_delay(delay, "here")
+
+
+@pytest.mark.parametrize("shares, wanted", [
+    ((1.0, 0.8, 0.4), 2 ** 1.75),
+    ((1.0, 0.9, 0.6), 4.0),
+])
+def test_slowest_slew_where_the_delay_keeps_half(shares, wanted):
+    assert grid.positive_slew((1.0, 2.0, 4.0), shares) == pytest.approx(wanted)
+
+
+def test_slowest_slew_refuses_a_delay_below_half_at_once():
+    with pytest.raises(BenchError, match="falls below 50%"):
+        grid.positive_slew((1.0, 2.0), (0.4, 0.3))
+
+
+# Worst of the side states
+
+@pytest.mark.parametrize("order", [(4e-8, 5e-8), (5e-8, 4e-8)])
+def test_slowest_of_two_side_states(order):
+    assert benches.slowest(list(order)) == 5e-8
+
+
+@pytest.mark.parametrize("order", [((4e-8, 2e-8), (5e-8, 1e-8)), ((5e-8, 1e-8), (4e-8, 2e-8))])
+def test_tables_take_the_slowest_side_state(tt_27, order):
+    cell = saved_cell("MAJ3_1")
+    sides = [[transient(delay, transition=transition)] for delay, transition in order]
+    tables = benches.arc_tables(cell, cell.arcs[0], [1e-9], [1e-15], sides, tt_27)
+    assert tables.delay["rise"] == ((5e-8,),)
+    assert tables.delay["fall"] == ((5e-8,),)
+    assert tables.transition["rise"] == ((2e-8,),)
+
+
+# Grid
+
+def probe(slew_where_half, capacitance, seconds_per_farad):
+    """Make a synthetic probe whose delay halves at a slew, with its input capacitance and its slew per load."""
+    transients = []
+    for index, point in enumerate(grid.probe_points()):
+        delay = 10e-9 * (1 - 0.5 * point.slew / slew_where_half) if index < len(grid.PROBE_SLEWS) else 10e-9
+        found = transient(delay, transition=1e-9 + point.load * seconds_per_farad, charge=capacitance * SWING)
+        transients.append(benches.Transient(point, found.delay, found.transition, found.energy, found.charge))
+    return transients
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_grid_takes_the_largest_input_and_the_slowest_output(order):
+    """Load up to FANOUT copies of the largest input, and end the slews at the cell's own slowest slew there."""
+    probes = [probe(1e-6, 2e-15, 1e5), probe(20e-9, 3e-15, 2e5)]
+    chosen = grid.choose_grid([(SWING, [probes[index] for index in order])])
+    heaviest = grid.FANOUT * 3e-15
+    assert chosen.loads[-1] == pytest.approx(heaviest, rel=1e-3)
+    assert chosen.loads[0] == pytest.approx(heaviest / 32, rel=1e-3)
+    assert chosen.slews[-1] == pytest.approx(1e-9 + heaviest * 2e5, rel=1e-3)
+    assert len(chosen.points()) == grid.AXIS_POINTS ** 2
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_grid_ends_the_slews_where_any_delay_halves(order):
+    probes = [probe(1e-6, 2e-15, 1e5), probe(1e-9, 2e-15, 1e5)]
+    chosen = grid.choose_grid([(SWING, [probes[index] for index in order])])
+    assert chosen.slews[-1] == pytest.approx(1e-9, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_grid_serves_every_corner(order):
+    """Share one grid over the corners: the largest input of any corner, the least slowest slew of any corner."""
+    corners = [(SWING, [probe(1e-6, 2e-15, 1e5)]), (2 * SWING, [probe(1e-9, 6e-15, 1e5)])]
+    chosen = grid.choose_grid([corners[index] for index in order])
+    assert chosen.loads[-1] == pytest.approx(grid.FANOUT * 3e-15, rel=1e-3)
+    assert chosen.slews[-1] == pytest.approx(1e-9, rel=0.05)
+
+
+# Leakage
+
+def test_leakage_reader_reads_good_output(tt_27):
+    powers = benches.read_leakage(CASES / "leakage_good", saved_cell("INV_1"), tt_27)
+    assert powers == (1.9746511943e-11, 2.1590841872e-12)
+
+
+def test_leakage_reader_refuses_a_wrong_level(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "leakage_good", with_value("level_1_y", tt_27.vdd))
+    with pytest.raises(BenchError, match=re.escape("V in state {'A': 1}")):
+        benches.read_leakage(folder, saved_cell("INV_1"), tt_27)
+
+
+def test_leakage_reader_refuses_power_into_the_sources(tmp_path, tt_27):
+    folder = changed_copy(tmp_path, "leakage_good", with_value("power_0", -1e-12))
+    with pytest.raises(BenchError, match="static power .* is not positive"):
+        benches.read_leakage(folder, saved_cell("INV_1"), tt_27)
+
+
+# Liberty and Verilog
+
+def inverter_result(tt_27):
+    cell = saved_cell("INV_1")
+    tables = benches.arc_tables(cell, cell.arcs[0], [1e-9], [1e-15, 2e-15], [[transient(2e-9), transient(3e-9)]], tt_27)
+    return liberty.CellResult(cell, (2e-11, 3e-12), ((cell.arcs[0], tables),))
+
+
+def test_liberty_states_the_corner_and_the_command(tt_27):
+    results = [inverter_result(tt_27), liberty.CellResult(saved_cell("TAP"), (), ())]
+    text = liberty.library_text(tt_27, results, "python -m censusgate.char --corners tt_27")
+    assert text.startswith("/* censusgate cells at tt_27: process tt, 27 C, VDD 0.4475 V, VGG 0.2564 V, VBB 0 V */")
+    for line in (
+        'comment : "Written by python -m censusgate.char --corners tt_27";',
+        "nom_voltage : 0.4475;", "nom_temperature : 27;", 'time_unit : "1ns";', "capacitive_load_unit (1, ff);",
+        'leakage_power_unit : "1pW";', "slew_lower_threshold_pct_rise : 20;", "input_threshold_pct_fall : 50;",
+        "voltage_map (VGG, 0.2564);", "cell_leakage_power : 11.5;", 'when : "!A";',
+        'index_1 ("1");', 'index_2 ("1, 2");', 'values ( \\\n            "2, 3" \\\n          );',
+        f"rise_capacitance : {4e-15 / tt_27.vdd / 1e-15:.6g};",
+    ):
+        assert line in text
+
+    # Give TAP its area and its rails and bias lines, and nothing else
+    tap = text.split("cell (TAP) {")[1]
+    assert "area : 5.6448;" in tap
+    assert tap.count("pg_pin (") == 4
+    assert "pin (" not in tap.replace("pg_pin (", "")
+    assert "leakage" not in tap
+
+
+def test_specify_gives_rise_then_fall(tt_27):
+    cell = saved_cell("INV_1")
+    rising, falling = transient(2e-9), transient(7e-9)
+    falling = benches.Transient(falling.point, {"rise": 2e-9, "fall": 7e-9}, rising.transition, rising.energy, rising.charge)
+    tables = benches.arc_tables(cell, cell.arcs[0], [1e-9], [1e-15], [[falling]], tt_27)
+    source = (ROOT / "cells" / "INV_1.v").read_text()
+    text = verilog.model_text(cell, source, ((cell.arcs[0], tables),), "python -m censusgate.char", "lib/tt_27/x.lib")
+    assert "        (A => Y) = (2.0000, 7.0000);\n    endspecify\nendmodule" in text
+    assert text.startswith("// INV_1 function, with specify delays from lib/tt_27/x.lib\n")
+    assert "// Written by python -m censusgate.char from cells/INV_1.v; do not edit\n" in text
+
+
+# Delays against hand calculations
+
+def test_inv_1_delay_against_hand_calculation(tmp_path, tt_27):
+    """Extra load C adds C times half the swing over the current that moves Y, for each edge."""
+    cell = saved_cell("INV_1")
+    light, heavy = benches.Point(0.5e-9, 10e-15), benches.Point(0.5e-9, 40e-15)
+    transients = benches.run_arc(cell, tt_27, cell.arcs[0], {}, [light, heavy], 200e-9, tmp_path / "arc")
+
+    # Read the currents into and out of Y at half of VDD, from the corner's bias
+    half = tt_27.vdd * benches.MIDDLE
+    deck = fill(CASES / "output_current.sp", {"netlist": cell.netlist, "vdd": tt_27.vdd, "half": half})
+    currents = corners.run_deck(deck, tmp_path / "currents", ("pull_up", "pull_down"))
+    for edge, current in (("rise", currents["pull_up"]), ("fall", currents["pull_down"])):
+        hand = (heavy.load - light.load) * half / current
+        assert transients[1].delay[edge] - transients[0].delay[edge] == pytest.approx(hand, rel=0.1), edge
+
+
+def test_maj3_1_delay_against_hand_calculation(tmp_path, tt_27):
+    """Extra sum-line capacitance C adds C times the sum line's swing to the inverter's threshold over Iref / 2.
+
+    At the corner's bias one input unit carries Iref and the threshold device 1.5 Iref, so half of Iref moves the
+    sum line either way. The swing is from the level with one input high down to the threshold for Y's rise, and
+    from the level with two inputs high up to it for Y's fall.
+    """
+    extra = 10e-15
+    loaded = tmp_path / "netlist"
+    loaded.mkdir()
+    text = (CASES / "MAJ3_1.spice").read_text()
+    assert text.count(".ends MAJ3_1") == 1
+    (loaded / "MAJ3_1.spice").write_text(text.replace(".ends MAJ3_1", f"Cextra sum VSS {extra}\n.ends MAJ3_1"))
+
+    # Run the arc of A with B high and C low, with and without the extra capacitance
+    delays = {}
+    for name, folder in (("drawn", CASES), ("loaded", loaded)):
+        cell = cells.load_cell("MAJ3_1", netlist_folder=folder, lef_folder=ROOT / "lef")
+        arc = cell.arcs[0]
+        point = benches.Point(1e-9, 2e-15)
+        found, = benches.run_arc(cell, tt_27, arc, dict(arc.sides[1]), [point], 2e-6, tmp_path / f"run_{name}")
+        delays[name] = found.delay
+
+    swings = {"rise": LEVEL_ONE_HIGH - INVERTER_THRESHOLD, "fall": INVERTER_THRESHOLD - LEVEL_TWO_HIGH}
+    for edge, swing in swings.items():
+        hand = extra * swing / (IREF / 2)
+        assert delays["loaded"][edge] - delays["drawn"][edge] == pytest.approx(hand, rel=0.2), edge

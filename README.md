@@ -10,7 +10,11 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | Verilog function models | `cells/NAME.v` | hand |
 | layouts (GDS) | `build/gds/NAME.gds` | `make cells` |
 | LEF abstracts and the site | `lef/` (committed), `build/lef/` (fresh) | `make cells`, copied by `make views` |
-| target bias of each corner | `signoff/corners.toml` | `make corners` |
+| target bias of each corner | `signoff/corners.toml` | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
+| `make corners` |
+| Liberty at tt_27, ss_125, ff_125 and ss_m40 | `lib/CORNER/censusgate_CORNER.lib` (committed), `build/lib/` (fresh) | `make lib`, copied by `make views` |
+| Verilog models with specify delays from the tt_27 Liberty | `verilog/NAME.v` (committed), `build/verilog/` (fresh) | `make lib`, copied by `make views` |
+| Liberty at tt_m40, tt_150 and ff_150 | `build/lib-extended/` | `make lib-extended` |
 | KLayout PCell library `censusgate` | `censusgate/pcells.py` | hand |
 | sample block of the PCells (GDS and LEF) | `build/gds/PCELL_SAMPLES.gds`, `lef/PCELL_SAMPLES.lef` | `make cells` |
 | heights of the isolated unit nMOS in a row | `doc/isolated_fit.txt` | `make cells`, copied by `make views` |
@@ -64,8 +68,9 @@ These targets serve while you work on the library.
 | target | does |
 |---|---|
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
-| `make views` | copies the freshly built LEF into `lef/` and the row-fit report into `doc/`, for a commit |
-| `make corners` | recomputes `signoff/corners.toml` with ngspice; CI only compares it |
+| `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
+| `make lib` | extracts the row cells and characterises them into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
+| `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
 | `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt` |
@@ -77,5 +82,7 @@ These targets serve while you work on the library.
 The cells sit in rows of the site `censusgate_site` (0.48 um by 5.88 um). The Metal1 rails carry VSS at the bottom edge and the regulated VDD at the top edge. VGG and VBB run along each row on Metal2, so abutted cells join them as the rails join the supplies. Signal pins lie on Metal1 tracks 3 to 11, each with a landing for a Via1 on a vertical Metal2 track.
 
 The cells have no well or substrate ties of their own. Place TAP cells along each row so that no transistor lies more than 20 um from a TAP, as the kit's latch-up rules LU.a and LU.b ask.
+
+Each Liberty file holds its corner's VDD, temperature and bias: VGG and VBB are pg_pins (types primary_power and pwell) with the corner's voltage in `voltage_map`. Delays are timed from 50% of the input to 50% of the output, and slews from 20% to 80%, in ns, fF, pW and fJ. Each cell's tables span the slews and loads of its own behaviour: loads up to eight copies of its own input, slews up to the slowest that it gives itself there, and never past the slew at which a delay into the lightest load halves, so every entry is positive. MAJ3_1's rising-input delay falls towards zero at slow slews, since its input pMOS turns off close to VSS. Each MAJ3_1 arc holds under `when` the side inputs that let it switch (for A: B and C unequal), with the delay of the slower of the two. The MAJ3_1 output's slews, 9 to 41 ns, lie beyond the inverters' tables (up to 7.6 ns), so an inverter driven by MAJ3_1 is timed by extrapolation.
 
 To draw with the PCells in the KLayout application, start it with `KLAYOUT_PATH` naming the folder `klayout/tech` of this repository (after the kit's own folder, if you use its PCells too), and keep `PDK_ROOT` set. The autorun macro `klayout/tech/pymacros/censusgate.lym` puts the package on Python's path and imports `censusgate.pcells`, which registers the library `censusgate` with the PCells `unit_mos`, `tap` and `isolated_nmos`.
