@@ -8,7 +8,7 @@ CONFIGS = signoff/central.toml
 LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners lib lib-extended sizing yardstick rows views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -40,6 +40,18 @@ lib-extended: lib
 	$(PYTHON) -m censusgate.char --corners-file signoff/extended_corners.toml --corners tt_m40 tt_150 ff_150 \
 		--cells $(LIB_CELLS) --out build/lib-extended --models build/verilog-extended
 	$(SIGNOFF) run signoff/extended.toml --only liberty,arcs
+
+# Characterise the kit's sg13g2_inv_1 at the seven corners into build/lib-kit, write doc/datasheet.rst from
+# lib, build/lib-extended and build/lib-kit, and save the extended and kit Liberty for its test
+datasheet: lib-extended
+	@start=$$(date +%s); $(SIGNOFF) extract signoff/central.toml sg13g2_inv_1 || exit 1; \
+	$(PYTHON) -m censusgate.char --kit --corners $(LIB_CORNERS) --cells sg13g2_inv_1 || exit 1; \
+	$(PYTHON) -m censusgate.char --kit --corners-file signoff/extended_corners.toml --corners tt_m40 tt_150 ff_150 \
+		--cells sg13g2_inv_1 || exit 1; \
+	$(PYTHON) -m censusgate.char.datasheet || exit 1; \
+	rm -rf tests/fixtures/datasheet/lib-extended tests/fixtures/datasheet/lib-kit; \
+	cp -R build/lib-extended tests/fixtures/datasheet/lib-extended && cp -R build/lib-kit tests/fixtures/datasheet/lib-kit || exit 1; \
+	echo "time: datasheet $$(( $$(date +%s) - start )) s"
 
 # Recompute the target bias of each corner and of the extended corners (developers only; CI compares)
 corners: $(VENV_STAMP)

@@ -53,6 +53,8 @@ FILL     none        1       rails, bias lines, NWell and pSD only
 
 Every cell also has VDD, VSS, VGG and VBB. The widths are what ``make cells`` gives from the schematics and rules of this release.
 
+``doc/datasheet.rst`` gives each cell's area, and the delay, energy and static power of each logic cell at the seven characterised corners, with each arc's worst corner. It also sets INV_1 beside the kit's ``sg13g2_inv_1``, run through the same characteriser at the same VDD. ``make datasheet`` writes it.
+
 Device sizes
 ------------
 

@@ -124,8 +124,8 @@ The inputs of a majority gate switch close to VSS, so at slow input slews a dela
 
 * Severity: minor.
 * Fix: the characterisation grid stays where delays are positive, and the characteriser refuses a negative delay.
-* Covered by: a test of the characteriser with a case just past zero, and signoff's liberty check, which holds each specify delay within the range of its Liberty tables. Neither exists yet, because the characteriser, the Liberty files and the Verilog specify delays are not built.
-* Pending: ``censusgate:todo:review1:negative_delay`` for the characteriser's test, with ``central:liberty`` and ``censusgate:todo:verilog_specify`` for the liberty check.
+* Covered by: in ``tests/test_char.py``, ``test_delay_just_past_zero_is_refused`` refuses a delay 1 fs below zero and keeps one 1 fs above. signoff's liberty check in CI holds each specify delay of the models in ``verilog/`` within the range of its Liberty tables.
+* Pending: none.
 
 Second review of the plan
 -------------------------
@@ -183,9 +183,9 @@ With Iref fixed, delay grows with the voltage swing, which is largest for slow d
 
 The case holds for the plan.
 
-* Status: not built yet. The characteriser does not exist.
+* Status: built. ``make lib`` characterises ss_m40 in CI, signoff's liberty and arcs checks pass there, and ``censusgate/char/worst.py`` names ss_m40 as the worst corner of every arc in the datasheet page.
 * Rule: ss_m40 is characterised, takes part in the worst-corner choice, and is published with the Liberty set.
-* Pending: ``censusgate:todo:review2:cold_timing``.
+* Pending: none.
 
 Third review of the plan
 ------------------------

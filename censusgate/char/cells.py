@@ -270,6 +270,7 @@ def read_kit_verilog(path, name):
             return expanded(driven[tree], seen + (tree,))
         return (tree[0], *(expanded(part, seen) for part in tree[1:]))
 
+    # Check that a primitive drives each output
     outputs = [pin for pin, direction in directions.items() if direction == "output"]
     missing = [output for output in outputs if output not in driven]
     if missing:

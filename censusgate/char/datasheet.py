@@ -1,0 +1,761 @@
+"""Datasheet of the row cells."""
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from censusgate.char import worst
+from censusgate.char.worst import LibertyError, attribute, groups, strip_comments, top_level
+
+ROOT = Path(__file__).resolve().parents[2]
+PAGE = ROOT / "doc" / "datasheet.rst"
+COMMAND = "python -m censusgate.char.datasheet"
+
+# List the corners from cold to hot, which is the order of the page's tables
+CORNERS = ("tt_m40", "ss_m40", "tt_27", "ss_125", "ff_125", "tt_150", "ff_150")
+
+LOGIC_CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1")
+AREA_CELLS = ("TAP", "FILL")
+KIT_CELL = "sg13g2_inv_1"
+KIT_PARTNER = "INV_1"
+
+# Read every table at the middle entry of each axis of the cell's table at this corner
+POINT_CORNER = "tt_27"
+
+# Hold a Liberty's average static power to the mean of its states within the rounding of its six digits
+AVERAGE_SHARE = 1e-4
+
+# Read the shares of the swing at which the Liberty times its edges, the same for both edges and in every file
+THRESHOLDS = ("input", "output", "slew_lower", "slew_upper")
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+EDGES = ("rise", "fall")
+DIGITS = 3
+
+
+@dataclass(frozen=True)
+class LibertySet:
+    """The Liberty files of one folder: FOLDER/CORNER/PREFIX_CORNER.lib for each corner."""
+    name: str
+    folder: str
+    prefix: str
+    corners: tuple
+
+    def path(self, folder, corner):
+        return Path(folder) / corner / f"{self.prefix}_{corner}.lib"
+
+
+LIBRARY_SET = LibertySet("library", "lib", "censusgate", ("tt_27", "ss_125", "ff_125", "ss_m40"))
+EXTENDED_SET = LibertySet("extended corners", "build/lib-extended", "censusgate", ("tt_m40", "tt_150", "ff_150"))
+KIT_SET = LibertySet("kit inverter", "build/lib-kit", "kit", CORNERS)
+
+
+@dataclass(frozen=True)
+class Table:
+    """A table over input slews (rows) by loads (columns), in the Liberty's units."""
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+
+@dataclass(frozen=True)
+class ArcData:
+    related: str
+    output: str
+    tables: dict
+
+    @property
+    def name(self):
+        return f"{self.related} to {self.output}"
+
+
+@dataclass(frozen=True)
+class CellData:
+    """One cell of one Liberty file; states pairs each input state's when with its static power."""
+    name: str
+    area: float
+    average: float
+    states: tuple
+    capacitance: dict
+    arcs: tuple
+
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    corner: str
+    temperature: float
+    vdd: float
+    vgg: float
+    command: str
+    thresholds: tuple
+    cells: dict
+
+
+def number(text, where):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {text!r} is not a number") from None
+
+
+def required(block, name, where):
+    """Return a simple attribute of a block's own level, refusing a block without it."""
+    value = attribute(top_level(block), name)
+    if value is None:
+        raise LibertyError(f"{where}: no {name}")
+    return value
+
+
+def numbers(text, where):
+    """Read the comma-separated numbers of one quoted Liberty row."""
+    return tuple(number(item.strip(), where) for item in text.split(","))
+
+
+def read_templates(body, where):
+    """Read each table template's two axes."""
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for name, template in groups(body, kind):
+            axes = []
+            for index in ("index_1", "index_2"):
+                match = re.search(rf'\b{index}\s*\(\s*"([^"]*)"\s*\)\s*;', template)
+                if not match:
+                    raise LibertyError(f"{where}: template {name} has no {index}")
+                axis = numbers(match[1], f"{where}: template {name} {index}")
+                if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+                    raise LibertyError(f"{where}: template {name} {index} does not rise")
+                axes.append(axis)
+            templates[name] = tuple(axes)
+    return templates
+
+
+def read_table(template, body, templates, where):
+    """Read a table's values over its template's axes, refusing a wrong count of rows or columns."""
+    if template not in templates:
+        raise LibertyError(f"{where}: no template {template}")
+    slews, loads = templates[template]
+    match = re.search(r"\bvalues\s*\((.*?)\)\s*;", body, re.S)
+    if not match:
+        raise LibertyError(f"{where}: no values")
+    rows = tuple(numbers(row, where) for row in re.findall(r'"([^"]*)"', match[1]))
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"{where}: values are not {len(slews)} rows of {len(loads)}")
+    return Table(slews, loads, rows)
+
+
+def read_arcs(cell, cell_body, templates, where):
+    """Read each arc's delay, transition and energy tables, one timing and one internal_power group per arc."""
+    found = {}
+    for pin, pin_body in groups(cell_body, "pin"):
+        for group in ("timing", "internal_power"):
+            for _, body in groups(pin_body, group):
+                related = required(body, "related_pin", f"{where}: {cell}/{pin} {group}")
+                tables = found.setdefault((related, pin), {})
+                for kind in TABLE_KINDS:
+                    for template, table_body in groups(body, kind):
+                        place = f"{where}: {cell}/{pin} from {related} {kind}"
+                        if kind in tables:
+                            raise LibertyError(f"{place} twice")
+                        tables[kind] = read_table(template, table_body, templates, place)
+
+    # Refuse an arc that lacks a table
+    for (related, pin), tables in found.items():
+        missing = [kind for kind in TABLE_KINDS if kind not in tables]
+        if missing:
+            raise LibertyError(f"{where}: {cell}/{pin} from {related} has no {', '.join(missing)}")
+    return tuple(ArcData(related, pin, tables) for (related, pin), tables in found.items())
+
+
+def read_cell(cell, body, templates, where):
+    """Read one cell's area, static power of each state, input capacitances and arcs."""
+    place = f"{where}: cell {cell}"
+    area = number(required(body, "area", place), f"{place} area")
+
+    # Read the static power of each input state
+    states = tuple(
+        (required(group, "when", f"{place} leakage_power"), number(required(group, "value", place), f"{place} leakage"))
+        for _, group in groups(body, "leakage_power")
+    )
+    average = attribute(top_level(body), "cell_leakage_power")
+    if average is not None:
+        average = number(average, f"{place} cell_leakage_power")
+
+        # Take a cell without input states as one state, and hold the average to the states' mean
+        states = states or (("", average),)
+        mean = sum(value for _, value in states) / len(states)
+        if abs(mean - average) > AVERAGE_SHARE * abs(average):
+            raise LibertyError(f"{place}: cell_leakage_power {average} is not the mean {mean:.6g} of its states")
+    elif states:
+        raise LibertyError(f"{place}: leakage states without cell_leakage_power")
+
+    # Read each input's capacitance
+    capacitance = {}
+    for pin, pin_body in groups(body, "pin"):
+        if required(pin_body, "direction", f"{place} pin {pin}") == "input":
+            capacitance[pin] = number(required(pin_body, "capacitance", f"{place} pin {pin}"), f"{place} pin {pin}")
+    return CellData(cell, area, average, states, capacitance, read_arcs(cell, body, templates, where))
+
+
+def read_thresholds(body, path):
+    """Read each threshold's share of the swing, refusing one that differs between rising and falling edges."""
+    shares = []
+    for kind in THRESHOLDS:
+        rise, fall = (number(required(body, f"{kind}_threshold_pct_{edge}", str(path)), f"{path} {kind}")
+                      for edge in EDGES)
+        if rise != fall:
+            raise LibertyError(f"{path}: {kind} threshold {rise}% rising but {fall}% falling")
+        shares.append(rise)
+    return tuple(shares)
+
+
+def read_liberty(path, corner):
+    """Read one Liberty file as the characteriser writes it, refusing anything missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: missing")
+    text = strip_comments(path.read_text())
+    libraries = list(groups(text, "library"))
+    if len(libraries) != 1:
+        raise LibertyError(f"{path}: {len(libraries)} library groups, expected one")
+    _, body = libraries[0]
+
+    # Check that the file is the corner's
+    found = required(body, "default_operating_conditions", str(path))
+    if found != corner:
+        raise LibertyError(f"{path}: holds corner {found}, expected {corner}")
+    vgg = re.search(r"\bvoltage_map\s*\(\s*VGG\s*,\s*([^)\s]+)\s*\)\s*;", body)
+    if not vgg:
+        raise LibertyError(f"{path}: no voltage_map of VGG")
+    comment = required(body, "comment", str(path))
+    if not comment.startswith("Written by "):
+        raise LibertyError(f"{path}: the comment {comment!r} names no command")
+
+    # Read the cells over the templates' axes
+    templates = read_templates(body, str(path))
+    cells = {name: read_cell(name, cell_body, templates, str(path)) for name, cell_body in groups(body, "cell")}
+    return Library(
+        path=path,
+        corner=corner,
+        temperature=number(required(body, "nom_temperature", str(path)), f"{path} nom_temperature"),
+        vdd=number(required(body, "nom_voltage", str(path)), f"{path} nom_voltage"),
+        vgg=number(vgg[1], f"{path} VGG"),
+        command=comment.removeprefix("Written by "),
+        thresholds=read_thresholds(body, path),
+        cells=cells,
+    )
+
+
+def read_set(liberty_set, folder, cells):
+    """Read every corner of one set, and check that each holds the given cells with the same arcs."""
+    libraries = {corner: read_liberty(liberty_set.path(folder, corner), corner) for corner in liberty_set.corners}
+    return checked(libraries, cells)
+
+
+def checked(libraries, cells):
+    """Refuse a corner that lacks a cell, or whose cell lacks an arc or a table that another corner has."""
+    for corner, library in libraries.items():
+        missing = [cell for cell in cells if cell not in library.cells]
+        if missing:
+            raise LibertyError(f"{library.path}: no cell {', '.join(missing)}")
+    for cell in cells:
+        shapes = {corner: cell_shape(library.cells[cell]) for corner, library in libraries.items()}
+        first, shape = next(iter(shapes.items()))
+        for corner, other in shapes.items():
+            if other != shape:
+                difference = sorted(set(shape) ^ set(other)) or ["its input states"]
+                raise LibertyError(f"{cell} differs between {first} and {corner}: {', '.join(difference)}")
+    return libraries
+
+
+def cell_shape(cell):
+    """List what a cell holds, so that two corners can be compared."""
+    arcs = [f"arc {arc.name}" for arc in cell.arcs]
+    pins = [f"input {pin}" for pin in cell.capacitance]
+    power = ["static power"] if cell.average is not None else []
+    return tuple(sorted(arcs + pins + power)) + tuple(when for when, _ in cell.states)
+
+
+def bilinear(table, slew, load):
+    """Interpolate a table linearly in slew and in load between its four nearest entries, never past its edges."""
+
+    def bracket(axis, value, name):
+        for index in range(len(axis) - 1):
+            if axis[index] <= value <= axis[index + 1]:
+                return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+        raise LibertyError(f"{name} {value:.4g} lies outside the table's {axis[0]:.4g} to {axis[-1]:.4g}")
+
+    row, across = bracket(table.slews, slew, "input slew")
+    column, down = bracket(table.loads, load, "load")
+    corners = table.values
+    return (
+        (1 - across) * (1 - down) * corners[row][column]
+        + across * (1 - down) * corners[row + 1][column]
+        + (1 - across) * down * corners[row][column + 1]
+        + across * down * corners[row + 1][column + 1]
+    )
+
+
+def table_point(cell):
+    """Take the middle entry of each axis, as the Verilog models' specify delays do."""
+    table = cell.arcs[0].tables["cell_rise"]
+    return table.slews[len(table.slews) // 2], table.loads[len(table.loads) // 2]
+
+
+def largest_state(states):
+    """Return the input state with the largest static power; on equal powers, the first given."""
+    best = states[0]
+    for state in states[1:]:
+        if state[1] > best[1]:
+            best = state
+    return best
+
+
+def spread(values):
+    """Return the corners of the largest and smallest magnitude and their ratio, from (corner, value) pairs.
+
+    An edge's energy is negative where the edge returns charge to the supply, so the spread compares magnitudes
+    of one sign. A series that reaches zero or changes sign has no ratio and is refused. On equal magnitudes the
+    first corner given wins.
+    """
+    if any(value == 0 for _, value in values) or len({value > 0 for _, value in values}) != 1:
+        shown = ", ".join(f"{corner} {value:.4g}" for corner, value in values)
+        raise LibertyError(f"values {shown} reach zero or change sign; no spread can be formed")
+    largest = smallest = values[0]
+    for pair in values[1:]:
+        if abs(pair[1]) > abs(largest[1]):
+            largest = pair
+        if abs(pair[1]) < abs(smallest[1]):
+            smallest = pair
+    return largest[0], smallest[0], abs(largest[1] / smallest[1])
+
+
+def figure(value):
+    """Write a value with three significant digits and no exponent."""
+    if value == 0:
+        return "0"
+    places = DIGITS - 1 - math.floor(math.log10(abs(value)))
+    return f"{round(value, places):.{max(places, 0)}f}"
+
+
+def millivolts(volts):
+    """Write a corner's voltage in mV with every digit that the Liberty gives."""
+    return f"{round(volts * 1e3, 3):g}"
+
+
+def listed(items):
+    """Join words as a sentence does, with and before the last."""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def ratio(ours, theirs, where):
+    """Divide two figures, refusing any that is not positive, since such a ratio says nothing."""
+    if not (ours > 0 and theirs > 0):
+        raise LibertyError(f"{where}: {ours:.4g} over {theirs:.4g} has no meaning as a ratio")
+    return ours / theirs
+
+
+def state_name(when):
+    return f"``{when}``" if when else "no input"
+
+
+def table(header, rows, title=None):
+    """Write a simple reStructuredText table, with every cell filled."""
+    rows = [[str(item) for item in row] for row in rows]
+    for row in rows:
+        if len(row) != len(header) or not all(row):
+            raise LibertyError(f"table {title or header[0]}: row {row} is not filled")
+    widths = [max(len(line[index]) for line in [header] + rows) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(items):
+        return "  ".join(item.ljust(width) for item, width in zip(items, widths)).rstrip()
+
+    lines = [f".. table:: {title}", ""] if title else []
+    indent = "   " if title else ""
+    body = [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+    return lines + [indent + text for text in body] + [""]
+
+
+@dataclass(frozen=True)
+class Figures:
+    """One cell's figures at one corner, at its table point."""
+    delay: dict
+    transition: dict
+    energy: dict
+    largest: tuple
+    average: float
+    capacitance: dict
+
+
+def cell_figures(cell, point):
+    """Read a cell's figures at a point, each arc's by (arc name, edge), and its static power."""
+    if cell.average is None:
+        raise LibertyError(f"cell {cell.name} has no static power")
+    delay, transition, energy = {}, {}, {}
+    if cell.arcs:
+        slew, load = point
+        for arc in cell.arcs:
+            for edge in EDGES:
+                delay[arc.name, edge] = bilinear(arc.tables[f"cell_{edge}"], slew, load)
+                transition[arc.name, edge] = bilinear(arc.tables[f"{edge}_transition"], slew, load)
+                energy[arc.name, edge] = bilinear(arc.tables[f"{edge}_power"], slew, load)
+    return Figures(
+        delay=delay,
+        transition=transition,
+        energy=energy,
+        largest=largest_state(cell.states),
+        average=cell.average,
+        capacitance=cell.capacitance,
+    )
+
+
+def runs_section(sets):
+    """Name each set's folder and corners, and the commands that wrote it."""
+    lines = [
+        "Where the figures come from",
+        "---------------------------",
+        "",
+        "Every figure on this page is read from Liberty files that ``python -m censusgate.char`` wrote from "
+        "the extracted netlists in ``build/extracted``. ``signoff extract signoff/central.toml`` writes those "
+        "netlists, for the row cells and for the kit's ``sg13g2_inv_1`` alike. This page reads three sets of "
+        "Liberty files.",
+        "",
+    ]
+    lines += table(
+        ["set", "folder", "corners"],
+        [[liberty_set.name, f"``{liberty_set.folder}/``", ", ".join(libraries)] for liberty_set, libraries in sets],
+    )
+    lines += [
+        "Each file states the command that wrote it. ``make lib`` writes the library set into ``build/lib/``, and "
+        "``make views`` copies it into ``lib/`` for a commit. These are the commands.",
+        "",
+    ]
+
+    # Name each command once, with the corners that it wrote
+    for liberty_set, libraries in sets:
+        commands = {}
+        for corner, library in libraries.items():
+            commands.setdefault(library.command, []).append(corner)
+        for command, corners in commands.items():
+            lines += [f"* The {liberty_set.name} at {listed(corners)} came from", "", f"  ``{command}``", ""]
+    lines += [
+        f"``{COMMAND}`` interpolates the tables, takes the spreads and calls ``censusgate/char/worst.py`` for "
+        "each arc's worst corner.",
+        "",
+    ]
+    return lines
+
+
+def corners_section(libraries):
+    lines = [
+        "Corners",
+        "-------",
+        "",
+        "Each corner's name gives its process and its temperature in C, with m for minus. The bias is the "
+        "corner's target from ``signoff/corners.toml`` and ``signoff/extended_corners.toml``, as each Liberty "
+        "file states it.",
+        "",
+    ]
+    rows = [[corner, millivolts(libraries[corner].vdd), millivolts(libraries[corner].vgg)] for corner in CORNERS]
+    return lines + table(["corner", "VDD (mV)", "VGG (mV)"], rows)
+
+
+def points_section(points):
+    lines = [
+        "Table points",
+        "------------",
+        "",
+        "Each cell's tables span its own slews and loads, and the run of the extended corners chose its own "
+        "grid. This page therefore reads every table at one input slew and one load for each cell, the same "
+        f"at every corner. The point is the middle entry of each axis of the cell's {POINT_CORNER} table, where "
+        "the Verilog models take their specify delays. Between entries the page interpolates bilinearly, in "
+        "slew and in load, and it refuses a point outside a table. TIEHI and TIELO have no input and no table. "
+        "If you need a figure at another slew or load, read the Liberty tables themselves.",
+        "",
+    ]
+    rows = [[cell, f"{slew:g}", f"{load:g}"] for cell, (slew, load) in points.items()]
+    return lines + table(["cell", "input slew (ns)", "load (fF)"], rows)
+
+
+def area_section(library, kit):
+    lines = [
+        "Area",
+        "----",
+        "",
+        "The area comes from each cell's LEF, through the Liberty.",
+        "",
+    ]
+    rows = [[cell, f"{library.cells[cell].area:g}"] for cell in LOGIC_CELLS + AREA_CELLS]
+    rows.append([f"{KIT_CELL} (the kit's)", f"{kit.cells[KIT_CELL].area:g}"])
+    return lines + table(["cell", "area (um2)"], rows)
+
+
+def timing_section(figures):
+    lines = [
+        "Delay and energy",
+        "----------------",
+        "",
+        "Each row gives one arc at one corner, at the cell's table point. A rise is the output's rising edge. "
+        "The energy is the internal energy of one output edge, drawn from VDD and VGG, without the energy that "
+        "charges the load. An energy may be negative, where the supplies take back more charge during the edge "
+        "than they give, as when an inverter's rising input turns its pMOS off and pushes charge through its "
+        "gate capacitance into VDD. Each MAJ3_1 arc has two side states under its ``when``, and the table gives the "
+        f"slower delay of the two and their mean energy. {KIT_PARTNER}'s figures stand beside the kit's inverter "
+        "below.",
+        "",
+    ]
+    header = ["corner", "arc", "rise delay (ns)", "fall delay (ns)", "rise energy (fJ)", "fall energy (fJ)"]
+    for cell in LOGIC_CELLS:
+        arcs = sorted({name for name, _ in figures[CORNERS[0], cell].delay})
+        if cell == KIT_PARTNER or not arcs:
+            continue
+        rows = []
+        for corner in CORNERS:
+            found = figures[corner, cell]
+            for arc in arcs:
+                rows.append([corner, arc] + [figure(found.delay[arc, edge]) for edge in EDGES]
+                            + [figure(found.energy[arc, edge]) for edge in EDGES])
+        lines += table(header, rows, cell)
+    return lines
+
+
+def static_section(figures):
+    lines = [
+        "Static power",
+        "------------",
+        "",
+        "The static power is what a cell draws from its supplies, its bias lines and its inputs while the "
+        "inputs hold. The table gives the input state with the largest static power and the average over all "
+        "input states, which is the Liberty's "
+        f"``cell_leakage_power``. {KIT_PARTNER}'s figures stand beside the kit's inverter below.",
+        "",
+    ]
+    rows = []
+    for cell in LOGIC_CELLS:
+        if cell == KIT_PARTNER:
+            continue
+        for corner in CORNERS:
+            found = figures[corner, cell]
+            when, largest = found.largest
+            rows.append([cell, corner, figure(largest), state_name(when), figure(found.average)])
+    return lines + table(["cell", "corner", "largest (pW)", "in state", "average (pW)"], rows)
+
+
+def spread_rows(figures, cell):
+    """List a cell's figures over the corners, each with its label."""
+    series = []
+    arcs = sorted({name for name, _ in figures[CORNERS[0], cell].delay})
+    for arc in arcs:
+        for edge in EDGES:
+            series.append((f"{arc} {edge} delay", [(c, figures[c, cell].delay[arc, edge]) for c in CORNERS]))
+        for edge in EDGES:
+            series.append((f"{arc} {edge} energy", [(c, figures[c, cell].energy[arc, edge]) for c in CORNERS]))
+    series.append(("largest static power", [(c, figures[c, cell].largest[1]) for c in CORNERS]))
+    series.append(("average static power", [(c, figures[c, cell].average) for c in CORNERS]))
+    return series
+
+
+def spread_section(figures, libraries):
+    temperatures = sorted(libraries[corner].temperature for corner in CORNERS)
+    title = f"Spread from {temperatures[0]:g} C to {temperatures[-1]:g} C"
+    lines = [
+        title,
+        "-" * len(title),
+        "",
+        "The spread of a figure is its largest magnitude over the seven corners divided by its smallest. For a "
+        "figure that is positive at every corner, that is its greatest value over its least. For an energy that "
+        "is negative at every corner, it compares sizes. The largest static power may come from different input "
+        "states at different corners.",
+        "",
+    ]
+    rows = []
+    for cell in LOGIC_CELLS:
+        for label, values in spread_rows(figures, cell):
+            largest, smallest, ratio = spread(values)
+            rows.append([cell, label, largest, smallest, figure(ratio)])
+    return lines + table(["cell", "figure", "largest at", "smallest at", "largest over smallest"], rows)
+
+
+def worst_section(libraries):
+    # Pick each arc's worst corner as worst.py does, from the same files
+    corners = [worst.read_library(libraries[corner].path) for corner in CORNERS]
+    picked = worst.worst_corners(corners)
+    lines = [
+        "Worst corner of each arc",
+        "------------------------",
+        "",
+        "``censusgate/char/worst.py`` takes each arc's largest delay anywhere in its table at each corner, and "
+        "the worst corner is the one where that delay is largest. It reads the same seven files as this page.",
+        "",
+    ]
+
+    # List the arcs cell by cell, rise before fall
+    def order(arc):
+        return LOGIC_CELLS.index(arc.cell), arc.related, arc.output, EDGES.index(arc.edge.removeprefix("cell_"))
+
+    rows = []
+    for arc in sorted(picked, key=order):
+        corner, _ = picked[arc]
+        rows.append([arc.cell, f"{arc.related} to {arc.output}", arc.edge.removeprefix("cell_"), corner.name,
+                     f"{corner.temperature:g}"])
+    return lines + table(["cell", "arc", "output edge", "worst corner", "temperature (C)"], rows)
+
+
+def kit_section(figures, kit_figures):
+    title = f"{KIT_PARTNER} beside the kit's inverter"
+    lines = [
+        title,
+        "-" * len(title),
+        "",
+        f"The kit's ``{KIT_CELL}`` went through the same characteriser at the same seven corners, with the same "
+        f"VDD, as {KIT_PARTNER}, on its netlist from ``signoff extract signoff/central.toml {KIT_CELL}``. Its "
+        "ports, function and area come from the kit's own Verilog and LEF. It has no VGG or VBB, and its "
+        "Liberty is named ``kit_CORNER.lib``, so that no flow takes it for a library cell. Both cells are read "
+        f"at {KIT_PARTNER}'s table point, and each ratio is {KIT_PARTNER}'s figure over the kit's.",
+        "",
+        "The input capacitance is not read at the point. It is the Liberty's ``capacitance`` of A, which the "
+        "characteriser takes from the fastest edge into the lightest load, as the mean of the rising and the "
+        "falling input. The energy's ratio compares a whole cycle, a rise and a fall, since a single edge's "
+        "energy may be negative or close to zero.",
+        "",
+    ]
+    arc = "A to Y"
+    series = {
+        "Rise delay (ns)": lambda found: found.delay[arc, "rise"],
+        "Fall delay (ns)": lambda found: found.delay[arc, "fall"],
+        "Rise slew (ns)": lambda found: found.transition[arc, "rise"],
+        "Fall slew (ns)": lambda found: found.transition[arc, "fall"],
+        "Input capacitance (fF)": lambda found: found.capacitance["A"],
+        "Average static power (pW)": lambda found: found.average,
+    }
+
+    # Give one table for each figure, with the ratio at each corner
+    for title, value in series.items():
+        rows = []
+        for corner in CORNERS:
+            ours, theirs = value(figures[corner, KIT_PARTNER]), value(kit_figures[corner])
+            rows.append([corner, figure(ours), figure(theirs), figure(ratio(ours, theirs, f"{corner} {title}"))])
+        lines += table(["corner", KIT_PARTNER, KIT_CELL, "ratio"], rows, title)
+
+    # Give the largest static power with its state, which may differ between the two cells
+    rows = []
+    for corner in CORNERS:
+        (when, ours), (their_when, theirs) = figures[corner, KIT_PARTNER].largest, kit_figures[corner].largest
+        rows.append([corner, figure(ours), state_name(when), figure(theirs), state_name(their_when),
+                     figure(ratio(ours, theirs, f"{corner} largest static power"))])
+    header = ["corner", KIT_PARTNER, "in state", KIT_CELL, "in state", "ratio"]
+    lines += table(header, rows, "Largest static power (pW)")
+
+    # Give each edge's energy, and the ratio of whole cycles
+    rows = []
+    for corner in CORNERS:
+        ours, theirs = figures[corner, KIT_PARTNER].energy, kit_figures[corner].energy
+        cycles = [sum(found[arc, edge] for edge in EDGES) for found in (ours, theirs)]
+        rows.append([corner] + [figure(found[arc, edge]) for found in (ours, theirs) for edge in EDGES]
+                    + [figure(ratio(*cycles, f"{corner} energy of a cycle"))])
+    header = ["corner", f"{KIT_PARTNER} rise", f"{KIT_PARTNER} fall", f"{KIT_CELL} rise", f"{KIT_CELL} fall",
+              "ratio of cycles"]
+    return lines + table(header, rows, "Energy (fJ)")
+
+
+def check_kit(libraries, kit):
+    """Refuse a kit corner whose VDD, VGG or temperature differs from the library's at that corner."""
+    for corner in CORNERS:
+        ours, theirs = libraries[corner], kit[corner]
+        for name in ("vdd", "vgg", "temperature"):
+            if getattr(ours, name) != getattr(theirs, name):
+                raise LibertyError(
+                    f"{theirs.path}: {name} {getattr(theirs, name)} differs from {getattr(ours, name)} in {ours.path}"
+                )
+
+
+def page_text(found):
+    """Write the page from the libraries of each set, by corner."""
+    # Gather the seven corners of the row cells, and check them against each other and the kit's
+    libraries = {corner: library for liberty_set, corners in found.items() if liberty_set != KIT_SET
+                 for corner, library in corners.items()}
+    missing = [corner for corner in CORNERS if corner not in libraries]
+    if missing:
+        raise LibertyError(f"no Liberty of corner {', '.join(missing)}")
+    checked(libraries, LOGIC_CELLS + AREA_CELLS)
+    kit = found[KIT_SET]
+    check_kit(libraries, kit)
+
+    # Take the thresholds that every file shares
+    every = list(libraries.values()) + list(kit.values())
+    for library in every:
+        if library.thresholds != every[0].thresholds:
+            raise LibertyError(f"{library.path}: thresholds differ from those of {every[0].path}")
+    start, end, lower, upper = (f"{share:g}%" for share in every[0].thresholds)
+
+    # Read every table at each cell's point, and the kit's inverter at its partner's
+    reference = libraries[POINT_CORNER].cells
+    points = {cell: table_point(reference[cell]) for cell in LOGIC_CELLS if reference[cell].arcs}
+    figures = {(corner, cell): cell_figures(libraries[corner].cells[cell], points.get(cell))
+               for corner in CORNERS for cell in LOGIC_CELLS}
+    kit_figures = {corner: cell_figures(kit[corner].cells[KIT_CELL], points[KIT_PARTNER]) for corner in CORNERS}
+
+    # Write the sections
+    lines = [
+        f".. Generated by {COMMAND} from the Liberty in {listed(s.folder + '/' for s in found)}. Do not edit.",
+        "",
+        "Datasheet",
+        "=========",
+        "",
+        f"This page is generated by ``{COMMAND}``, and you regenerate it with ``make datasheet``. It gives you "
+        "each cell's area, and the delay, energy and static power of each logic cell at seven corners. It also "
+        f"sets {KIT_PARTNER} beside the kit's inverter ``{KIT_CELL}``, which went through the same characteriser.",
+        "",
+        f"Delays run from {start} of the input's swing to {end} of the output's, and slews from {lower} to "
+        f"{upper}. Times are in ns, capacitances in fF, energies in fJ and static power in pW.",
+        "",
+    ]
+    lines += runs_section(list(found.items()))
+    lines += corners_section(libraries)
+    lines += points_section(points)
+    lines += area_section(libraries[POINT_CORNER], kit[POINT_CORNER])
+    lines += timing_section(figures)
+    lines += static_section(figures)
+    lines += spread_section(figures, libraries)
+    lines += worst_section(libraries)
+    lines += kit_section(figures, kit_figures)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def read_all(folders, report):
+    """Read each set from its folder, every corner of it, and check that each corner holds the same cells."""
+    found = {}
+    for liberty_set, folder in folders.items():
+        cells = (KIT_CELL,) if liberty_set == KIT_SET else LOGIC_CELLS + AREA_CELLS
+        found[liberty_set] = read_set(liberty_set, folder, cells)
+        report(f"read the {liberty_set.name} at {', '.join(liberty_set.corners)} from {liberty_set.folder}/")
+    return found
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.parse_args(arguments)
+    started = time.monotonic()
+
+    def report(line):
+        print(f"{time.monotonic() - started:7.1f} s  {line}", flush=True)
+
+    folders = {liberty_set: ROOT / liberty_set.folder for liberty_set in (LIBRARY_SET, EXTENDED_SET, KIT_SET)}
+    try:
+        text = page_text(read_all(folders, report))
+    except LibertyError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    PAGE.write_text(text)
+    report(f"wrote {PAGE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

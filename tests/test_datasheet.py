@@ -1,0 +1,209 @@
+# Datasheet of the row cells
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from censusgate import corners
+from censusgate.char import benches, cells, datasheet, liberty
+from censusgate.char.datasheet import EXTENDED_SET, KIT_SET, LIBRARY_SET, LibertyError, Table
+from censusgate.corners import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = Path(__file__).parent / "fixtures" / "datasheet"
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+# Give each set the folder that the test reads it from
+SAVED = {LIBRARY_SET: ROOT / "lib", EXTENDED_SET: FIXTURES / "lib-extended", KIT_SET: FIXTURES / "lib-kit"}
+
+# A two-by-two table; the hand calculation below interpolates it
+SMALL = Table(slews=(1.0, 2.0), loads=(10.0, 20.0), values=((1.0, 3.0), (5.0, 11.0)))
+
+
+def quiet(line):
+    """Take the progress lines of read_all, which the tests do not print."""
+
+
+def library_copy(tmp_path):
+    """Copy the committed library set, for a test that damages one of its files."""
+    folder = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib", folder)
+    return folder
+
+
+def damaged(folder, corner, change):
+    """Change the text of one corner's file of a copied set."""
+    path = LIBRARY_SET.path(folder, corner)
+    text = path.read_text()
+    changed = change(text)
+    assert changed != text
+    path.write_text(changed)
+
+
+def without_group(text, marker, header):
+    """Remove the group that starts at the last header before marker, up to its closing brace."""
+    start = text.rindex(header, 0, text.index(marker) + len(header))
+    depth, index = 0, text.index("{", start)
+    for index in range(index, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            break
+    return text[:start] + text[index + 1:]
+
+
+def without_arc(text, pin):
+    """Remove MAJ3_1's timing and internal_power groups of one input."""
+    text = without_group(text, f'related_pin : "{pin}";\n        when', "timing ()")
+    return without_group(text, f'related_pin : "{pin}";\n        related_pg_pin', "internal_power ()")
+
+
+# Interpolation
+
+def test_bilinear_between_grid_values():
+    """At slew 1.5, load 12.5: along the slews, 3 at load 10 and 7 at load 20; a quarter of the way gives 4."""
+    assert datasheet.bilinear(SMALL, 1.5, 12.5) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("slew, load, wanted", [
+    (1.0, 10.0, 1.0), (2.0, 10.0, 5.0), (1.0, 20.0, 3.0), (2.0, 20.0, 11.0),
+])
+def test_bilinear_at_grid_points(slew, load, wanted):
+    assert datasheet.bilinear(SMALL, slew, load) == wanted
+
+
+@pytest.mark.parametrize("slew, load", [(0.99, 15.0), (2.01, 15.0), (1.5, 9.9), (1.5, 20.1)])
+def test_bilinear_refuses_a_point_outside(slew, load):
+    with pytest.raises(LibertyError, match="lies outside the table"):
+        datasheet.bilinear(SMALL, slew, load)
+
+
+# Greatest and least
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spread_in_either_order(order):
+    values = [("cold", 2.0), ("hot", 5.0)]
+    assert datasheet.spread([values[index] for index in order]) == ("hot", "cold", 2.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spread_of_a_negative_figure_compares_sizes(order):
+    values = [("cold", -0.3), ("hot", -0.1)]
+    largest, smallest, ratio = datasheet.spread([values[index] for index in order])
+    assert (largest, smallest, ratio) == ("cold", "hot", pytest.approx(3.0))
+
+
+@pytest.mark.parametrize("values", [[("a", -0.1), ("b", 0.2)], [("a", 0.0), ("b", 0.2)]])
+def test_spread_refuses_zero_or_a_change_of_sign(values):
+    with pytest.raises(LibertyError, match="reach zero or change sign"):
+        datasheet.spread(values)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_leakage_state_in_either_order(order):
+    states = [("!A", 19.7), ("A", 2.16)]
+    assert datasheet.largest_state([states[index] for index in order]) == ("!A", 19.7)
+
+
+@pytest.mark.parametrize("value, text", [(1234.0, "1230"), (0.04221, "0.0422"), (-0.2809, "-0.281"), (4.0, "4.00")])
+def test_figures_keep_three_digits(value, text):
+    assert datasheet.figure(value) == text
+
+
+# Missing and garbled Liberty
+
+def test_missing_liberty_fails(tmp_path):
+    folder = library_copy(tmp_path)
+    LIBRARY_SET.path(folder, "ss_125").unlink()
+    with pytest.raises(LibertyError, match="censusgate_ss_125.lib: missing"):
+        datasheet.read_set(LIBRARY_SET, folder, datasheet.LOGIC_CELLS)
+
+
+def test_command_refuses_to_run_without_a_set(tmp_path, monkeypatch, capsys):
+    shutil.copytree(ROOT / "lib", tmp_path / "lib")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr(datasheet, "PAGE", tmp_path / "datasheet.rst")
+    assert datasheet.main([]) == 1
+    assert "censusgate_tt_m40.lib: missing" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.rst").exists()
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace('"1.235, ', '"1.2x35, ', 1), "'1.2x35' is not a number"),
+    (lambda text: text.replace('"1.235, ', '"', 1), "values are not 6 rows of 6"),
+    (lambda text: text.replace("nom_voltage : 0.4475;", "", 1), "no nom_voltage"),
+    (lambda text: text.rstrip().removesuffix("}"), "is not closed"),
+    (lambda text: text.replace("value : 19.7465;", "value : 29.7465;", 1), "is not the mean"),
+])
+def test_garbled_liberty_fails(tmp_path, change, problem):
+    folder = library_copy(tmp_path)
+    damaged(folder, "tt_27", change)
+    with pytest.raises(LibertyError, match=re.escape(problem)):
+        datasheet.read_set(LIBRARY_SET, folder, datasheet.LOGIC_CELLS)
+
+
+def test_file_of_another_corner_fails(tmp_path):
+    folder = library_copy(tmp_path)
+    shutil.copy(LIBRARY_SET.path(folder, "tt_27"), LIBRARY_SET.path(folder, "ss_125"))
+    with pytest.raises(LibertyError, match="holds corner tt_27, expected ss_125"):
+        datasheet.read_set(LIBRARY_SET, folder, datasheet.LOGIC_CELLS)
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: without_group(text, "cell (TIELO)", "cell (TIELO)"), "no cell TIELO"),
+    (lambda text: without_arc(text, "B"), "MAJ3_1 differs between tt_27 and ff_125: arc B to Y"),
+    (lambda text: without_group(text, 'related_pin : "B";\n        when', "timing ()"), "from B has no cell_rise"),
+    (lambda text: without_group(text, "rise_power (INV_2_energy)", "rise_power"), "from A has no rise_power"),
+])
+def test_cell_or_arc_missing_from_one_corner_fails(tmp_path, change, problem):
+    folder = library_copy(tmp_path)
+    damaged(folder, "ff_125", change)
+    with pytest.raises(LibertyError, match=re.escape(problem)):
+        datasheet.read_set(LIBRARY_SET, folder, datasheet.LOGIC_CELLS)
+
+
+def test_kit_at_another_vdd_fails(tmp_path):
+    folders = SAVED | {KIT_SET: tmp_path / "lib-kit"}
+    shutil.copytree(FIXTURES / "lib-kit", folders[KIT_SET])
+    path = KIT_SET.path(folders[KIT_SET], "tt_27")
+    path.write_text(path.read_text().replace("nom_voltage : 0.4475;", "nom_voltage : 0.45;"))
+    with pytest.raises(LibertyError, match="vdd 0.45 differs from 0.4475"):
+        datasheet.page_text(datasheet.read_all(folders, quiet))
+
+
+# The kit's inverter
+
+def test_kit_cell_reads_the_kits_views():
+    cell = cells.load_kit_cell("sg13g2_inv_1", netlist_folder=CASES)
+    assert (cell.ports, cell.inputs, cell.outputs) == (("Y", "A", "VDD", "VSS"), ("A",), ("Y",))
+    assert cells.liberty_text(cell.function("Y")) == "!A"
+    assert cell.area == pytest.approx(1.44 * 3.78)
+
+
+def test_kit_liberty_is_named_apart_and_has_only_the_kits_rails():
+    cell = cells.load_kit_cell("sg13g2_inv_1", netlist_folder=CASES)
+    bias = benches.corner_bias(corners.read_corners(corners.CORNERS_FILE)["tt_27"])
+    grid = {edge: ((1e-9,),) for edge in ("rise", "fall")}
+    tables = benches.ArcTables((1e-9,), (1e-15,), grid, grid, grid, {"rise": 2e-15, "fall": 2e-15})
+    result = liberty.CellResult(cell, (4e-12, 11e-12), ((cell.arcs[0], tables),))
+    text = liberty.library_text(bias, [result], "kit run", "kit")
+    assert "library (kit_tt_27) {" in text
+    assert re.findall(r"pg_pin \((\w+)\)", text) == ["VDD", "VSS"]
+
+
+def test_kit_verilog_puts_wires_in_place():
+    path = Path(os.environ["PDK_ROOT"]) / cells.KIT_CELLS / cells.KIT_VERILOG
+    _, functions = cells.read_kit_verilog(path, "sg13g2_a21o_1")
+    assert cells.liberty_text(functions["X"]) == "(A1 & A2) | B1"
+    with pytest.raises(BenchError, match="gate primitive ihp_mux2 is not read"):
+        cells.read_kit_verilog(path, "sg13g2_mux2_1")
+
+
+# The page
+
+def test_committed_page_is_fresh():
+    """Render the page from the committed lib/ and the saved extended and kit Liberty."""
+    text = datasheet.page_text(datasheet.read_all(SAVED, quiet))
+    assert text == (ROOT / "doc" / "datasheet.rst").read_text()

@@ -10,11 +10,11 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | Verilog function models | `cells/NAME.v` | hand |
 | layouts (GDS) | `build/gds/NAME.gds` | `make cells` |
 | LEF abstracts and the site | `lef/` (committed), `build/lef/` (fresh) | `make cells`, copied by `make views` |
-| target bias of each corner | `signoff/corners.toml` | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
-| `make corners` |
+| target bias of each corner | `signoff/corners.toml`, `signoff/extended_corners.toml` | `make corners` |
 | Liberty at tt_27, ss_125, ff_125 and ss_m40 | `lib/CORNER/censusgate_CORNER.lib` (committed), `build/lib/` (fresh) | `make lib`, copied by `make views` |
 | Verilog models with specify delays from the tt_27 Liberty | `verilog/NAME.v` (committed), `build/verilog/` (fresh) | `make lib`, copied by `make views` |
 | Liberty at tt_m40, tt_150 and ff_150 | `build/lib-extended/` | `make lib-extended` |
+| datasheet of the cells at seven corners, with INV_1 beside the kit's `sg13g2_inv_1` | `doc/datasheet.rst` | `make datasheet` |
 | KLayout PCell library `censusgate` | `censusgate/pcells.py` | hand |
 | sample block of the PCells (GDS and LEF) | `build/gds/PCELL_SAMPLES.gds`, `lef/PCELL_SAMPLES.lef` | `make cells` |
 | heights of the isolated unit nMOS in a row | `doc/isolated_fit.txt` | `make cells`, copied by `make views` |
@@ -70,6 +70,8 @@ These targets serve while you work on the library.
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
 | `make lib` | extracts the row cells and characterises them into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
+| `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
+| `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet` (about 15 s after `make lib-extended`) |
 | `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
