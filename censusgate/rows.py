@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from censusgate.corners import CI_CORNERS
+from censusgate.corners import CI_CORNERS, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES_FILE = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
@@ -222,11 +222,6 @@ def table_text(values, limits, source):
         *lowest_iref(values, limits),
     ]
     return "\n".join(lines) + "\n"
-
-
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def main(arguments=None):

@@ -12,7 +12,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from censusgate.corners import (
-    CI_CORNERS, STUDY_CORNERS, BenchError, read_values, run_deck, thermal_floor,
+    CI_CORNERS, STUDY_CORNERS, BenchError, read_values, run_deck, thermal_floor, shown,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -880,12 +880,6 @@ def table_text(spreads, searches, evaluations, repeats, chosen, sampling):
             *sampling_rows(sampling, result),
         ]
     return "\n".join(lines) + "\n"
-
-
-def shown(path):
-    """Show a path from the project root where it lies inside it."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def main(arguments=None):

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from censusgate.char import worst
-from censusgate.char.worst import LibertyError, attribute, groups, strip_comments, top_level
+from censusgate.char.worst import LibertyError, attribute, groups, top_level
 
 ROOT = Path(__file__).resolve().parents[2]
 PAGE = ROOT / "doc" / "datasheet.rst"
@@ -216,13 +216,7 @@ def read_thresholds(body, path):
 def read_liberty(path, corner):
     """Read one Liberty file as the characteriser writes it, refusing anything missing or garbled."""
     path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: missing")
-    text = strip_comments(path.read_text())
-    libraries = list(groups(text, "library"))
-    if len(libraries) != 1:
-        raise LibertyError(f"{path}: {len(libraries)} library groups, expected one")
-    _, body = libraries[0]
+    _, body = worst.library_group(path)
 
     # Check that the file is the corner's
     found = required(body, "default_operating_conditions", str(path))

@@ -91,16 +91,20 @@ def top_level(text):
     return "".join(kept)
 
 
-def read_library(path):
-    """Read a Liberty file into its corner name, temperature and each arc's largest delay."""
+def library_group(path):
+    """Return the name and body of the one library group of a Liberty file, without comments."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: missing")
-    text = strip_comments(path.read_text())
-    libraries = list(groups(text, "library"))
+    libraries = list(groups(strip_comments(path.read_text()), "library"))
     if len(libraries) != 1:
         raise LibertyError(f"{path}: {len(libraries)} library groups, expected one")
-    name, body = libraries[0]
+    return libraries[0]
+
+
+def read_library(path):
+    """Read a Liberty file into its corner name, temperature and each arc's largest delay."""
+    name, body = library_group(path)
     temperature = attribute(top_level(body), "nom_temperature")
     if temperature is None:
         raise LibertyError(f"{path}: no nom_temperature")
