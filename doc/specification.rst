@@ -154,7 +154,23 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The measured step times of each release are pending as ``censusgate:todo:ci_times``.
+The table below gives the steps built so far, measured by ``.ci/run`` on a fresh clone with an empty HOME, once on 8 cores and once under ``taskset -c 0,1``, at the commit that added the datasheet page. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
+
+===============================================  =======  =======  ===========================================
+step                                             8 cores  2 cores  budget line
+===============================================  =======  =======  ===========================================
+Debian packages, .venv and pytest                97 s     92 s     install and pytest, 2 and 3 min
+cells and LEF                                    7 s      5 s      cells, LEF, corners file check, 1 and 2 min
+extract and characterise four Liberty corners    69 s     136 s    2 and 8 min
+signoff: drawn checks and logic at nine corners  34 s     124 s    1 and 4 min
+signoff: arcs at four corners                    24 s     100 s    2 and 8 min
+signoff: spec rows at nine corners               57 s     227 s    2 and 8 min
+signoff: faults                                  24 s     42 s     1 and 4 min
+signoff, whole                                   81 s     271 s
+whole                                            255 s    504 s    14 and 45 min
+===============================================  =======  =======  ===========================================
+
+The whole run keeps 93% of the hour spare on 8 cores and 86% on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
 
 Review cases
 ------------
