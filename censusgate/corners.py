@@ -213,18 +213,25 @@ def run_deck(deck, folder, names):
     return read_values(folder, names)
 
 
+def fill(template, values):
+    """Fill each placeholder of a bench template, which must occur exactly once."""
+    text = Path(template).read_text()
+    for name, value in values.items():
+        placeholder = f"@{name}@"
+        if text.count(placeholder) != 1:
+            raise BenchError(f"{template}: {placeholder} must occur once")
+        text = text.replace(placeholder, str(value))
+    leftover = PLACEHOLDER.search(text)
+    if leftover:
+        raise BenchError(f"{template}: unknown placeholder {leftover[0]}")
+    return text
+
+
 def bias_deck(process, temperature):
     """Fill in the unit bias template for one process and temperature."""
     if process not in PROCESSES:
         raise BenchError(f"unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
-    template = TEMPLATE.read_text()
-    for placeholder in ("@process@", "@temperature@"):
-        if template.count(placeholder) != 1:
-            raise BenchError(f"{TEMPLATE}: {placeholder} must occur once")
-    deck = template.replace("@process@", process).replace("@temperature@", str(temperature))
-    if PLACEHOLDER.search(deck):
-        raise BenchError(f"{TEMPLATE}: unknown placeholder {PLACEHOLDER.search(deck)[0]}")
-    return deck
+    return fill(TEMPLATE, {"process": process, "temperature": temperature})
 
 
 def target_bias(process, temperature, folder=None):

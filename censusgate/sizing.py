@@ -12,7 +12,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from censusgate.corners import (
-    CI_CORNERS, STUDY_CORNERS, BenchError, read_values, run_deck, thermal_floor, shown,
+    CI_CORNERS, STUDY_CORNERS, BenchError, fill, read_values, run_deck, thermal_floor, shown,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,7 +77,6 @@ CORNER_NAMES = (
     "threshold", "one_high_current", "two_high_current", "reference_current",
 )
 SAMPLE_NAMES = ("one_high_current", "two_high_current", "reference_current")
-PLACEHOLDER = re.compile(r"@\w+@")
 PARAMETER_LINE = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -156,20 +155,6 @@ def check_design(design):
 def micrometres(nanometres):
     """Write a length in nm as a SPICE value in um."""
     return f"{nanometres / 1000:.3f}u"
-
-
-def fill(template, values):
-    """Fill each placeholder of a bench template, which must occur exactly once."""
-    text = template.read_text()
-    for name, value in values.items():
-        placeholder = f"@{name}@"
-        if text.count(placeholder) != 1:
-            raise BenchError(f"{template}: {placeholder} must occur once")
-        text = text.replace(placeholder, str(value))
-    leftover = PLACEHOLDER.search(text)
-    if leftover:
-        raise BenchError(f"{template}: unknown placeholder {leftover[0]}")
-    return text
 
 
 def unit_values(design):

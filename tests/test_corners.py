@@ -194,3 +194,14 @@ def test_extended_corners_take_ss_m40_from_make_lib():
     assert 'lib = ["build/lib/ss_m40/*.lib"]' in text
     assert 'lib = ["build/lib-extended/tt_150/*.lib"]' in text
     assert text.count("[[corner]]") == 4
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("* deck @process@ @process@ @temperature@\n", "@process@ must occur once"),
+    ("* deck @process@ @temperature@ @seed@\n", "unknown placeholder @seed@"),
+])
+def test_fill_refuses_a_doubtful_template(tmp_path, text, problem):
+    template = tmp_path / "deck.sp"
+    template.write_text(text)
+    with pytest.raises(corners.BenchError, match=problem):
+        corners.fill(template, {"process": "tt", "temperature": 27})

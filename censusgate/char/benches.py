@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from censusgate.char.cells import SUPPLIES
-from censusgate.corners import BenchError, read_values, run_deck
-from censusgate.sizing import fill
+from censusgate.corners import BenchError, fill, read_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 ARC_TEMPLATE = ROOT / "benches" / "char" / "arc.sp"
@@ -83,6 +82,18 @@ class Transient:
     charge: dict
 
 
+def corner_values(bias, cell):
+    """Give the corner's models, rails and the cell's netlist as template values."""
+    return {
+        "process": bias.process,
+        "temperature": number(bias.temperature),
+        "netlist": cell.netlist,
+        "vdd": number(bias.vdd),
+        "vgg": number(bias.vgg),
+        "vbb": number(bias.vbb),
+    }
+
+
 def number(value):
     """Write a value for a deck with nine significant digits."""
     return f"{value:.9g}"
@@ -100,12 +111,7 @@ def arc_deck(cell, bias, arc, side, points, settle):
     if unknown:
         raise BenchError(f"{cell.name}: ports {', '.join(unknown)} have no node in the arc bench")
     return fill(ARC_TEMPLATE, {
-        "process": bias.process,
-        "temperature": number(bias.temperature),
-        "netlist": cell.netlist,
-        "vdd": number(bias.vdd),
-        "vgg": number(bias.vgg),
-        "vbb": number(bias.vbb),
+        **corner_values(bias, cell),
         "side_sources": "\n".join(sources),
         "ports": " ".join(nodes[port] for port in cell.ports) + f" {cell.name}",
         "high": number(bias.vdd),
@@ -288,12 +294,7 @@ def leakage_deck(cell, bias):
         for output in cell.outputs:
             figures += [f"let level_{index}_{output.lower()} = v({nodes[output]})", f"print level_{index}_{output.lower()}"]
     return fill(LEAKAGE_TEMPLATE, {
-        "process": bias.process,
-        "temperature": number(bias.temperature),
-        "netlist": cell.netlist,
-        "vdd": number(bias.vdd),
-        "vgg": number(bias.vgg),
-        "vbb": number(bias.vbb),
+        **corner_values(bias, cell),
         "states": "\n".join(states),
         "figures": "\n".join(figures),
     })
