@@ -38,7 +38,7 @@ lib: cells
 # Liberty with signoff (reported, not part of make)
 lib-extended: lib
 	$(PYTHON) -m censusgate.char --corners-file signoff/extended_corners.toml --corners tt_m40 tt_150 ff_150 \
-		--cells $(LIB_CELLS) --out build/lib-extended --models build/verilog-extended
+		--cells $(LIB_CELLS) --out build/lib-extended
 	$(SIGNOFF) run signoff/extended.toml --only liberty,arcs
 
 # Characterise the kit's sg13g2_inv_1 at the seven corners into build/lib-kit, write doc/datasheet.rst from
