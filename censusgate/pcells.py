@@ -21,9 +21,13 @@ def to_nm(value_um):
 
 
 class MosGeometry:
-    """Column and gate positions of a multi-finger MOS, in nm from its Activ's lower left."""
+    """Column and gate positions of a multi-finger MOS, in nm from its Activ's lower left.
 
-    def __init__(self, rules, width, length, gates):
+    Fingers lie side by side along the row, or, when stacked, each on its own strip of Activ under one straight
+    poly, the strips stacked across the row with the sources on the left column and the drains on the right.
+    """
+
+    def __init__(self, rules, width, length, gates, stacked=False):
         if not (kit_rules.on_grid(width) and kit_rules.on_grid(length)):
             raise DeviceError(f"width {width} nm or length {length} nm is off the {kit_rules.GRID_NM} nm grid")
         if length < rules.Gat_a:
@@ -36,6 +40,28 @@ class MosGeometry:
         self.width = width
         self.length = length
         self.gates = gates
+        self.stacked = stacked and gates > 1
+
+    @property
+    def strips(self):
+        return self.gates if self.stacked else 1
+
+    @property
+    def polys(self):
+        return 1 if self.stacked else self.gates
+
+    @property
+    def columns(self):
+        return self.polys + 1
+
+    @property
+    def height(self):
+        """Return the Activ height across the row, all strips included."""
+        return self.strips * self.width + (self.strips - 1) * self.rules.Act_b
+
+    def strip_bottoms(self):
+        """Return the lower edges of the Activ strips."""
+        return [strip * (self.width + self.rules.Act_b) for strip in range(self.strips)]
 
     @staticmethod
     def least_width(rules):
@@ -63,7 +89,7 @@ class MosGeometry:
     @property
     def extent(self):
         """Return the Activ length along the row."""
-        return 2 * self.end_extension(self.rules) + self.gates * self.length + (self.gates - 1) * self.column_space(self.rules)
+        return 2 * self.end_extension(self.rules) + self.polys * self.length + (self.polys - 1) * self.column_space(self.rules)
 
     def gate_left(self, index):
         return self.end_extension(self.rules) + index * self.pitch
@@ -82,45 +108,49 @@ class MosGeometry:
         return [first + row * (rules.Cnt_a + rules.Cnt_b) for row in range(count)]
 
     def strip(self):
-        """Return the lower and upper edge of the Metal1 over a column."""
+        """Return the lower and upper edge of the Metal1 over a column, across every strip."""
         rows = self.contact_rows()
-        return rows[0] - self.rules.M1_c1, rows[-1] + self.rules.Cnt_a + self.rules.M1_c1
+        return rows[0] - self.rules.M1_c1, self.height - self.width + rows[-1] + self.rules.Cnt_a + self.rules.M1_c1
 
 
 def box(left, bottom, right, top):
     return db.Box(int(left), int(bottom), int(right), int(top))
 
 
-def draw_mos(layout, cell, rules, kind, width, length, gates, left_contact=True, right_contact=True):
-    """Draw a straight-gate MOS with its Activ's lower left at the origin."""
+def draw_mos(layout, cell, rules, kind, width, length, gates, left_contact=True, right_contact=True, stacked=False):
+    """Draw a straight-gate MOS with its Activ's lower left at the origin, its fingers side by side or stacked."""
     if kind not in ("n", "p"):
         raise DeviceError(f"device type {kind!r} is neither n nor p")
-    geometry = MosGeometry(rules, width, length, gates)
+    geometry = MosGeometry(rules, width, length, gates, stacked)
     layer = {name: layout.layer(*numbers) for name, numbers in rules.layers.items()}
     shapes = lambda name: cell.shapes(layer[name])
+    height = geometry.height
 
-    # Draw Activ and gates
-    shapes("Activ").insert(box(0, 0, geometry.extent, width))
-    for index in range(gates):
+    # Draw Activ strips and gates
+    for bottom in geometry.strip_bottoms():
+        shapes("Activ").insert(box(0, bottom, geometry.extent, bottom + width))
+    for index in range(geometry.polys):
         left = geometry.gate_left(index)
-        shapes("GatPoly").insert(box(left, -rules.Gat_c, left + length, width + rules.Gat_c))
+        shapes("GatPoly").insert(box(left, -rules.Gat_c, left + length, height + rules.Gat_c))
 
-    # Draw contacted columns
+    # Draw contacted columns, each over every strip
     strip_low, strip_high = geometry.strip()
-    for index in range(gates + 1):
-        if (index == 0 and not left_contact) or (index == gates and not right_contact):
+    last = geometry.columns - 1
+    for index in range(geometry.columns):
+        if (index == 0 and not left_contact) or (index == last and not right_contact):
             continue
         centre = geometry.column_centre(index)
         left, right = kit_rules.span(centre, rules.Cnt_a)
-        for bottom in geometry.contact_rows():
-            shapes("Cont").insert(box(left, bottom, right, bottom + rules.Cnt_a))
+        for strip in geometry.strip_bottoms():
+            for bottom in geometry.contact_rows():
+                shapes("Cont").insert(box(left, strip + bottom, right, strip + bottom + rules.Cnt_a))
         left, right = kit_rules.span(centre, max(rules.M1_a, rules.Cnt_a))
         shapes("Metal1").insert(box(left, strip_low, right, strip_high))
 
     # Draw implant and well of a pMOS
     if kind == "p":
-        shapes("pSD").insert(box(-rules.pSD_c, -rules.pSD_i, geometry.extent + rules.pSD_c, width + rules.pSD_i))
-        shapes("NWell").insert(box(-rules.NW_c, -rules.NW_c, geometry.extent + rules.NW_c, width + rules.NW_c))
+        shapes("pSD").insert(box(-rules.pSD_c, -rules.pSD_i, geometry.extent + rules.pSD_c, height + rules.pSD_i))
+        shapes("NWell").insert(box(-rules.NW_c, -rules.NW_c, geometry.extent + rules.NW_c, height + rules.NW_c))
     return geometry
 
 
@@ -314,13 +344,15 @@ class UnitMos(db.PCellDeclarationHelper):
         self.param("gates", self.TypeInt, "Gates", default=1)
         self.param("left_contact", self.TypeBoolean, "Left contact", default=True)
         self.param("right_contact", self.TypeBoolean, "Right contact", default=True)
+        self.param("stacked", self.TypeBoolean, "Fingers stacked across the row", default=False)
 
     def display_text_impl(self):
-        return f"unit_mos {self.type} {self.w}/{self.l} x{self.gates}"
+        arrangement = " stacked" if self.stacked and self.gates > 1 else ""
+        return f"unit_mos {self.type} {self.w}/{self.l} x{self.gates}{arrangement}"
 
     def produce_impl(self):
         draw_mos(self.layout, self.cell, self.rules, self.type, to_nm(self.w), to_nm(self.l),
-                 self.gates, self.left_contact, self.right_contact)
+                 self.gates, self.left_contact, self.right_contact, self.stacked)
 
 
 class Tap(db.PCellDeclarationHelper):
