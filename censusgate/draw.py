@@ -5,7 +5,7 @@ import klayout.db as db
 from censusgate import pcells
 from censusgate import template as row
 from censusgate.netlist import SUPPLIES
-from censusgate.pcells import box, tap_geometry
+from censusgate.pcells import MosGeometry, box, tap_geometry
 from censusgate.rules import half, half_down, span
 from censusgate.solver import RowGeometry
 
@@ -89,22 +89,23 @@ def draw_cell(cell, placement, rules):
 
     # Place each device from the PCell library
     contacts = {(column.device, column.index): column.contact for column in placement.columns}
+    shapes = {}
     for name, solved in placement.devices.items():
         device = devices[name]
+        shape = MosGeometry(rules, device.width, device.length, device.fingers, solved["stacked"])
+        shapes[name] = shape
         params = {"type": device.kind, "w": device.width / 1000.0, "l": device.length / 1000.0,
                   "gates": device.fingers, "left_contact": contacts[(name, 0)],
-                  "right_contact": contacts[(name, device.fingers)]}
-        y = geometry.n_bottom if device.kind == "n" else geometry.p_top - device.width
-        canvas.place("unit_mos", params, solved["x"], y)
+                  "right_contact": contacts[(name, shape.columns - 1)], "stacked": shape.stacked}
+        canvas.place("unit_mos", params, solved["x"], geometry.activ_bottom(device.kind, shape))
 
     # Run each column's strip to its rail or track
     for column in placement.columns:
         device = devices[column.device]
-        low, high = geometry.strip_offsets(device.width)
-        if device.kind == "n":
-            bottom, top = geometry.n_bottom + low, geometry.n_bottom + high
-        else:
-            bottom, top = geometry.p_top - device.width + low, geometry.p_top - device.width + high
+        shape = shapes[column.device]
+        low, high = shape.strip()
+        activ = geometry.activ_bottom(device.kind, shape)
+        bottom, top = activ + low, activ + high
         if column.net in SUPPLIES:
             if device.kind == "n":
                 bottom = 0
@@ -121,11 +122,13 @@ def draw_cell(cell, placement, rules):
     # Bring each gate to its net's track with a contacted pad
     for gate in placement.gates:
         device = devices[gate.device]
+        shape = shapes[gate.device]
+        activ = geometry.activ_bottom(device.kind, shape)
         y = row.track_y(placement.tracks[gate.net])
         if device.kind == "n":
-            canvas.add("GatPoly", box(gate.left, geometry.n_bottom + device.width, gate.left + gate.length, y))
+            canvas.add("GatPoly", box(gate.left, activ + shape.height, gate.left + gate.length, y))
         else:
-            canvas.add("GatPoly", box(gate.left, y, gate.left + gate.length, geometry.p_top - device.width))
+            canvas.add("GatPoly", box(gate.left, y, gate.left + gate.length, activ))
         pad_left, pad_right = span(gate.centre, geometry.pad_size)
         pad_low, pad_high = span(y, geometry.pad_size)
         canvas.add("GatPoly", box(pad_left, pad_low, pad_right, pad_high))

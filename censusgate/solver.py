@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from censusgate import template as row
+from censusgate import units
 from censusgate.netlist import BIAS_NETS, SUPPLIES
 from censusgate.pcells import IsolatedGeometry, MosGeometry
 from censusgate.rules import GRID_NM, half, half_down
@@ -124,44 +125,59 @@ class RowGeometry:
         """Return how far a tap's pSD stays inside its cell."""
         return half(self.rules.Act_b) - self.rules.pSD_c1
 
-    def strip_offsets(self, width):
-        """Return the Metal1 strip of a column relative to its Activ."""
-        return MosGeometry(self.rules, width, self.rules.Gat_a, 1).strip()
+    def half_height(self, kind):
+        """Return the Activ height that a row half holds."""
+        return self.n_limit - self.n_bottom if kind == "n" else self.p_top - self.p_limit
+
+    def activ_bottom(self, kind, shape):
+        """Return the lower edge of a device's Activ in the row."""
+        return self.n_bottom if kind == "n" else self.p_top - shape.height
 
     def channel(self, devices):
         """Return the tops of the nMOS row's Activ and strips and the bottoms of the pMOS row's."""
-        n_widths = [device.width for device in devices if device.kind == "n"]
-        p_widths = [device.width for device in devices if device.kind == "p"]
+        return self.channel_of([(device.kind, side_shape(self.rules, device)) for device in devices])
+
+    def channel_of(self, drawn):
+        """Return the channel's edges for devices drawn as (kind, shape) pairs."""
         rail = self.template.rail_edge
-        n_top = self.n_bottom + max(n_widths, default=0)
-        p_bottom = self.p_top - max(p_widths, default=0)
-        strip_top = rail
-        if n_widths:
-            strip_top = self.n_bottom + max(self.strip_offsets(width)[1] for width in n_widths)
-        strip_bottom = row.HEIGHT - rail
-        if p_widths:
-            strip_bottom = self.p_top - max(width - self.strip_offsets(width)[0] for width in p_widths)
+        n_top, strip_top = self.n_bottom, rail
+        p_bottom, strip_bottom = self.p_top, row.HEIGHT - rail
+        for kind, shape in drawn:
+            bottom = self.activ_bottom(kind, shape)
+            low, high = shape.strip()
+            if kind == "n":
+                n_top = max(n_top, bottom + shape.height)
+                strip_top = max(strip_top, bottom + high)
+            else:
+                p_bottom = min(p_bottom, bottom)
+                strip_bottom = min(strip_bottom, bottom + low)
         return n_top, p_bottom, strip_top, strip_bottom
 
-    def usable_tracks(self, devices, height, candidates):
-        """Return the tracks where a wire, a gate contact and its poly pad all fit between the rows."""
+    def track_fits(self, drawn, height, track):
+        """Tell whether a wire, a gate contact and its poly pad all fit on a track between the rows."""
         rules = self.rules
-        n_top, p_bottom, strip_top, strip_bottom = self.channel(devices)
-        usable = []
-        for track in candidates:
-            y = row.track_y(track)
-            wire_fits = y - half(height) >= strip_top + rules.M1_b and y + half(height) <= strip_bottom - rules.M1_b
-            contact_fits = y - half(rules.Cnt_a) >= n_top + rules.Cnt_e and y + half(rules.Cnt_a) <= p_bottom - rules.Cnt_e
-            pad_fits = y - self.pad_half >= n_top + rules.Gat_d and y + self.pad_half <= p_bottom - rules.Gat_d
-            if wire_fits and contact_fits and pad_fits:
-                usable.append(track)
-        return usable
+        n_top, p_bottom, strip_top, strip_bottom = self.channel_of(drawn)
+        y = row.track_y(track)
+        wire_fits = y - half(height) >= strip_top + rules.M1_b and y + half(height) <= strip_bottom - rules.M1_b
+        contact_fits = y - half(rules.Cnt_a) >= n_top + rules.Cnt_e and y + half(rules.Cnt_a) <= p_bottom - rules.Cnt_e
+        pad_fits = y - self.pad_half >= n_top + rules.Gat_d and y + self.pad_half <= p_bottom - rules.Gat_d
+        return wire_fits and contact_fits and pad_fits
+
+    def usable_tracks(self, devices, height, candidates):
+        """Return the tracks where a wire, a gate contact and its poly pad all fit, fingers side by side."""
+        drawn = [(device.kind, side_shape(self.rules, device)) for device in devices]
+        return [track for track in candidates if self.track_fits(drawn, height, track)]
+
+
+def side_shape(rules, device):
+    """Return a device's shape with its fingers side by side."""
+    return MosGeometry(rules, device.width, device.length, device.fingers)
 
 
 def check_devices(cell, geometry):
-    """Stop on devices that do not fit their half of the row."""
+    """Stop on devices whose finger does not fit its half of the row."""
     for device in cell.devices:
-        MosGeometry(geometry.rules, device.width, device.length, device.fingers)
+        side_shape(geometry.rules, device)
         if device.kind == "n" and geometry.n_bottom + device.width > geometry.n_limit:
             raise SolveError(f"{cell.name}: {device.name} is {device.width} nm wide, the nMOS row holds "
                              f"{geometry.n_limit - geometry.n_bottom} nm")
@@ -170,18 +186,56 @@ def check_devices(cell, geometry):
                              f"{geometry.p_top - geometry.p_limit} nm")
 
 
-def end_nets(device, flipped):
-    """Return the left and right end nets of a device."""
+def drawings(cell, device, geometry):
+    """List the ways a device may be drawn: fingers side by side, or stacked where its row half holds the stack.
+
+    A device of a library unit's fingers is drawn as the unit is, so that every copy of the unit matches.
+    """
+    rules = geometry.rules
+    side = side_shape(rules, device)
+    if device.fingers == 1:
+        return [side]
+    stack = MosGeometry(rules, device.width, device.length, device.fingers, stacked=True)
+    room = geometry.half_height(device.kind)
+    fits = stack.height <= room
+    unit = units.unit_of(device.kind, device.width, device.length)
+    if unit is None:
+        return [side, stack] if fits else [side]
+    if not unit.stacked:
+        return [side]
+    if not fits:
+        row_name = "nMOS" if device.kind == "n" else "pMOS"
+        raise SolveError(f"{cell.name}: {device.name} stacks {device.fingers} strips of {device.width} nm in "
+                         f"{stack.height} nm, as its unit is drawn, and the {row_name} row holds {room} nm")
+    return [stack]
+
+
+def end_nets(device, flipped, shape=None):
+    """Return the left and right end nets of a device, drawn side by side unless a shape says otherwise."""
+    polys = shape.polys if shape is not None else device.fingers
     left = device.drain if flipped else device.source
-    if device.fingers % 2:
+    if polys % 2:
         right = device.source if flipped else device.drain
     else:
         right = left
     return left, right
 
 
+@dataclass
+class Terminal:
+    """A column or gate of one drawing of a device, with its x position as a model expression."""
+
+    device: str
+    drawing: int
+    index: int
+    nets: tuple
+    x: object
+    exists: object
+    length: int = 0
+
+
 class CellModel:
-    """The CP-SAT model of one cell, built in named steps."""
+    """The CP-SAT model of one cell: the shared variables, the solve and the reading of the result."""
 
     def __init__(self, cell, rules):
         self.cell = cell
@@ -191,319 +245,31 @@ class CellModel:
         check_bias_gates(cell, self.geometry)
         self.model = cp_model.CpModel()
         self.devices = {device.name: device for device in cell.devices}
-        self.shapes = {name: MosGeometry(rules, device.width, device.length, device.fingers)
-                       for name, device in self.devices.items()}
+        self.shapes = {name: drawings(cell, device, self.geometry) for name, device in self.devices.items()}
         self.strip_half = half(row.WIRE_WIDTH)
 
+        # Choose one drawing of each device
+        self.use = {}
+        for name, shapes in self.shapes.items():
+            literals = [self.model.NewBoolVar(f"draw_{name}_{index}") for index in range(len(shapes))]
+            self.model.AddExactlyOne(literals)
+            for index, literal in enumerate(literals):
+                self.use[(name, index)] = literal
+
         # Bound the cell width
-        total = sum(shape.extent + rules.Act_b for shape in self.shapes.values()) + 2 * self.geometry.activ_margin
+        widest = sum(max(shape.extent for shape in shapes) + rules.Act_b for shapes in self.shapes.values())
+        total = widest + 2 * self.geometry.activ_margin
         self.most_sites = max(1, -(-total // row.SITE_WIDTH)) + 2 * max(1, len(cell.signal_ports()))
         self.limit = self.most_sites * row.SITE_WIDTH // GRID_NM
         self.sites = self.model.NewIntVar(1, self.most_sites, "sites")
 
-    def place_devices(self):
-        """Order each row, choose orientations and share diffusion columns."""
-        model, rules, grid, geometry = self.model, self.rules, GRID_NM, self.geometry
-        inset = MosGeometry.column_inset(rules)
-        self.x = {}
-        self.flip = {}
-        for name in self.devices:
-            self.x[name] = model.NewIntVar(geometry.activ_margin // grid, self.limit, f"x_{name}")
-            self.flip[name] = model.NewBoolVar(f"flip_{name}")
-            model.Add(self.x[name] * grid + self.shapes[name].extent + geometry.activ_margin
-                      <= self.sites * row.SITE_WIDTH)
+    def drawn(self, name):
+        """Return a device's drawings with their literals."""
+        return [(index, shape, self.use[(name, index)]) for index, shape in enumerate(self.shapes[name])]
 
-        self.shared = {}
-        for kind in ("n", "p"):
-            members = [device.name for device in self.cell.row(kind)]
-            if not members:
-                continue
-            position = {name: model.NewIntVar(0, len(members) - 1, f"position_{name}") for name in members}
-            model.AddAllDifferent(list(position.values()))
-            for first in members:
-                for second in members:
-                    if first != second:
-                        self.order_pair(first, second, position, inset)
-
-    def order_pair(self, first, second, position, inset):
-        """Keep two devices of one row in order, sharing a column or keeping the Activ space."""
-        model, rules, grid, x, flip = self.model, self.rules, GRID_NM, self.x, self.flip
-        before = model.NewBoolVar(f"before_{first}_{second}")
-        model.Add(position[first] < position[second]).OnlyEnforceIf(before)
-        model.Add(position[first] > position[second]).OnlyEnforceIf(before.Not())
-        adjacent = model.NewBoolVar(f"next_{first}_{second}")
-        model.Add(position[second] == position[first] + 1).OnlyEnforceIf(adjacent)
-        model.Add(position[second] != position[first] + 1).OnlyEnforceIf(adjacent.Not())
-
-        # Keep order with the least overlap a shared column allows
-        overlap = 2 * inset
-        extent = self.shapes[first].extent
-        model.Add(x[second] * grid >= x[first] * grid + extent - overlap).OnlyEnforceIf(before)
-
-        # Share a column or keep the Activ space
-        share = model.NewBoolVar(f"share_{first}_{second}")
-        self.shared[(first, second)] = share
-        model.AddImplication(share, adjacent)
-        model.Add(x[second] * grid == x[first] * grid + extent - overlap).OnlyEnforceIf(share)
-        model.Add(x[second] * grid >= x[first] * grid + extent + rules.Act_b).OnlyEnforceIf([adjacent, share.Not()])
-        a, b = self.devices[first], self.devices[second]
-        if a.width != b.width:
-            model.Add(share == 0)
-            return
-        for flip_first in (False, True):
-            for flip_second in (False, True):
-                if end_nets(a, flip_first)[1] != end_nets(b, flip_second)[0]:
-                    model.AddBoolOr([share.Not(),
-                                     flip[first] if not flip_first else flip[first].Not(),
-                                     flip[second] if not flip_second else flip[second].Not()])
-
-    def list_terminals(self):
-        """List columns and gates with their positions as expressions, and each column's net under the flip."""
-        model, grid = self.model, GRID_NM
-        self.columns = []
-        self.gates = []
-        for name, device in self.devices.items():
-            shape = self.shapes[name]
-            for index in range(device.fingers + 1):
-                source_side = index % 2 == 0
-                net_plain = device.source if source_side else device.drain
-                net_flipped = device.drain if source_side else device.source
-                self.columns.append((name, index, net_plain, net_flipped, self.x[name] * grid + shape.column_centre(index)))
-            for index in range(device.fingers):
-                self.gates.append((name, index, device.gate, self.x[name] * grid + shape.gate_left(index), device.length))
-
-        self.column_net = {}
-        for name, index, net_plain, net_flipped, _ in self.columns:
-            for net in {net_plain, net_flipped}:
-                literal = model.NewBoolVar(f"column_{name}_{index}_{net}")
-                if net_plain == net_flipped:
-                    model.Add(literal == 1)
-                elif net == net_plain:
-                    model.Add(literal == self.flip[name].Not())
-                else:
-                    model.Add(literal == self.flip[name])
-                self.column_net[(name, index, net)] = literal
-
-    def assign_tracks(self):
-        """Choose a track and a span for every net that needs the channel, and Metal2 landings."""
-        model, grid, geometry, cell = self.model, GRID_NM, self.geometry, self.cell
-        routed = sorted({net for _, _, a, b, _ in self.columns for net in (a, b)} |
-                        {gate[2] for gate in self.gates} | set(cell.signal_ports()))
-        self.routed = [net for net in routed if net not in SUPPLIES]
-        self.pins = set(cell.signal_ports())
-        self.bias = {net for net in self.routed if net in BIAS_NETS}
-        self.track = {}
-        self.span_left = {}
-        self.span_right = {}
-        self.heights = {}
-        self.access = {}
-        self.drops = {}
-        for net in self.routed:
-            landed = net in self.pins or net in self.bias
-            height = geometry.pin_height if landed else geometry.wire_height
-            if net in self.pins:
-                candidates = geometry.template.pin_tracks()
-            elif net in self.bias:
-                candidates = geometry.template.via_tracks()
-            else:
-                candidates = geometry.template.metal1_tracks()
-            allowed = geometry.usable_tracks(cell.devices, height, candidates)
-            if not allowed:
-                raise SolveError(f"{cell.name}: no track in the channel can carry {net}")
-            self.heights[net] = height
-            self.track[net] = model.NewIntVarFromDomain(cp_model.Domain.FromValues(allowed), f"track_{net}")
-            self.span_left[net] = model.NewIntVar(geometry.metal_margin // grid, self.limit, f"left_{net}")
-            self.span_right[net] = model.NewIntVar(geometry.metal_margin // grid, self.limit, f"right_{net}")
-            model.Add(self.span_right[net] * grid + geometry.metal_margin <= self.sites * row.SITE_WIDTH)
-            model.Add(self.span_left[net] <= self.span_right[net])
-
-            # Land a pin's router via, or a bias net's drop to its Metal2 line, on a vertical Metal2 track
-            if landed:
-                column = model.NewIntVar(0, self.most_sites - 1, f"column_{net}")
-                (self.access if net in self.pins else self.drops)[net] = column
-                self.cover_landing(net, column)
-
-        # Keep every landing on its own vertical Metal2 track
-        landings = list(self.access.values()) + list(self.drops.values())
-        if len(landings) > 1:
-            model.AddAllDifferent(landings)
-
-    def cover_landing(self, net, column):
-        """Make a net's wire hold a Via1 landing on a vertical Metal2 track."""
-        landing = half(self.geometry.template.access_pad[0])
-        centre = row.METAL2_OFFSET + column * row.METAL2_PITCH
-        self.model.Add(self.span_left[net] * GRID_NM <= centre - landing)
-        self.model.Add(self.span_right[net] * GRID_NM >= centre + landing)
-        self.model.Add(centre + half(self.geometry.template.metal2_pad[1]) <= self.sites * row.SITE_WIDTH)
-
-    def cover_terminals(self):
-        """Cover every terminal with its net's span, and give a wire without strips its least area."""
-        model, rules, grid = self.model, self.rules, GRID_NM
-        gate_half = half(rules.Cnt_a) + rules.M1_c1
-        has_strip = {net: False for net in self.routed}
-        for name, index, net_plain, net_flipped, centre in self.columns:
-            for net in {net_plain, net_flipped} - SUPPLIES:
-                has_strip[net] = True
-                literal = self.column_net[(name, index, net)]
-                model.Add(self.span_left[net] * grid <= centre - self.strip_half).OnlyEnforceIf(literal)
-                model.Add(self.span_right[net] * grid >= centre + self.strip_half).OnlyEnforceIf(literal)
-        for name, index, net, left, length in self.gates:
-            centre = left + half_down(length)
-            model.Add(self.span_left[net] * grid <= centre - gate_half)
-            model.Add(self.span_right[net] * grid >= centre + gate_half)
-        for net in self.routed:
-            if not has_strip[net]:
-                least = -(-rules.M1_d // self.heights[net])
-                model.Add((self.span_right[net] - self.span_left[net]) * grid >= least)
-
-    def separate_wires(self):
-        """Keep wires on one track apart."""
-        model, rules, grid = self.model, self.rules, GRID_NM
-        for index, first in enumerate(self.routed):
-            for second in self.routed[index + 1:]:
-                same = model.NewBoolVar(f"same_track_{first}_{second}")
-                model.Add(self.track[first] != self.track[second]).OnlyEnforceIf(same.Not())
-                first_left = model.NewBoolVar("")
-                model.Add(self.span_right[first] * grid + rules.M1_b <= self.span_left[second] * grid).OnlyEnforceIf(
-                    first_left)
-                second_left = model.NewBoolVar("")
-                model.Add(self.span_right[second] * grid + rules.M1_b <= self.span_left[first] * grid).OnlyEnforceIf(
-                    second_left)
-                model.AddBoolOr([same.Not(), first_left, second_left])
-
-    def clear_strips(self):
-        """Keep strips clear of the wires they pass, or let them cross a wire on a Metal2 bridge."""
-        model, rules, grid = self.model, self.rules, GRID_NM
-        self.bridges = []
-        for name, index, net_plain, net_flipped, centre in self.columns:
-            kind = self.devices[name].kind
-            for net in {net_plain, net_flipped} - SUPPLIES:
-                literal = self.column_net[(name, index, net)]
-                for other in self.routed:
-                    if other == net:
-                        continue
-                    passes = model.NewBoolVar("")
-                    if kind == "n":
-                        model.Add(self.track[other] < self.track[net]).OnlyEnforceIf(passes)
-                        model.Add(self.track[other] >= self.track[net]).OnlyEnforceIf(passes.Not())
-                    else:
-                        model.Add(self.track[other] > self.track[net]).OnlyEnforceIf(passes)
-                        model.Add(self.track[other] <= self.track[net]).OnlyEnforceIf(passes.Not())
-                    left = model.NewBoolVar("")
-                    model.Add(self.span_right[other] * grid + rules.M1_b <= centre - self.strip_half).OnlyEnforceIf(
-                        [literal, passes, left])
-                    right = model.NewBoolVar("")
-                    model.Add(self.span_left[other] * grid >= centre + self.strip_half + rules.M1_b).OnlyEnforceIf(
-                        [literal, passes, right])
-                    bridge = model.NewBoolVar(f"bridge_{name}_{index}_{net}_{other}")
-                    model.AddBoolOr([literal.Not(), passes.Not(), left, right, bridge])
-                    model.AddImplication(bridge, literal)
-                    model.AddImplication(bridge, passes)
-                    self.bridges.append((name, index, net, other, centre, bridge))
-
-    def place_bridges(self):
-        """Land each Metal2 bridge on Via1 pads one track either side of the wire it crosses."""
-        model, rules, grid, template = self.model, self.rules, GRID_NM, self.geometry.template
-        pad_half = half(template.access_pad[1])
-        pins = template.pin_tracks()
-        metal2_reach = 2 * half(template.metal2_pad[1]) + rules.Mn_b
-        for name, index, net, other, centre, bridge in self.bridges:
-            # Keep both pads where their Metal2 clears the VGG and VBB lines
-            model.Add(self.track[other] - 1 >= pins[0]).OnlyEnforceIf(bridge)
-            model.Add(self.track[other] + 1 <= pins[-1]).OnlyEnforceIf(bridge)
-
-            # Keep other nets' wires clear of the pads
-            for third in self.routed:
-                if third in (net, other):
-                    continue
-                beside = model.NewBoolVar("")
-                distance = model.NewIntVar(0, row.TRACK_COUNT, "")
-                model.AddAbsEquality(distance, self.track[third] - self.track[other])
-                model.Add(distance == 1).OnlyEnforceIf(beside)
-                model.Add(distance != 1).OnlyEnforceIf(beside.Not())
-                left = model.NewBoolVar("")
-                model.Add(self.span_right[third] * grid + rules.M1_b <= centre - pad_half).OnlyEnforceIf(
-                    [bridge, beside, left])
-                right = model.NewBoolVar("")
-                model.Add(self.span_left[third] * grid >= centre + pad_half + rules.M1_b).OnlyEnforceIf(
-                    [bridge, beside, right])
-                model.AddBoolOr([bridge.Not(), beside.Not(), left, right])
-
-            # Keep the bridge's Metal2 from pin landings, bias drops and other bridges
-            landings = list(self.access.values()) + list(self.drops.values())
-            for column in landings:
-                self.keep_apart(bridge, centre, row.METAL2_OFFSET + column * row.METAL2_PITCH,
-                                metal2_reach + half(template.metal2_pad[0]) - half(template.metal2_pad[1]))
-        for first, second in ((a, b) for position, a in enumerate(self.bridges) for b in self.bridges[position + 1:]):
-            if first[:2] != second[:2]:
-                self.keep_apart(model.NewBoolVar(""), first[4], second[4], metal2_reach, both=(first[5], second[5]))
-
-    def keep_apart(self, literal, first, second, distance, both=None):
-        """Keep two x positions a distance apart while a literal, or both of two literals, hold."""
-        model = self.model
-        condition = list(both) if both else [literal]
-        before = model.NewBoolVar("")
-        model.Add(first + distance <= second).OnlyEnforceIf(condition + [before])
-        model.Add(second + distance <= first).OnlyEnforceIf(condition + [before.Not()])
-
-    def separate_facing_strips(self):
-        """Keep facing strips of two nets on separate tracks."""
-        model, rules = self.model, self.rules
-        reach = 2 * self.strip_half + rules.M1_b
-        n_columns = [column for column in self.columns if self.devices[column[0]].kind == "n"]
-        p_columns = [column for column in self.columns if self.devices[column[0]].kind == "p"]
-        for n_name, n_index, n_plain, n_flipped, n_centre in n_columns:
-            for p_name, p_index, p_plain, p_flipped, p_centre in p_columns:
-                for n_net in {n_plain, n_flipped} - SUPPLIES:
-                    for p_net in {p_plain, p_flipped} - SUPPLIES:
-                        if n_net == p_net:
-                            continue
-                        both = [self.column_net[(n_name, n_index, n_net)], self.column_net[(p_name, p_index, p_net)]]
-                        near = model.NewBoolVar("")
-                        far_left = model.NewBoolVar("")
-                        model.Add(n_centre + reach <= p_centre).OnlyEnforceIf(far_left)
-                        far_right = model.NewBoolVar("")
-                        model.Add(p_centre + reach <= n_centre).OnlyEnforceIf(far_right)
-                        model.AddBoolOr([far_left, far_right, near])
-                        model.Add(self.track[n_net] < self.track[p_net]).OnlyEnforceIf(both + [near])
-
-    def align_gates(self):
-        """Let gates of one net share a straight poly where both rows can, and keep other gate poly apart."""
-        model, rules = self.model, self.rules
-        aligned = set()
-        for n_device in self.cell.row("n"):
-            for p_device in self.cell.row("p"):
-                if (n_device.gate == p_device.gate and n_device.length == p_device.length
-                        and n_device.fingers == p_device.fingers):
-                    together = model.NewBoolVar(f"align_{n_device.name}_{p_device.name}")
-                    model.Add(self.x[n_device.name] == self.x[p_device.name]).OnlyEnforceIf(together)
-                    aligned.add((n_device.name, p_device.name, together))
-
-        pad = self.geometry.pad_half
-        n_gates = [gate for gate in self.gates if self.devices[gate[0]].kind == "n"]
-        p_gates = [gate for gate in self.gates if self.devices[gate[0]].kind == "p"]
-        for n_name, n_index, n_net, n_left, n_length in n_gates:
-            for p_name, p_index, p_net, p_left, p_length in p_gates:
-                reach_x = max(half(n_length), pad) + max(half(p_length), pad) + rules.Gat_b
-                n_centre = n_left + half_down(n_length)
-                p_centre = p_left + half_down(p_length)
-                far_left = model.NewBoolVar("")
-                model.Add(n_centre + reach_x <= p_centre).OnlyEnforceIf(far_left)
-                far_right = model.NewBoolVar("")
-                model.Add(p_centre + reach_x <= n_centre).OnlyEnforceIf(far_right)
-                stacked = model.NewBoolVar("")
-                model.Add(self.track[p_net] - self.track[n_net] >= 2).OnlyEnforceIf(stacked)
-                options = [far_left, far_right, stacked]
-                for a_name, b_name, together in aligned:
-                    if a_name == n_name and b_name == p_name and n_index == p_index:
-                        options.append(together)
-                model.AddBoolOr(options)
-
-    def minimise(self):
-        """Minimise width, then bridges, then wire length."""
-        length = sum(self.span_right[net] - self.span_left[net] for net in self.routed)
-        bridges = sum(bridge for *_, bridge in self.bridges)
-        self.model.Minimize(self.sites * WIDTH_WEIGHT + bridges * BRIDGE_WEIGHT + length)
+    def extent(self, name):
+        """Return a device's Activ length along the row as a model expression."""
+        return sum(shape.extent * literal for _, shape, literal in self.drawn(name))
 
     def solve(self, conflict_limit):
         """Solve deterministically with a conflict limit and read the placement."""
@@ -521,16 +287,26 @@ class CellModel:
         sites = solver.Value(self.sites)
         placement = Placement(name=self.cell.name, sites=sites, width=sites * row.SITE_WIDTH,
                               status=solver.StatusName(status))
+        chosen = {}
         for name in self.devices:
+            chosen[name] = next(index for index, _, literal in self.drawn(name) if solver.Value(literal))
             placement.devices[name] = {"x": solver.Value(self.x[name]) * GRID_NM,
-                                       "flipped": bool(solver.Value(self.flip[name]))}
-        for name, index, net_plain, net_flipped, _ in self.columns:
-            net = net_flipped if placement.devices[name]["flipped"] else net_plain
-            centre = placement.devices[name]["x"] + self.shapes[name].column_centre(index)
-            placement.columns.append(Column(device=name, index=index, net=net, centre=centre))
-        for name, index, net, _, length in self.gates:
-            left = placement.devices[name]["x"] + self.shapes[name].gate_left(index)
-            placement.gates.append(Gate(device=name, index=index, net=net, left=left, length=length))
+                                       "flipped": bool(solver.Value(self.flip[name])),
+                                       "stacked": self.shapes[name][chosen[name]].stacked}
+        for column in self.columns:
+            if column.drawing != chosen[column.device]:
+                continue
+            plain, flipped = column.nets
+            net = flipped if placement.devices[column.device]["flipped"] else plain
+            centre = placement.devices[column.device]["x"] + self.shapes[column.device][column.drawing].column_centre(
+                column.index)
+            placement.columns.append(Column(device=column.device, index=column.index, net=net, centre=centre))
+        for gate in self.gates:
+            if gate.drawing != chosen[gate.device]:
+                continue
+            left = placement.devices[gate.device]["x"] + self.shapes[gate.device][gate.drawing].gate_left(gate.index)
+            placement.gates.append(Gate(device=gate.device, index=gate.index, net=gate.nets[0], left=left,
+                                        length=gate.length))
         for net in self.routed:
             placement.tracks[net] = solver.Value(self.track[net])
             placement.spans[net] = (solver.Value(self.span_left[net]) * GRID_NM,
@@ -548,6 +324,413 @@ class CellModel:
         return placement
 
 
+class RowOrder:
+    """Order each row, choose orientations and share diffusion columns between neighbours."""
+
+    def __init__(self, cell_model):
+        self.m = cell_model
+
+    def add(self):
+        m = self.m
+        model, grid, geometry = m.model, GRID_NM, m.geometry
+        m.x = {}
+        m.flip = {}
+        for name in m.devices:
+            m.x[name] = model.NewIntVar(geometry.activ_margin // grid, m.limit, f"x_{name}")
+            m.flip[name] = model.NewBoolVar(f"flip_{name}")
+            model.Add(m.x[name] * grid + m.extent(name) + geometry.activ_margin <= m.sites * row.SITE_WIDTH)
+
+        m.shared = {}
+        for kind in ("n", "p"):
+            members = [device.name for device in m.cell.row(kind)]
+            if not members:
+                continue
+            position = {name: model.NewIntVar(0, len(members) - 1, f"position_{name}") for name in members}
+            model.AddAllDifferent(list(position.values()))
+            for first in members:
+                for second in members:
+                    if first != second:
+                        self.order_pair(first, second, position)
+
+    def order_pair(self, first, second, position):
+        """Keep two devices of one row in order, sharing a column or keeping the Activ space."""
+        m = self.m
+        model, rules, grid, x = m.model, m.rules, GRID_NM, m.x
+        before = model.NewBoolVar(f"before_{first}_{second}")
+        model.Add(position[first] < position[second]).OnlyEnforceIf(before)
+        model.Add(position[first] > position[second]).OnlyEnforceIf(before.Not())
+        adjacent = model.NewBoolVar(f"next_{first}_{second}")
+        model.Add(position[second] == position[first] + 1).OnlyEnforceIf(adjacent)
+        model.Add(position[second] != position[first] + 1).OnlyEnforceIf(adjacent.Not())
+
+        # Keep order with the least overlap a shared column allows
+        overlap = 2 * MosGeometry.column_inset(rules)
+        extent = m.extent(first)
+        model.Add(x[second] * grid >= x[first] * grid + extent - overlap).OnlyEnforceIf(before)
+
+        # Share a column or keep the Activ space
+        share = model.NewBoolVar(f"share_{first}_{second}")
+        m.shared[(first, second)] = share
+        model.AddImplication(share, adjacent)
+        model.Add(x[second] * grid == x[first] * grid + extent - overlap).OnlyEnforceIf(share)
+        model.Add(x[second] * grid >= x[first] * grid + extent + rules.Act_b).OnlyEnforceIf([adjacent, share.Not()])
+        self.match_ends(first, second, share)
+
+    def match_ends(self, first, second, share):
+        """Share a column only between strips of one width and count whose touching ends carry one net."""
+        m = self.m
+        model = m.model
+        a, b = m.devices[first], m.devices[second]
+        for _, first_shape, first_use in m.drawn(first):
+            for _, second_shape, second_use in m.drawn(second):
+                drawn = [share.Not(), first_use.Not(), second_use.Not()]
+                if (a.width, first_shape.strips) != (b.width, second_shape.strips):
+                    model.AddBoolOr(drawn)
+                    continue
+                for flip_first in (False, True):
+                    for flip_second in (False, True):
+                        if end_nets(a, flip_first, first_shape)[1] != end_nets(b, flip_second, second_shape)[0]:
+                            model.AddBoolOr(drawn + [
+                                m.flip[first] if not flip_first else m.flip[first].Not(),
+                                m.flip[second] if not flip_second else m.flip[second].Not()])
+
+
+class Terminals:
+    """List each drawing's columns and gates, with a literal for each net a column may carry."""
+
+    def __init__(self, cell_model):
+        self.m = cell_model
+
+    def add(self):
+        m = self.m
+        grid = GRID_NM
+        m.columns = []
+        m.gates = []
+        for name, device in m.devices.items():
+            for drawing, shape, literal in m.drawn(name):
+                for index in range(shape.columns):
+                    source_side = index % 2 == 0
+                    nets = (device.source, device.drain) if source_side else (device.drain, device.source)
+                    m.columns.append(Terminal(name, drawing, index, nets, m.x[name] * grid + shape.column_centre(index),
+                                              literal))
+                for index in range(shape.polys):
+                    m.gates.append(Terminal(name, drawing, index, (device.gate,),
+                                            m.x[name] * grid + shape.gate_left(index), literal, device.length))
+
+        m.column_net = {}
+        for column in m.columns:
+            plain, flipped = column.nets
+            for net in set(column.nets):
+                literal = m.model.NewBoolVar(f"column_{column.device}_{column.drawing}_{column.index}_{net}")
+                if plain == flipped:
+                    m.model.Add(literal == column.exists)
+                else:
+                    side = m.flip[column.device].Not() if net == plain else m.flip[column.device]
+                    m.model.AddBoolAnd([column.exists, side]).OnlyEnforceIf(literal)
+                    m.model.AddBoolOr([column.exists.Not(), side.Not(), literal])
+                m.column_net[(column.device, column.drawing, column.index, net)] = literal
+
+    @staticmethod
+    def key(column, net):
+        return (column.device, column.drawing, column.index, net)
+
+
+class Wires:
+    """Give each net that needs the channel a track and a span, with its Metal2 landings, over its terminals."""
+
+    def __init__(self, cell_model):
+        self.m = cell_model
+
+    def add(self):
+        self.assign_tracks()
+        self.cover_terminals()
+        self.separate_wires()
+
+    def assign_tracks(self):
+        """Choose a track and a span for every net, on tracks that every drawing of every device leaves free."""
+        m = self.m
+        model, grid, geometry, cell = m.model, GRID_NM, m.geometry, m.cell
+        routed = sorted({net for column in m.columns for net in column.nets} |
+                        {gate.nets[0] for gate in m.gates} | set(cell.signal_ports()))
+        m.routed = [net for net in routed if net not in SUPPLIES]
+        m.pins = set(cell.signal_ports())
+        m.bias = {net for net in m.routed if net in BIAS_NETS}
+        m.track = {}
+        m.span_left = {}
+        m.span_right = {}
+        m.heights = {}
+        m.access = {}
+        m.drops = {}
+        for net in m.routed:
+            landed = net in m.pins or net in m.bias
+            height = geometry.pin_height if landed else geometry.wire_height
+            if net in m.pins:
+                candidates = geometry.template.pin_tracks()
+            elif net in m.bias:
+                candidates = geometry.template.via_tracks()
+            else:
+                candidates = geometry.template.metal1_tracks()
+            allowed = self.free_tracks(height, candidates)
+            if not allowed:
+                raise SolveError(f"{cell.name}: no track in the channel can carry {net}")
+            m.heights[net] = height
+            m.track[net] = model.NewIntVarFromDomain(cp_model.Domain.FromValues(allowed), f"track_{net}")
+            self.block_tracks(net, height, allowed)
+            m.span_left[net] = model.NewIntVar(geometry.metal_margin // grid, m.limit, f"left_{net}")
+            m.span_right[net] = model.NewIntVar(geometry.metal_margin // grid, m.limit, f"right_{net}")
+            model.Add(m.span_right[net] * grid + geometry.metal_margin <= m.sites * row.SITE_WIDTH)
+            model.Add(m.span_left[net] <= m.span_right[net])
+
+            # Land a pin's router via, or a bias net's drop to its Metal2 line, on a vertical Metal2 track
+            if landed:
+                column = model.NewIntVar(0, m.most_sites - 1, f"column_{net}")
+                (m.access if net in m.pins else m.drops)[net] = column
+                self.cover_landing(net, column)
+
+        # Keep every landing on its own vertical Metal2 track
+        landings = list(m.access.values()) + list(m.drops.values())
+        if len(landings) > 1:
+            model.AddAllDifferent(landings)
+
+    def free_tracks(self, height, candidates):
+        """Return the candidate tracks that some drawing of every device leaves free."""
+        m = self.m
+        geometry = m.geometry
+        free = []
+        for track in candidates:
+            if not geometry.track_fits([], height, track):
+                continue
+            if all(any(geometry.track_fits([(device.kind, shape)], height, track) for shape in m.shapes[name])
+                   for name, device in m.devices.items()):
+                free.append(track)
+        return free
+
+    def block_tracks(self, net, height, allowed):
+        """Keep a net off the tracks that a device's chosen drawing covers."""
+        m = self.m
+        for name, device in m.devices.items():
+            for _, shape, literal in m.drawn(name):
+                for track in allowed:
+                    if not m.geometry.track_fits([(device.kind, shape)], height, track):
+                        m.model.Add(m.track[net] != track).OnlyEnforceIf(literal)
+
+    def cover_landing(self, net, column):
+        """Make a net's wire hold a Via1 landing on a vertical Metal2 track."""
+        m = self.m
+        landing = half(m.geometry.template.access_pad[0])
+        centre = row.METAL2_OFFSET + column * row.METAL2_PITCH
+        m.model.Add(m.span_left[net] * GRID_NM <= centre - landing)
+        m.model.Add(m.span_right[net] * GRID_NM >= centre + landing)
+        m.model.Add(centre + half(m.geometry.template.metal2_pad[1]) <= m.sites * row.SITE_WIDTH)
+
+    def cover_terminals(self):
+        """Cover every terminal with its net's span, and give a wire without strips its least area."""
+        m = self.m
+        model, rules, grid = m.model, m.rules, GRID_NM
+        gate_half = half(rules.Cnt_a) + rules.M1_c1
+        has_strip = {net: False for net in m.routed}
+        for column in m.columns:
+            for net in set(column.nets) - SUPPLIES:
+                has_strip[net] = True
+                literal = m.column_net[Terminals.key(column, net)]
+                model.Add(m.span_left[net] * grid <= column.x - m.strip_half).OnlyEnforceIf(literal)
+                model.Add(m.span_right[net] * grid >= column.x + m.strip_half).OnlyEnforceIf(literal)
+        for gate in m.gates:
+            net = gate.nets[0]
+            centre = gate.x + half_down(gate.length)
+            model.Add(m.span_left[net] * grid <= centre - gate_half).OnlyEnforceIf(gate.exists)
+            model.Add(m.span_right[net] * grid >= centre + gate_half).OnlyEnforceIf(gate.exists)
+        for net in m.routed:
+            if not has_strip[net]:
+                least = -(-rules.M1_d // m.heights[net])
+                model.Add((m.span_right[net] - m.span_left[net]) * grid >= least)
+
+    def separate_wires(self):
+        """Keep wires on one track apart."""
+        m = self.m
+        model, rules, grid = m.model, m.rules, GRID_NM
+        for index, first in enumerate(m.routed):
+            for second in m.routed[index + 1:]:
+                same = model.NewBoolVar(f"same_track_{first}_{second}")
+                model.Add(m.track[first] != m.track[second]).OnlyEnforceIf(same.Not())
+                first_left = model.NewBoolVar("")
+                model.Add(m.span_right[first] * grid + rules.M1_b <= m.span_left[second] * grid).OnlyEnforceIf(
+                    first_left)
+                second_left = model.NewBoolVar("")
+                model.Add(m.span_right[second] * grid + rules.M1_b <= m.span_left[first] * grid).OnlyEnforceIf(
+                    second_left)
+                model.AddBoolOr([same.Not(), first_left, second_left])
+
+
+class Crossings:
+    """Keep strips clear of the wires they pass, or bridge them over Metal2, and keep facing strips apart."""
+
+    def __init__(self, cell_model):
+        self.m = cell_model
+
+    def add(self):
+        self.clear_strips()
+        self.place_bridges()
+        self.separate_facing_strips()
+
+    def clear_strips(self):
+        """Keep strips clear of the wires they pass, or let them cross a wire on a Metal2 bridge."""
+        m = self.m
+        model, rules, grid = m.model, m.rules, GRID_NM
+        m.bridges = []
+        for column in m.columns:
+            kind = m.devices[column.device].kind
+            centre = column.x
+            for net in set(column.nets) - SUPPLIES:
+                literal = m.column_net[Terminals.key(column, net)]
+                for other in m.routed:
+                    if other == net:
+                        continue
+                    passes = model.NewBoolVar("")
+                    if kind == "n":
+                        model.Add(m.track[other] < m.track[net]).OnlyEnforceIf(passes)
+                        model.Add(m.track[other] >= m.track[net]).OnlyEnforceIf(passes.Not())
+                    else:
+                        model.Add(m.track[other] > m.track[net]).OnlyEnforceIf(passes)
+                        model.Add(m.track[other] <= m.track[net]).OnlyEnforceIf(passes.Not())
+                    left = model.NewBoolVar("")
+                    model.Add(m.span_right[other] * grid + rules.M1_b <= centre - m.strip_half).OnlyEnforceIf(
+                        [literal, passes, left])
+                    right = model.NewBoolVar("")
+                    model.Add(m.span_left[other] * grid >= centre + m.strip_half + rules.M1_b).OnlyEnforceIf(
+                        [literal, passes, right])
+                    bridge = model.NewBoolVar(f"bridge_{column.device}_{column.drawing}_{column.index}_{net}_{other}")
+                    model.AddBoolOr([literal.Not(), passes.Not(), left, right, bridge])
+                    model.AddImplication(bridge, literal)
+                    model.AddImplication(bridge, passes)
+                    m.bridges.append((column.device, column.index, net, other, centre, bridge))
+
+    def place_bridges(self):
+        """Land each Metal2 bridge on Via1 pads one track either side of the wire it crosses."""
+        m = self.m
+        model, rules, grid, template = m.model, m.rules, GRID_NM, m.geometry.template
+        pad_half = half(template.access_pad[1])
+        pins = template.pin_tracks()
+        metal2_reach = 2 * half(template.metal2_pad[1]) + rules.Mn_b
+        for name, index, net, other, centre, bridge in m.bridges:
+            # Keep both pads where their Metal2 clears the VGG and VBB lines
+            model.Add(m.track[other] - 1 >= pins[0]).OnlyEnforceIf(bridge)
+            model.Add(m.track[other] + 1 <= pins[-1]).OnlyEnforceIf(bridge)
+
+            # Keep other nets' wires clear of the pads
+            for third in m.routed:
+                if third in (net, other):
+                    continue
+                beside = model.NewBoolVar("")
+                distance = model.NewIntVar(0, row.TRACK_COUNT, "")
+                model.AddAbsEquality(distance, m.track[third] - m.track[other])
+                model.Add(distance == 1).OnlyEnforceIf(beside)
+                model.Add(distance != 1).OnlyEnforceIf(beside.Not())
+                left = model.NewBoolVar("")
+                model.Add(m.span_right[third] * grid + rules.M1_b <= centre - pad_half).OnlyEnforceIf(
+                    [bridge, beside, left])
+                right = model.NewBoolVar("")
+                model.Add(m.span_left[third] * grid >= centre + pad_half + rules.M1_b).OnlyEnforceIf(
+                    [bridge, beside, right])
+                model.AddBoolOr([bridge.Not(), beside.Not(), left, right])
+
+            # Keep the bridge's Metal2 from pin landings, bias drops and other bridges
+            landings = list(m.access.values()) + list(m.drops.values())
+            for column in landings:
+                keep_apart(model, bridge, centre, row.METAL2_OFFSET + column * row.METAL2_PITCH,
+                           metal2_reach + half(template.metal2_pad[0]) - half(template.metal2_pad[1]))
+        for first, second in ((a, b) for position, a in enumerate(m.bridges) for b in m.bridges[position + 1:]):
+            if first[:2] != second[:2]:
+                keep_apart(model, model.NewBoolVar(""), first[4], second[4], metal2_reach, both=(first[5], second[5]))
+
+    def separate_facing_strips(self):
+        """Keep facing strips of two nets on separate tracks."""
+        m = self.m
+        model, rules = m.model, m.rules
+        reach = 2 * m.strip_half + rules.M1_b
+        n_columns = [column for column in m.columns if m.devices[column.device].kind == "n"]
+        p_columns = [column for column in m.columns if m.devices[column.device].kind == "p"]
+        for n_column in n_columns:
+            for p_column in p_columns:
+                for n_net in set(n_column.nets) - SUPPLIES:
+                    for p_net in set(p_column.nets) - SUPPLIES:
+                        if n_net == p_net:
+                            continue
+                        both = [m.column_net[Terminals.key(n_column, n_net)],
+                                m.column_net[Terminals.key(p_column, p_net)]]
+                        near = model.NewBoolVar("")
+                        far_left = model.NewBoolVar("")
+                        model.Add(n_column.x + reach <= p_column.x).OnlyEnforceIf(far_left)
+                        far_right = model.NewBoolVar("")
+                        model.Add(p_column.x + reach <= n_column.x).OnlyEnforceIf(far_right)
+                        model.AddBoolOr([far_left, far_right, near])
+                        model.Add(m.track[n_net] < m.track[p_net]).OnlyEnforceIf(both + [near])
+
+
+def keep_apart(model, literal, first, second, distance, both=None):
+    """Keep two x positions a distance apart while a literal, or both of two literals, hold."""
+    condition = list(both) if both else [literal]
+    before = model.NewBoolVar("")
+    model.Add(first + distance <= second).OnlyEnforceIf(condition + [before])
+    model.Add(second + distance <= first).OnlyEnforceIf(condition + [before.Not()])
+
+
+class GatePoly:
+    """Let gates of one net share a straight poly where both rows can, and keep other gate poly apart."""
+
+    def __init__(self, cell_model):
+        self.m = cell_model
+
+    def add(self):
+        m = self.m
+        model, rules = m.model, m.rules
+
+        # Offer alignment to drawings of one gate net, length and poly count in both rows
+        aligned = []
+        for n_device in m.cell.row("n"):
+            for p_device in m.cell.row("p"):
+                if n_device.gate != p_device.gate or n_device.length != p_device.length:
+                    continue
+                for n_drawing, n_shape, n_use in m.drawn(n_device.name):
+                    for p_drawing, p_shape, p_use in m.drawn(p_device.name):
+                        if n_shape.polys != p_shape.polys:
+                            continue
+                        together = model.NewBoolVar(f"align_{n_device.name}_{n_drawing}_{p_device.name}_{p_drawing}")
+                        model.Add(m.x[n_device.name] == m.x[p_device.name]).OnlyEnforceIf(together)
+                        model.AddImplication(together, n_use)
+                        model.AddImplication(together, p_use)
+                        aligned.append(((n_device.name, n_drawing), (p_device.name, p_drawing), together))
+
+        pad = m.geometry.pad_half
+        n_gates = [gate for gate in m.gates if m.devices[gate.device].kind == "n"]
+        p_gates = [gate for gate in m.gates if m.devices[gate.device].kind == "p"]
+        for n_gate in n_gates:
+            for p_gate in p_gates:
+                reach_x = max(half(n_gate.length), pad) + max(half(p_gate.length), pad) + rules.Gat_b
+                n_centre = n_gate.x + half_down(n_gate.length)
+                p_centre = p_gate.x + half_down(p_gate.length)
+                far_left = model.NewBoolVar("")
+                model.Add(n_centre + reach_x <= p_centre).OnlyEnforceIf(far_left)
+                far_right = model.NewBoolVar("")
+                model.Add(p_centre + reach_x <= n_centre).OnlyEnforceIf(far_right)
+                apart = model.NewBoolVar("")
+                model.Add(m.track[p_gate.nets[0]] - m.track[n_gate.nets[0]] >= 2).OnlyEnforceIf(apart)
+                options = [far_left, far_right, apart, n_gate.exists.Not(), p_gate.exists.Not()]
+                for n_key, p_key, together in aligned:
+                    if (n_key == (n_gate.device, n_gate.drawing) and p_key == (p_gate.device, p_gate.drawing)
+                            and n_gate.index == p_gate.index):
+                        options.append(together)
+                model.AddBoolOr(options)
+
+
+def minimise(cell_model):
+    """Minimise width, then bridges, then wire length."""
+    m = cell_model
+    length = sum(m.span_right[net] - m.span_left[net] for net in m.routed)
+    bridges = sum(bridge for *_, bridge in m.bridges)
+    m.model.Minimize(m.sites * WIDTH_WEIGHT + bridges * BRIDGE_WEIGHT + length)
+
+
 def check_bias_gates(cell, geometry):
     """Stop on a gate on VGG or VBB that has no via track in the channel to reach its Metal2 line."""
     via_tracks = geometry.template.via_tracks()
@@ -560,16 +743,9 @@ def check_bias_gates(cell, geometry):
 def solve(cell, rules, conflict_limit=CONFLICT_LIMIT):
     """Place a cell's devices and assign its tracks, or stop naming the status."""
     cell_model = CellModel(cell, rules)
-    cell_model.place_devices()
-    cell_model.list_terminals()
-    cell_model.assign_tracks()
-    cell_model.cover_terminals()
-    cell_model.separate_wires()
-    cell_model.clear_strips()
-    cell_model.place_bridges()
-    cell_model.separate_facing_strips()
-    cell_model.align_gates()
-    cell_model.minimise()
+    for part in (RowOrder, Terminals, Wires, Crossings, GatePoly):
+        part(cell_model).add()
+    minimise(cell_model)
     return cell_model.solve(conflict_limit)
 
 

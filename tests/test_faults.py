@@ -65,11 +65,15 @@ def test_threshold_width_patch_widens_only_the_threshold_device(clean_majority, 
     planted = build_copy(tmp_path / "planted", ROOT / "tests" / "faults" / "threshold_width.patch", "MAJ3_1")
     clean_activ, planted_activ = shapes(clean_majority, "Activ"), shapes(planted, "Activ")
 
-    # Expect one Activ to grow by one grid step in height and every other to stay
-    changed = planted_activ - clean_activ
-    assert not changed.is_empty()
-    assert changed.bbox().height() == kit_rules.GRID_NM
-    assert (clean_activ - planted_activ).is_empty()
+    # Expect each strip of the threshold device one grid step taller at the same length, and every other Activ alike
+    clean_boxes = sorted((shape.bbox() for shape in clean_activ.each()), key=lambda box: (box.left, box.bottom))
+    planted_boxes = sorted((shape.bbox() for shape in planted_activ.each()), key=lambda box: (box.left, box.bottom))
+    assert len(clean_boxes) == len(planted_boxes)
+    grown = [(clean, planted) for clean, planted in zip(clean_boxes, planted_boxes) if clean != planted]
+    assert len(grown) == 3
+    for clean, planted in grown:
+        assert planted.height() - clean.height() == kit_rules.GRID_NM
+        assert (planted.left, planted.right) == (clean.left, clean.right)
 
 
 def test_vgg_cut_patch_removes_only_the_drop_via(clean_majority, tmp_path):

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from censusgate import netlist, solver
+from censusgate import build, netlist, solver
+from censusgate import template as row
 from censusgate.netlist import Device
+from censusgate.pcells import MosGeometry
 from censusgate.solver import RowGeometry, SolveError, end_nets
 
 CELLS = Path(__file__).parents[1] / "cells"
@@ -114,6 +116,16 @@ def test_end_nets(fingers, flipped, ends):
     assert end_nets(device(fingers), flipped) == ends
 
 
+@pytest.mark.parametrize("fingers, flipped, ends", [
+    (2, False, ("S", "D")),
+    (2, True, ("D", "S")),
+    (3, False, ("S", "D")),
+])
+def test_end_nets_of_a_stack(rules, fingers, flipped, ends):
+    stack = MosGeometry(rules, 300, 130, fingers, stacked=True)
+    assert end_nets(device(fingers), flipped, stack) == ends
+
+
 def make_device(name, kind, width):
     supply = "VSS" if kind == "n" else "VDD"
     return Device(name=name, kind=kind, drain="Y", gate="A", source=supply, bulk=supply, width=width, length=500)
@@ -168,9 +180,52 @@ def test_crossing_nets_take_a_metal2_bridge(rules):
         left, right = placement.spans[crossed[0]]
         column = next(column for column in placement.columns
                       if (column.device, column.index) == (bridge.device, bridge.index))
-        assert left < column.centre < right
+
+        # Check the crossed wire overlaps the strip, so that without the bridge the two nets would short
+        strip_half = row.WIRE_WIDTH // 2
+        assert left < column.centre + strip_half and column.centre - strip_half < right
 
 
 def test_cells_that_need_no_bridge_take_none(rules):
     for name in ("INV_1", "INV_2", "TIEHI", "TIELO"):
         assert solver.solve(netlist.read(CELLS / f"{name}.cdl"), rules).bridges == []
+
+
+def drawn_stacks(cell, rules):
+    """Return, for each device, whether each of its drawings is stacked."""
+    geometry = RowGeometry(rules)
+    return {device.name: [shape.stacked for shape in solver.drawings(cell, device, geometry)]
+            for device in cell.devices}
+
+
+def test_majority_stacks_its_threshold_device_within_24_sites(rules):
+    placement = solver.solve(netlist.read(CELLS / "MAJ3_1.cdl"), rules)
+    assert placement.status == "OPTIMAL"
+    assert placement.sites <= 24
+    assert placement.devices["MNT"]["stacked"]
+    assert [gate.device for gate in placement.gates].count("MNT") == 1
+
+
+def test_devices_choose_between_side_by_side_and_stack(rules):
+    cell = netlist.read(CASES / "finger_pairs.cdl")
+
+    # Expect INV_2's 1.0 um pMOS fingers side by side only, and the pMOS unit's fingers as the unit draws them
+    assert drawn_stacks(cell, rules) == {"MPW": [False], "MNW": [False, True], "MPN": [False, True], "MPU": [False]}
+    placement = solver.solve(cell, rules)
+    assert placement.status == "OPTIMAL"
+    assert not placement.devices["MPW"]["stacked"]
+
+
+def test_six_unit_fingers_stack_in_the_nmos_row(rules):
+    cell = netlist.read(CASES / "SIX_STACK.cdl")
+    assert drawn_stacks(cell, rules)["MN0"] == [True]
+    placement = solver.solve(cell, rules)
+    assert placement.devices["MN0"]["stacked"]
+
+
+def test_stack_one_strip_too_tall_stops_the_build(tmp_path, capsys):
+    status = build.main(["--cells-folder", str(CASES), "--out", str(tmp_path), "TALL_STACK"])
+    assert status == 1
+    message = capsys.readouterr().err
+    assert "cells: TALL_STACK failed: TALL_STACK: MN0 stacks 7 strips of 300 nm in 3360 nm" in message
+    assert "the nMOS row holds 3120 nm" in message
