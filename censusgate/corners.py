@@ -14,6 +14,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from censusgate import units
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "corners" / "unit_bias.sp"
 RUN_ROOT = ROOT / "build" / "corners"
@@ -227,11 +229,27 @@ def fill(template, values):
     return text
 
 
+def microns(nanometres):
+    """Write a whole number of nm as a SPICE length in um, such as 2.295u."""
+    whole, rest = divmod(nanometres, 1000)
+    return f"{whole}.{rest:03d}".rstrip("0").rstrip(".") + "u"
+
+
+def unit_values():
+    """Name the library's unit devices for the bias template, each width the total of its fingers."""
+    values = {}
+    for name, unit in (("pmos", units.PMOS), ("nmos", units.NMOS)):
+        values[f"unit_{name}_w"] = microns(unit.width)
+        values[f"unit_{name}_l"] = microns(unit.length)
+        values[f"unit_{name}_fingers"] = unit.fingers
+    return values
+
+
 def bias_deck(process, temperature):
     """Fill in the unit bias template for one process and temperature."""
     if process not in PROCESSES:
         raise BenchError(f"unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
-    return fill(TEMPLATE, {"process": process, "temperature": temperature})
+    return fill(TEMPLATE, {"process": process, "temperature": temperature} | unit_values())
 
 
 def target_bias(process, temperature, folder=None):

@@ -5,21 +5,23 @@ from pathlib import Path
 
 import pytest
 
-from censusgate import netlist, samples
+from censusgate import corners, netlist, samples, units
 from censusgate import template as row
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETER = re.compile(r"(\w+)=([0-9.]+)(u?)")
 
+# Draw the threshold device as 1.5 nMOS units
+THRESHOLD_FINGERS = 3
 
-def bench_units():
-    """Read the unit devices that the corner bench names, in nm and fingers."""
+
+def filled_bench_units():
+    """Read the unit devices that the filled corner bench names, in nm and fingers."""
     values = {}
-    for line in (ROOT / "benches" / "corners" / "unit_bias.sp").read_text().splitlines():
+    for line in corners.bias_deck("tt", 27).splitlines():
         if line.startswith(".param"):
             for name, number, micro in PARAMETER.findall(line):
                 values[name] = round(float(number) * 1000) if micro else int(number)
-    assert set(values) == {"unit_pmos_w", "unit_pmos_l", "unit_nmos_w", "unit_nmos_l", "unit_nmos_fingers"}, values
     return values
 
 
@@ -44,19 +46,27 @@ def majority():
     return {device.name: device for device in cell.devices}
 
 
-def test_input_devices_are_the_bench_units(majority):
-    units = bench_units()
+def test_input_devices_are_pmos_units(majority):
     for name in ("MPA", "MPB", "MPC"):
         device = majority[name]
-        assert (device.width, device.length, device.fingers) == (units["unit_pmos_w"], units["unit_pmos_l"], 1)
+        assert (device.width, device.length, device.fingers) == (
+            units.PMOS.finger_width, units.PMOS.length, units.PMOS.fingers), name
+        assert units.unit_of(device.kind, device.width, device.length) is units.PMOS, name
 
 
-def test_threshold_device_is_three_fingers_of_the_nmos_unit(majority):
-    units = bench_units()
+def test_threshold_device_is_one_and_a_half_nmos_units(majority):
     device = majority["MNT"]
-    finger = units["unit_nmos_w"] // units["unit_nmos_fingers"]
-    assert (device.width, device.length, device.fingers) == (finger, units["unit_nmos_l"], 3)
+    assert THRESHOLD_FINGERS * 2 == 3 * units.NMOS.fingers
+    assert (device.width, device.length, device.fingers) == (
+        units.NMOS.finger_width, units.NMOS.length, THRESHOLD_FINGERS)
+    assert units.unit_of(device.kind, device.width, device.length) is units.NMOS
     assert device.gate == "VGG"
+
+
+def test_sizing_choice_is_the_units():
+    chosen = sizing_choice()
+    assert chosen["input pmos"] == (units.PMOS.finger_width, units.PMOS.length, units.PMOS.fingers)
+    assert chosen["threshold nmos"] == (units.NMOS.finger_width, units.NMOS.length, THRESHOLD_FINGERS)
 
 
 def test_schematic_follows_the_sizing_choice(majority):
@@ -67,6 +77,30 @@ def test_schematic_follows_the_sizing_choice(majority):
         assert (device.width, device.length, device.fingers) == chosen[key], name
 
 
+def test_filled_bench_names_the_units():
+    assert filled_bench_units() == {
+        "unit_pmos_w": units.PMOS.width, "unit_pmos_l": units.PMOS.length, "unit_pmos_fingers": units.PMOS.fingers,
+        "unit_nmos_w": units.NMOS.width, "unit_nmos_l": units.NMOS.length, "unit_nmos_fingers": units.NMOS.fingers,
+    }
+
+
+def test_bench_devices_take_the_named_units():
+    deck = corners.bias_deck("tt", 27)
+    sizes = {
+        "sg13_lv_pmos": "w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1",
+        "sg13_lv_nmos": "w={unit_nmos_w} l={unit_nmos_l} ng={unit_nmos_fingers} m=1",
+    }
+    devices = [line.split() for line in deck.splitlines() if line.startswith("X")]
+    assert len(devices) == 13
+    for fields in devices:
+        assert " ".join(fields[6:]) == sizes[fields[5]], fields[0]
+
+
+@pytest.mark.parametrize("nanometres, text", [(300, "0.3u"), (2295, "2.295u"), (1000, "1u"), (50, "0.05u")])
+def test_microns(nanometres, text):
+    assert corners.microns(nanometres) == text
+
+
 def test_row_holds_the_isolated_unit(majority):
     assert max(device.width for device in majority.values() if device.kind == "n") <= row.ISOLATED_UNIT_WIDTH
-    assert round(samples.FIT_UNIT["l"] * 1000) == bench_units()["unit_nmos_l"]
+    assert round(samples.FIT_UNIT["l"] * 1000) == units.NMOS.length

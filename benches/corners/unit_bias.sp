@@ -1,14 +1,15 @@
 * Unit bias bench
 
-* censusgate/corners.py fills in the process and temperature and runs the deck in its own folder.
+* censusgate/corners.py fills in the process, the temperature and the library's unit devices from
+* censusgate/units.py, and runs the deck in its own folder.
 
 .lib cornerMOSlv.lib mos_@process@
 .temp @temperature@
 
-* Name the library's unit devices, as doc/maj3_sizing.rst chose them and MAJ3_1 draws them
-* The nMOS unit is two fingers; w is the total width of both.
-.param unit_pmos_w=0.3u unit_pmos_l=2.295u
-.param unit_nmos_w=0.6u unit_nmos_l=6.36u unit_nmos_fingers=2
+* Name the library's unit devices
+* Each w is the total width of the unit's fingers.
+.param unit_pmos_w=@unit_pmos_w@ unit_pmos_l=@unit_pmos_l@ unit_pmos_fingers=@unit_pmos_fingers@
+.param unit_nmos_w=@unit_nmos_w@ unit_nmos_l=@unit_nmos_l@ unit_nmos_fingers=@unit_nmos_fingers@
 
 * Tighten the tolerances, because the default reltol of 1e-3 allows 0.5 mV at VDD.
 * Bound the Newton iterations by count, so a run that does not converge stops.
@@ -16,7 +17,7 @@
 
 * Solve VDD: Iref into the source of a unit pMOS, gate and drain at 0
 Ipmos 0 vdd_solve 100n
-XMP 0 0 vdd_solve vdd_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMP 0 0 vdd_solve vdd_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 
 * Solve VGG: Iref into a diode-connected unit nMOS
 Inmos 0 vgg_solve 100n
@@ -24,16 +25,16 @@ XMN vgg_solve vgg_solve 0 0 sg13_lv_nmos w={unit_nmos_w} l={unit_nmos_l} ng={uni
 
 * Solve again at 10% more current, for the study's sensitivity columns
 Ipmos_step 0 vdd_step_solve 110n
-XMPS 0 0 vdd_step_solve vdd_step_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMPS 0 0 vdd_step_solve vdd_step_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 Inmos_step 0 vgg_step_solve 110n
 XMNS vgg_step_solve vgg_step_solve 0 0 sg13_lv_nmos w={unit_nmos_w} l={unit_nmos_l} ng={unit_nmos_fingers} m=1
 
 * Solve at the currents of the specification's limits, for the millivolts derived from them
 * Target bias: 5% of current either way on both devices
 Ipmos_up5 0 vdd_up5_solve 105n
-XMPU5 0 0 vdd_up5_solve vdd_up5_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMPU5 0 0 vdd_up5_solve vdd_up5_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 Ipmos_down5 0 vdd_down5_solve 95n
-XMPD5 0 0 vdd_down5_solve vdd_down5_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMPD5 0 0 vdd_down5_solve vdd_down5_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 Inmos_up5 0 vgg_up5_solve 105n
 XMNU5 vgg_up5_solve vgg_up5_solve 0 0 sg13_lv_nmos w={unit_nmos_w} l={unit_nmos_l} ng={unit_nmos_fingers} m=1
 Inmos_down5 0 vgg_down5_solve 95n
@@ -47,11 +48,11 @@ XMND2 vgg_down2_solve vgg_down2_solve 0 0 sg13_lv_nmos w={unit_nmos_w} l={unit_n
 
 * Low-output rise: a driven input pMOS losing 10% of its current
 Ipmos_down10 0 vdd_down10_solve 90n
-XMPD10 0 0 vdd_down10_solve vdd_down10_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMPD10 0 0 vdd_down10_solve vdd_down10_solve sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 
 * Add copies for the current check, driven at the solved voltages in the control section
 Vpmos vdd_check 0 0
-XMPC 0 0 vdd_check vdd_check sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+XMPC 0 0 vdd_check vdd_check sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1
 Vnmos vgg_check 0 0
 XMNC vgg_check vgg_check 0 0 sg13_lv_nmos w={unit_nmos_w} l={unit_nmos_l} ng={unit_nmos_fingers} m=1
 
