@@ -6,6 +6,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml
 LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
+UNIT_CELLS = MAJ3_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
 .PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows views pictures signoff pending test pytest clean
@@ -27,10 +28,12 @@ cells: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.samples || exit 1; \
 	echo "time: cells $$(( $$(date +%s) - start )) s"
 
-# Extract the row cells and characterise them into build/lib, one Liberty file per corner, with the
-# Verilog models' specify delays from tt_27 in build/verilog (about 70 s on 4 workers)
+# Extract the row cells, check the extracted unit devices of the cells that have them, and characterise
+# the cells into build/lib, one Liberty file per corner, with the Verilog models' specify delays from tt_27
+# in build/verilog (about 70 s on 4 workers)
 lib: cells
 	@start=$$(date +%s); $(SIGNOFF) extract signoff/central.toml $(LIB_CELLS) || exit 1; \
+	$(PYTHON) -m censusgate.unit_check $(UNIT_CELLS) || exit 1; \
 	$(PYTHON) -m censusgate.char --corners $(LIB_CORNERS) --cells $(LIB_CELLS) --out build/lib || exit 1; \
 	echo "time: lib $$(( $$(date +%s) - start )) s"
 
