@@ -90,6 +90,8 @@ MPI         sg13_lv_pmos  0.905 / 0.5          output inverter, skewed towards t
 MNI         sg13_lv_nmos  0.3 / 0.5            output inverter
 ==========  ============  ===================  ====================================================
 
+The input units and the threshold device's fingers are copies of the library's unit devices, which ``censusgate/units.py`` holds for every gate, and which the corner bench of ``make corners`` reads. A larger device is whole fingers of its unit, never a unit with its W and L rescaled and never a unit drawn as shorter sections in series. After the extraction, ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1``. For each unit device of the CDL, it takes the extracted fingers of the same model on the same gate between the same two nets. The build stops when one of these fingers has another width or length than the unit's finger, or when their count differs from the CDL's finger count. A unit drawn as sections in series leaves fingers of another length on other nets, so the count on the unit's nets falls short.
+
 The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The long gates run across the row, so the threshold device's 19 um of gate length sets the cell's width of 46 sites, 22.08 um. The cell takes 129.8 um2 (the figure MAJ3_1.area_um2 of ``signoff run signoff/central.toml``), against 8.39 um2 of gate area in its devices (MAJ3_1 sizing page).
 
 The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.

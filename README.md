@@ -69,7 +69,7 @@ These targets serve while you work on the library.
 |---|---|
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
-| `make lib` | extracts the row cells and characterises them into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
+| `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet` (about 15 s after `make lib-extended`) |
 | `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
