@@ -93,7 +93,7 @@ class Block:
         # Join the gates with a poly bar under the Activ and contact it right of the device
         pad = rules.Cnt_a + 2 * rules.Cnt_d
         bar_top = y - rules.Gat_c
-        last_column = x + geometry.column_centre(geometry.gates)
+        last_column = x + geometry.column_centre(geometry.columns - 1)
         contact_left = last_column + metal_half + rules.M1_b + rules.M1_c1
         pad_box = box(contact_left - rules.Cnt_d, bar_top - pad, contact_left - rules.Cnt_d + pad, bar_top)
         self.canvas.add("GatPoly", box(x + geometry.gate_left(0), bar_top - rules.Gat_a, pad_box.right, bar_top))
@@ -109,9 +109,9 @@ class Block:
 
         # Run sources down and drains up to their buses
         source_low = pad_box.bottom - rules.M1_b - rules.M1_a
-        drain_low = y + geometry.width + rules.Gat_c + rules.M1_b
-        sources = [x + geometry.column_centre(index) for index in range(0, geometry.gates + 1, 2)]
-        drains = [x + geometry.column_centre(index) for index in range(1, geometry.gates + 1, 2)]
+        drain_low = y + geometry.height + rules.Gat_c + rules.M1_b
+        sources = [x + geometry.column_centre(index) for index in range(0, geometry.columns, 2)]
+        drains = [x + geometry.column_centre(index) for index in range(1, geometry.columns, 2)]
         source_bus = self.bus(sources[0] - metal_half, sources[-1] + metal_half, source_low)
         source_bus = box(source_bus.left, source_low - (source_bus.height() - rules.M1_a), source_bus.right,
                          source_low + rules.M1_a)
@@ -146,7 +146,7 @@ class Block:
 
         width, length = nm(sample.params["w"]), nm(sample.params["l"])
         gates = sample.params["gates"]
-        geometry = MosGeometry(rules, width, length, gates)
+        geometry = MosGeometry(rules, width, length, gates, sample.params.get("stacked", False))
         kind = sample.params.get("type", "n")
         bottom, top, right = self.wire_mos(geometry, x, y, kind, sample.suffix)
         extent = db.Box(x, bottom, right, top)
