@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from censusgate import lef, netlist, pcells, rules as kit_rules
+from censusgate import lef, netlist, pcells, rules as kit_rules, units
 from censusgate import template as row
 from censusgate.draw import Canvas, write_gds
 from censusgate.pcells import IsolatedGeometry, MosGeometry, area_side, box
@@ -35,16 +35,33 @@ class Sample:
 
 SMALL_MOS = {"w": 0.3, "l": 0.13, "gates": 1}
 LARGE_MOS = {"w": 2.0, "l": 4.0, "gates": 4}
+
+# Stack the library units' fingers at the least count and at a large one
+STACKED_COUNTS = (2, 6)
+
+
+def stacked_samples(unit):
+    """Return a unit's stacked samples, named by type and finger count."""
+    finger = {"type": unit.kind, "w": unit.finger_width / 1000.0, "l": unit.length / 1000.0, "stacked": True}
+    return [Sample(f"S{unit.kind.upper()}{count}", "unit_mos", dict(finger, gates=count)) for count in STACKED_COUNTS]
+
+
+# Tie each band between the large and the stacked devices too, so that no device lies more than 20 um
+# from a tie (LU.a and LU.b)
 PMOS_BAND = [
     Sample("NTS", "tap", {"kind": "ntap", "sites": 2}),
     Sample("PS", "unit_mos", dict(SMALL_MOS, type="p")),
     Sample("PL", "unit_mos", dict(LARGE_MOS, type="p")),
+    Sample("NTM", "tap", {"kind": "ntap", "sites": 2}),
+    *stacked_samples(units.PMOS),
     Sample("NTL", "tap", {"kind": "ntap", "sites": 8}),
 ]
 NMOS_BAND = [
     Sample("PTS", "tap", {"kind": "ptap", "sites": 2}),
     Sample("NS", "unit_mos", dict(SMALL_MOS, type="n")),
     Sample("NL", "unit_mos", dict(LARGE_MOS, type="n")),
+    Sample("PTM", "tap", {"kind": "ptap", "sites": 2}),
+    *stacked_samples(units.NMOS),
     Sample("PTL", "tap", {"kind": "ptap", "sites": 8}),
 ]
 ISOLATED_BAND = [
