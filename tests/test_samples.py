@@ -2,9 +2,10 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from censusgate import lef, netlist, samples, solver
+from censusgate import lef, netlist, samples, solver, units
 from censusgate import template as row
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +22,52 @@ def test_every_port_is_labelled_once_per_piece(built):
     block, _ = built
     ports = netlist.read_ports(ROOT / "cells" / "PCELL_SAMPLES.cdl").ports
     assert set(block.labels) == set(ports)
+
+
+def drawn(block, rules, name):
+    """Return the block's merged shapes on one layer."""
+    layout, cell = block.canvas.layout, block.canvas.cell
+    return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layers[name]))).merged()
+
+
+def port_metal(block, rules, port):
+    """Return the Metal1 that carries a port's label."""
+    layout, cell = block.canvas.layout, block.canvas.cell
+    texts = [shape.text for shape in cell.shapes(layout.layer(*rules.layers["Metal1.text"])).each()
+             if shape.is_text() and shape.text.string == port]
+    assert len(texts) == 1, port
+    probe = db.Region(db.Box(texts[0].x - 1, texts[0].y - 1, texts[0].x + 1, texts[0].y + 1))
+    return drawn(block, rules, "Metal1").interacting(probe)
+
+
+@pytest.mark.parametrize("suffix, unit, fingers", [
+    ("SN2", units.NMOS, 2),
+    ("SN6", units.NMOS, 6),
+    ("SP2", units.PMOS, 2),
+    ("SP6", units.PMOS, 6),
+])
+def test_block_holds_the_stacked_units(built, rules, suffix, unit, fingers):
+    print(f"samples: checking the stacked {unit.kind}MOS {suffix} of {fingers} fingers")
+    block, _ = built
+    activ = drawn(block, rules, "Activ")
+
+    # Expect one strip a finger, each reached by the source and the drain
+    strips = activ.interacting(port_metal(block, rules, f"S_{suffix}"))
+    assert strips.count() == fingers
+    assert (activ.interacting(port_metal(block, rules, f"D_{suffix}")) ^ strips).is_empty()
+    assert {strip.bbox().height() for strip in strips.each()} == {unit.finger_width}
+
+    # Expect one straight poly across every strip, at the unit's length
+    poly = drawn(block, rules, "GatPoly").interacting(strips)
+    assert poly.count() == 1
+    channels = strips & poly
+    assert channels.count() == fingers
+    assert {channel.bbox().width() for channel in channels.each()} == {unit.length}
+    assert len({channel.bbox().left for channel in channels.each()}) == 1
+
+    # Expect pSD over a pMOS's strips only
+    implant = strips & drawn(block, rules, "pSD")
+    assert (implant ^ (strips if unit.kind == "p" else db.Region())).is_empty()
 
 
 def test_block_lef(built, rules):
