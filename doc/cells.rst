@@ -126,8 +126,9 @@ The KLayout library ``censusgate`` holds three PCells. Each draws from the rule 
 =============  ==================================================  ==========================================================
 PCell          parameters                                          draws
 =============  ==================================================  ==========================================================
-unit_mos       type (n or p), w, l, gates, left and right contact  Activ, straight GatPoly, contacts and Metal1 strips, with
-                                                                   pSD and NWell for a pMOS
+unit_mos       type (n or p), w, l, gates, left and right          fingers of Activ, straight GatPoly, contacts and Metal1
+               contact, stacked (bool)                             strips, side by side or stacked across the row, with pSD
+                                                                   and NWell for a pMOS
 tap            kind (ntap or ptap), width in sites                 a tie of Activ, contacts and Metal1, with pSD or NWell
 isolated_nmos  w, l, gates, ring width, ring tie (bool)            an nMOS and a PWell tie beside it, inside nBuLay and an
                                                                    NWell ring, with an optional NWell tie in the ring
@@ -138,9 +139,41 @@ The isolated nMOS puts its PWell tie left of the device, as tall as the device a
 The sample block
 ~~~~~~~~~~~~~~~~
 
-``PCELL_SAMPLES`` is a block (LEF CLASS BLOCK) that places each PCell at its smallest size and at a large one, together with the two facing rows of the row fit. The smallest MOS is 0.3 um by 0.13 um with one gate, and the large one has four gates of 2 um by 4 um. Each MOS has its own gate, drain and source ports, its gates joined by a poly bar with a contact, and each isolated nMOS has its PWell tie and its ring as ports. ``cells/PCELL_SAMPLES.cdl`` is its hand-written schematic.
+``PCELL_SAMPLES`` is a block (LEF CLASS BLOCK) that places each PCell at its smallest size and at a large one, together with the two facing rows of the row fit. It also holds the fingers of the library's unit devices stacked, at two and at six fingers. Each stacked finger lies on its own strip of Activ under one straight poly, with the sources on the left column and the drains on the right. The library's nMOS unit is defined with its two fingers stacked this way. ``cells/PCELL_SAMPLES.cdl`` is the block's hand-written schematic.
 
-signoff runs drc, lvs, pex and lef on the block. It has no logic, so a bench stands in. ``benches/pcell_samples/on_off.sp`` drives one copy with every gate on and one with every gate off, and a row of ``signoff/central.toml`` asks at least 10 for each device's on current over its off current at each corner. A cut gate or a shorted channel gives about 1. The lowest ratio is 123, for the isolated units of the row fit at ff_125 (``signoff sim signoff/central.toml pcell_samples --corner ff_125``).
+==========  =============  ====  ===============  =======  ============
+sample      PCell          type  finger W/L (um)  fingers  fingers lie
+==========  =============  ====  ===============  =======  ============
+NS, PS      unit_mos       n, p  0.3 / 0.13       1
+NL, PL      unit_mos       n, p  2 / 4            4        side by side
+SN2         unit_mos       n     0.3 / 6.36       2        stacked
+SN6         unit_mos       n     0.3 / 6.36       6        stacked
+SP2         unit_mos       p     0.3 / 2.295      2        stacked
+SP6         unit_mos       p     0.3 / 2.295      6        stacked
+IS          isolated_nmos  n     0.3 / 0.13       1
+IL          isolated_nmos  n     2 / 4            4        side by side
+FA, FB      isolated_nmos  n     0.5 / 6.36       2        side by side
+==========  =============  ====  ===============  =======  ============
+
+Each MOS has its own ports, named after the sample, and its gates are joined by a poly bar with a contact.
+
+=======  ==========================================================
+port     carries
+=======  ==========================================================
+G\_      the gates of the sample named after it, for example G_SN6
+D\_      the drains
+S\_      the sources
+B\_      the PWell tie of IS, IL, FA and FB
+R\_      the NWell ring tie of IS and IL
+VSS      the substrate ties of the nMOS band and the fit rows' rail
+VDD      the NWell ties of the pMOS band
+VDD_A    the VDD rail of the upper fit row
+VDD_B    the VDD rail of the lower fit row
+=======  ==========================================================
+
+The nMOS band and the pMOS band each have a tie at both ends and a third between the large device and the stacked ones, so that no device lies more than 20 um from a tie.
+
+signoff runs drc, lvs, pex and lef on the block. It has no logic, so a bench stands in. ``benches/pcell_samples/on_off.sp`` drives one copy with every gate on and one with every gate off, and a row of ``signoff/central.toml`` asks at least 10 for each device's on current over its off current at each corner. A cut gate or a shorted channel gives about 1. The lowest ratio is 75.3, for both stacked nMOS samples at ff_125 (``signoff sim signoff/central.toml pcell_samples --corner ff_125``).
 
 Magic's extraction keeps the isolated PWell apart from the substrate, so each isolated nMOS is compared with its own body net. The kit's KLayout LVS was not run on the block, because signoff's lvs serves it.
 
