@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from censusgate import lef, netlist, pcells, rules as kit_rules
+from censusgate import lef, netlist, pcells, rules as kit_rules, units
 from censusgate import template as row
 from censusgate.draw import Canvas, write_gds
 from censusgate.pcells import IsolatedGeometry, MosGeometry, area_side, box
@@ -35,16 +35,33 @@ class Sample:
 
 SMALL_MOS = {"w": 0.3, "l": 0.13, "gates": 1}
 LARGE_MOS = {"w": 2.0, "l": 4.0, "gates": 4}
+
+# Stack the library units' fingers at the least count and at a large one
+STACKED_COUNTS = (2, 6)
+
+
+def stacked_samples(unit):
+    """Return a unit's stacked samples, named by type and finger count."""
+    finger = {"type": unit.kind, "w": unit.finger_width / 1000.0, "l": unit.length / 1000.0, "stacked": True}
+    return [Sample(f"S{unit.kind.upper()}{count}", "unit_mos", dict(finger, gates=count)) for count in STACKED_COUNTS]
+
+
+# Tie each band between the large and the stacked devices too, so that no device lies more than 20 um
+# from a tie (LU.a and LU.b)
 PMOS_BAND = [
     Sample("NTS", "tap", {"kind": "ntap", "sites": 2}),
     Sample("PS", "unit_mos", dict(SMALL_MOS, type="p")),
     Sample("PL", "unit_mos", dict(LARGE_MOS, type="p")),
+    Sample("NTM", "tap", {"kind": "ntap", "sites": 2}),
+    *stacked_samples(units.PMOS),
     Sample("NTL", "tap", {"kind": "ntap", "sites": 8}),
 ]
 NMOS_BAND = [
     Sample("PTS", "tap", {"kind": "ptap", "sites": 2}),
     Sample("NS", "unit_mos", dict(SMALL_MOS, type="n")),
     Sample("NL", "unit_mos", dict(LARGE_MOS, type="n")),
+    Sample("PTM", "tap", {"kind": "ptap", "sites": 2}),
+    *stacked_samples(units.NMOS),
     Sample("PTL", "tap", {"kind": "ptap", "sites": 8}),
 ]
 ISOLATED_BAND = [
@@ -93,7 +110,7 @@ class Block:
         # Join the gates with a poly bar under the Activ and contact it right of the device
         pad = rules.Cnt_a + 2 * rules.Cnt_d
         bar_top = y - rules.Gat_c
-        last_column = x + geometry.column_centre(geometry.gates)
+        last_column = x + geometry.column_centre(geometry.columns - 1)
         contact_left = last_column + metal_half + rules.M1_b + rules.M1_c1
         pad_box = box(contact_left - rules.Cnt_d, bar_top - pad, contact_left - rules.Cnt_d + pad, bar_top)
         self.canvas.add("GatPoly", box(x + geometry.gate_left(0), bar_top - rules.Gat_a, pad_box.right, bar_top))
@@ -109,9 +126,9 @@ class Block:
 
         # Run sources down and drains up to their buses
         source_low = pad_box.bottom - rules.M1_b - rules.M1_a
-        drain_low = y + geometry.width + rules.Gat_c + rules.M1_b
-        sources = [x + geometry.column_centre(index) for index in range(0, geometry.gates + 1, 2)]
-        drains = [x + geometry.column_centre(index) for index in range(1, geometry.gates + 1, 2)]
+        drain_low = y + geometry.height + rules.Gat_c + rules.M1_b
+        sources = [x + geometry.column_centre(index) for index in range(0, geometry.columns, 2)]
+        drains = [x + geometry.column_centre(index) for index in range(1, geometry.columns, 2)]
         source_bus = self.bus(sources[0] - metal_half, sources[-1] + metal_half, source_low)
         source_bus = box(source_bus.left, source_low - (source_bus.height() - rules.M1_a), source_bus.right,
                          source_low + rules.M1_a)
@@ -146,7 +163,7 @@ class Block:
 
         width, length = nm(sample.params["w"]), nm(sample.params["l"])
         gates = sample.params["gates"]
-        geometry = MosGeometry(rules, width, length, gates)
+        geometry = MosGeometry(rules, width, length, gates, sample.params.get("stacked", False))
         kind = sample.params.get("type", "n")
         bottom, top, right = self.wire_mos(geometry, x, y, kind, sample.suffix)
         extent = db.Box(x, bottom, right, top)
