@@ -46,7 +46,7 @@ INV_1    A, Y        4       Y = not A
 INV_2    A, Y        6       Y = not A, with two fingers in each row
 TIEHI    Y           4       Y = 1, a pMOS held on by a diode-connected nMOS
 TIELO    Y           4       Y = 0, an nMOS held on by a diode-connected pMOS
-MAJ3_1   A, B, C, Y  46      Y = at least two of A, B and C, a threshold gate on VGG
+MAJ3_1   A, B, C, Y  21      Y = at least two of A, B and C, a threshold gate on VGG
 TAP      none        2       a substrate tap under VSS and a well tap under VDD
 FILL     none        1       rails, bias lines, NWell and pSD only
 =======  ==========  ======  ======================================================
@@ -92,9 +92,9 @@ MNI         sg13_lv_nmos  0.3 / 0.5            output inverter
 
 The input units and the threshold device's fingers are copies of the library's unit devices, which ``censusgate/units.py`` holds for every gate, and which the corner bench of ``make corners`` reads. A larger device is whole fingers of its unit, never a unit with its W and L rescaled and never a unit drawn as shorter sections in series. After the extraction, ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1``. For each unit device of the CDL, it takes the extracted fingers of the same model on the same gate between the same two nets. The build stops when one of these fingers has another width or length than the unit's finger, or when their count differs from the CDL's finger count. A unit drawn as sections in series leaves fingers of another length on other nets, so the count on the unit's nets falls short.
 
-The threshold device's gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The long gates run across the row, so the threshold device's 19 um of gate length sets the cell's width of 46 sites, 22.08 um. The cell takes 129.8 um2 (the figure MAJ3_1.area_um2 of ``signoff run signoff/central.toml``), against 8.39 um2 of gate area in its devices (MAJ3_1 sizing page).
+The threshold device is drawn as the nMOS unit is, its three fingers stacked across the row under one straight poly, each on its own strip of Activ. Its gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The pMOS row of the three input units and the inverter's pMOS sets the cell's width of 21 sites, 10.08 um. The cell takes 59.27 um2 (the figure MAJ3_1.area_um2 of ``signoff run signoff/central.toml``), against 8.39 um2 of gate area in its devices (MAJ3_1 sizing page). The MAJ3_1 area page gives each drawing the library has built and the bound that sets its width.
 
-The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 5.5 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
+The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 2.51 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
 
 signoff's logic check runs MAJ3_1 after extraction at the nine corners of ``signoff/corners.toml`` with the corners' VDD and VGG. At the corners without Liberty, ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on half of Iref, and it states the output swing as within 10 mV of each rail. The Liberty of ``make lib`` gives its delays at the four Liberty corners.
 
@@ -114,7 +114,7 @@ How the generator draws a cell
 ``make cells`` runs ``python -m censusgate.build``, which takes each cell through these steps.
 
 1. ``censusgate/netlist.py`` reads the hand-written CDL in ``cells/NAME.cdl``. It refuses a device whose bulk is not its row's supply, a device that reaches the other row's supply, and anything it cannot parse, naming the file and line.
-2. ``censusgate/solver.py`` builds one CP-SAT model of the cell. The model orders the nMOS row and the pMOS row, chooses each device's orientation, shares a diffusion column between neighbours whose touching terminals are on one net and whose widths are equal, and aligns an nMOS and a pMOS on one input into one straight poly where their lengths and fingers are equal. It gives every net that needs the channel between the rows a Metal1 track and a span, and every signal pin a landing on a distinct Metal2 track. It keeps wires on one track apart and keeps gate poly of the two rows apart. A contact strip passes a wire of another net either beside it or over a Metal2 bridge, which lands on Via1 pads one track below and one track above the wire. The pads stay on the pin tracks, clear of other wires, and each bridge keeps the Metal2 space from pin landings, bias drops and other bridges. A gate on VGG or VBB joins its net's wire, which carries a Via1 on its own vertical Metal2 track and drops on Metal2 to the bias line. A gate on a bias net that has no via track left in the channel stops the build with the cell's and the device's names. The objective is the cell width in sites first, then the number of bridges, then the total wire length. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts. Any status but OPTIMAL stops the build with the cell's name and the status.
+2. ``censusgate/solver.py`` builds one CP-SAT model of the cell. The model chooses for each device of several fingers whether its fingers stand side by side along the row or stack across it under one straight poly, offering a stack only where the row half holds it, and draws a device of a library unit's fingers as the unit is drawn. A unit device whose stack the row half cannot hold stops the build with the cell's and the device's names. The model orders the nMOS row and the pMOS row, chooses each device's orientation, shares a diffusion column between neighbours whose touching terminals are on one net and whose strips are equal in width and count, and aligns an nMOS and a pMOS on one input into one straight poly where their lengths and poly counts are equal. A row cell's tracks are those that every device's drawing leaves free. It gives every net that needs the channel between the rows a Metal1 track and a span, and every signal pin a landing on a distinct Metal2 track. It keeps wires on one track apart and keeps gate poly of the two rows apart. A contact strip passes a wire of another net either beside it or over a Metal2 bridge, which lands on Via1 pads one track below and one track above the wire. The pads stay on the pin tracks, clear of other wires, and each bridge keeps the Metal2 space from pin landings, bias drops and other bridges. A gate on VGG or VBB joins its net's wire, which carries a Via1 on its own vertical Metal2 track and drops on Metal2 to the bias line. A gate on a bias net that has no via track left in the channel stops the build with the cell's and the device's names. The objective is the cell width in sites first, then the number of bridges, then the total wire length. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts. Any status but OPTIMAL stops the build with the cell's name and the status.
 3. ``censusgate/draw.py`` draws the solution with the PCells ``unit_mos`` and ``tap`` of the library ``censusgate``, adds the contact strips, gate contacts, wires, rails, VGG and VBB lines, well and implant, labels every port on metal in the top cell, flattens the cell and writes ``build/gds/NAME.gds``.
 4. ``censusgate/lef.py`` writes ``build/lef/NAME.lef`` from the drawn layout. Each port's pin is the metal its label touches, and the rest of the metal goes under OBS.
 

@@ -75,7 +75,7 @@ MAJ3_1 figures
 
 ``benches/maj3/maj3_dc.sp`` gives MAJ3_1's rows on the netlist that signoff extracts, with the corners' ideal bias. It holds one gate at each input count for the sum-line levels and the static current. A further gate sweeps its VGG with one and with two inputs high, which finds the output inverter's threshold and the VGG at which each decision turns. Swept again with no input high, the same gate's supply current is its threshold device's current, so the bench converts each turning VGG into a factor of threshold current. The natural log of that factor is the threshold-ratio figure, because r lies inside its window exactly while both logs are positive.
 
-``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew, and the VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
+``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew. There it stands 1.96 mV above the row's 60 mV bound on the stacked drawing, as it did on the side-by-side drawing before it (MAJ3_1 area page). The VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
 
 The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
 

@@ -229,3 +229,12 @@ def test_stack_one_strip_too_tall_stops_the_build(tmp_path, capsys):
     message = capsys.readouterr().err
     assert "cells: TALL_STACK failed: TALL_STACK: MN0 stacks 7 strips of 300 nm in 3360 nm" in message
     assert "the nMOS row holds 3120 nm" in message
+
+
+def test_majority_side_by_side_takes_46_sites(rules, monkeypatch):
+    side_only = lambda cell, device, geometry: [solver.side_shape(geometry.rules, device)]
+    monkeypatch.setattr(solver, "drawings", side_only)
+    placement = solver.solve(netlist.read(CELLS / "MAJ3_1.cdl"), rules)
+    assert placement.status == "OPTIMAL"
+    assert placement.sites == 46
+    assert not any(device["stacked"] for device in placement.devices.values())

@@ -20,6 +20,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | heights of the isolated unit nMOS in a row | `doc/isolated_fit.txt` | `make cells`, copied by `make views` |
 | layout pictures of the row cells | `doc/pictures/NAME.png` | `make pictures` |
 | MAJ3_1 sizing study | `doc/maj3_sizing.rst`, `doc/maj3_sizing.txt` | `make sizing` |
+| MAJ3_1's area in each drawing built, with the bound on its width | `doc/maj3_area.rst` | hand, from the runs it names |
 | MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
