@@ -1,4 +1,4 @@
-"""Unit devices of extracted netlists."""
+# Unit check of extracted netlists
 
 import argparse
 import re
@@ -220,7 +220,7 @@ def check_cell(cell_name, schematic_folder=SCHEMATIC_FOLDER, extracted_folder=EX
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Check extracted unit devices against the library's unit")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--schematics", type=Path, default=SCHEMATIC_FOLDER, help="folder of the CDL files")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED_FOLDER, help="folder of the extracted netlists")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. It has three sections. The first review of the plan gives findings DR1 to DR11, the second review gives five numbered cases, and the third review gives findings DR12 to DR16.
+This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. It has four sections. The first review of the plan gives findings DR1 to DR11, the second review gives five numbered cases, the third review gives findings DR12 to DR16, and the fourth review gives findings DR17 to DR21.
 
 First review of the plan
 ------------------------
@@ -247,3 +247,67 @@ The corner study puts 2% of threshold current at 1.09 mV on VGG at tt_27 and 0.9
 * Fix: the limit is 2% of threshold current, derived per corner, at every gating corner, with ss_m40 the hardest.
 * Covered by: the VGG disturbance row with the routed block and BIASGEN.
 * Pending: ``censusgate:todo:review3:vgg_disturbance``, with the row as ``censusgate:todo:spec:vgg_disturbance``.
+
+Fourth review of the plan
+-------------------------
+
+The five findings below were found by reading the change that drew MAJ3_1 compact, with the order of the central cells and the tap pitch. The review ran ngspice on the kit's models for DR17 and DR20 and the project's solver for DR19. Those runs were not repeated for this table, except where a finding names a run below. Each finding keeps a row in ``signoff/pending`` until the test or run that covers it exists.
+
+DR17. Series sections and rescaled units do not carry the unit's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the kit's models the current per square of a device depends on its length. Two nMOS sections of 3.18 um in series carry 0.66 to 0.87 of the current of one 6.36 um unit over the corners, and a larger unit of the same W/L carries a different current too. A gate drawn in sections beside the bias generator's plain units would move its current ratio out of MAJ3_1's window.
+
+* Severity: serious.
+* Fix: the unit is one constant of the library, in ``censusgate/units.py``, used by every gate and every bias generator array. A larger device is whole copies of the unit's finger, and no unit is drawn as sections.
+* Covered by:
+
+  - In ``tests/test_units.py``, ``test_input_devices_are_pmos_units`` and ``test_threshold_device_is_one_and_a_half_nmos_units`` hold MAJ3_1's schematic to the constant, ``test_sizing_choice_is_the_units`` holds the sizing page's chosen point to it, and ``test_filled_bench_names_the_units`` and ``test_bench_devices_take_the_named_units`` hold the corner bench to it.
+  - ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1`` on the extracted cell and stops on any unit finger of another width or length, or any count of fingers that differs from the schematic. In ``tests/test_unit_check.py``, ``test_bad_extraction_fails`` feeds it a copy of MAJ3_1's extraction with one finger drawn as two 3.18 um sections in series, a finger 5 nm wider, a finger 5 nm longer, a finger missing and a finger too many, and each fails. ``test_good_extraction_passes`` passes the extraction as drawn.
+
+* Pending: ``censusgate:todo:review4:biasgen_units``, until the same check runs on the bias generator's arrays.
+
+DR18. A stack does not fit every multi-finger device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A device of several fingers stacked across the row needs its strips and the Activ spaces between them inside its row half. INV_2's two 1.0 um pMOS fingers need 2.21 um where the pMOS half holds 1.54 um, MAJ9_1's nine nMOS fingers need 4.38 um against 3.12 um, and the isolated unit of MAJ3B_1 does not fit its p-well stacked.
+
+* Severity: serious.
+* Fix: the solver chooses for each device between a stack and fingers side by side, and offers a stack only where the row half holds it. A device of a library unit's fingers is drawn as the unit is, and a unit stack that its row half cannot hold stops the build. Matching is stated on the extracted W, L and finger count.
+* Covered by:
+
+  - In ``tests/test_solver.py``, ``test_devices_choose_between_side_by_side_and_stack`` finds that two 1.0 um pMOS fingers are offered side by side only, that two 0.3 um fingers are offered both ways, and that the pMOS unit's fingers are drawn as the unit is. ``test_six_unit_fingers_stack_in_the_nmos_row`` stacks six nMOS unit fingers in 2.85 um, and ``test_stack_one_strip_too_tall_stops_the_build`` stops ``python -m censusgate.build`` on seven, which need 3.36 um against the 3.12 um that the nMOS half holds, with a message that names the cell and the device.
+  - ``test_majority_stacks_its_threshold_device_within_24_sites`` solves MAJ3_1 in 21 sites with its threshold device stacked, and ``test_majority_side_by_side_takes_46_sites`` finds 46 sites with every device side by side.
+  - ``PCELL_SAMPLES`` holds the nMOS and the pMOS unit stacked at two and at six fingers, and signoff's drc, lvs and pex checks and its on and off current rows run on them. ``test_block_holds_the_stacked_units`` in ``tests/test_samples.py`` finds one strip a finger under one poly in each.
+
+* Pending: none for the choice. MAJ9_1 and MAJ3B_1 keep their rows as cells not built yet.
+
+DR19. A flat solve of FA_1 reaches no status
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The solver, with one worker, seed 1 and 200,000 conflicts, reached no status on FA_1's 22 devices in 580 s, twice, while MAJ3_1 alone solves to OPTIMAL in seconds. The build would stop, or break the cells line of the CI budget.
+
+* Severity: serious.
+* Fix: FA_1 places the solved MAJ3_1 and inverter layouts as fixed blocks, and the solver orders the blocks and assigns the wires between them.
+* Covered by: FA_1's solve time under ``taskset -c 0,1``, reported against the cells line. FA_1 does not exist yet.
+* Pending: ``censusgate:todo:review4:fa1_blocks``, with the cell as ``censusgate:todo:FA_1``.
+
+DR20. The bias generator's transients overran the spec-rows line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A surrogate of six 8-by-8 arrays took 8 s for one 110 us start-up, 14 s with each finger a device and 38 s with sections. The start-up rows need about 1,250 CPU seconds at best, against about 500 left in the spec-rows line on 2 cores.
+
+* Severity: serious.
+* Fix: one extracted start-up is timed as soon as the bias generator is drawn, and the line is costed again from it. Parallel strips are one instance with a multiplier where the extraction allows, and the ramps take a coarse step.
+* Covered by: the timed start-up in the closing note of the issue that draws the bias generator, and the measured CI step times.
+* Pending: ``censusgate:todo:review4:startup_timing``.
+
+DR21. The bias generator's load-dependent rows came before the load existed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VGG decoupling needs about 77 fF for each gate that switches with the others. Sized for the release-1 block alone, it would fail the release-2 adders, or the bias generator would be drawn again after sign-off.
+
+* Severity: serious.
+* Fix: the bias generator has a rated load in the specification, 64 majority gates with their inverters, which covers RCA8 and must cover CLA8, and its decoupling is sized for it. The VGG disturbance and quiet-gates rows run once the routed block exists, with the bias generator supplying it.
+* Covered by: the bias generator's start-up and stability rows on the rated load, then the VGG disturbance and quiet-gates rows on the routed block. None of them exists yet.
+* Pending: ``censusgate:todo:review4:rated_load``.
