@@ -69,9 +69,11 @@ sizing: $(VENV_STAMP)
 yardstick:
 	flow/yardstick/run.sh
 
-# Tabulate MAJ3_1's row figures from the last sign-off into doc/maj3_rows.txt
+# Tabulate MAJ3_1's row figures from the last sign-off into doc/maj3_rows.txt, and save the sign-off's
+# values for the test that compares the table with them
 rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
+	cp build/signoff/central/spec/values.csv tests/fixtures/rows/values.csv
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells lib

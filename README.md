@@ -76,7 +76,7 @@ These targets serve while you work on the library.
 | `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
-| `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt` |
+| `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt`, and saves the sign-off's values in `tests/fixtures/rows` for the test that compares the two |
 | `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
 | `make pending` | prints the open rows |
 
