@@ -30,7 +30,7 @@ The runs
 Each figure of the table comes from these runs.
 
 * Side by side, the drawing of MAJ3_1 before stacks existed. The sites are what ``make cells`` printed at commit 8bfcbb4 (``cells: MAJ3_1 OPTIMAL, 46 sites``). The area is the figure ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` at that commit, and the margin is the row ``sum_line_margin`` of ``doc/maj3_rows.txt`` there. ``test_majority_side_by_side_takes_46_sites`` in ``tests/test_solver.py`` solves MAJ3_1 today with every device's fingers held side by side and finds the same 46 sites, so the stack alone makes the difference.
-* Stacked, the drawing of this release. ``make cells`` prints ``cells: MAJ3_1 OPTIMAL, 21 sites``. The area is ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` in ``make``, and ``make rows`` writes the margin into ``doc/maj3_rows.txt`` from the same run.
+* Stacked, the drawing of this release. ``make cells`` prints ``cells: MAJ3_1 OPTIMAL, 21 sites``. ``test_majority_stacks_its_threshold_device_when_left_free`` in ``tests/test_solver.py`` solves MAJ3_1 with the threshold device free to take either way, and the solver stacks it in the same 21 sites. The area is ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` in ``make``, and ``make rows`` writes the margin into ``doc/maj3_rows.txt`` from the same run.
 
 Where the width goes
 --------------------

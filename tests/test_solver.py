@@ -238,3 +238,10 @@ def test_majority_side_by_side_takes_46_sites(rules, monkeypatch):
     assert placement.status == "OPTIMAL"
     assert placement.sites == 46
     assert not any(device["stacked"] for device in placement.devices.values())
+
+
+def test_majority_stacks_its_threshold_device_when_left_free(rules, monkeypatch):
+    monkeypatch.setattr(solver.units, "unit_of", lambda kind, finger_width, length: None)
+    placement = solver.solve(netlist.read(CELLS / "MAJ3_1.cdl"), rules)
+    assert placement.sites == 21
+    assert placement.devices["MNT"]["stacked"]
