@@ -99,6 +99,17 @@ def parse_device(fields, where):
                   width=width // fingers, length=parse_length(params["l"], where), fingers=fingers)
 
 
+def joined_lines(path):
+    """Return a SPICE file's lines with their numbers, each continuation line joined to the line it continues."""
+    lines = []
+    for number, raw in enumerate(Path(path).read_text().splitlines(), start=1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+    return lines
+
+
 def read(path, row_cell=True):
     """Read one cell from a CDL file, checked as a row cell unless told it is a block."""
     path = Path(path)
@@ -107,13 +118,7 @@ def read(path, row_cell=True):
     cell = None
     ended = False
 
-    # Join continuation lines
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw))
+    lines = joined_lines(path)
 
     for number, raw in lines:
         where = f"{path}:{number}"

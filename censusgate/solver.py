@@ -324,11 +324,15 @@ class CellModel:
         return placement
 
 
-class RowOrder:
-    """Order each row, choose orientations and share diffusion columns between neighbours."""
+class ModelPart:
+    """One family of constraints, added to a cell's model."""
 
     def __init__(self, cell_model):
         self.m = cell_model
+
+
+class RowOrder(ModelPart):
+    """Order each row, choose orientations and share diffusion columns between neighbours."""
 
     def add(self):
         m = self.m
@@ -395,11 +399,8 @@ class RowOrder:
                                 m.flip[second] if not flip_second else m.flip[second].Not()])
 
 
-class Terminals:
+class Terminals(ModelPart):
     """List each drawing's columns and gates, with a literal for each net a column may carry."""
-
-    def __init__(self, cell_model):
-        self.m = cell_model
 
     def add(self):
         m = self.m
@@ -435,11 +436,8 @@ class Terminals:
         return (column.device, column.drawing, column.index, net)
 
 
-class Wires:
+class Wires(ModelPart):
     """Give each net that needs the channel a track and a span, with its Metal2 landings, over its terminals."""
-
-    def __init__(self, cell_model):
-        self.m = cell_model
 
     def add(self):
         self.assign_tracks()
@@ -562,11 +560,8 @@ class Wires:
                 model.AddBoolOr([same.Not(), first_left, second_left])
 
 
-class Crossings:
+class Crossings(ModelPart):
     """Keep strips clear of the wires they pass, or bridge them over Metal2, and keep facing strips apart."""
-
-    def __init__(self, cell_model):
-        self.m = cell_model
 
     def add(self):
         self.clear_strips()
@@ -675,11 +670,8 @@ def keep_apart(model, literal, first, second, distance, both=None):
     model.Add(second + distance <= first).OnlyEnforceIf(condition + [before.Not()])
 
 
-class GatePoly:
+class GatePoly(ModelPart):
     """Let gates of one net share a straight poly where both rows can, and keep other gate poly apart."""
-
-    def __init__(self, cell_model):
-        self.m = cell_model
 
     def add(self):
         m = self.m

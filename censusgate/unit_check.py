@@ -106,13 +106,7 @@ def read_extracted(path, cell_name):
     if not path.is_file():
         raise UnitCheckError(f"{shown(path)}: no such file")
 
-    # Join continuation lines
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw))
+    lines = netlist.joined_lines(path)
 
     fingers = []
     state = "before"
