@@ -1,5 +1,6 @@
 """Tests of the Liberty characteriser."""
 
+import math
 import re
 import shutil
 from pathlib import Path
@@ -242,11 +243,16 @@ def probe(slew_where_half, capacitance, seconds_per_farad):
     return transients
 
 
+def own_grid(corners):
+    """Choose the grid of a cell that is the library's only cell."""
+    return grid.choose_grid(corners, grid.library_slew({"cell": corners}))
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_grid_takes_the_largest_input_and_the_slowest_output(order):
     """Load up to FANOUT copies of the largest input, and end the slews at the cell's own slowest slew there."""
     probes = [probe(1e-6, 2e-15, 1e5), probe(20e-9, 3e-15, 2e5)]
-    chosen = grid.choose_grid([(SWING, [probes[index] for index in order])])
+    chosen = own_grid([(SWING, [probes[index] for index in order])])
     heaviest = grid.FANOUT * 3e-15
     assert chosen.loads[-1] == pytest.approx(heaviest, rel=1e-3)
     assert chosen.loads[0] == pytest.approx(heaviest / 32, rel=1e-3)
@@ -257,17 +263,101 @@ def test_grid_takes_the_largest_input_and_the_slowest_output(order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_grid_ends_the_slews_where_any_delay_halves(order):
     probes = [probe(1e-6, 2e-15, 1e5), probe(1e-9, 2e-15, 1e5)]
-    chosen = grid.choose_grid([(SWING, [probes[index] for index in order])])
+    chosen = own_grid([(SWING, [probes[index] for index in order])])
     assert chosen.slews[-1] == pytest.approx(1e-9, rel=0.05)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_grid_serves_every_corner(order):
-    """Share one grid over the corners: the largest input of any corner, the least slowest slew of any corner."""
+    """Share one grid over the corners: the largest input of any corner, the least halving slew of any corner."""
     corners = [(SWING, [probe(1e-6, 2e-15, 1e5)]), (2 * SWING, [probe(1e-9, 6e-15, 1e5)])]
-    chosen = grid.choose_grid([corners[index] for index in order])
+    chosen = own_grid([corners[index] for index in order])
     assert chosen.loads[-1] == pytest.approx(grid.FANOUT * 3e-15, rel=1e-3)
     assert chosen.slews[-1] == pytest.approx(1e-9, rel=0.05)
+
+
+# Grid reaching the library's slowest slew: a slow driver gives 1 + 32 = 33 ns into its 32 fF, a fast one
+# 1 + 1.6 = 2.6 ns into its 16 fF
+
+SLOW_DRIVER = [(SWING, [probe(1e-6, 4e-15, 1e6)])]
+FAST_DRIVER = [(SWING, [probe(1e-6, 2e-15, 1e5)])]
+SLOWEST = 33e-9
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_library_takes_the_slowest_driver_in_either_order(order):
+    drivers = {"slow": SLOW_DRIVER, "fast": FAST_DRIVER}
+    assert grid.library_slew({name: drivers[name] for name in order}) == pytest.approx(SLOWEST, rel=1e-6)
+
+
+def test_library_takes_the_slowest_corner_of_a_driver():
+    corners = [FAST_DRIVER[0], (SWING, SLOW_DRIVER[0][1])]
+    assert grid.library_slew({"cell": corners}) == pytest.approx(SLOWEST, rel=1e-6)
+
+
+def test_the_slowest_driver_reaches_its_own_slew():
+    library = grid.library_slew({"slow": SLOW_DRIVER, "fast": FAST_DRIVER})
+    assert grid.choose_grid(SLOW_DRIVER, library).slews[-1] == pytest.approx(SLOWEST, rel=1e-3)
+
+
+def test_a_fast_driver_reaches_the_slower_drivers_slew():
+    library = grid.library_slew({"slow": SLOW_DRIVER, "fast": FAST_DRIVER})
+    chosen = grid.choose_grid(FAST_DRIVER, library)
+    assert chosen.slews[-1] == pytest.approx(SLOWEST, rel=1e-3)
+    assert chosen.loads[-1] == pytest.approx(grid.FANOUT * 2e-15, rel=1e-3)
+
+
+def test_a_cell_stops_where_its_delay_halves_before_the_library_slew():
+    """The cell gives itself 2.6 ns and the library 33 ns, but its delay halves at a probe slew of 8.192 ns."""
+    halving = grid.PROBE_SLEWS[13]
+    halves = [(SWING, [probe(halving, 2e-15, 1e5)])]
+    library = grid.library_slew({"slow": SLOW_DRIVER, "halves": halves})
+    assert library == pytest.approx(SLOWEST, rel=1e-6)
+    assert grid.choose_grid(halves, library).slews[-1] == pytest.approx(halving, rel=1e-3)
+
+
+def changed_transition(transients, index, value):
+    """Give one point of a probe another slew on both edges."""
+    changed = list(transients)
+    found = changed[index]
+    changed[index] = benches.Transient(found.point, found.delay, {"rise": value, "fall": value}, found.energy,
+                                       found.charge)
+    return changed
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda transients: transients[:-1], "holds 29 points, not the 30"),
+    (lambda transients: changed_transition(transients, 25, math.nan), "not a number"),
+    (lambda transients: changed_transition(transients, 25, -1e-9), "slew that is not positive"),
+])
+def test_a_missing_or_garbled_probe_fails(change, message):
+    broken = [(SWING, [change(FAST_DRIVER[0][1][0])])]
+    with pytest.raises(BenchError, match=f"fast: a probe .*{message}"):
+        grid.library_slew({"slow": SLOW_DRIVER, "fast": broken})
+    with pytest.raises(BenchError, match=message):
+        grid.choose_grid(broken, SLOWEST)
+
+
+def test_characteriser_chooses_no_grid_before_every_probe_of_the_library(tmp_path, tt_27):
+    inverter, majority = saved_cell("INV_1"), saved_cell("MAJ3_1")
+    characteriser = command.Characteriser([inverter, majority], [tt_27], 1, tmp_path, lambda line: None)
+    assert characteriser.finish(("probe", tt_27, inverter, "A"), FAST_DRIVER[0][1][0]) == []
+    for pin in "AB":
+        assert characteriser.finish(("probe", tt_27, majority, pin), SLOW_DRIVER[0][1][0]) == []
+
+    # With MAJ3_1's C unprobed, no cell has a grid; a garbled C gives none either
+    with pytest.raises(BenchError, match="INV_1 has no grid, since a probe of the library failed"):
+        characteriser.results(tt_27)
+    garbled = changed_transition(SLOW_DRIVER[0][1][0], 25, math.nan)
+    with pytest.raises(BenchError, match="MAJ3_1: a probe .* not a number"):
+        characteriser.finish(("probe", tt_27, majority, "C"), garbled)
+    assert characteriser.grids == {}
+
+    # With C probed, the inverter reaches MAJ3_1's slower slew
+    jobs = characteriser.finish(("probe", tt_27, majority, "C"), SLOW_DRIVER[0][1][0])
+    assert len(jobs) == 1 + 3 * 2
+    assert characteriser.grids["INV_1"].slews == characteriser.grids["MAJ3_1"].slews
+    assert characteriser.grids["INV_1"].slews[-1] > 10 * characteriser.grids["INV_1"].slews[0]
 
 
 # Leakage

@@ -56,13 +56,18 @@ class Characteriser:
             found.setdefault(arc.related, arc)
         return found
 
-    def first_jobs(self):
-        """List the jobs that need nothing else: the probe of each input, then each cell's leakage.
+    def probed_cells(self):
+        """List the cells with an input, those with the most side states first, since their tables take longest."""
+        return [cell for cell in sorted(self.cells, key=lambda cell: -sum(len(arc.sides) for arc in cell.arcs))
+                if cell.arcs]
 
-        The probes of the cells with the most side states go first, since their tables take longest.
-        """
+    def probe_count(self):
+        return sum(len(self.probed_arcs(cell)) for cell in self.cells) * len(self.biases)
+
+    def first_jobs(self):
+        """List the jobs that need nothing else: the probe of each input, then each cell's leakage."""
         jobs = []
-        for cell in sorted(self.cells, key=lambda cell: -sum(len(arc.sides) for arc in cell.arcs)):
+        for cell in self.probed_cells():
             for bias in self.biases:
                 for pin, arc in self.probed_arcs(cell).items():
                     folder = self.folder(bias, cell, f"probe_{pin}")
@@ -103,20 +108,38 @@ class Characteriser:
             self.transients[bias.name, cell.name, key[3], key[4]] = result
             return []
 
-        # Choose the cell's grid once every input of it is probed at every corner
-        probes = self.probes.setdefault(cell.name, {})
-        probes[bias.name, key[3]] = result
-        pins = list(self.probed_arcs(cell))
-        if len(probes) < len(pins) * len(self.biases):
+        # Choose every cell's grid once every input of every cell is probed at every corner, since each grid
+        # reaches the slowest slew that any cell of the library gives
+        self.probes[cell.name, bias.name, key[3]] = result
+        if len(self.probes) < self.probe_count():
             return []
-        corners = [(corner.vdd, [probes[corner.name, pin] for pin in pins]) for corner in self.biases]
-        chosen = grid.choose_grid(corners)
-        self.grids[cell.name] = chosen
-        self.report(
-            f"{cell.name}: slews {chosen.slews[0] * 1e9:.4g} to {chosen.slews[-1] * 1e9:.4g} ns, "
-            f"loads {chosen.loads[0] * 1e15:.4g} to {chosen.loads[-1] * 1e15:.4g} fF, settle {chosen.settle * 1e9:.4g} ns"
-        )
-        return [job for corner in self.biases for job in self.table_jobs(corner, cell)]
+        probed = self.probed_cells()
+        corners = {
+            cell.name: [(corner.vdd, [self.probes[cell.name, corner.name, pin] for pin in self.probed_arcs(cell)])
+                        for corner in self.biases]
+            for cell in probed
+        }
+        library = grid.library_slew(corners)
+        self.report(f"library: slowest slew {library * 1e9:.4g} ns")
+        grids = {}
+        for cell in probed:
+            try:
+                grids[cell.name] = grid.choose_grid(corners[cell.name], library)
+            except BenchError as error:
+                raise BenchError(f"{cell.name}: {error}") from None
+
+        # Keep the grids only once every cell has one, so that no cell holds a grid without its tables
+        self.grids.update(grids)
+        jobs = []
+        for cell in probed:
+            chosen = grids[cell.name]
+            self.report(
+                f"{cell.name}: slews {chosen.slews[0] * 1e9:.4g} to {chosen.slews[-1] * 1e9:.4g} ns, "
+                f"loads {chosen.loads[0] * 1e15:.4g} to {chosen.loads[-1] * 1e15:.4g} fF, "
+                f"settle {chosen.settle * 1e9:.4g} ns"
+            )
+            jobs += [job for corner in self.biases for job in self.table_jobs(corner, cell)]
+        return jobs
 
     def run(self):
         """Run every job, each as soon as what it needs is done."""
@@ -155,7 +178,7 @@ class Characteriser:
             tables = []
             if cell.arcs:
                 if cell.name not in self.grids:
-                    raise BenchError(f"{cell.name} has no grid, since a probe of it failed")
+                    raise BenchError(f"{cell.name} has no grid, since a probe of the library failed")
                 chosen = self.grids[cell.name]
                 for arc in cell.arcs:
                     sides = [self.transients[bias.name, cell.name, arc, side] for side in arc.sides]

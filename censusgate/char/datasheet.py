@@ -465,7 +465,7 @@ def points_section(points):
         "Table points",
         "------------",
         "",
-        "Each cell's tables span its own slews and loads, and the run of the extended corners chose its own "
+        "Each cell's tables have a grid of their own, and the run of the extended corners chose its own "
         "grid. This page therefore reads every table at one input slew and one load for each cell, the same "
         f"at every corner. The point is the middle entry of each axis of the cell's {POINT_CORNER} table, where "
         "the Verilog models take their specify delays. Between entries the page interpolates bilinearly, in "

@@ -1,4 +1,4 @@
-"""Table grids from each cell's own behaviour."""
+"""Table grids from each cell's own behaviour and the library's slowest slew."""
 
 import math
 import statistics
@@ -83,6 +83,25 @@ def split(probes):
     return [transients[:count] for transients in probes], [transients[:1] + transients[count:] for transients in probes]
 
 
+def checked(corners):
+    """Refuse a corner without probes, or a probe that misses a point of probe_points() or holds a garbled figure."""
+    points = probe_points()
+    for _, probes in corners:
+        if not probes:
+            raise BenchError("a corner holds no probe")
+        for transients in probes:
+            if [transient.point for transient in transients] != points:
+                raise BenchError(f"a probe holds {len(transients)} points, not the {len(points)} of probe_points()")
+            for transient in transients:
+                where = f"a probe at slew {transient.point.slew:.4g} s into {transient.point.load:.4g} F"
+                figures = [transient.delay, transient.transition, transient.charge]
+                if not all(math.isfinite(figure[edge]) for figure in figures for edge in EDGES):
+                    raise BenchError(f"{where} holds a figure that is not a number")
+                if not all(transient.transition[edge] > 0 for edge in EDGES):
+                    raise BenchError(f"{where} holds a slew that is not positive")
+    return corners
+
+
 def input_capacitance(probes, swing):
     """Return the largest input's charge over swing.
 
@@ -93,9 +112,14 @@ def input_capacitance(probes, swing):
                for transients in swept for edge in EDGES)
 
 
-def slowest_slew(probes, heaviest):
-    """Return the slowest slew of one corner: where a delay halves, or the cell's own slew into its heaviest load."""
-    swept, loaded = split(probes)
+def heaviest_load(corners):
+    """Return FANOUT copies of the largest input at any corner."""
+    return FANOUT * max(input_capacitance(probes, swing) for swing, probes in checked(corners))
+
+
+def halving_slew(probes):
+    """Return the slew of one corner at which a delay into the lightest load halves, or the last probe slew."""
+    swept, _ = split(probes)
 
     # Keep every delay positive and well clear of zero at the slowest slew
     steps = [transients[0].delay[edge] for transients in swept for edge in EDGES]
@@ -103,12 +127,34 @@ def slowest_slew(probes, heaviest):
         raise BenchError(f"a step input gives a delay of {min(steps):.4g} s, not positive")
     shares = [min(transients[index].delay[edge] / transients[0].delay[edge] for transients in swept for edge in EDGES)
               for index in range(len(PROBE_SLEWS))]
+    return positive_slew(PROBE_SLEWS, shares)
 
-    # Reach the slowest slew that the cell itself gives into its heaviest load
+
+def own_slew(probes, heaviest):
+    """Return the slowest slew that a cell gives itself into its heaviest load at one corner, after a step."""
+    _, loaded = split(probes)
     loads = [point.point.load for point in loaded[0]]
-    own = max(interpolated(loads, [point.transition[edge] for point in transients], heaviest)
-              for transients in loaded for edge in EDGES)
-    return min(positive_slew(PROBE_SLEWS, shares), own)
+    return max(interpolated(loads, [point.transition[edge] for point in transients], heaviest)
+               for transients in loaded for edge in EDGES)
+
+
+def driver_slew(corners):
+    """Return the slowest slew that a cell gives into its own heaviest table load at any corner."""
+    heaviest = heaviest_load(corners)
+    return max(own_slew(probes, heaviest) for _, probes in corners)
+
+
+def library_slew(cells):
+    """Return the slowest driver slew of a library, from each cell's corners by name, as choose_grid takes them."""
+    if not cells:
+        raise BenchError("the library has no probed cell to give its slowest slew")
+    slews = []
+    for name, corners in cells.items():
+        try:
+            slews.append(driver_slew(corners))
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
+    return max(slews)
 
 
 def settle_time(probes, slowest, heaviest):
@@ -124,14 +170,16 @@ def settle_time(probes, slowest, heaviest):
     return SETTLE_FACTOR * (longest(swept, within_slews) + longest(loaded, within_loads))
 
 
-def choose_grid(corners):
-    """Choose one grid of a cell for every corner, from each corner's probe of each input.
+def choose_grid(corners, library):
+    """Choose one grid of a cell for every corner, from each corner's probe of each input and the library's slew.
 
-    corners holds, for each corner, its swing and its probes, one list of transients at probe_points() per input.
-    The loads reach FANOUT copies of the largest input at any corner, and the slews end at the least of the
-    corners' slowest slews, so that every corner's delays stay positive and the corners share their indices.
+    corners holds, for each corner, its swing and its probes, one list of transients at probe_points() per input,
+    and library is library_slew() of every cell being characterised. The loads reach FANOUT copies of the largest
+    input at any corner. The slews reach the library's slowest slew, so that a cell driven by any other is timed
+    inside its table, but never past the least of the corners' halving slews, so that every corner's delays stay
+    positive. The corners share their indices.
     """
-    heaviest = FANOUT * max(input_capacitance(probes, swing) for swing, probes in corners)
-    slowest = min(slowest_slew(probes, heaviest) for _, probes in corners)
+    heaviest = heaviest_load(corners)
+    slowest = min(min(halving_slew(probes) for _, probes in corners), library)
     settle = max(settle_time(probes, slowest, heaviest) for _, probes in corners)
     return Grid(slews=axis(slowest), loads=axis(heaviest), settle=rounded(settle))
