@@ -99,7 +99,7 @@ def test_arcs_follow_the_verilog_functions():
 
 
 def test_area_comes_from_the_lef_size():
-    assert saved_cell("MAJ3_1").area == pytest.approx(22.08 * 5.88)
+    assert saved_cell("MAJ3_1").area == pytest.approx(10.08 * 5.88)
 
 
 def test_expression_reader_refuses_a_stray_token():

@@ -65,14 +65,14 @@ library (censusgate_ff_125) {
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -355,7 +355,7 @@ library (censusgate_ff_125) {
     }
   }
   cell (MAJ3_1) {
-    area : 129.83;
+    area : 59.2704;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -375,17 +375,17 @@ library (censusgate_ff_125) {
     cell_leakage_power : 45861.7;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 54473.9;
+      value : 54474;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 55712.5;
+      value : 55712.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 55712.5;
+      value : 55712.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -395,7 +395,7 @@ library (censusgate_ff_125) {
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 55712.5;
+      value : 55712.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -417,32 +417,32 @@ library (censusgate_ff_125) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.78642;
-      rise_capacitance : 4.78942;
-      fall_capacitance : 4.78342;
+      capacitance : 4.3062;
+      rise_capacitance : 4.30591;
+      fall_capacitance : 4.30649;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.78903;
-      rise_capacitance : 4.79207;
-      fall_capacitance : 4.786;
+      capacitance : 4.29296;
+      rise_capacitance : 4.29287;
+      fall_capacitance : 4.29304;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.76939;
-      rise_capacitance : 4.77559;
-      fall_capacitance : 4.76319;
+      capacitance : 3.94507;
+      rise_capacitance : 3.94485;
+      fall_capacitance : 3.94528;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 38.35;
+      max_capacitance : 34.44;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "36.8588, 38.2688, 40.7095, 44.7977, 51.5456, 62.7793", \
-            "36.3874, 37.7963, 40.2357, 44.3259, 51.0727, 62.3062", \
-            "35.4567, 36.8659, 39.3056, 43.3939, 50.1426, 61.3695", \
-            "33.6371, 35.0458, 37.4834, 41.5699, 48.3153, 59.543", \
-            "30.1321, 31.5418, 33.9783, 38.0614, 44.8021, 56.0183", \
-            "23.257, 24.6856, 27.1629, 31.3029, 38.0695, 49.2904" \
+            "27.0684, 28.2127, 30.2261, 33.65, 39.3923, 49.1147", \
+            "26.6674, 27.8117, 29.8242, 33.2457, 38.9899, 48.7127", \
+            "25.8765, 27.0204, 29.0307, 32.4546, 38.1959, 47.9172", \
+            "24.3313, 25.4751, 27.485, 30.9055, 36.6449, 46.3627", \
+            "21.357, 22.4977, 24.5041, 27.9122, 33.6387, 43.3305", \
+            "15.0751, 16.2462, 18.3028, 21.7994, 27.6603, 37.4308" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "10.7927, 12.0054, 14.1251, 17.715, 23.8016, 34.589", \
-            "10.7921, 12.0091, 14.1301, 17.7152, 23.8016, 34.5913", \
-            "10.7907, 12.0091, 14.1272, 17.7153, 23.8027, 34.6016", \
-            "10.7892, 12.0086, 14.1298, 17.7153, 23.7858, 34.5978", \
-            "10.7895, 12.008, 14.1222, 17.7128, 23.8088, 34.615", \
-            "11.2261, 12.4544, 14.5797, 18.1531, 24.1884, 34.876" \
+            "9.0463, 10.0295, 11.7934, 14.8477, 20.1667, 29.8423", \
+            "9.0488, 10.0321, 11.7948, 14.8506, 20.1662, 29.8387", \
+            "9.0486, 10.0286, 11.7887, 14.8447, 20.1708, 29.8454", \
+            "9.0474, 10.0321, 11.7932, 14.848, 20.1723, 29.8493", \
+            "9.0546, 10.0403, 11.8134, 14.8689, 20.2018, 29.8883", \
+            "9.6691, 10.6721, 12.4712, 15.5763, 20.8812, 30.4343" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "25.396, 26.573, 28.544, 31.704, 36.519, 43.644", \
-            "25.904, 27.081, 29.059, 32.21, 37.035, 44.157", \
-            "26.945, 28.118, 30.096, 33.249, 38.073, 45.194", \
-            "29.087, 30.263, 32.237, 35.387, 40.21, 47.333", \
-            "33.587, 34.762, 36.738, 39.892, 44.702, 51.83", \
-            "43.262, 44.434, 46.409, 49.56, 54.365, 61.457" \
+            "20.936, 21.848, 23.384, 25.828, 29.53, 34.982", \
+            "21.388, 22.3, 23.835, 26.277, 29.982, 35.434", \
+            "22.308, 23.22, 24.757, 27.199, 30.901, 36.356", \
+            "24.219, 25.129, 26.664, 29.11, 32.809, 38.263", \
+            "28.257, 29.169, 30.704, 33.147, 36.844, 42.294", \
+            "36.994, 37.908, 39.441, 41.877, 45.563, 50.986" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "9.109, 10.055, 11.588, 13.898, 17.222, 22.129", \
-            "9.104, 10.06, 11.587, 13.9, 17.228, 22.132", \
-            "9.107, 10.058, 11.587, 13.896, 17.228, 22.13", \
-            "9.106, 10.058, 11.592, 13.899, 17.226, 22.12", \
-            "9.106, 10.053, 11.58, 13.892, 17.23, 22.151", \
-            "9.106, 10.051, 11.588, 13.901, 17.266, 22.207" \
+            "7.449, 8.145, 9.27, 10.958, 13.417, 17.271", \
+            "7.452, 8.143, 9.267, 10.959, 13.415, 17.267", \
+            "7.453, 8.146, 9.268, 10.959, 13.417, 17.271", \
+            "7.449, 8.144, 9.265, 10.96, 13.413, 17.274", \
+            "7.453, 8.142, 9.263, 10.959, 13.431, 17.288", \
+            "7.453, 8.144, 9.274, 10.974, 13.463, 17.351" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "36.7508, 38.1594, 40.6006, 44.6886, 51.4368, 62.6684", \
-            "36.2754, 37.6846, 40.1268, 44.2139, 50.9628, 62.1939", \
-            "35.3413, 36.7493, 39.188, 43.2765, 50.0246, 61.2549", \
-            "33.5123, 34.9208, 37.3577, 41.4449, 48.1921, 59.4165", \
-            "29.9943, 31.4017, 33.8394, 37.9229, 44.6644, 55.8806", \
-            "23.1256, 24.5527, 27.0256, 31.1585, 37.9245, 49.1432" \
+            "27.1019, 28.2469, 30.2589, 33.6828, 39.4256, 49.149", \
+            "26.7021, 27.8468, 29.8595, 33.2817, 39.0249, 48.7482", \
+            "25.9146, 27.059, 29.0713, 32.4909, 38.2336, 47.9551", \
+            "24.3734, 25.5173, 27.5274, 30.947, 36.6905, 46.4053", \
+            "21.4067, 22.5462, 24.5516, 27.9604, 33.6859, 43.3779", \
+            "15.1139, 16.284, 18.3431, 21.8446, 27.7034, 37.4797" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "10.7927, 12.0074, 14.1229, 17.7142, 23.8014, 34.5887", \
-            "10.7915, 12.0091, 14.1272, 17.713, 23.8032, 34.5875", \
-            "10.7928, 12.0087, 14.1301, 17.7077, 23.7956, 34.5986", \
-            "10.7927, 12.0083, 14.1261, 17.7151, 23.7923, 34.6037", \
-            "10.7928, 12.0063, 14.1229, 17.7176, 23.8095, 34.6157", \
-            "11.1924, 12.4189, 14.5442, 18.1115, 24.1614, 34.8575" \
+            "9.0489, 10.0301, 11.7943, 14.8486, 20.1672, 29.8409", \
+            "9.0494, 10.0311, 11.7931, 14.8488, 20.1668, 29.8365", \
+            "9.0469, 10.0308, 11.7934, 14.8502, 20.1684, 29.846", \
+            "9.0456, 10.0321, 11.7931, 14.8496, 20.1577, 29.8487", \
+            "9.055, 10.0389, 11.8118, 14.868, 20.2049, 29.8917", \
+            "9.6801, 10.6811, 12.4843, 15.5883, 20.895, 30.4514" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "25.31, 26.483, 28.461, 31.614, 36.437, 43.557", \
-            "25.821, 26.998, 28.969, 32.129, 36.953, 44.073", \
-            "26.865, 28.039, 30.016, 33.167, 37.992, 45.114", \
-            "29.014, 30.19, 32.165, 35.316, 40.137, 47.262", \
-            "33.524, 34.7, 36.674, 39.832, 44.641, 51.765", \
-            "43.208, 44.387, 46.357, 49.511, 54.316, 61.417" \
+            "20.963, 21.876, 23.412, 25.853, 29.557, 35.012", \
+            "21.416, 22.327, 23.862, 26.306, 30.007, 35.462", \
+            "22.333, 23.243, 24.78, 27.226, 30.927, 36.382", \
+            "24.243, 25.153, 26.688, 29.134, 32.833, 38.287", \
+            "28.277, 29.188, 30.722, 33.168, 36.864, 42.315", \
+            "37.01, 37.923, 39.457, 41.9, 45.579, 51.008" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "9.105, 10.058, 11.587, 13.894, 17.225, 22.129", \
-            "9.109, 10.055, 11.59, 13.898, 17.222, 22.133", \
-            "9.107, 10.059, 11.586, 13.903, 17.229, 22.128", \
-            "9.104, 10.055, 11.585, 13.896, 17.231, 22.127", \
-            "9.102, 10.054, 11.586, 13.884, 17.226, 22.147", \
-            "9.107, 10.052, 11.588, 13.907, 17.266, 22.215" \
+            "7.452, 8.142, 9.269, 10.963, 13.416, 17.271", \
+            "7.451, 8.14, 9.267, 10.963, 13.423, 17.271", \
+            "7.455, 8.145, 9.268, 10.957, 13.419, 17.27", \
+            "7.453, 8.145, 9.266, 10.952, 13.422, 17.274", \
+            "7.448, 8.14, 9.27, 10.958, 13.424, 17.287", \
+            "7.452, 8.141, 9.274, 10.966, 13.468, 17.346" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "36.7763, 38.1857, 40.6272, 44.7148, 51.4668, 62.6929", \
-            "36.302, 37.712, 40.1536, 44.2426, 50.989, 62.2172", \
-            "35.3703, 36.778, 39.2163, 43.3072, 50.0516, 61.2827", \
-            "33.5429, 34.9503, 37.3893, 41.4753, 48.2206, 59.4478", \
-            "30.0268, 31.435, 33.8732, 37.9569, 44.6976, 55.9149", \
-            "23.1556, 24.5852, 27.0591, 31.1926, 37.9595, 49.1789" \
+            "26.5681, 27.7134, 29.7234, 33.1469, 38.8919, 48.6121", \
+            "26.1481, 27.2928, 29.3025, 32.7265, 38.4699, 48.1903", \
+            "25.321, 26.4638, 28.4742, 31.8969, 37.6382, 47.3589", \
+            "23.7131, 24.8567, 26.8666, 30.2857, 36.0273, 45.745", \
+            "20.6562, 21.7964, 23.8027, 27.2164, 32.9457, 42.6446", \
+            "14.5285, 15.6893, 17.7269, 21.1955, 26.9978, 36.7329" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "10.7926, 12.007, 14.1284, 17.7134, 23.7896, 34.6029", \
-            "10.791, 12.007, 14.1282, 17.7086, 23.7982, 34.6033", \
-            "10.7927, 12.0071, 14.1293, 17.7148, 23.7998, 34.5879", \
-            "10.7924, 12.0085, 14.1243, 17.7152, 23.7982, 34.6023", \
-            "10.7897, 12.0091, 14.1224, 17.7177, 23.8094, 34.6143", \
-            "11.1972, 12.4295, 14.5497, 18.1223, 24.167, 34.8596" \
+            "9.0491, 10.0321, 11.7905, 14.8439, 20.1652, 29.8482", \
+            "9.0486, 10.0322, 11.7911, 14.8505, 20.1645, 29.8464", \
+            "9.0489, 10.0301, 11.7915, 14.8432, 20.1584, 29.8503", \
+            "9.0477, 10.0317, 11.7938, 14.8453, 20.1682, 29.8527", \
+            "9.0571, 10.04, 11.8088, 14.8719, 20.1978, 29.8781", \
+            "9.5181, 10.5133, 12.2921, 15.3708, 20.6679, 30.2542" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "25.329, 26.506, 28.48, 31.635, 36.461, 43.581", \
-            "25.841, 27.019, 28.995, 32.15, 36.972, 44.091", \
-            "26.885, 28.059, 30.031, 33.187, 38.015, 45.133", \
-            "29.032, 30.207, 32.182, 35.337, 40.153, 47.278", \
-            "33.54, 34.715, 36.689, 39.844, 44.658, 51.782", \
-            "43.221, 44.398, 46.369, 49.525, 54.325, 61.424" \
+            "20.521, 21.432, 22.97, 25.413, 29.116, 34.568", \
+            "20.983, 21.897, 23.432, 25.875, 29.576, 35.031", \
+            "21.928, 22.84, 24.375, 26.819, 30.522, 35.974", \
+            "23.873, 24.784, 26.319, 28.765, 32.462, 37.916", \
+            "27.964, 28.874, 30.41, 32.854, 36.551, 41.997", \
+            "36.759, 37.67, 39.208, 41.642, 45.332, 50.75" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "9.11, 10.052, 11.58, 13.894, 17.224, 22.133", \
-            "9.11, 10.055, 11.578, 13.895, 17.221, 22.126", \
-            "9.106, 10.059, 11.59, 13.899, 17.224, 22.125", \
-            "9.107, 10.055, 11.583, 13.891, 17.231, 22.12", \
-            "9.106, 10.054, 11.586, 13.895, 17.23, 22.149", \
-            "9.104, 10.054, 11.587, 13.908, 17.257, 22.212" \
+            "7.454, 8.149, 9.27, 10.959, 13.425, 17.272", \
+            "7.45, 8.149, 9.268, 10.963, 13.425, 17.273", \
+            "7.449, 8.144, 9.269, 10.964, 13.42, 17.273", \
+            "7.452, 8.143, 9.27, 10.953, 13.422, 17.277", \
+            "7.453, 8.147, 9.271, 10.958, 13.429, 17.277", \
+            "7.452, 8.146, 9.27, 10.97, 13.466, 17.342" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.692433, 0.652361, 0.583361, 0.472199, 0.304262, 0.0621021", \
-            "0.69619, 0.656081, 0.587291, 0.475921, 0.308083, 0.0659924", \
-            "0.703773, 0.663644, 0.594681, 0.483445, 0.315609, 0.0735979", \
-            "0.721566, 0.681453, 0.612497, 0.501272, 0.333417, 0.0908604", \
-            "0.764478, 0.724364, 0.655424, 0.544214, 0.376011, 0.132801", \
-            "0.885818, 0.844935, 0.774664, 0.661028, 0.488748, 0.239152" \
+            "0.486606, 0.452552, 0.394331, 0.301634, 0.163948, -0.0318261", \
+            "0.490067, 0.456013, 0.397792, 0.305095, 0.167391, -0.0282346", \
+            "0.49748, 0.463394, 0.405223, 0.31254, 0.174787, -0.020759", \
+            "0.515437, 0.481412, 0.423198, 0.33051, 0.192821, -0.00325298", \
+            "0.564243, 0.530121, 0.471695, 0.378265, 0.239066, 0.0401434", \
+            "0.695493, 0.660284, 0.59979, 0.502526, 0.357069, 0.149133" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.75298, 1.72805, 1.68465, 1.61707, 1.52194, 1.40677", \
-            "1.73922, 1.71418, 1.67111, 1.60311, 1.50882, 1.39462", \
-            "1.71447, 1.689, 1.64586, 1.57802, 1.48374, 1.36969", \
-            "1.66595, 1.64053, 1.59723, 1.52949, 1.43507, 1.32076", \
-            "1.58085, 1.55545, 1.51216, 1.44451, 1.34961, 1.23402", \
-            "1.45208, 1.42668, 1.38338, 1.31523, 1.21834, 1.09738" \
+            "1.37426, 1.35149, 1.31375, 1.25627, 1.17942, 1.09222", \
+            "1.36209, 1.33969, 1.30187, 1.24408, 1.1673, 1.08029", \
+            "1.3389, 1.31653, 1.27883, 1.22112, 1.14404, 1.05708", \
+            "1.29476, 1.27244, 1.2345, 1.17681, 1.09979, 1.01247", \
+            "1.21896, 1.1966, 1.15885, 1.10104, 1.02338, 0.934451", \
+            "1.10734, 1.08486, 1.04701, 0.988543, 0.908443, 0.813064" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.689253, 0.649074, 0.580129, 0.46895, 0.301067, 0.0587889", \
-            "0.692976, 0.652867, 0.583835, 0.472602, 0.304855, 0.0625292", \
-            "0.700474, 0.66033, 0.5914, 0.480228, 0.312261, 0.0702329", \
-            "0.718083, 0.677939, 0.608966, 0.497757, 0.329923, 0.0878741", \
-            "0.760366, 0.720252, 0.651312, 0.540037, 0.371865, 0.128788", \
-            "0.879646, 0.838864, 0.768592, 0.655122, 0.483125, 0.233712" \
+            "0.484693, 0.450607, 0.392436, 0.299657, 0.162102, -0.0337705", \
+            "0.488154, 0.4541, 0.395897, 0.303182, 0.165529, -0.0300806", \
+            "0.495602, 0.461548, 0.403345, 0.310695, 0.17304, -0.0226042", \
+            "0.513657, 0.479599, 0.42142, 0.328765, 0.190911, -0.00506511", \
+            "0.562798, 0.528675, 0.470199, 0.376818, 0.237603, 0.0383997", \
+            "0.694777, 0.659533, 0.599008, 0.501676, 0.356186, 0.148084" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.7568, 1.73141, 1.68773, 1.62084, 1.5256, 1.4114", \
-            "1.74332, 1.7182, 1.67435, 1.60687, 1.51293, 1.39856", \
-            "1.71862, 1.69318, 1.64998, 1.58222, 1.48789, 1.37386", \
-            "1.67048, 1.64503, 1.60176, 1.53406, 1.43964, 1.32533", \
-            "1.58604, 1.56063, 1.5173, 1.44959, 1.3546, 1.2391", \
-            "1.45799, 1.43251, 1.38926, 1.32108, 1.22418, 1.10306" \
+            "1.37579, 1.35345, 1.31538, 1.25775, 1.18092, 1.09361", \
+            "1.36368, 1.34139, 1.30336, 1.24587, 1.16879, 1.08191", \
+            "1.34038, 1.3181, 1.28021, 1.22253, 1.14559, 1.05858", \
+            "1.29611, 1.27379, 1.23587, 1.17831, 1.1011, 1.01389", \
+            "1.22007, 1.19778, 1.16, 1.10222, 1.02455, 0.935632", \
+            "1.10824, 1.08574, 1.04785, 0.989327, 0.909301, 0.813867" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.684018, 0.643944, 0.574946, 0.463713, 0.295922, 0.0539392", \
-            "0.687809, 0.647701, 0.578808, 0.467436, 0.299604, 0.0576902", \
-            "0.695308, 0.655163, 0.586233, 0.474996, 0.307128, 0.0648854", \
-            "0.712952, 0.672838, 0.603866, 0.492659, 0.324822, 0.0826752", \
-            "0.755399, 0.715317, 0.646345, 0.53507, 0.366932, 0.123757", \
-            "0.87521, 0.834362, 0.764123, 0.65052, 0.478556, 0.229274" \
+            "0.504921, 0.470868, 0.41263, 0.319934, 0.182263, -0.0131485", \
+            "0.508167, 0.474097, 0.415926, 0.323228, 0.185443, -0.00998665", \
+            "0.515134, 0.48108, 0.422875, 0.330192, 0.192603, -0.00304214", \
+            "0.531792, 0.497751, 0.439587, 0.346835, 0.209212, 0.0132689", \
+            "0.57532, 0.54123, 0.482851, 0.389635, 0.25085, 0.0527392", \
+            "0.696739, 0.66178, 0.601832, 0.505517, 0.361471, 0.155462" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.76133, 1.73683, 1.69347, 1.62529, 1.53153, 1.41743", \
-            "1.74837, 1.72326, 1.68007, 1.61198, 1.51789, 1.40362", \
-            "1.72363, 1.69815, 1.65495, 1.58717, 1.4928, 1.37875", \
-            "1.67528, 1.64992, 1.60663, 1.53893, 1.44447, 1.33021", \
-            "1.59069, 1.56536, 1.52203, 1.45436, 1.35941, 1.24379", \
-            "1.46253, 1.43709, 1.39379, 1.32551, 1.22883, 1.10757" \
+            "1.36004, 1.33755, 1.30002, 1.24191, 1.16524, 1.07792", \
+            "1.3485, 1.32619, 1.28822, 1.23046, 1.15355, 1.0661", \
+            "1.32643, 1.30389, 1.2662, 1.20859, 1.13139, 1.04404", \
+            "1.28408, 1.26176, 1.22383, 1.16615, 1.089, 1.00125", \
+            "1.21129, 1.18891, 1.15116, 1.09331, 1.01551, 0.926062", \
+            "1.10344, 1.08107, 1.04309, 0.984521, 0.90403, 0.80829" \
           );
         }
       }

@@ -65,14 +65,14 @@ library (censusgate_ss_125) {
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -355,7 +355,7 @@ library (censusgate_ss_125) {
     }
   }
   cell (MAJ3_1) {
-    area : 129.83;
+    area : 59.2704;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -417,32 +417,32 @@ library (censusgate_ss_125) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.39791;
-      rise_capacitance : 4.40209;
-      fall_capacitance : 4.39374;
+      capacitance : 3.92225;
+      rise_capacitance : 3.92195;
+      fall_capacitance : 3.92255;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.39725;
-      rise_capacitance : 4.40181;
-      fall_capacitance : 4.39269;
+      capacitance : 3.90907;
+      rise_capacitance : 3.91003;
+      fall_capacitance : 3.9081;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.37916;
-      rise_capacitance : 4.38585;
-      fall_capacitance : 4.37247;
+      capacitance : 3.54424;
+      rise_capacitance : 3.54491;
+      fall_capacitance : 3.54357;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 38.35;
+      max_capacitance : 34.44;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "49.583, 51.9684, 55.8289, 61.7653, 70.6542, 84.1116", \
-            "49.0306, 51.4126, 55.2718, 61.2101, 70.0979, 83.5549", \
-            "47.9253, 50.3078, 54.1663, 60.1096, 68.9867, 82.4519", \
-            "45.7234, 48.1064, 51.9654, 57.9003, 66.7806, 80.2447", \
-            "41.3455, 43.7265, 47.5837, 53.525, 62.3966, 75.862", \
-            "32.6155, 35.018, 38.889, 44.8413, 53.7314, 67.196" \
+            "34.2411, 35.9928, 38.8931, 43.4614, 50.5342, 61.6759", \
+            "33.7756, 35.5319, 38.4283, 42.9961, 50.0675, 61.2104", \
+            "32.8482, 34.5995, 37.4985, 42.0688, 49.1362, 60.2785", \
+            "30.9874, 32.7361, 35.6348, 40.2, 47.2707, 58.4086", \
+            "27.2184, 28.9672, 31.8598, 36.428, 43.4925, 54.6244", \
+            "19.0936, 20.8983, 23.8857, 28.5836, 35.7596, 46.9547" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.1587, 12.6127, 14.9451, 18.5865, 24.4772, 34.7938", \
-            "11.1634, 12.6141, 14.9404, 18.5904, 24.4777, 34.7961", \
-            "11.1624, 12.6162, 14.9413, 18.5856, 24.4832, 34.7824", \
-            "11.1613, 12.6161, 14.941, 18.5778, 24.4684, 34.7729", \
-            "11.1585, 12.6109, 14.9442, 18.5884, 24.4905, 34.7923", \
-            "11.3939, 12.8289, 15.1075, 18.7113, 24.5585, 34.8558" \
+            "8.7395, 9.8347, 11.681, 14.7508, 19.9557, 29.3799", \
+            "8.74, 9.8291, 11.6938, 14.7563, 19.9542, 29.3752", \
+            "8.7413, 9.8377, 11.6867, 14.739, 19.9549, 29.3805", \
+            "8.7402, 9.84, 11.6877, 14.7488, 19.9567, 29.3823", \
+            "8.7427, 9.8441, 11.6973, 14.7455, 19.9582, 29.3869", \
+            "9.1363, 10.2613, 12.155, 15.2005, 20.3113, 29.5998" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "46.052, 48.15, 51.469, 56.372, 63.248, 72.847", \
-            "46.645, 48.743, 52.061, 56.965, 63.842, 73.442", \
-            "47.842, 49.941, 53.262, 58.162, 65.04, 74.637", \
-            "50.284, 52.382, 55.701, 60.604, 67.482, 77.079", \
-            "55.314, 57.408, 60.73, 65.631, 72.511, 82.108", \
-            "65.841, 67.937, 71.253, 76.156, 83.038, 92.634" \
+            "34.46, 35.901, 38.19, 41.589, 46.466, 53.615", \
+            "34.981, 36.423, 38.712, 42.111, 46.99, 54.138", \
+            "36.04, 37.482, 39.769, 43.168, 48.047, 55.196", \
+            "38.206, 39.644, 41.934, 45.334, 50.212, 57.361", \
+            "42.697, 44.137, 46.426, 49.823, 54.702, 61.852", \
+            "52.156, 53.595, 55.883, 59.282, 64.161, 71.309" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "10.897, 12.166, 14.039, 16.629, 20.323, 26.32", \
-            "10.897, 12.16, 14.037, 16.639, 20.314, 26.326", \
-            "10.902, 12.165, 14.04, 16.635, 20.311, 26.325", \
-            "10.9, 12.166, 14.038, 16.627, 20.316, 26.321", \
-            "10.901, 12.161, 14.031, 16.641, 20.31, 26.325", \
-            "10.901, 12.166, 14.036, 16.641, 20.323, 26.328" \
+            "8.264, 9.08, 10.323, 12.16, 15.109, 20.488", \
+            "8.265, 9.079, 10.324, 12.16, 15.117, 20.493", \
+            "8.263, 9.08, 10.318, 12.165, 15.109, 20.492", \
+            "8.266, 9.076, 10.321, 12.17, 15.104, 20.493", \
+            "8.262, 9.078, 10.322, 12.169, 15.104, 20.493", \
+            "8.264, 9.08, 10.323, 12.169, 15.119, 20.496" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "49.436, 51.8156, 55.6826, 61.6173, 70.4979, 83.9669", \
-            "48.8729, 51.2596, 55.1172, 61.0615, 69.9372, 83.4025", \
-            "47.7603, 50.1413, 54.0024, 59.9428, 68.821, 82.2832", \
-            "45.5456, 47.923, 51.7834, 57.7192, 66.5967, 80.0642", \
-            "41.1463, 43.5238, 47.3819, 53.3172, 62.2007, 75.6558", \
-            "32.399, 34.7974, 38.6756, 44.6254, 53.5172, 66.9844" \
+            "34.2861, 36.0429, 38.937, 43.5066, 50.583, 61.7225", \
+            "33.8269, 35.5766, 38.4737, 43.0444, 50.1163, 61.2583", \
+            "32.9, 34.6553, 37.5511, 42.1194, 49.1918, 60.3292", \
+            "31.0474, 32.7963, 35.6965, 40.2608, 47.3302, 58.4689", \
+            "27.2879, 29.0415, 31.9344, 36.4951, 43.5619, 54.696", \
+            "19.1531, 20.9565, 23.9512, 28.6572, 35.832, 47.0281" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.1635, 12.616, 14.9424, 18.5904, 24.4629, 34.7765", \
-            "11.1582, 12.6131, 14.9428, 18.5856, 24.4654, 34.7929", \
-            "11.1629, 12.6161, 14.9437, 18.5777, 24.4648, 34.7966", \
-            "11.1637, 12.6123, 14.9451, 18.5757, 24.4841, 34.773", \
-            "11.1634, 12.616, 14.9452, 18.573, 24.4825, 34.7986", \
-            "11.3747, 12.8097, 15.0912, 18.6899, 24.5673, 34.8449" \
+            "8.7396, 9.8291, 11.6952, 14.7457, 19.9527, 29.3766", \
+            "8.7389, 9.8282, 11.6951, 14.7439, 19.9457, 29.3714", \
+            "8.7399, 9.8307, 11.6852, 14.7399, 19.9533, 29.3806", \
+            "8.7377, 9.8403, 11.6947, 14.7472, 19.9545, 29.3824", \
+            "8.7385, 9.8322, 11.6906, 14.7636, 19.9666, 29.3833", \
+            "9.1475, 10.284, 12.1611, 15.2152, 20.3157, 29.6042" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "45.934, 48.033, 51.353, 56.258, 63.133, 72.728", \
-            "46.531, 48.631, 51.947, 56.855, 63.73, 73.326", \
-            "47.735, 49.834, 53.15, 58.058, 64.937, 74.53", \
-            "50.186, 52.281, 55.6, 60.504, 67.384, 76.98", \
-            "55.234, 57.33, 60.65, 65.55, 72.431, 82.025", \
-            "65.776, 67.872, 71.191, 76.093, 82.977, 92.571" \
+            "34.498, 35.938, 38.228, 41.629, 46.507, 53.654", \
+            "35.018, 36.458, 38.747, 42.148, 47.029, 54.176", \
+            "36.075, 37.516, 39.805, 43.206, 48.081, 55.232", \
+            "38.236, 39.677, 41.965, 45.365, 50.242, 57.394", \
+            "42.722, 44.163, 46.452, 49.848, 54.731, 61.877", \
+            "52.174, 53.616, 55.907, 59.304, 64.183, 71.33" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "10.899, 12.166, 14.037, 16.636, 20.315, 26.31", \
-            "10.902, 12.166, 14.038, 16.641, 20.315, 26.326", \
-            "10.898, 12.156, 14.037, 16.639, 20.32, 26.315", \
-            "10.898, 12.158, 14.032, 16.64, 20.315, 26.307", \
-            "10.895, 12.163, 14.039, 16.625, 20.311, 26.307", \
-            "10.902, 12.162, 14.033, 16.64, 20.32, 26.329" \
+            "8.259, 9.08, 10.323, 12.171, 15.099, 20.492", \
+            "8.264, 9.078, 10.32, 12.159, 15.102, 20.477", \
+            "8.263, 9.079, 10.323, 12.167, 15.118, 20.477", \
+            "8.264, 9.078, 10.321, 12.17, 15.108, 20.48", \
+            "8.262, 9.08, 10.319, 12.166, 15.102, 20.489", \
+            "8.259, 9.071, 10.324, 12.171, 15.1, 20.493" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "49.471, 51.8524, 55.7125, 61.6573, 70.5319, 84.0034", \
-            "48.9103, 51.2928, 55.1532, 61.0949, 69.9721, 83.4414", \
-            "47.7989, 50.1813, 54.0409, 59.977, 68.8615, 82.3284", \
-            "45.5889, 47.971, 51.8273, 57.7701, 66.6433, 80.1082", \
-            "41.1925, 43.5727, 47.4311, 53.3673, 62.2453, 75.7052", \
-            "32.4499, 34.8499, 38.7246, 44.6815, 53.5619, 67.0379" \
+            "33.5611, 35.3141, 38.2124, 42.7818, 49.8589, 60.9954", \
+            "33.066, 34.8156, 37.7154, 42.2855, 49.3572, 60.495", \
+            "32.0713, 33.823, 36.7219, 41.2905, 48.3597, 59.502", \
+            "30.1016, 31.8532, 34.7522, 39.3166, 46.3874, 57.5277", \
+            "26.2026, 27.9514, 30.8466, 35.4112, 42.4803, 53.6144", \
+            "18.2498, 20.028, 22.9718, 27.6082, 34.7403, 45.9102" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.1601, 12.6095, 14.9445, 18.5851, 24.4775, 34.7756", \
-            "11.1589, 12.6097, 14.9432, 18.5816, 24.4763, 34.773", \
-            "11.1624, 12.6164, 14.9428, 18.5891, 24.4861, 34.7779", \
-            "11.1637, 12.6127, 14.9422, 18.5854, 24.4536, 34.7721", \
-            "11.1575, 12.6079, 14.9414, 18.5769, 24.4641, 34.8005", \
-            "11.3781, 12.8156, 15.0958, 18.6968, 24.5579, 34.839" \
+            "8.7407, 9.8401, 11.69, 14.7542, 19.9511, 29.3799", \
+            "8.7384, 9.8292, 11.6942, 14.7385, 19.9475, 29.3804", \
+            "8.7417, 9.84, 11.6951, 14.756, 19.9558, 29.3785", \
+            "8.736, 9.8366, 11.6943, 14.7543, 19.9557, 29.3757", \
+            "8.7418, 9.8438, 11.6934, 14.7547, 19.953, 29.3867", \
+            "8.9459, 10.0684, 11.9495, 15.0051, 20.1633, 29.5118" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "45.965, 48.062, 51.382, 56.284, 63.162, 72.757", \
-            "46.557, 48.657, 51.974, 56.878, 63.757, 73.353", \
-            "47.761, 49.861, 53.18, 58.081, 64.958, 74.555", \
-            "50.212, 52.308, 55.627, 60.527, 67.408, 77.005", \
-            "55.254, 57.35, 60.665, 65.571, 72.451, 82.046", \
-            "65.79, 67.89, 71.205, 76.109, 82.99, 92.585" \
+            "33.9, 35.34, 37.629, 41.03, 45.908, 53.056", \
+            "34.438, 35.879, 38.169, 41.566, 46.448, 53.593", \
+            "35.527, 36.969, 39.26, 42.659, 47.536, 54.684", \
+            "37.746, 39.185, 41.475, 44.873, 49.754, 56.902", \
+            "42.318, 43.757, 46.045, 49.445, 54.324, 61.472", \
+            "51.869, 53.306, 55.595, 58.993, 63.875, 71.021" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "10.897, 12.162, 14.038, 16.629, 20.308, 26.313", \
-            "10.902, 12.163, 14.037, 16.639, 20.307, 26.326", \
-            "10.902, 12.159, 14.04, 16.636, 20.311, 26.324", \
-            "10.896, 12.162, 14.037, 16.64, 20.307, 26.312", \
-            "10.899, 12.161, 14.036, 16.629, 20.323, 26.313", \
-            "10.902, 12.162, 14.027, 16.63, 20.324, 26.329" \
+            "8.263, 9.078, 10.32, 12.164, 15.113, 20.489", \
+            "8.261, 9.08, 10.317, 12.164, 15.118, 20.485", \
+            "8.264, 9.079, 10.324, 12.171, 15.097, 20.489", \
+            "8.261, 9.08, 10.322, 12.165, 15.116, 20.489", \
+            "8.262, 9.08, 10.321, 12.167, 15.118, 20.493", \
+            "8.26, 9.078, 10.321, 12.165, 15.115, 20.496" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.679517, 0.653155, 0.616163, 0.570727, 0.521848, 0.474551", \
-            "0.687966, 0.66151, 0.624492, 0.57914, 0.530288, 0.482846", \
-            "0.704165, 0.677755, 0.640808, 0.595271, 0.546363, 0.499405", \
-            "0.738449, 0.712087, 0.675043, 0.629598, 0.580826, 0.533638", \
-            "0.80766, 0.781223, 0.74425, 0.698726, 0.649612, 0.601654", \
-            "0.956755, 0.929678, 0.891627, 0.844713, 0.793958, 0.743805" \
+            "0.3578, 0.338892, 0.313675, 0.284862, 0.256873, 0.232674", \
+            "0.365816, 0.346908, 0.321741, 0.292927, 0.264914, 0.240328", \
+            "0.382112, 0.3632, 0.338033, 0.30912, 0.281249, 0.256707", \
+            "0.4154, 0.396489, 0.371319, 0.342458, 0.314376, 0.289288", \
+            "0.482904, 0.4639, 0.438365, 0.40886, 0.379711, 0.353119", \
+            "0.62392, 0.603592, 0.576382, 0.544795, 0.513447, 0.484406" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.72314, 1.70295, 1.67316, 1.63606, 1.5933, 1.55268", \
-            "1.68522, 1.66527, 1.63551, 1.59736, 1.555, 1.51539", \
-            "1.6102, 1.58983, 1.5601, 1.52193, 1.47973, 1.44077", \
-            "1.45859, 1.4383, 1.40858, 1.37048, 1.32823, 1.2893", \
-            "1.15948, 1.13923, 1.10953, 1.07137, 1.02913, 0.990028", \
-            "0.572629, 0.552292, 0.522638, 0.484526, 0.442245, 0.402691" \
+            "1.35808, 1.34319, 1.32216, 1.29798, 1.27501, 1.25799", \
+            "1.32371, 1.30839, 1.28796, 1.26389, 1.2407, 1.22406", \
+            "1.25571, 1.24067, 1.21996, 1.19582, 1.17287, 1.15596", \
+            "1.11935, 1.10425, 1.08353, 1.05963, 1.0366, 1.01956", \
+            "0.851041, 0.835942, 0.815288, 0.791341, 0.768341, 0.751169", \
+            "0.324906, 0.309877, 0.289225, 0.265251, 0.242073, 0.224166" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.670137, 0.643924, 0.606859, 0.561466, 0.512584, 0.465539", \
-            "0.678326, 0.651991, 0.614999, 0.569413, 0.520838, 0.473514", \
-            "0.694441, 0.668007, 0.631018, 0.585498, 0.536846, 0.489458", \
-            "0.728409, 0.70202, 0.66495, 0.619554, 0.570684, 0.523454", \
-            "0.797068, 0.770631, 0.733607, 0.688092, 0.638928, 0.591019", \
-            "0.944815, 0.917806, 0.87989, 0.833027, 0.782338, 0.732434" \
+            "0.355121, 0.336167, 0.310999, 0.282133, 0.25417, 0.229906", \
+            "0.363183, 0.344276, 0.319062, 0.290242, 0.26228, 0.237696", \
+            "0.37957, 0.36066, 0.335492, 0.306579, 0.278615, 0.254215", \
+            "0.413041, 0.394129, 0.368918, 0.340053, 0.311814, 0.286996", \
+            "0.480816, 0.461771, 0.436282, 0.406828, 0.377668, 0.351035", \
+            "0.62229, 0.601916, 0.57464, 0.543079, 0.511588, 0.482526" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.73252, 1.71355, 1.68291, 1.64558, 1.60271, 1.56393", \
-            "1.69487, 1.67455, 1.64494, 1.60651, 1.5646, 1.52543", \
-            "1.61983, 1.59968, 1.57, 1.53163, 1.48938, 1.45034", \
-            "1.46863, 1.44842, 1.41863, 1.38054, 1.33822, 1.29925", \
-            "1.16982, 1.14954, 1.11978, 1.08173, 1.03949, 1.00025", \
-            "0.583382, 0.563114, 0.533415, 0.495338, 0.453056, 0.413464" \
+            "1.36011, 1.34492, 1.32426, 1.30043, 1.27774, 1.26044", \
+            "1.32628, 1.31123, 1.2902, 1.26639, 1.24339, 1.22646", \
+            "1.25812, 1.243, 1.22241, 1.1982, 1.17527, 1.15833", \
+            "1.12169, 1.10654, 1.08586, 1.06195, 1.03877, 1.02192", \
+            "0.853268, 0.838117, 0.817516, 0.793518, 0.770507, 0.753351", \
+            "0.326982, 0.311932, 0.291213, 0.267265, 0.244107, 0.226173" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.660706, 0.63447, 0.59736, 0.551892, 0.503152, 0.456203", \
-            "0.668968, 0.642778, 0.605585, 0.560171, 0.511523, 0.464339", \
-            "0.68515, 0.658741, 0.621768, 0.576247, 0.527369, 0.480416", \
-            "0.719161, 0.692754, 0.655824, 0.610306, 0.56161, 0.514327", \
-            "0.787938, 0.761522, 0.724567, 0.678916, 0.630028, 0.581981", \
-            "0.936074, 0.909039, 0.871103, 0.824214, 0.773498, 0.723535" \
+            "0.382687, 0.363754, 0.33854, 0.309771, 0.281782, 0.257334", \
+            "0.389927, 0.371044, 0.345852, 0.316961, 0.289045, 0.264664", \
+            "0.404761, 0.385851, 0.360638, 0.331825, 0.303671, 0.279199", \
+            "0.435559, 0.416675, 0.391462, 0.362601, 0.334605, 0.309362", \
+            "0.49907, 0.480113, 0.454646, 0.425325, 0.396609, 0.370836", \
+            "0.634079, 0.614328, 0.587899, 0.557271, 0.526968, 0.49891" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.74119, 1.72249, 1.69281, 1.65403, 1.61209, 1.57334", \
-            "1.70427, 1.68421, 1.65414, 1.61634, 1.57394, 1.53508", \
-            "1.62916, 1.60883, 1.5791, 1.54101, 1.49872, 1.4598", \
-            "1.47781, 1.45755, 1.42782, 1.38977, 1.34745, 1.30848", \
-            "1.17898, 1.15865, 1.12905, 1.09076, 1.04862, 1.00943", \
-            "0.592416, 0.572078, 0.542452, 0.504311, 0.462076, 0.422519" \
+            "1.33514, 1.31996, 1.29927, 1.27541, 1.25271, 1.23518", \
+            "1.30161, 1.28653, 1.26573, 1.24161, 1.21874, 1.2015", \
+            "1.23422, 1.21909, 1.19832, 1.1744, 1.15123, 1.13432", \
+            "1.09918, 1.0841, 1.06335, 1.03927, 1.01635, 0.999361", \
+            "0.832672, 0.817574, 0.796876, 0.772929, 0.749871, 0.73262", \
+            "0.308704, 0.293679, 0.272986, 0.249019, 0.225834, 0.207817" \
           );
         }
       }

@@ -65,14 +65,14 @@ library (censusgate_ss_m40) {
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -355,7 +355,7 @@ library (censusgate_ss_m40) {
     }
   }
   cell (MAJ3_1) {
-    area : 129.83;
+    area : 59.2704;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -417,32 +417,32 @@ library (censusgate_ss_m40) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.04793;
-      rise_capacitance : 4.05312;
-      fall_capacitance : 4.04273;
+      capacitance : 3.57625;
+      rise_capacitance : 3.5767;
+      fall_capacitance : 3.57581;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.04337;
-      rise_capacitance : 4.04906;
-      fall_capacitance : 4.03768;
+      capacitance : 3.56543;
+      rise_capacitance : 3.56603;
+      fall_capacitance : 3.56483;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.02875;
-      rise_capacitance : 4.03371;
-      fall_capacitance : 4.02379;
+      capacitance : 3.18004;
+      rise_capacitance : 3.18093;
+      fall_capacitance : 3.17916;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 38.35;
+      max_capacitance : 34.44;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "85.9145, 88.8242, 93.2292, 99.7521, 109.553, 125.173", \
-            "85.275, 88.1808, 92.5892, 99.1126, 108.911, 124.53", \
-            "83.9754, 86.8856, 91.2913, 97.812, 107.609, 123.23", \
-            "81.3151, 84.2225, 88.6258, 95.1503, 104.947, 120.561", \
-            "75.8409, 78.7501, 83.1513, 89.6726, 99.4674, 115.086", \
-            "64.8357, 67.7404, 72.1455, 78.6679, 88.4648, 104.083" \
+            "55.1877, 57.1832, 60.3891, 65.4239, 73.4275, 86.7833", \
+            "54.6686, 56.6647, 59.8719, 64.9042, 72.9081, 86.2621", \
+            "53.6048, 55.6029, 58.8073, 63.8413, 71.8435, 85.1955", \
+            "51.3576, 53.353, 56.5585, 61.5884, 69.5874, 82.9386", \
+            "46.5866, 48.5809, 51.7834, 56.8172, 64.8182, 78.1697", \
+            "36.9716, 38.9727, 42.1843, 47.2192, 55.2211, 68.574" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "12.117, 13.4136, 15.6826, 19.6723, 26.9696, 41.2558", \
-            "12.1065, 13.4119, 15.6789, 19.6815, 26.9704, 41.2558", \
-            "12.1172, 13.4069, 15.6869, 19.6743, 26.9654, 41.2556", \
-            "12.1162, 13.4145, 15.6864, 19.6819, 26.9708, 41.2499", \
-            "12.1163, 13.4148, 15.678, 19.686, 26.9752, 41.258", \
-            "12.1227, 13.4186, 15.6931, 19.6796, 26.9731, 41.2581" \
+            "9.3332, 10.4768, 12.5406, 16.2246, 23.0147, 36.2811", \
+            "9.3333, 10.4774, 12.5398, 16.2244, 23.017, 36.2816", \
+            "9.3298, 10.478, 12.5394, 16.2235, 23.0164, 36.283", \
+            "9.3333, 10.4786, 12.5413, 16.2257, 23.0177, 36.2842", \
+            "9.3394, 10.4857, 12.546, 16.23, 23.0197, 36.2851", \
+            "9.4015, 10.5342, 12.5821, 16.2507, 23.0362, 36.2933" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "74.182, 76.551, 79.984, 84.706, 91.161, 100.459", \
-            "74.871, 77.236, 80.669, 85.393, 91.847, 101.145", \
-            "76.257, 78.623, 82.058, 86.781, 93.238, 102.533", \
-            "79.079, 81.446, 84.879, 89.605, 96.06, 105.357", \
-            "84.865, 87.233, 90.661, 95.387, 101.844, 111.14", \
-            "96.789, 99.158, 102.587, 107.313, 113.767, 123.064" \
+            "49.367, 50.828, 53.027, 56.21, 60.863, 68.137", \
+            "49.968, 51.43, 53.629, 56.811, 61.463, 68.737", \
+            "51.187, 52.648, 54.847, 58.029, 62.681, 69.956", \
+            "53.679, 55.139, 57.339, 60.521, 65.174, 72.45", \
+            "58.826, 60.288, 62.487, 65.668, 70.321, 77.596", \
+            "69.503, 70.963, 73.162, 76.344, 80.996, 88.272" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.22, 12.094, 13.444, 15.579, 19.243, 26.337", \
-            "11.222, 12.094, 13.444, 15.593, 19.246, 26.339", \
-            "11.222, 12.092, 13.445, 15.593, 19.245, 26.339", \
-            "11.221, 12.094, 13.443, 15.589, 19.247, 26.339", \
-            "11.219, 12.093, 13.45, 15.594, 19.237, 26.338", \
-            "11.222, 12.094, 13.444, 15.595, 19.238, 26.338" \
+            "8.23, 8.871, 9.933, 11.739, 15.085, 21.837", \
+            "8.23, 8.871, 9.93, 11.739, 15.085, 21.837", \
+            "8.232, 8.871, 9.932, 11.74, 15.082, 21.839", \
+            "8.232, 8.87, 9.933, 11.74, 15.085, 21.839", \
+            "8.23, 8.871, 9.931, 11.739, 15.085, 21.839", \
+            "8.231, 8.868, 9.933, 11.74, 15.083, 21.841" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "85.7505, 88.6584, 93.0655, 99.5876, 109.388, 125.008", \
-            "85.101, 88.008, 92.4133, 98.9337, 108.735, 124.354", \
-            "83.7826, 86.6938, 91.1006, 97.621, 107.418, 123.035", \
-            "81.0978, 84.0046, 88.41, 94.929, 104.729, 120.344", \
-            "75.5937, 78.5018, 82.9042, 89.4256, 99.2217, 114.84", \
-            "64.5573, 67.4662, 71.8699, 78.3902, 88.1883, 103.807" \
+            "55.2354, 57.2328, 60.4385, 65.473, 73.4774, 86.8332", \
+            "54.7215, 56.7179, 59.9241, 64.959, 72.9615, 86.3154", \
+            "53.6668, 55.6647, 58.8691, 63.9054, 71.9052, 85.2576", \
+            "51.4316, 53.4261, 56.6339, 61.6627, 69.662, 83.012", \
+            "46.6727, 48.6662, 51.8696, 56.9018, 64.9035, 78.2556", \
+            "37.0731, 39.0729, 42.2847, 47.3206, 55.3223, 68.6755" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "12.1156, 13.4148, 15.687, 19.6829, 26.9724, 41.2555", \
-            "12.115, 13.4148, 15.6855, 19.672, 26.9703, 41.2553", \
-            "12.1174, 13.4149, 15.6803, 19.6802, 26.9713, 41.256", \
-            "12.1173, 13.4145, 15.6775, 19.6731, 26.9708, 41.2567", \
-            "12.1147, 13.4161, 15.6768, 19.6851, 26.9749, 41.2563", \
-            "12.1259, 13.4209, 15.6919, 19.6739, 26.9706, 41.2584" \
+            "9.3315, 10.4778, 12.5382, 16.2246, 23.0133, 36.282", \
+            "9.3331, 10.4767, 12.5402, 16.2222, 23.0165, 36.2808", \
+            "9.3314, 10.4783, 12.5397, 16.2247, 23.0169, 36.2822", \
+            "9.3329, 10.4744, 12.5384, 16.2254, 23.0169, 36.282", \
+            "9.3394, 10.4857, 12.547, 16.2297, 23.0213, 36.2851", \
+            "9.4041, 10.5303, 12.5816, 16.2486, 23.0364, 36.2933" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "74.055, 76.425, 79.856, 84.583, 91.035, 100.331", \
-            "74.75, 77.118, 80.548, 85.273, 91.729, 101.024", \
-            "76.146, 78.512, 81.944, 86.668, 93.126, 102.421", \
-            "78.985, 81.351, 84.786, 89.507, 95.964, 105.261", \
-            "84.79, 87.156, 90.588, 95.312, 101.77, 111.067", \
-            "96.737, 99.107, 102.535, 107.26, 113.718, 123.014" \
+            "49.408, 50.869, 53.068, 56.252, 60.903, 68.179", \
+            "50.007, 51.467, 53.669, 56.85, 61.501, 68.776", \
+            "51.223, 52.683, 54.882, 58.065, 62.717, 69.992", \
+            "53.709, 55.17, 57.369, 60.551, 65.204, 72.479", \
+            "58.85, 60.311, 62.51, 65.69, 70.344, 77.618", \
+            "69.518, 70.979, 73.178, 76.359, 81.013, 88.286" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.221, 12.093, 13.447, 15.588, 19.239, 26.332", \
-            "11.222, 12.09, 13.444, 15.596, 19.244, 26.337", \
-            "11.222, 12.087, 13.436, 15.594, 19.243, 26.337", \
-            "11.22, 12.092, 13.444, 15.595, 19.25, 26.338", \
-            "11.221, 12.089, 13.446, 15.583, 19.246, 26.332", \
-            "11.221, 12.091, 13.444, 15.595, 19.245, 26.336" \
+            "8.23, 8.868, 9.932, 11.739, 15.081, 21.84", \
+            "8.232, 8.87, 9.932, 11.739, 15.083, 21.839", \
+            "8.232, 8.87, 9.933, 11.739, 15.083, 21.838", \
+            "8.23, 8.871, 9.933, 11.739, 15.083, 21.839", \
+            "8.231, 8.871, 9.931, 11.738, 15.085, 21.835", \
+            "8.229, 8.868, 9.932, 11.74, 15.082, 21.837" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "85.7904, 88.7001, 93.1057, 99.6266, 109.427, 125.046", \
-            "85.1423, 88.0509, 92.4544, 98.9776, 108.774, 124.397", \
-            "83.8293, 86.7406, 91.1438, 97.667, 107.465, 123.081", \
-            "81.151, 84.0567, 88.4656, 94.982, 104.781, 120.397", \
-            "75.6551, 78.5627, 82.9647, 89.4862, 99.2811, 114.9", \
-            "64.6252, 67.5327, 71.9373, 78.4564, 88.2551, 103.873" \
+            "54.4381, 56.4347, 59.641, 64.6751, 72.6788, 86.0334", \
+            "53.8595, 55.8555, 59.0602, 64.0959, 72.0975, 85.4507", \
+            "52.6808, 54.6784, 57.8831, 62.919, 70.9188, 84.2709", \
+            "50.267, 52.263, 55.4686, 60.5007, 68.4986, 81.8505", \
+            "45.3366, 47.3302, 50.5362, 55.5672, 63.57, 76.921", \
+            "35.5221, 37.5203, 40.728, 45.7643, 53.7668, 67.116" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "12.1083, 13.4148, 15.6781, 19.6827, 26.9717, 41.2548", \
-            "12.1174, 13.4149, 15.6872, 19.677, 26.9635, 41.2554", \
-            "12.1172, 13.4148, 15.6725, 19.6779, 26.9702, 41.2532", \
-            "12.1171, 13.4146, 15.6814, 19.6819, 26.9705, 41.2542", \
-            "12.1095, 13.4029, 15.6736, 19.685, 26.9744, 41.2578", \
-            "12.1207, 13.4206, 15.6879, 19.6666, 26.9668, 41.2581" \
+            "9.3326, 10.477, 12.5405, 16.2246, 23.0168, 36.2822", \
+            "9.333, 10.4783, 12.5397, 16.226, 23.0128, 36.2826", \
+            "9.3328, 10.4784, 12.5411, 16.2256, 23.0156, 36.2822", \
+            "9.3333, 10.4786, 12.5408, 16.2267, 23.0187, 36.2834", \
+            "9.3362, 10.4815, 12.5444, 16.2274, 23.0165, 36.2839", \
+            "9.3831, 10.5182, 12.5693, 16.2414, 23.0272, 36.2869" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "74.087, 76.455, 79.886, 84.612, 91.066, 100.362", \
-            "74.778, 77.145, 80.577, 85.303, 91.759, 101.054", \
-            "76.172, 78.54, 81.974, 86.696, 93.153, 102.448", \
-            "79.008, 81.376, 84.806, 89.529, 95.988, 105.284", \
-            "84.808, 87.174, 90.606, 95.329, 101.789, 111.085", \
-            "96.749, 99.117, 102.549, 107.275, 113.73, 123.027" \
+            "48.762, 50.224, 52.424, 55.606, 60.257, 67.531", \
+            "49.391, 50.853, 53.053, 56.234, 60.886, 68.16", \
+            "50.661, 52.122, 54.321, 57.503, 62.155, 69.431", \
+            "53.234, 54.695, 56.894, 60.075, 64.729, 72.005", \
+            "58.491, 59.951, 62.149, 65.33, 69.983, 77.258", \
+            "69.27, 70.732, 72.93, 76.11, 80.764, 88.039" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.199, 12.086, 13.447, 15.592, 19.237, 26.336", \
-            "11.222, 12.085, 13.448, 15.592, 19.239, 26.337", \
-            "11.222, 12.073, 13.444, 15.576, 19.246, 26.335", \
-            "11.222, 12.094, 13.445, 15.563, 19.231, 26.33", \
-            "11.222, 12.079, 13.445, 15.596, 19.234, 26.332", \
-            "11.222, 12.073, 13.438, 15.589, 19.23, 26.334" \
+            "8.231, 8.871, 9.932, 11.739, 15.083, 21.841", \
+            "8.23, 8.872, 9.932, 11.74, 15.084, 21.84", \
+            "8.232, 8.872, 9.932, 11.739, 15.084, 21.839", \
+            "8.231, 8.871, 9.933, 11.741, 15.085, 21.839", \
+            "8.232, 8.872, 9.93, 11.741, 15.083, 21.84", \
+            "8.229, 8.872, 9.933, 11.74, 15.086, 21.841" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.74198, 0.746519, 0.751541, 0.759212, 0.768733, 0.781351", \
-            "0.749217, 0.753666, 0.758946, 0.766399, 0.776071, 0.788626", \
-            "0.76274, 0.766819, 0.772341, 0.77984, 0.789198, 0.801963", \
-            "0.789193, 0.793243, 0.798761, 0.806192, 0.815675, 0.827746", \
-            "0.836338, 0.84039, 0.845786, 0.852994, 0.86224, 0.874227", \
-            "0.927764, 0.931811, 0.937279, 0.94472, 0.953799, 0.96612" \
+            "0.318665, 0.323131, 0.32924, 0.337372, 0.348032, 0.361424", \
+            "0.326488, 0.330952, 0.337091, 0.345185, 0.355678, 0.36901", \
+            "0.341538, 0.346006, 0.352138, 0.360233, 0.370775, 0.383818", \
+            "0.368508, 0.372944, 0.379055, 0.386942, 0.396874, 0.409059", \
+            "0.41236, 0.416618, 0.422486, 0.430345, 0.440493, 0.453194", \
+            "0.497932, 0.502291, 0.508346, 0.516264, 0.526039, 0.538324" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.67426, 1.68175, 1.68783, 1.69972, 1.71314, 1.72902", \
-            "1.62601, 1.63239, 1.63998, 1.65071, 1.66447, 1.68043", \
-            "1.53011, 1.53592, 1.54389, 1.55453, 1.56819, 1.58416", \
-            "1.3363, 1.34203, 1.35009, 1.36076, 1.37434, 1.39027", \
-            "0.9523, 0.958143, 0.966161, 0.97682, 0.99044, 1.00621", \
-            "0.193559, 0.199319, 0.207379, 0.21808, 0.231558, 0.246918" \
+            "1.4139, 1.41999, 1.42852, 1.44027, 1.45454, 1.47005", \
+            "1.37008, 1.37629, 1.38504, 1.39643, 1.41031, 1.42638", \
+            "1.28301, 1.28922, 1.29796, 1.30946, 1.32356, 1.33927", \
+            "1.10835, 1.11456, 1.12324, 1.1348, 1.14901, 1.16468", \
+            "0.763649, 0.769871, 0.778698, 0.790156, 0.804268, 0.819666", \
+            "0.0825024, 0.0887818, 0.0974835, 0.108994, 0.122834, 0.1376" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.72781, 0.732152, 0.737396, 0.744941, 0.754698, 0.767395", \
-            "0.734891, 0.739236, 0.744673, 0.751978, 0.761603, 0.774183", \
-            "0.747887, 0.751936, 0.757467, 0.76491, 0.774428, 0.786853", \
-            "0.773683, 0.777761, 0.783346, 0.790832, 0.800272, 0.812417", \
-            "0.8202, 0.824279, 0.829725, 0.836878, 0.846259, 0.858019", \
-            "0.911363, 0.915355, 0.920851, 0.928294, 0.937521, 0.949843" \
+            "0.315403, 0.319871, 0.325951, 0.334108, 0.344616, 0.358527", \
+            "0.323384, 0.327849, 0.333989, 0.342182, 0.352658, 0.366033", \
+            "0.338644, 0.343107, 0.349192, 0.357443, 0.36781, 0.380664", \
+            "0.365928, 0.370339, 0.376471, 0.38436, 0.394295, 0.406374", \
+            "0.409989, 0.414244, 0.420066, 0.42795, 0.438041, 0.450542", \
+            "0.495665, 0.500026, 0.506116, 0.514002, 0.523827, 0.53622" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.68853, 1.69602, 1.7022, 1.71382, 1.72724, 1.7438", \
-            "1.6409, 1.64703, 1.65493, 1.66532, 1.67898, 1.69513", \
-            "1.545, 1.5508, 1.55868, 1.56952, 1.583, 1.59892", \
-            "1.35155, 1.3573, 1.36539, 1.37601, 1.38959, 1.40549", \
-            "0.96802, 0.973866, 0.981882, 0.99257, 1.00616, 1.02194", \
-            "0.209841, 0.215566, 0.223662, 0.234371, 0.247864, 0.263167" \
+            "1.41666, 1.423, 1.4321, 1.44285, 1.45677, 1.47287", \
+            "1.3729, 1.37902, 1.38773, 1.39899, 1.41308, 1.429", \
+            "1.28569, 1.29198, 1.30063, 1.31206, 1.32603, 1.34202", \
+            "1.11093, 1.11717, 1.1258, 1.13732, 1.15157, 1.16719", \
+            "0.766072, 0.772358, 0.781077, 0.792617, 0.806635, 0.822095", \
+            "0.0847638, 0.0909993, 0.0997458, 0.111234, 0.125093, 0.139879" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.715347, 0.719803, 0.724936, 0.732607, 0.74227, 0.754943", \
-            "0.722427, 0.726883, 0.73206, 0.739581, 0.749302, 0.762146", \
-            "0.735607, 0.739605, 0.745183, 0.752583, 0.762114, 0.774259", \
-            "0.761592, 0.765698, 0.771226, 0.778828, 0.788143, 0.799933", \
-            "0.808284, 0.81234, 0.81771, 0.824838, 0.834274, 0.846469", \
-            "0.899445, 0.903494, 0.908915, 0.916362, 0.925683, 0.937775" \
+            "0.35182, 0.356287, 0.362398, 0.370524, 0.38104, 0.394476", \
+            "0.357967, 0.362429, 0.36854, 0.376713, 0.387146, 0.400615", \
+            "0.36995, 0.374438, 0.380555, 0.388593, 0.398972, 0.412021", \
+            "0.392699, 0.397161, 0.403248, 0.411186, 0.42139, 0.433801", \
+            "0.433775, 0.438135, 0.444168, 0.452076, 0.462348, 0.475136", \
+            "0.517565, 0.521976, 0.528006, 0.535841, 0.545928, 0.557802" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.70113, 1.70863, 1.71458, 1.72615, 1.74043, 1.75673", \
-            "1.65303, 1.65933, 1.667, 1.67791, 1.6914, 1.70748", \
-            "1.55733, 1.56322, 1.57096, 1.58169, 1.59528, 1.61126", \
-            "1.36376, 1.36956, 1.37756, 1.38819, 1.40176, 1.41769", \
-            "0.98008, 0.985944, 0.993939, 1.00468, 1.01828, 1.03401", \
-            "0.221757, 0.227535, 0.235613, 0.246334, 0.259775, 0.275131" \
+            "1.38483, 1.39108, 1.40048, 1.41112, 1.42548, 1.441", \
+            "1.34185, 1.34805, 1.35667, 1.3684, 1.38248, 1.39784", \
+            "1.25596, 1.26216, 1.27092, 1.28229, 1.29636, 1.31195", \
+            "1.08322, 1.08944, 1.0981, 1.10965, 1.12382, 1.13913", \
+            "0.741026, 0.747274, 0.756025, 0.767486, 0.781578, 0.796739", \
+            "0.0623727, 0.0686116, 0.0773115, 0.0887845, 0.102655, 0.117245" \
           );
         }
       }

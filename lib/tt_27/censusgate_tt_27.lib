@@ -65,14 +65,14 @@ library (censusgate_tt_27) {
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("1.079, 2.158, 4.315, 8.631, 17.26, 34.52");
-    index_2 ("1.198, 2.397, 4.793, 9.586, 19.17, 38.35");
+    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
+    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -355,7 +355,7 @@ library (censusgate_tt_27) {
     }
   }
   cell (MAJ3_1) {
-    area : 129.83;
+    area : 59.2704;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -417,32 +417,32 @@ library (censusgate_tt_27) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.29475;
-      rise_capacitance : 4.29721;
-      fall_capacitance : 4.29229;
+      capacitance : 3.81845;
+      rise_capacitance : 3.81925;
+      fall_capacitance : 3.81766;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.29128;
-      rise_capacitance : 4.29487;
-      fall_capacitance : 4.2877;
+      capacitance : 3.80662;
+      rise_capacitance : 3.80791;
+      fall_capacitance : 3.80533;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.27543;
-      rise_capacitance : 4.27984;
-      fall_capacitance : 4.27102;
+      capacitance : 3.43295;
+      rise_capacitance : 3.4336;
+      fall_capacitance : 3.4323;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 38.35;
+      max_capacitance : 34.44;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "58.5302, 61.347, 65.6528, 71.9894, 81.332, 95.7649", \
-            "57.9275, 60.7446, 65.058, 71.3894, 80.7277, 95.1651", \
-            "56.7229, 59.5474, 63.8569, 70.1886, 79.5295, 93.9604", \
-            "54.3015, 57.1228, 61.4306, 67.7651, 77.1013, 91.5361", \
-            "49.4148, 52.2282, 56.5359, 62.8774, 72.2091, 86.6393", \
-            "39.6444, 42.4686, 46.7826, 53.1217, 62.466, 76.8983" \
+            "39.3556, 41.317, 44.4506, 49.2959, 56.8125, 68.993", \
+            "38.8606, 40.8201, 43.9547, 48.7963, 56.3146, 68.4962", \
+            "37.8581, 39.8168, 42.9515, 47.7928, 55.3106, 67.4899", \
+            "35.7986, 37.7631, 40.8934, 45.735, 53.2489, 65.4287", \
+            "31.5513, 33.5121, 36.6452, 41.4819, 48.996, 61.1735", \
+            "22.5528, 24.591, 27.8369, 32.767, 40.3435, 52.5543" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.6406, 12.9049, 15.0194, 18.5943, 24.9341, 37.0769", \
-            "11.6361, 12.9146, 15.015, 18.594, 24.9341, 37.0764", \
-            "11.6361, 12.9104, 15.0195, 18.5945, 24.9412, 37.0774", \
-            "11.6388, 12.9147, 15.0135, 18.5945, 24.9357, 37.077", \
-            "11.635, 12.9145, 15.0192, 18.5946, 24.9305, 37.0805", \
-            "11.7372, 12.9891, 15.072, 18.6358, 24.9601, 37.0914" \
+            "8.7915, 9.8417, 11.6865, 14.9308, 20.8096, 32.0971", \
+            "8.7893, 9.8448, 11.6793, 14.9311, 20.8111, 32.0995", \
+            "8.7903, 9.8448, 11.6763, 14.931, 20.8116, 32.0997", \
+            "8.7888, 9.8303, 11.6829, 14.9311, 20.8076, 32.1006", \
+            "8.7912, 9.8499, 11.6868, 14.9274, 20.8158, 32.1048", \
+            "9.2129, 10.2669, 12.0798, 15.2492, 21.0068, 32.202" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "49.264, 51.636, 55.115, 59.837, 66.004, 74.145", \
-            "49.901, 52.277, 55.751, 60.473, 66.644, 74.783", \
-            "51.189, 53.562, 57.041, 61.762, 67.928, 76.068", \
-            "53.81, 56.183, 59.659, 64.382, 70.55, 78.693", \
-            "59.204, 61.575, 65.053, 69.774, 75.946, 84.088", \
-            "70.413, 72.786, 76.265, 80.985, 87.155, 95.297" \
+            "35.473, 36.959, 39.17, 42.24, 46.413, 52.288", \
+            "36.032, 37.519, 39.73, 42.8, 46.972, 52.848", \
+            "37.167, 38.654, 40.864, 43.933, 48.108, 53.984", \
+            "39.491, 40.975, 43.185, 46.256, 50.43, 56.306", \
+            "44.301, 45.786, 47.994, 51.065, 55.24, 61.116", \
+            "54.364, 55.848, 58.057, 61.126, 65.3, 71.177" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.045, 11.96, 13.215, 14.941, 17.502, 21.905", \
-            "11.045, 11.959, 13.208, 14.94, 17.506, 21.881", \
-            "11.05, 11.958, 13.214, 14.939, 17.508, 21.905", \
-            "11.052, 11.956, 13.204, 14.931, 17.508, 21.905", \
-            "11.046, 11.959, 13.21, 14.935, 17.503, 21.893", \
-            "11.055, 11.958, 13.208, 14.925, 17.501, 21.891" \
+            "7.921, 8.489, 9.334, 10.629, 12.785, 16.813", \
+            "7.927, 8.489, 9.324, 10.633, 12.786, 16.813", \
+            "7.927, 8.489, 9.336, 10.623, 12.77, 16.809", \
+            "7.929, 8.489, 9.337, 10.632, 12.774, 16.81", \
+            "7.916, 8.489, 9.337, 10.612, 12.778, 16.814", \
+            "7.919, 8.488, 9.335, 10.63, 12.788, 16.817" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "58.3844, 61.2033, 65.5123, 71.8454, 81.1852, 95.6176", \
-            "57.7736, 60.5958, 64.9027, 71.2437, 80.5801, 95.0138", \
-            "56.5612, 59.3831, 63.6943, 70.0251, 79.3665, 93.7985", \
-            "54.1205, 56.9427, 61.2466, 67.5825, 76.9199, 91.3554", \
-            "49.2108, 52.026, 56.3322, 62.6676, 72.0041, 86.4326", \
-            "39.4213, 42.2435, 46.5625, 52.9036, 62.2437, 76.6759" \
+            "39.3993, 41.3607, 44.4938, 49.3394, 56.8577, 69.0396", \
+            "38.9057, 40.8666, 43.9997, 48.843, 56.3609, 68.5434", \
+            "37.9099, 39.8692, 43.001, 47.8441, 55.3616, 67.5426", \
+            "35.86, 37.8226, 40.9532, 45.7968, 53.3114, 65.4889", \
+            "31.6249, 33.5848, 36.7138, 41.5544, 49.0659, 61.2424", \
+            "22.6208, 24.6643, 27.9079, 32.8425, 40.4228, 52.6327" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.6353, 12.9136, 15.0198, 18.5879, 24.9365, 37.0769", \
-            "11.6406, 12.9101, 15.0133, 18.5834, 24.9398, 37.0734", \
-            "11.6391, 12.914, 15.015, 18.5943, 24.9247, 37.0778", \
-            "11.6388, 12.9116, 15.0147, 18.5803, 24.9335, 37.0778", \
-            "11.6366, 12.9124, 15.0195, 18.5937, 24.9397, 37.0786", \
-            "11.7319, 12.9874, 15.0743, 18.6283, 24.9549, 37.093" \
+            "8.7895, 9.8327, 11.6793, 14.9308, 20.8104, 32.0991", \
+            "8.7811, 9.8376, 11.6865, 14.9215, 20.8094, 32.0993", \
+            "8.7906, 9.8311, 11.6822, 14.9215, 20.8099, 32.0998", \
+            "8.7869, 9.847, 11.6802, 14.9309, 20.8106, 32.0992", \
+            "8.7791, 9.8353, 11.68, 14.9339, 20.8142, 32.1023", \
+            "9.224, 10.2691, 12.0918, 15.2526, 21.011, 32.2079" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "49.152, 51.529, 55.006, 59.726, 65.895, 74.034", \
-            "49.794, 52.168, 55.647, 60.368, 66.537, 74.679", \
-            "51.088, 53.462, 56.942, 61.661, 67.828, 75.97", \
-            "53.722, 56.096, 59.573, 64.295, 70.465, 78.605", \
-            "59.133, 61.508, 64.985, 69.706, 75.878, 84.018", \
-            "70.361, 72.736, 76.213, 80.933, 87.104, 95.244" \
+            "35.509, 36.995, 39.205, 42.276, 46.45, 52.325", \
+            "36.067, 37.553, 39.763, 42.835, 47.008, 52.883", \
+            "37.2, 38.686, 40.895, 43.965, 48.139, 54.016", \
+            "39.517, 41.005, 43.213, 46.284, 50.458, 56.333", \
+            "44.322, 45.808, 48.016, 51.087, 55.262, 61.137", \
+            "54.379, 55.864, 58.072, 61.142, 65.318, 71.191" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.048, 11.959, 13.215, 14.925, 17.508, 21.904", \
-            "11.052, 11.959, 13.214, 14.941, 17.509, 21.893", \
-            "11.052, 11.954, 13.214, 14.925, 17.508, 21.905", \
-            "11.052, 11.956, 13.213, 14.928, 17.507, 21.904", \
-            "11.054, 11.96, 13.215, 14.941, 17.507, 21.892", \
-            "11.051, 11.96, 13.214, 14.93, 17.505, 21.907" \
+            "7.928, 8.486, 9.329, 10.631, 12.769, 16.814", \
+            "7.926, 8.483, 9.331, 10.634, 12.769, 16.81", \
+            "7.923, 8.489, 9.33, 10.614, 12.775, 16.807", \
+            "7.921, 8.488, 9.336, 10.631, 12.773, 16.815", \
+            "7.928, 8.488, 9.328, 10.621, 12.773, 16.813", \
+            "7.919, 8.486, 9.329, 10.623, 12.768, 16.816" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "58.4135, 61.2329, 65.5465, 71.8795, 81.2198, 95.6533", \
-            "57.8101, 60.6326, 64.9365, 71.2787, 80.6178, 95.051", \
-            "56.6009, 59.4178, 63.7316, 70.0645, 79.406, 93.8376", \
-            "54.1647, 56.984, 61.2938, 67.6282, 76.9642, 91.3949", \
-            "49.2609, 52.0763, 56.3846, 62.7155, 72.0515, 86.4826", \
-            "39.4721, 42.2998, 46.6114, 52.9526, 62.2971, 76.7312" \
+            "38.7034, 40.661, 43.7947, 48.6419, 56.1565, 68.3363", \
+            "38.16, 40.1242, 43.2561, 48.0988, 55.6158, 67.7968", \
+            "37.0811, 39.0407, 42.1762, 47.017, 54.5335, 66.7113", \
+            "34.8993, 36.8601, 39.9941, 44.8355, 52.3508, 64.5278", \
+            "30.5208, 32.4794, 35.611, 40.4542, 47.9681, 60.1451", \
+            "21.6094, 23.608, 26.8018, 31.6987, 39.2481, 51.4461" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "11.6336, 12.9108, 15.0185, 18.578, 24.9247, 37.0784", \
-            "11.6401, 12.9078, 15.0177, 18.5801, 24.9265, 37.0761", \
-            "11.6388, 12.9141, 15.0152, 18.5807, 24.9246, 37.0739", \
-            "11.6388, 12.9102, 15.0124, 18.5945, 24.9338, 37.0763", \
-            "11.6373, 12.9103, 15.019, 18.593, 24.9257, 37.0788", \
-            "11.7293, 12.9815, 15.07, 18.6174, 24.9658, 37.0923" \
+            "8.7904, 9.8419, 11.6863, 14.9301, 20.8099, 32.0972", \
+            "8.7913, 9.8359, 11.6793, 14.9308, 20.8095, 32.0984", \
+            "8.7897, 9.8408, 11.6825, 14.9308, 20.8113, 32.098", \
+            "8.7871, 9.8389, 11.6825, 14.9254, 20.8098, 32.0983", \
+            "8.7866, 9.8388, 11.6787, 14.9345, 20.8154, 32.1024", \
+            "8.9977, 10.0564, 11.8987, 15.1029, 20.9278, 32.1646" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "49.177, 51.552, 55.029, 59.754, 65.921, 74.064", \
-            "49.82, 52.193, 55.672, 60.394, 66.562, 74.705", \
-            "51.111, 53.486, 56.963, 61.685, 67.852, 75.997", \
-            "53.742, 56.117, 59.598, 64.316, 70.484, 78.629", \
-            "59.148, 61.523, 65, 69.722, 75.892, 84.032", \
-            "70.374, 72.747, 76.225, 80.946, 87.118, 95.257" \
+            "34.944, 36.429, 38.639, 41.709, 45.882, 51.756", \
+            "35.524, 37.009, 39.218, 42.29, 46.463, 52.339", \
+            "36.696, 38.184, 40.394, 43.463, 47.636, 53.511", \
+            "39.082, 40.567, 42.776, 45.849, 50.021, 55.897", \
+            "43.98, 45.464, 47.674, 50.744, 54.919, 60.795", \
+            "54.13, 55.614, 57.823, 60.894, 65.068, 70.943" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "11.054, 11.955, 13.209, 14.941, 17.506, 21.895", \
-            "11.046, 11.957, 13.212, 14.941, 17.489, 21.894", \
-            "11.046, 11.955, 13.212, 14.94, 17.507, 21.9", \
-            "11.055, 11.961, 13.214, 14.932, 17.508, 21.89", \
-            "11.055, 11.957, 13.214, 14.941, 17.488, 21.894", \
-            "11.047, 11.96, 13.212, 14.928, 17.508, 21.888" \
+            "7.921, 8.489, 9.333, 10.628, 12.779, 16.815", \
+            "7.917, 8.489, 9.329, 10.632, 12.778, 16.815", \
+            "7.923, 8.489, 9.337, 10.631, 12.783, 16.815", \
+            "7.924, 8.489, 9.331, 10.633, 12.786, 16.81", \
+            "7.924, 8.489, 9.331, 10.633, 12.772, 16.808", \
+            "7.922, 8.489, 9.337, 10.632, 12.776, 16.812" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.461267, 0.456745, 0.45218, 0.448818, 0.448263, 0.451896", \
-            "0.46864, 0.464044, 0.45945, 0.456065, 0.455486, 0.458991", \
-            "0.482561, 0.478083, 0.473302, 0.470265, 0.469636, 0.472941", \
-            "0.51135, 0.506899, 0.502205, 0.498938, 0.498239, 0.501609", \
-            "0.566788, 0.562314, 0.557548, 0.554351, 0.553541, 0.556492", \
-            "0.679693, 0.674995, 0.669897, 0.666245, 0.6651, 0.667939" \
+            "0.202299, 0.200942, 0.200505, 0.202242, 0.206763, 0.215145", \
+            "0.209597, 0.208289, 0.207804, 0.209587, 0.214125, 0.222243", \
+            "0.224051, 0.222743, 0.22228, 0.224039, 0.228554, 0.236363", \
+            "0.252276, 0.250942, 0.250478, 0.252265, 0.256668, 0.264094", \
+            "0.30452, 0.303058, 0.30239, 0.303701, 0.307814, 0.315038", \
+            "0.409064, 0.407304, 0.406389, 0.407453, 0.411265, 0.418192" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.36318, 1.35995, 1.35781, 1.35441, 1.35762, 1.36614", \
-            "1.32296, 1.31993, 1.31731, 1.31525, 1.31815, 1.32626", \
-            "1.24398, 1.24112, 1.23818, 1.23671, 1.23938, 1.24708", \
-            "1.08498, 1.08207, 1.07914, 1.07779, 1.0804, 1.08801", \
-            "0.770258, 0.76724, 0.764302, 0.763046, 0.765704, 0.77314", \
-            "0.149755, 0.14677, 0.143851, 0.142593, 0.145184, 0.152165" \
+            "1.10609, 1.10623, 1.10757, 1.11135, 1.11966, 1.13098", \
+            "1.07043, 1.07022, 1.07145, 1.07564, 1.08349, 1.09528", \
+            "0.99893, 0.998889, 1.00022, 1.00426, 1.01216, 1.02394", \
+            "0.855832, 0.855714, 0.857091, 0.86118, 0.869208, 0.880811", \
+            "0.573555, 0.573511, 0.574855, 0.57886, 0.586863, 0.598198", \
+            "0.0169795, 0.01695, 0.0183134, 0.02234, 0.0301103, 0.040755" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.451858, 0.447291, 0.442576, 0.439247, 0.438674, 0.442534", \
-            "0.458906, 0.454453, 0.449787, 0.446472, 0.445986, 0.449482", \
-            "0.472698, 0.468246, 0.463506, 0.460311, 0.459635, 0.462943", \
-            "0.501063, 0.496631, 0.491843, 0.488645, 0.487974, 0.491148", \
-            "0.556076, 0.551622, 0.546836, 0.543593, 0.542899, 0.546116", \
-            "0.668533, 0.663859, 0.658778, 0.655151, 0.654119, 0.656871" \
+            "0.199785, 0.198425, 0.197966, 0.199774, 0.20429, 0.212343", \
+            "0.207192, 0.20584, 0.205384, 0.207092, 0.211746, 0.219598", \
+            "0.221739, 0.220427, 0.219963, 0.221724, 0.226113, 0.234049", \
+            "0.250118, 0.248836, 0.248391, 0.250153, 0.254406, 0.262027", \
+            "0.302609, 0.301165, 0.300435, 0.301837, 0.305859, 0.313215", \
+            "0.407288, 0.40555, 0.404525, 0.40561, 0.409402, 0.41639" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.3724, 1.36965, 1.36689, 1.36441, 1.36722, 1.37579", \
-            "1.33264, 1.3298, 1.3266, 1.32524, 1.32794, 1.33555", \
-            "1.25379, 1.2509, 1.248, 1.2465, 1.24916, 1.25682", \
-            "1.09511, 1.09213, 1.0891, 1.08783, 1.09045, 1.09809", \
-            "0.780635, 0.777681, 0.77472, 0.773439, 0.776099, 0.78354", \
-            "0.160535, 0.1576, 0.154625, 0.153427, 0.155956, 0.162945" \
+            "1.10822, 1.10822, 1.10956, 1.11341, 1.12173, 1.13351", \
+            "1.07258, 1.07259, 1.07381, 1.07775, 1.08565, 1.0976", \
+            "1.00111, 1.00111, 1.00246, 1.00637, 1.0145, 1.02614", \
+            "0.857864, 0.857966, 0.859248, 0.863133, 0.87134, 0.882969", \
+            "0.575516, 0.575471, 0.576828, 0.580867, 0.588819, 0.600213", \
+            "0.018846, 0.0188183, 0.0201705, 0.0242481, 0.0319833, 0.0426336" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.442731, 0.438544, 0.43359, 0.430326, 0.429732, 0.433068", \
-            "0.449942, 0.445536, 0.440727, 0.437531, 0.437023, 0.440228", \
-            "0.463801, 0.459328, 0.454588, 0.451389, 0.450738, 0.454155", \
-            "0.492278, 0.487847, 0.483082, 0.48005, 0.479299, 0.482904", \
-            "0.547402, 0.542927, 0.538163, 0.534941, 0.534112, 0.537309", \
-            "0.65995, 0.65525, 0.650148, 0.646544, 0.645586, 0.647883" \
+            "0.225844, 0.224534, 0.224074, 0.225767, 0.230266, 0.238602", \
+            "0.232182, 0.23087, 0.230388, 0.232149, 0.236754, 0.24476", \
+            "0.244846, 0.243558, 0.243096, 0.244833, 0.249305, 0.257663", \
+            "0.270363, 0.269051, 0.268588, 0.270304, 0.274864, 0.282602", \
+            "0.320123, 0.318723, 0.318106, 0.319599, 0.323909, 0.331446", \
+            "0.422744, 0.421095, 0.420294, 0.421695, 0.42562, 0.432722" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.3812, 1.37941, 1.37587, 1.37331, 1.37693, 1.38446", \
-            "1.34165, 1.33878, 1.33559, 1.33428, 1.33712, 1.34478", \
-            "1.26276, 1.25973, 1.25692, 1.25542, 1.25804, 1.26569", \
-            "1.10395, 1.10101, 1.09798, 1.09675, 1.09933, 1.10697", \
-            "0.789462, 0.786435, 0.783531, 0.7822, 0.784916, 0.792302", \
-            "0.169226, 0.166243, 0.163324, 0.162067, 0.164651, 0.171644" \
+            "1.08504, 1.08513, 1.08635, 1.09035, 1.09864, 1.10993", \
+            "1.04987, 1.04952, 1.05073, 1.05474, 1.06267, 1.07447", \
+            "0.979039, 0.979015, 0.980207, 0.984247, 0.992249, 1.00386", \
+            "0.837096, 0.83718, 0.838387, 0.842459, 0.850381, 0.861923", \
+            "0.556602, 0.556562, 0.557868, 0.561937, 0.569877, 0.581084", \
+            "0.00184349, 0.00181713, 0.00315087, 0.00717842, 0.0149286, 0.0254387" \
           );
         }
       }
