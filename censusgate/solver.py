@@ -133,12 +133,11 @@ class RowGeometry:
         """Return the lower edge of a device's Activ in the row."""
         return self.n_bottom if kind == "n" else self.p_top - shape.height
 
-    def channel(self, devices):
-        """Return the tops of the nMOS row's Activ and strips and the bottoms of the pMOS row's."""
-        return self.channel_of([(device.kind, side_shape(self.rules, device)) for device in devices])
+    def channel(self, drawn):
+        """Return the tops of the nMOS row's Activ and strips and the bottoms of the pMOS row's.
 
-    def channel_of(self, drawn):
-        """Return the channel's edges for devices drawn as (kind, shape) pairs."""
+        The devices come as (kind, shape) pairs, each shape drawn side by side or stacked.
+        """
         rail = self.template.rail_edge
         n_top, strip_top = self.n_bottom, rail
         p_bottom, strip_bottom = self.p_top, row.HEIGHT - rail
@@ -156,7 +155,7 @@ class RowGeometry:
     def track_fits(self, drawn, height, track):
         """Tell whether a wire, a gate contact and its poly pad all fit on a track between the rows."""
         rules = self.rules
-        n_top, p_bottom, strip_top, strip_bottom = self.channel_of(drawn)
+        n_top, p_bottom, strip_top, strip_bottom = self.channel(drawn)
         y = row.track_y(track)
         wire_fits = y - half(height) >= strip_top + rules.M1_b and y + half(height) <= strip_bottom - rules.M1_b
         contact_fits = y - half(rules.Cnt_a) >= n_top + rules.Cnt_e and y + half(rules.Cnt_a) <= p_bottom - rules.Cnt_e
@@ -429,7 +428,7 @@ class Terminals(ModelPart):
                     side = m.flip[column.device].Not() if net == plain else m.flip[column.device]
                     m.model.AddBoolAnd([column.exists, side]).OnlyEnforceIf(literal)
                     m.model.AddBoolOr([column.exists.Not(), side.Not(), literal])
-                m.column_net[(column.device, column.drawing, column.index, net)] = literal
+                m.column_net[Terminals.key(column, net)] = literal
 
     @staticmethod
     def key(column, net):

@@ -136,7 +136,8 @@ def test_channel_takes_the_widest_device_in_either_order(rules, widths):
     geometry = RowGeometry(rules)
     n_devices = [make_device(f"MN{index}", "n", width) for index, width in enumerate(widths)]
     p_devices = [make_device(f"MP{index}", "p", width) for index, width in enumerate(widths)]
-    n_top, p_bottom, strip_top, strip_bottom = geometry.channel(n_devices + p_devices)
+    drawn = [(device.kind, solver.side_shape(rules, device)) for device in n_devices + p_devices]
+    n_top, p_bottom, strip_top, strip_bottom = geometry.channel(drawn)
     assert n_top == geometry.n_bottom + 500
     assert p_bottom == geometry.p_top - 500
     assert strip_top < n_top and strip_bottom > p_bottom
