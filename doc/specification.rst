@@ -154,23 +154,23 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The table below gives the steps built so far, measured by ``.ci/run`` on a fresh clone with an empty HOME, once on 8 cores and once under ``taskset -c 0,1``, at the commit that added the datasheet page. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
+The table below gives the steps built so far, measured by ``.ci/run`` on a fresh clone with an empty HOME, once on 8 cores at the commit that rebuilt the views of the stacked MAJ3_1 (6f0df1c) and once under ``taskset -c 0,1`` two commits later (e63ba92), which changed only the solver's code layout. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
 
 ===============================================  =======  =======  ===========================================
 step                                             8 cores  2 cores  budget line
 ===============================================  =======  =======  ===========================================
-Debian packages, .venv and pytest                97 s     92 s     install and pytest, 2 and 3 min
-cells and LEF                                    7 s      5 s      cells, LEF, corners file check, 1 and 2 min
-extract and characterise four Liberty corners    69 s     136 s    2 and 8 min
-signoff: drawn checks and logic at nine corners  34 s     124 s    1 and 4 min
-signoff: arcs at four corners                    24 s     100 s    2 and 8 min
-signoff: spec rows at nine corners               57 s     227 s    2 and 8 min
-signoff: faults                                  24 s     42 s     1 and 4 min
-signoff, whole                                   81 s     271 s
-whole                                            255 s    504 s    14 and 45 min
+Debian packages, .venv and pytest                141 s    154 s    install and pytest, 2 and 3 min
+cells and LEF                                    9 s      9 s      cells, LEF, corners file check, 1 and 2 min
+extract and characterise four Liberty corners    76 s     161 s    2 and 8 min
+signoff: drawn checks and logic at nine corners  35 s     138 s    1 and 4 min
+signoff: arcs at four corners                    26 s     99 s     2 and 8 min
+signoff: spec rows at nine corners               65 s     266 s    2 and 8 min
+signoff: faults                                  40 s     45 s     1 and 4 min
+signoff, whole                                   106 s    312 s
+whole                                            332 s    636 s    14 and 45 min
 ===============================================  =======  =======  ===========================================
 
-The whole run keeps 93% of the hour spare on 8 cores and 86% on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
+The whole run keeps 91% of the hour spare on 8 cores and 82% on 2 cores. The first step is 21 s over its line on 8 cores, because pytest takes 90 s there, one process on one core, and the solver's tests of the stacked drawing solve MAJ3_1 three times. It keeps its line on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
 
 Review cases
 ------------

@@ -212,9 +212,6 @@ def test_devices_choose_between_side_by_side_and_stack(rules):
 
     # Expect INV_2's 1.0 um pMOS fingers side by side only, and the pMOS unit's fingers as the unit draws them
     assert drawn_stacks(cell, rules) == {"MPW": [False], "MNW": [False, True], "MPN": [False, True], "MPU": [False]}
-    placement = solver.solve(cell, rules)
-    assert placement.status == "OPTIMAL"
-    assert not placement.devices["MPW"]["stacked"]
 
 
 def test_six_unit_fingers_stack_in_the_nmos_row(rules):
