@@ -206,3 +206,150 @@ def check(cell):
                                f"which its row cannot reach")
         if device.terminal_nets() & BIAS_NETS:
             raise NetlistError(f"{where}: {device.name} has a source or drain on a bias net, which only a gate may reach")
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    subcircuit: str
+
+
+@dataclass
+class Capacitor:
+    name: str
+    plus: str
+    minus: str
+    width: int
+    length: int
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    directions: dict
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+
+
+CAPACITOR_MODELS = {"cap_cmim"}
+
+
+def parse_capacitor(fields, where):
+    """Read one capacitor line: name, plus, minus, model, w and l."""
+    if len(fields) < 4 or fields[3] not in CAPACITOR_MODELS:
+        raise NetlistError(f"{where}: a capacitor line is name, two nets, {sorted(CAPACITOR_MODELS)}, w and l")
+    params = dict(item.split("=", 1) for item in fields[4:] if "=" in item)
+    if set(params) != {"w", "l"} or len(fields) != 6:
+        raise NetlistError(f"{where}: a capacitor needs w and l and nothing else")
+    return Capacitor(name=fields[0], plus=fields[1], minus=fields[2],
+                     width=parse_length(params["w"], where), length=parse_length(params["l"], where))
+
+
+def read_hierarchy(path):
+    """Read a block's CDL of several subcircuits into a table by name, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    subcircuits = {}
+    current = None
+
+    for number, raw in joined_lines(path):
+        where = f"{path}:{number}"
+        text = raw.strip()
+        if not text:
+            continue
+
+        # Read pin directions and skip comments
+        if text.upper().startswith("*.PININFO"):
+            if current is None:
+                raise NetlistError(f"{where}: PININFO outside a .SUBCKT")
+            for item in text.split()[1:]:
+                port, _, direction = item.partition(":")
+                if direction not in ("I", "O", "B"):
+                    raise NetlistError(f"{where}: {item!r} is not PORT:I, PORT:O or PORT:B")
+                current.directions[port] = direction
+            continue
+        if text.startswith("*"):
+            continue
+
+        # Open and close subcircuits
+        fields = text.split()
+        keyword = fields[0].upper()
+        if keyword == ".SUBCKT":
+            if current is not None:
+                raise NetlistError(f"{where}: .SUBCKT inside {current.name}")
+            if len(fields) < 2 or fields[1] in subcircuits:
+                raise NetlistError(f"{where}: .SUBCKT needs a new name")
+            current = Subcircuit(name=fields[1], ports=fields[2:], directions={})
+            subcircuits[current.name] = current
+            continue
+        if keyword == ".ENDS":
+            if current is None:
+                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
+            current = None
+            continue
+        if current is None:
+            raise NetlistError(f"{where}: {text!r} outside a .SUBCKT")
+
+        # Read devices, capacitors and instances
+        if keyword.startswith("M"):
+            current.devices.append(parse_device(fields, where))
+        elif keyword.startswith("X") and len(fields) > 3 and fields[3] in CAPACITOR_MODELS:
+            current.capacitors.append(parse_capacitor(fields, where))
+        elif keyword.startswith("X") and len(fields) >= 2 and "=" not in fields[-1]:
+            current.instances.append(Instance(name=fields[0], nets=fields[1:-1], subcircuit=fields[-1]))
+        else:
+            raise NetlistError(f"{where}: cannot read {text!r}")
+
+    if current is not None:
+        raise NetlistError(f"{path}: {current.name} has no .ENDS")
+    if not subcircuits:
+        raise NetlistError(f"{path}: no .SUBCKT")
+
+    # Check every instance against its subcircuit's ports
+    for subcircuit in subcircuits.values():
+        for instance in subcircuit.instances:
+            target = subcircuits.get(instance.subcircuit)
+            if target is None:
+                raise NetlistError(f"{path}: {subcircuit.name}.{instance.name} names unknown {instance.subcircuit}")
+            if len(target.ports) != len(instance.nets):
+                raise NetlistError(f"{path}: {subcircuit.name}.{instance.name} has {len(instance.nets)} nets, "
+                                   f"{target.name} has {len(target.ports)} ports")
+    return subcircuits
+
+
+def flat_devices(subcircuits, top):
+    """List every MOS device under a subcircuit as (hierarchical name, device), with its nets seen from the top."""
+    devices = []
+
+    def walk(name, prefix, nets):
+        subcircuit = subcircuits[name]
+        local = dict(zip(subcircuit.ports, nets))
+
+        def net(local_name):
+            return local.get(local_name, f"{prefix}{local_name}")
+
+        for device in subcircuit.devices:
+            devices.append((prefix + device.name, Device(
+                name=prefix + device.name, kind=device.kind, drain=net(device.drain), gate=net(device.gate),
+                source=net(device.source), bulk=net(device.bulk), width=device.width, length=device.length,
+                fingers=device.fingers)))
+        for instance in subcircuit.instances:
+            walk(instance.subcircuit, f"{prefix}{instance.name}.", [net(item) for item in instance.nets])
+
+    walk(top, "", subcircuits[top].ports)
+    return devices
+
+
+def ngspice_text(path):
+    """Return a CDL file as ngspice reads it, each kit MOS line made an instance of the kit's subcircuit."""
+    lines = []
+    for _, raw in joined_lines(path):
+        fields = raw.split()
+        if fields and fields[0].upper().startswith("M") and len(fields) > 5 and fields[5] in MODELS:
+            raw = "X" + raw.lstrip()
+        lines.append(raw)
+    return "\n".join(lines) + "\n"

@@ -74,3 +74,47 @@ def test_parse_length(text, nanometres):
 def test_parse_length_refuses(text):
     with pytest.raises(NetlistError, match="^here: "):
         netlist.parse_length(text, "here")
+
+
+# Block CDL of several subcircuits
+BIASGEN = Path(__file__).parents[1] / "blocks" / "biasgen" / "BIASGEN.cdl"
+
+
+def test_block_hierarchy_flattens_to_every_device():
+    subcircuits = netlist.read_hierarchy(BIASGEN)
+    devices = dict(netlist.flat_devices(subcircuits, "BIASGEN"))
+
+    # Count the pass device and nine arrays of 64 units
+    assert len(devices) == 1 + 9 * 64
+    assert devices["MPASS"].gate == "Q"
+
+    # Resolve a string's inner net and its ends to the top
+    last = devices["XNVGG.XS8.MN8"]
+    assert (last.drain, last.gate, last.source, last.bulk) == ("VGG", "VGG", "XNVGG.XS8.N7", "VSS")
+    first = devices["XPMON.XS1.MP1"]
+    assert (first.source, first.gate, first.bulk) == ("VDD", "VSS", "VDD")
+
+
+def test_block_capacitors_are_read():
+    capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
+    assert set(capacitors) == {"XCC", "XCVGG", "XCVBB"}
+    assert (capacitors["XCC"].plus, capacitors["XCC"].minus) == ("Q", "VDD")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("block_unknown_subcircuit", "unknown MISSING"),
+    ("block_port_count", "has 3 nets"),
+    ("block_no_ends", "has no .ENDS"),
+    ("block_capacitor_garbled", "needs w and l"),
+    ("missing", "no such file"),
+])
+def test_block_refuses_a_broken_file(case, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.read_hierarchy(CASES / f"{case}.cdl")
+
+
+def test_ngspice_text_makes_kit_devices_instances():
+    text = netlist.ngspice_text(BIASGEN)
+    assert "\nXMPASS VDD Q VDDX VDDX sg13_lv_pmos" in text
+    assert "\nXCC Q VDD cap_cmim" in text
+    assert not re.search(r"^M", text, re.M)
