@@ -79,6 +79,17 @@ def transient(delay, transition=1e-9, energy=1e-15, charge=4e-15):
 
 # Command
 
+@pytest.mark.parametrize("workers", [["--workers", "3"], ["--workers=3"], ["--work", "3"]])
+def test_recorded_command_leaves_out_the_workers(workers):
+    arguments = ["--corners", "tt_27", *workers, "--out", "build/lib"]
+    assert command.recorded_command(arguments) == "python -m censusgate.char --corners tt_27 --out build/lib"
+
+
+def test_recorded_command_keeps_every_other_argument():
+    arguments = ["--kit", "--corners-file", "signoff/extended_corners.toml", "--cells", "sg13g2_inv_1"]
+    assert command.recorded_command(arguments) == "python -m censusgate.char " + " ".join(arguments)
+
+
 def test_command_refuses_an_unknown_corner(capsys):
     assert command.main(["--corners", "tt_99", "--cells", "INV_1"]) == 1
     assert "corners not in signoff/corners.toml: tt_99" in capsys.readouterr().err

@@ -34,6 +34,24 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def recorded_command(arguments):
+    """Give the command that the views' headers name, without the worker count, which changes no figure.
+
+    Leave it out so that a run on fewer workers writes the same views as make lib.
+    """
+    kept = []
+    skip = False
+    for argument in arguments:
+        name = argument.split("=", 1)[0]
+        if skip:
+            skip = False
+        elif len(name) > 2 and "--workers".startswith(name):
+            skip = "=" not in argument
+        else:
+            kept.append(argument)
+    return " ".join([COMMAND, *kept])
+
+
 def side_name(side):
     return "".join(f"{pin}{level}" for pin, level in side.items()) or "alone"
 
@@ -202,7 +220,7 @@ def main(arguments=None):
                         help="folder of the Verilog models with specify delays (default build/verilog)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice processes at once (default 4)")
     options = parser.parse_args(arguments)
-    command = " ".join([COMMAND, *(sys.argv[1:] if arguments is None else arguments)])
+    command = recorded_command(sys.argv[1:] if arguments is None else arguments)
     started = time.monotonic()
 
     def report(line):
