@@ -56,7 +56,8 @@ datasheet: lib-extended
 	cp -R build/lib-extended tests/fixtures/datasheet/lib-extended && cp -R build/lib-kit tests/fixtures/datasheet/lib-kit || exit 1; \
 	echo "time: datasheet $$(( $$(date +%s) - start )) s"
 
-# Recompute the target bias of each corner and of the extended corners (developers only; CI compares)
+# Solve the target bias of each corner and of the extended corners on BIASGEN's monitor arrays, with the
+# target-bias row's limits (developers only; CI compares)
 corners: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.corners
 	$(PYTHON) -m censusgate.corners --extended

@@ -398,15 +398,17 @@ def inverter_result(tt_27):
     return liberty.CellResult(cell, (2e-11, 3e-12), ((cell.arcs[0], tables),))
 
 
+# Expect tt_27's VDD 0.4481 V and VGG 0.258 V, the array targets that python -m censusgate.corners wrote
+# into signoff/corners.toml
 def test_liberty_states_the_corner_and_the_command(tt_27):
     results = [inverter_result(tt_27), liberty.CellResult(saved_cell("TAP"), (), ())]
     text = liberty.library_text(tt_27, results, "python -m censusgate.char --corners tt_27")
-    assert text.startswith("/* censusgate cells at tt_27: process tt, 27 C, VDD 0.4475 V, VGG 0.2564 V, VBB 0 V */")
+    assert text.startswith("/* censusgate cells at tt_27: process tt, 27 C, VDD 0.4481 V, VGG 0.258 V, VBB 0 V */")
     for line in (
         'comment : "Written by python -m censusgate.char --corners tt_27";',
-        "nom_voltage : 0.4475;", "nom_temperature : 27;", 'time_unit : "1ns";', "capacitive_load_unit (1, ff);",
+        "nom_voltage : 0.4481;", "nom_temperature : 27;", 'time_unit : "1ns";', "capacitive_load_unit (1, ff);",
         'leakage_power_unit : "1pW";', "slew_lower_threshold_pct_rise : 20;", "input_threshold_pct_fall : 50;",
-        "voltage_map (VGG, 0.2564);", "cell_leakage_power : 11.5;", 'when : "!A";',
+        "voltage_map (VGG, 0.258);", "cell_leakage_power : 11.5;", 'when : "!A";',
         'index_1 ("1");', 'index_2 ("1, 2");', 'values ( \\\n            "2, 3" \\\n          );',
         f"rise_capacitance : {4e-15 / tt_27.vdd / 1e-15:.6g};",
     ):

@@ -7,30 +7,46 @@ from pathlib import Path
 
 import pytest
 
-from censusgate import corners
+from censusgate import corners, netlist
 
 CASES = Path(__file__).parent / "cases" / "corners"
 IREF = 100e-9
 
 
-def write_corners(path, vdd):
-    """Write a one-corner file with the given VDD, unrounded."""
+def write_corners(path, vdd, vdd_limit=0.00353):
+    """Write a one-corner file with the given VDD and VDD limit, unrounded."""
     path.write_text(
-        f'[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\nparams = {{vgg = 0.264, vbb = 0.0}}\n'
+        f'[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\n'
+        f'params = {{vgg = 0.264, vbb = 0.0, vdd_limit = {vdd_limit}, vgg_limit = 0.00271}}\n'
     )
     return path
 
 
+@pytest.fixture(scope="module")
+def tt_27(tmp_path_factory):
+    """Solve the tt_27 target bias once for the tests that drive the arrays at it."""
+    folder = tmp_path_factory.mktemp("tt_27")
+    return folder, corners.target_bias("tt", 27, folder)
+
+
+def array_currents(folder, voltages):
+    """Drive the arrays written again in the test case, two pMOS and two nMOS, and return their currents."""
+    deck = (CASES / "array_current.sp").read_text()
+    for name, voltage in voltages.items():
+        deck = deck.replace(f"@{name}@", f"{voltage:.7f}")
+    return corners.run_deck(deck, folder, ("pmos_a", "pmos_b", "nmos_a", "nmos_b"))
+
+
 def test_parser_reads_good_output():
     values = corners.read_values(CASES / "good", corners.BIAS_VALUES)
-    assert values["vdd"] == 0.44752554877
-    assert values["vgg"] == 0.25635114772
-    assert values["pmos_current"] == pytest.approx(1.0e-07, rel=1e-9)
+    assert values["vdd"] == 0.44807947362
+    assert values["vgg"] == 0.25797307908
+    assert values["vdd_down10"] == 0.0074478885244
     assert set(values) == set(corners.BIAS_VALUES)
 
 
 def test_parser_refuses_missing_value():
-    with pytest.raises(corners.BenchError, match="missing value nmos_current"):
+    with pytest.raises(corners.BenchError, match="missing value vdd_down10"):
         corners.read_values(CASES / "missing_value", corners.BIAS_VALUES)
 
 
@@ -40,7 +56,7 @@ def test_parser_refuses_garbled_line():
 
 
 def test_parser_refuses_ngspice_error():
-    with pytest.raises(corners.BenchError, match="ngspice error: Error: no such device"):
+    with pytest.raises(corners.BenchError, match="ngspice error: Error: no such device or model name irfe"):
         corners.read_values(CASES / "ngspice_error", corners.BIAS_VALUES)
 
 
@@ -63,46 +79,43 @@ def test_rebuild_tolerance_either_side(tmp_path, rebuilt_vdd, differs):
     assert bool(corners.compare_corners(rebuilt, committed)) == differs
 
 
-def test_tt_27_against_second_simulation(tmp_path):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+def test_bench_includes_biasgen_schematic(tt_27):
+    folder, _ = tt_27
+    for run in ("bias", "check"):
+        assert (folder / run / "biasgen.sp").read_text() == netlist.ngspice_text(corners.BIASGEN_FILE), run
 
-    # Drive the unit devices at the solved bias and 18 mV below it
-    deck = (CASES / "unit_current.sp").read_text()
-    for placeholder, voltage in (
-        ("@vdd@", bias.vdd), ("@vdd_below@", bias.vdd - 0.018),
-        ("@vgg@", bias.vgg), ("@vgg_below@", bias.vgg - 0.018),
-    ):
-        deck = deck.replace(placeholder, f"{voltage:.6f}")
-    names = ("pmos_at_vdd", "pmos_below_vdd", "nmos_at_vgg", "nmos_below_vgg")
-    currents = corners.run_deck(deck, tmp_path / "currents", names)
+
+def test_tt_27_against_second_simulation(tt_27, tmp_path):
+    _, bias = tt_27
+
+    # Drive the arrays at the solved bias and 18 mV below it
+    currents = array_currents(tmp_path, {
+        "pmos_a": bias.vdd, "pmos_b": bias.vdd - 0.018, "nmos_a": bias.vgg, "nmos_b": bias.vgg - 0.018,
+    })
 
     # Expect Iref at the bias
-    assert currents["pmos_at_vdd"] == pytest.approx(IREF, rel=0.01)
-    assert currents["nmos_at_vgg"] == pytest.approx(IREF, rel=0.01)
+    assert currents["pmos_a"] == pytest.approx(IREF, rel=0.01)
+    assert currents["nmos_a"] == pytest.approx(IREF, rel=0.01)
 
     # Expect a slope below the weak-inversion bound exp(18 mV / kT/q)
     # The pMOS sits in moderate inversion at Iref (about 1.26x here), so its lower bound is 1.15, not 1.3.
     weak_inversion = math.exp(0.018 / (corners.thermal_floor(27) / 4))
-    assert 1.15 < currents["pmos_at_vdd"] / currents["pmos_below_vdd"] < weak_inversion
-    assert 1.3 < currents["nmos_at_vgg"] / currents["nmos_below_vgg"] < weak_inversion
+    assert 1.15 < currents["pmos_a"] / currents["pmos_b"] < weak_inversion
+    assert 1.3 < currents["nmos_a"] / currents["nmos_b"] < weak_inversion
 
 
-def test_tt_27_step_against_second_simulation(tmp_path):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+def test_tt_27_step_against_second_simulation(tt_27, tmp_path):
+    _, bias = tt_27
 
-    # Drive the unit devices at the solved bias plus the study's step
-    deck = (CASES / "unit_current.sp").read_text()
-    for placeholder, voltage in (
-        ("@vdd@", bias.vdd + bias.vdd_step), ("@vdd_below@", bias.vdd),
-        ("@vgg@", bias.vgg + bias.vgg_step), ("@vgg_below@", bias.vgg),
-    ):
-        deck = deck.replace(placeholder, f"{voltage:.6f}")
-    names = ("pmos_at_vdd", "pmos_below_vdd", "nmos_at_vgg", "nmos_below_vgg")
-    currents = corners.run_deck(deck, tmp_path / "currents", names)
+    # Drive the arrays at the solved bias plus the study's step
+    currents = array_currents(tmp_path, {
+        "pmos_a": bias.vdd + bias.vdd_step, "pmos_b": bias.vdd,
+        "nmos_a": bias.vgg + bias.vgg_step, "nmos_b": bias.vgg,
+    })
 
     # Expect 10% more current than Iref there
-    assert currents["pmos_at_vdd"] == pytest.approx(1.1 * IREF, rel=0.005)
-    assert currents["nmos_at_vgg"] == pytest.approx(1.1 * IREF, rel=0.005)
+    assert currents["pmos_a"] == pytest.approx(1.1 * IREF, rel=0.005)
+    assert currents["nmos_a"] == pytest.approx(1.1 * IREF, rel=0.005)
 
 
 def test_corners_file_rebuilds():
@@ -134,32 +147,50 @@ def test_low_output_rise_is_the_step_for_ten_percent_less():
     assert corners.derived_limits(bias_with(vdd_down10=8.4e-3, vdd_down5=4.1e-3)).low_output_rise == 8.4e-3
 
 
+def good_run(names, **changes):
+    """Give the values of a good tt_27 run for either deck, with some changed."""
+    values = corners.read_values(CASES / "good", corners.BIAS_VALUES)
+    values |= {"pmos_current": IREF, "pmos_drain_current": 0.9997 * IREF, "nmos_current": 0.9997 * IREF}
+    return {name: value for name, value in (values | changes).items() if name in names}
+
+
 def test_bench_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
-    good = corners.read_values(CASES / "good", corners.BIAS_VALUES)
-    monkeypatch.setattr(corners, "run_deck", lambda deck, folder, names: dict(good, vgg_down2=-1.08e-3))
+    monkeypatch.setattr(corners, "run_deck", lambda deck, folder, names, files=None: good_run(names, vgg_down2=-1.08e-3))
     with pytest.raises(corners.BenchError, match="vgg_down2 = -1.080000e-03 V, expected a positive step"):
         corners.target_bias("tt", 27, tmp_path)
 
 
-@pytest.mark.parametrize("device, share, step_name", [
-    ("pmos", 1.05, "vdd_up5"), ("pmos", 0.95, "vdd_down5"), ("pmos", 0.90, "vdd_down10"),
-    ("nmos", 1.05, "vgg_up5"), ("nmos", 0.95, "vgg_down5"), ("nmos", 1.02, "vgg_up2"), ("nmos", 0.98, "vgg_down2"),
+@pytest.mark.parametrize("name, reference", [
+    ("pmos_current", IREF), ("nmos_current", 0.9997 * IREF),
 ])
-def test_limit_steps_against_second_simulation(tmp_path, device, share, step_name):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
-    step = getattr(bias, step_name)
-    base = bias.vdd if device == "pmos" else bias.vgg
-    moved = base + step if share > 1 else base - step
+@pytest.mark.parametrize("share, refused", [(1.000101, True), (1.000099, False), (0.999899, True), (0.999901, False)])
+def test_bench_refuses_a_current_past_the_tolerance(tmp_path, monkeypatch, name, reference, share, refused):
+    changed = {name: share * reference}
+    monkeypatch.setattr(corners, "run_deck", lambda deck, folder, names, files=None: good_run(names, **changed))
+    if refused:
+        with pytest.raises(corners.BenchError, match="at the solved voltage"):
+            corners.target_bias("tt", 27, tmp_path)
+    else:
+        assert corners.target_bias("tt", 27, tmp_path).vdd == 0.44807947362
 
-    # Drive the unit device at the moved voltage, the other at its bias, and expect the share of Iref
-    voltages = {"@vdd@": bias.vdd, "@vdd_below@": bias.vdd, "@vgg@": bias.vgg, "@vgg_below@": bias.vgg}
-    voltages["@vdd@" if device == "pmos" else "@vgg@"] = moved
-    deck = (CASES / "unit_current.sp").read_text()
-    for placeholder, voltage in voltages.items():
-        deck = deck.replace(placeholder, f"{voltage:.7f}")
-    name = "pmos_at_vdd" if device == "pmos" else "nmos_at_vgg"
-    currents = corners.run_deck(deck, tmp_path / "currents", (name,))
-    assert currents[name] == pytest.approx(share * IREF, rel=0.002)
+
+@pytest.mark.parametrize("steps", [
+    {"pmos_a": ("vdd_up5", 1.05), "pmos_b": ("vdd_down5", 0.95), "nmos_a": ("vgg_up5", 1.05), "nmos_b": ("vgg_down5", 0.95)},
+    {"pmos_a": ("vdd_down10", 0.90), "nmos_a": ("vgg_up2", 1.02), "nmos_b": ("vgg_down2", 0.98)},
+], ids=["target bias", "low-output rise and VGG kick"])
+def test_limit_steps_against_second_simulation(tt_27, tmp_path, steps):
+    _, bias = tt_27
+
+    # Drive each array at its bias moved by a step, or at its bias where no step is given
+    voltages = {"pmos_a": bias.vdd, "pmos_b": bias.vdd, "nmos_a": bias.vgg, "nmos_b": bias.vgg}
+    for array, (step_name, share) in steps.items():
+        step = getattr(bias, step_name)
+        voltages[array] += step if share > 1 else -step
+    currents = array_currents(tmp_path, voltages)
+
+    # Expect the share of Iref that each step names
+    for array, (step_name, share) in steps.items():
+        assert currents[array] == pytest.approx(share * IREF, rel=0.002), step_name
 
 
 def test_derived_limits_against_hand_calculation():
@@ -196,6 +227,35 @@ def test_extended_corners_take_ss_m40_from_make_lib():
     assert text.count("[[corner]]") == 4
 
 
+def test_corners_file_writes_the_target_bias_limits():
+    bias = bias_with(vdd_up5=3.54812e-3, vdd_down5=3.66176e-3, vgg_up5=2.80600e-3, vgg_down5=2.70904e-3)
+    text = corners.corners_text({corner.name: bias for corner in corners.CI_CORNERS})
+    assert text.count("params = {vgg = 0.2640, vbb = 0.0, vdd_limit = 0.00355, vgg_limit = 0.00271}") == 9
+
+
+@pytest.mark.parametrize("rebuilt_limit, differs", [(0.003545, False), (0.003515, False), (0.003555, True), (0.003505, True)])
+def test_limit_rebuild_tolerance_either_side(tmp_path, rebuilt_limit, differs):
+    committed = write_corners(tmp_path / "committed.toml", 0.4684, vdd_limit=0.00353)
+    rebuilt = write_corners(tmp_path / "rebuilt.toml", 0.4684, vdd_limit=rebuilt_limit)
+    assert bool(corners.compare_corners(committed, rebuilt)) == differs
+    assert bool(corners.compare_corners(rebuilt, committed)) == differs
+
+
+def test_compare_refuses_a_committed_file_without_limits(tmp_path):
+    committed = tmp_path / "committed.toml"
+    committed.write_text('[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 0.4684\ntemp = 27\n'
+                         'params = {vgg = 0.264, vbb = 0.0}\n')
+    rebuilt = write_corners(tmp_path / "rebuilt.toml", 0.4684)
+    assert corners.compare_corners(committed, rebuilt) == [
+        "tt_27: vdd_limit missing in the committed file", "tt_27: vgg_limit missing in the committed file",
+    ]
+
+
+def test_workers_must_be_at_least_one():
+    with pytest.raises(SystemExit):
+        corners.main(["--check", "--workers", "0"])
+
+
 @pytest.mark.parametrize("text, problem", [
     ("* deck @process@ @process@ @temperature@\n", "@process@ must occur once"),
     ("* deck @process@ @temperature@ @seed@\n", "unknown placeholder @seed@"),
@@ -205,3 +265,100 @@ def test_fill_refuses_a_doubtful_template(tmp_path, text, problem):
     template.write_text(text)
     with pytest.raises(corners.BenchError, match=problem):
         corners.fill(template, {"process": "tt", "temperature": 27})
+
+
+# Arrays of the bench held to BIASGEN's schematic
+ARRAY_BENCH_CHANGES = {
+    "own subcircuit": (".include biasgen.sp", ".include biasgen.sp\n.subckt BIASGEN_PARRAY D G S B\n.ends",
+                       "defines BIASGEN_PARRAY instead of taking it from BIASGEN's schematic"),
+    "other include": (".include biasgen.sp", ".include arrays.sp", "must include biasgen.sp alone"),
+    "another array": ("XNMON vgg vgg 0 0 BIASGEN_NARRAY", "XNMON vgg vgg 0 0 BIASGEN_NSTRING",
+                      "XNMON is BIASGEN_NSTRING, not one of BIASGEN's monitor arrays"),
+    "bulk on 0": ("XPMON vgg 0 vdd vdd BIASGEN_PARRAY", "XPMON vgg 0 vdd 0 BIASGEN_PARRAY",
+                  "XPMON vgg 0 vdd 0 is not biased as BIASGEN's XPMON"),
+    "gate not on 0": ("XPMON vgg 0 vdd vdd BIASGEN_PARRAY", "XPMON vgg vgg vdd vdd BIASGEN_PARRAY",
+                      "is not biased as BIASGEN's XPMON"),
+    "unit device": ("XNMON vgg vgg 0 0 BIASGEN_NARRAY",
+                    "XNMON vgg vgg 0 0 BIASGEN_NARRAY\nMN1 vgg vgg 0 0 sg13_lv_nmos w=0.6u l=6.36u ng=2",
+                    "MN1 is a device, not one of BIASGEN's arrays"),
+    "unit instance": ("XNMON vgg vgg 0 0 BIASGEN_NARRAY",
+                      "XNMON vgg vgg 0 0 BIASGEN_NARRAY\nXMN1 vgg vgg 0 0 sg13_lv_nmos w=0.6u l=6.36u ng=2",
+                      "XMN1 is a device, not one of BIASGEN's arrays"),
+    "drain apart": ("XNMON vgg vgg 0 0 BIASGEN_NARRAY", "XNMON mon mon 0 0 BIASGEN_NARRAY",
+                    "XPMON and XNMON are not BIASGEN's monitor from vdd into vgg"),
+    "vdd and vgg swapped": ("XPMON vgg 0 vdd vdd BIASGEN_PARRAY\nXNMON vgg vgg 0 0 BIASGEN_NARRAY",
+                            "XPMON vdd 0 vgg vgg BIASGEN_PARRAY\nXNMON vdd vdd 0 0 BIASGEN_NARRAY",
+                            "XPMON and XNMON are not BIASGEN's monitor from vdd into vgg"),
+    "no nMOS monitor": ("XNMON vgg vgg 0 0 BIASGEN_NARRAY", "XNLOAD vgg vgg 0 0 BIASGEN_NARRAY", "no XNMON"),
+}
+
+
+def test_filled_bench_takes_biasgen_arrays():
+    deck = corners.bias_deck("tt", 27)
+    assert corners.check_arrays(deck, "bench", chain=True)["BIASGEN"].instances
+
+
+@pytest.mark.parametrize("change", sorted(ARRAY_BENCH_CHANGES))
+def test_bench_with_arrays_not_biasgen_is_refused(change):
+    old, new, message = ARRAY_BENCH_CHANGES[change]
+    deck = corners.bias_deck("tt", 27)
+    assert old in deck
+    with pytest.raises(corners.BenchError, match=message):
+        corners.check_arrays(deck.replace(old, new), "bench", chain=True)
+
+
+def test_current_bench_takes_biasgen_arrays():
+    deck = corners.current_deck("tt", 27, 0.448, 0.258, 0.258)
+    assert "XPDRIVE pmos_drain 0 pmos_source pmos_source BIASGEN_PARRAY" in deck
+    with pytest.raises(corners.BenchError, match="XPDRIVE pmos_drain 0 pmos_source 0 is not biased"):
+        corners.check_arrays(deck.replace("pmos_source pmos_source BIASGEN", "pmos_source 0 BIASGEN"), "bench")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("replica_off", "XPREP and XNVGG are not biased as XPMON and XNMON"),
+    ("no_replica", "BIASGEN has no XNVGG"),
+    ("missing", "no such file"),
+])
+def test_biasgen_schematic_that_cannot_serve_is_refused(monkeypatch, case, message):
+    monkeypatch.setattr(corners, "BIASGEN_FILE", CASES / f"{case}.cdl")
+    with pytest.raises(corners.BenchError, match=message):
+        corners.bias_deck("tt", 27)
+
+
+def test_missing_biasgen_schematic_writes_no_include(monkeypatch):
+    monkeypatch.setattr(corners, "BIASGEN_FILE", CASES / "missing.cdl")
+    with pytest.raises(corners.BenchError, match="BIASGEN's schematic"):
+        corners.biasgen_files()
+
+
+# Arrays against a single unit
+def test_array_to_unit_against_hand_calculation(tt_27, tmp_path):
+    _, bias = tt_27
+    compared = corners.array_to_unit("tt", 27, bias, tmp_path)
+
+    # Expect the single unit's targets that signoff/corners.toml held before the arrays (commit fb2ee8c), within 0.1 mV
+    assert compared.unit_vdd == pytest.approx(0.4475, abs=1e-4)
+    assert compared.unit_vgg == pytest.approx(0.2564, abs=1e-4)
+
+    # Move each current by the voltage difference at the arrays' 10% step, as an exponential law gives
+    # The units and the arrays differ in slope by a few percent, so allow 5% of each log: a sign or factor 2 fails.
+    rise = math.log(1.1)
+    assert math.log(compared.pmos_array) == pytest.approx(rise * (compared.unit_vdd - bias.vdd) / bias.vdd_step, rel=0.05)
+    assert math.log(compared.nmos_array) == pytest.approx(rise * (compared.unit_vgg - bias.vgg) / bias.vgg_step, rel=0.05)
+    assert math.log(compared.pmos_unit) == pytest.approx(rise * (bias.vdd - compared.unit_vdd) / bias.vdd_step, rel=0.05)
+    assert math.log(compared.nmos_unit) == pytest.approx(rise * (bias.vgg - compared.unit_vgg) / bias.vgg_step, rel=0.05)
+
+
+def test_study_tabulates_the_arrays_against_a_unit():
+    bias = bias_with()
+    compared = corners.ArrayToUnit(unit_vdd=0.4475, unit_vgg=0.2564, pmos_array=0.9923, nmos_array=0.9706,
+                                   pmos_unit=1.0077, nmos_unit=1.0298, pmos_gate=288e-6)
+    results = {corner.name: (bias, compared) for corner in corners.CI_CORNERS + corners.STUDY_CORNERS}
+    lines = corners.study_text(results).splitlines()
+    header = next(line for line in lines if line.startswith("corner") and "unit VDD" in line)
+    for column in ("pMOS array", "nMOS array", "unit pMOS", "unit nMOS", "pMOS gate"):
+        assert column in header
+        assert any(line.startswith(f"{column}: ") for line in lines), column
+    rows = lines[lines.index(header) + 1:]
+    assert len(rows) == 12
+    assert rows[0].split() == ["tt_27", "447.5", "256.4", "0.9923", "0.9706", "1.0077", "1.0298", "288"]

@@ -130,12 +130,14 @@ def test_command_refuses_to_run_without_a_set(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "datasheet.rst").exists()
 
 
+# Garble figures of the tt_27 Liberty in lib/, which python -m censusgate.char wrote on the array targets of
+# signoff/corners.toml (python -m censusgate.corners, benches/corners/array_bias.sp)
 @pytest.mark.parametrize("change, problem", [
-    (lambda text: text.replace('"1.235, ', '"1.2x35, ', 1), "'1.2x35' is not a number"),
-    (lambda text: text.replace('"1.235, ', '"', 1), "values are not 6 rows of 6"),
-    (lambda text: text.replace("nom_voltage : 0.4475;", "", 1), "no nom_voltage"),
+    (lambda text: text.replace('"1.227, ', '"1.2x27, ', 1), "'1.2x27' is not a number"),
+    (lambda text: text.replace('"1.227, ', '"', 1), "values are not 6 rows of 6"),
+    (lambda text: text.replace("nom_voltage : 0.4481;", "", 1), "no nom_voltage"),
     (lambda text: text.rstrip().removesuffix("}"), "is not closed"),
-    (lambda text: text.replace("value : 19.7465;", "value : 29.7465;", 1), "is not the mean"),
+    (lambda text: text.replace("value : 19.784;", "value : 29.784;", 1), "is not the mean"),
 ])
 def test_garbled_liberty_fails(tmp_path, change, problem):
     folder = library_copy(tmp_path)
@@ -164,12 +166,13 @@ def test_cell_or_arc_missing_from_one_corner_fails(tmp_path, change, problem):
         datasheet.read_set(LIBRARY_SET, folder, datasheet.LOGIC_CELLS)
 
 
+# Move the kit's tt_27 VDD off 0.4481 V, the array target of signoff/corners.toml that make datasheet ran at
 def test_kit_at_another_vdd_fails(tmp_path):
     folders = SAVED | {KIT_SET: tmp_path / "lib-kit"}
     shutil.copytree(FIXTURES / "lib-kit", folders[KIT_SET])
     path = KIT_SET.path(folders[KIT_SET], "tt_27")
-    path.write_text(path.read_text().replace("nom_voltage : 0.4475;", "nom_voltage : 0.45;"))
-    with pytest.raises(LibertyError, match="vdd 0.45 differs from 0.4475"):
+    path.write_text(path.read_text().replace("nom_voltage : 0.4481;", "nom_voltage : 0.45;"))
+    with pytest.raises(LibertyError, match="vdd 0.45 differs from 0.4481"):
         datasheet.page_text(datasheet.read_all(folders, quiet))
 
 

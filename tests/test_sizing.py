@@ -305,11 +305,11 @@ def second_simulation(figures, folder):
     return corners.run_deck(deck, folder / "operating_point", names)
 
 
-def test_bias_bench_solves_as_the_corner_bench(tmp_path):
+def test_bias_bench_solves_as_the_single_unit_bench(tmp_path):
     bias = sizing.run_bias(CHOSEN, CORNERS["tt_27"], tmp_path / "bias")
-    target = corners.target_bias("tt", 27, tmp_path / "corner")
-    assert bias["vdd"] == pytest.approx(target.vdd, abs=1e-6)
-    assert bias["vgg"] == pytest.approx(target.vgg, abs=1e-6)
+    unit = corners.run_deck(corners.unit_deck("tt", 27, 0.448, 0.258), tmp_path / "unit", corners.UNIT_VALUES)
+    assert bias["vdd"] == pytest.approx(unit["unit_vdd"], abs=1e-6)
+    assert bias["vgg"] == pytest.approx(unit["unit_vgg"], abs=1e-6)
 
 
 @pytest.mark.parametrize("kind, area, slope, share", [

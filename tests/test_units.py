@@ -16,9 +16,9 @@ THRESHOLD_FINGERS = 3
 
 
 def filled_bench_units():
-    """Read the unit devices that the filled corner bench names, in nm and fingers."""
+    """Read the unit devices that the filled single-unit study bench names, in nm and fingers."""
     values = {}
-    for line in corners.bias_deck("tt", 27).splitlines():
+    for line in corners.unit_deck("tt", 27, 0.448, 0.258).splitlines():
         if line.startswith(".param"):
             for name, number, micro in PARAMETER.findall(line):
                 values[name] = round(float(number) * 1000) if micro else int(number)
@@ -85,15 +85,44 @@ def test_filled_bench_names_the_units():
 
 
 def test_bench_devices_take_the_named_units():
-    deck = corners.bias_deck("tt", 27)
+    deck = corners.unit_deck("tt", 27, 0.448, 0.258)
     sizes = {
         "sg13_lv_pmos": "w={unit_pmos_w} l={unit_pmos_l} ng={unit_pmos_fingers} m=1",
         "sg13_lv_nmos": "w={unit_nmos_w} l={unit_nmos_l} ng={unit_nmos_fingers} m=1",
     }
     devices = [line.split() for line in deck.splitlines() if line.startswith("X")]
-    assert len(devices) == 13
+    assert len(devices) == 4
     for fields in devices:
         assert " ".join(fields[6:]) == sizes[fields[5]], fields[0]
+
+
+def test_array_bench_takes_every_device_from_biasgen():
+    deck = corners.bias_deck("tt", 27)
+    instances = [line.split() for line in deck.splitlines() if line[:1] in ("X", "M")]
+    assert {fields[-1] for fields in instances} == {"BIASGEN_PARRAY", "BIASGEN_NARRAY"}
+
+
+@pytest.mark.parametrize("array, unit", [("BIASGEN_PARRAY", units.PMOS), ("BIASGEN_NARRAY", units.NMOS)])
+def test_biasgen_arrays_are_eight_strings_of_eight_units(array, unit):
+    subcircuits = netlist.read_hierarchy(ROOT / "blocks" / "biasgen" / "BIASGEN.cdl")
+    devices = netlist.flat_devices(subcircuits, array)
+
+    # Count 8 strings of 8 library units
+    strings = {}
+    for name, device in devices:
+        strings.setdefault(name.split(".")[0], []).append(device)
+        assert (device.kind, device.width, device.length, device.fingers) == (
+            unit.kind, unit.finger_width, unit.length, unit.fingers), name
+    assert sorted(len(string) for string in strings.values()) == [8] * 8
+
+    # Follow each string from S to D, every unit's gate on G and bulk on B
+    for string in strings.values():
+        net = "S"
+        for _ in string:
+            device = next(item for item in string if item.source == net)
+            assert (device.gate, device.bulk) == ("G", "B")
+            net = device.drain
+        assert net == "D"
 
 
 @pytest.mark.parametrize("nanometres, text", [(300, "0.3u"), (2295, "2.295u"), (1000, "1u"), (50, "0.05u")])

@@ -8,6 +8,6 @@ module INV_1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (4.3884, 2.3009);
+        (A => Y) = (4.3628, 2.2936);
     endspecify
 endmodule

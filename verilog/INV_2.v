@@ -8,6 +8,6 @@ module INV_2 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (4.5813, 2.4004);
+        (A => Y) = (4.5546, 2.3928);
     endspecify
 endmodule

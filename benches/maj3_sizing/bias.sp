@@ -1,7 +1,8 @@
 * MAJ3_1 unit bias at one corner
 
 * censusgate/sizing.py fills in the corner and the unit sizes, and runs the deck in its own folder.
-* The deck solves the bias as benches/corners/unit_bias.sp does, with the design point's own units.
+* The deck solves the bias on single units as benches/corners/unit_study.sp does, with the design point's
+* own units.
 
 .lib cornerMOSlv.lib mos_@process@
 .temp @temperature@

@@ -1,4 +1,4 @@
-/* censusgate cells at ff_125: process ff, 125 C, VDD 0.3321 V, VGG 0.1407 V, VBB 0 V */
+/* censusgate cells at ff_125: process ff, 125 C, VDD 0.3323 V, VGG 0.1412 V, VBB 0 V */
 /* Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib from build/extracted; do not edit */
 library (censusgate_ff_125) {
   comment : "Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib";
@@ -21,16 +21,16 @@ library (censusgate_ff_125) {
   slew_derate_from_library : 1;
   nom_process : 1;
   nom_temperature : 125;
-  nom_voltage : 0.3321;
+  nom_voltage : 0.3323;
   operating_conditions (ff_125) {
     process : 1;
     temperature : 125;
-    voltage : 0.3321;
+    voltage : 0.3323;
   }
   default_operating_conditions : ff_125;
-  voltage_map (VDD, 0.3321);
+  voltage_map (VDD, 0.3323);
   voltage_map (VSS, 0);
-  voltage_map (VGG, 0.1407);
+  voltage_map (VGG, 0.1412);
   voltage_map (VBB, 0);
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -41,38 +41,38 @@ library (censusgate_ff_125) {
   lu_table_template (INV_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   power_lut_template (INV_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   lu_table_template (INV_2_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   power_lut_template (INV_2_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -92,73 +92,73 @@ library (censusgate_ff_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 2201.59;
+    cell_leakage_power : 2203.26;
     leakage_power () {
       when : "!A";
-      value : 3932.31;
+      value : 3935.35;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 470.874;
+      value : 471.171;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 5.32975;
-      rise_capacitance : 5.33554;
-      fall_capacitance : 5.32396;
+      capacitance : 5.33566;
+      rise_capacitance : 5.33746;
+      fall_capacitance : 5.33387;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 42.63;
+      max_capacitance : 42.64;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_1_delay) {
           values ( \
-            "0.9888, 1.2585, 1.7675, 2.751, 4.689, 8.5455", \
-            "1.0688, 1.3396, 1.8549, 2.8478, 4.7938, 8.656", \
-            "1.2728, 1.5373, 2.0521, 3.0517, 5.008, 8.8775", \
-            "1.7391, 1.9903, 2.492, 3.4868, 5.4476, 9.3264", \
-            "2.6492, 2.9585, 3.445, 4.4154, 6.3622, 10.2402", \
-            "4.0959, 4.5714, 5.3078, 6.3652, 8.2675, 12.1143" \
+            "0.9873, 1.2564, 1.7644, 2.7458, 4.6804, 8.5313", \
+            "1.0674, 1.3374, 1.8519, 2.8426, 4.7851, 8.641", \
+            "1.2711, 1.5349, 2.0489, 3.0463, 4.9987, 8.8623", \
+            "1.7373, 1.9878, 2.4888, 3.4813, 5.4386, 9.3111", \
+            "2.6462, 2.9548, 3.4407, 4.409, 6.3522, 10.2242", \
+            "4.0914, 4.5657, 5.3021, 6.3577, 8.2563, 12.0973" \
           );
         }
         rise_transition (INV_1_delay) {
           values ( \
-            "0.7561, 1.0697, 1.6962, 2.9505, 5.4571, 10.469", \
-            "0.756, 1.0695, 1.6959, 2.9503, 5.4567, 10.4687", \
-            "0.7561, 1.0695, 1.6963, 2.95, 5.4569, 10.4692", \
-            "0.7963, 1.0704, 1.6961, 2.9506, 5.4569, 10.4697", \
-            "1.1793, 1.3496, 1.808, 2.9505, 5.4569, 10.4681", \
-            "1.9468, 2.1904, 2.5326, 3.3382, 5.4943, 10.4686" \
+            "0.7549, 1.0677, 1.6931, 2.9447, 5.4476, 10.4502", \
+            "0.755, 1.0677, 1.6931, 2.9441, 5.4462, 10.4512", \
+            "0.7548, 1.0678, 1.6933, 2.9441, 5.4469, 10.4503", \
+            "0.7956, 1.0687, 1.6931, 2.9445, 5.4468, 10.4523", \
+            "1.1782, 1.3478, 1.8058, 2.9448, 5.4476, 10.4514", \
+            "1.9452, 2.1868, 2.5289, 3.3332, 5.4849, 10.4504" \
           );
         }
         cell_fall (INV_1_delay) {
           values ( \
-            "0.48434, 0.59157, 0.79724, 1.19925, 1.99562, 3.58348", \
-            "0.56247, 0.67108, 0.87924, 1.28357, 2.08191, 3.67103", \
-            "0.72819, 0.8398, 1.04865, 1.45525, 2.25551, 3.84632", \
-            "0.90283, 1.09587, 1.38436, 1.80555, 2.60694, 4.19764", \
-            "0.97384, 1.28436, 1.75841, 2.42567, 3.32043, 4.91036", \
-            "0.74941, 1.22061, 1.95918, 3.03119, 4.47986, 6.34798" \
+            "0.48394, 0.59096, 0.79648, 1.19771, 1.99336, 3.5802", \
+            "0.56203, 0.67041, 0.87844, 1.28242, 2.07959, 3.66745", \
+            "0.72759, 0.83901, 1.04766, 1.45381, 2.25305, 3.8424", \
+            "0.90217, 1.09486, 1.38333, 1.80404, 2.60426, 4.19463", \
+            "0.97314, 1.28308, 1.75651, 2.42323, 3.31701, 4.90591", \
+            "0.74914, 1.2194, 1.95748, 3.02819, 4.47561, 6.34284" \
           );
         }
         fall_transition (INV_1_delay) {
           values ( \
-            "0.33307, 0.47361, 0.75412, 1.31565, 2.43822, 4.68388", \
-            "0.33315, 0.47364, 0.75406, 1.31551, 2.43807, 4.68208", \
-            "0.4038, 0.50992, 0.75928, 1.31588, 2.43764, 4.68374", \
-            "0.69075, 0.78954, 0.95066, 1.38485, 2.43815, 4.6818", \
-            "1.16913, 1.32946, 1.56489, 1.89441, 2.67596, 4.69404", \
-            "1.93039, 2.2008, 2.5943, 3.12665, 3.81854, 5.27697" \
+            "0.33278, 0.47307, 0.75334, 1.31376, 2.43525, 4.67934", \
+            "0.33287, 0.47309, 0.75324, 1.31433, 2.43499, 4.67987", \
+            "0.40348, 0.50924, 0.75875, 1.31436, 2.43512, 4.67825", \
+            "0.6902, 0.78886, 0.94985, 1.38344, 2.43493, 4.67885", \
+            "1.16793, 1.32804, 1.56392, 1.89274, 2.67241, 4.69054", \
+            "1.92847, 2.19845, 2.59166, 3.12376, 3.81482, 5.27217" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (INV_1_energy) {
           values ( \
-            "0.475124, 0.483103, 0.490089, 0.492688, 0.489251, 0.476893", \
-            "0.463046, 0.471309, 0.48004, 0.485672, 0.484725, 0.473623", \
-            "0.45139, 0.457796, 0.466401, 0.47416, 0.476354, 0.468174", \
-            "0.446708, 0.449123, 0.453728, 0.45998, 0.463603, 0.458226", \
-            "0.456181, 0.453397, 0.450821, 0.449532, 0.448948, 0.44309", \
-            "0.493504, 0.48472, 0.472328, 0.458124, 0.4436, 0.428041" \
+            "0.476293, 0.484298, 0.491081, 0.493642, 0.490282, 0.47762", \
+            "0.463667, 0.471818, 0.480638, 0.486329, 0.485264, 0.474662", \
+            "0.452129, 0.458579, 0.46718, 0.475, 0.477043, 0.468864", \
+            "0.447377, 0.449764, 0.454395, 0.460644, 0.464448, 0.459063", \
+            "0.4569, 0.454112, 0.451486, 0.45028, 0.449799, 0.444059", \
+            "0.494326, 0.485492, 0.473083, 0.458902, 0.444334, 0.428797" \
           );
         }
         fall_power (INV_1_energy) {
           values ( \
-            "-0.175314, -0.169717, -0.164748, -0.161329, -0.159401, -0.158471", \
-            "-0.184623, -0.177522, -0.170319, -0.164716, -0.161219, -0.159372", \
-            "-0.193065, -0.185992, -0.1774, -0.169494, -0.163919, -0.160623", \
-            "-0.193965, -0.18937, -0.182286, -0.173991, -0.166843, -0.162075", \
-            "-0.174904, -0.175138, -0.173841, -0.170183, -0.165169, -0.160833", \
-            "-0.11493, -0.121119, -0.129206, -0.137256, -0.143081, -0.146409" \
+            "-0.175626, -0.170019, -0.165056, -0.16163, -0.15969, -0.158764", \
+            "-0.184874, -0.177819, -0.170581, -0.164916, -0.161446, -0.159597", \
+            "-0.19343, -0.186332, -0.17772, -0.169818, -0.164214, -0.160932", \
+            "-0.19428, -0.189691, -0.182588, -0.174278, -0.167111, -0.162327", \
+            "-0.175209, -0.175444, -0.174143, -0.170478, -0.165449, -0.161097", \
+            "-0.115125, -0.121319, -0.129422, -0.137478, -0.14332, -0.146649" \
           );
         }
       }
@@ -206,73 +206,73 @@ library (censusgate_ff_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 4403.19;
+    cell_leakage_power : 4406.52;
     leakage_power () {
       when : "!A";
-      value : 7864.63;
+      value : 7870.69;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 941.748;
+      value : 942.341;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 10.9937;
-      rise_capacitance : 11.0025;
-      fall_capacitance : 10.9848;
+      capacitance : 10.9983;
+      rise_capacitance : 11.0012;
+      fall_capacitance : 10.9953;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 87.95;
+      max_capacitance : 87.97;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_2_delay) {
           values ( \
-            "1.0467, 1.329, 1.8575, 2.8749, 4.8746, 8.855", \
-            "1.1277, 1.4104, 1.9459, 2.9738, 4.9826, 8.9693", \
-            "1.3377, 1.6131, 2.1475, 3.1829, 5.2031, 9.1985", \
-            "1.8216, 2.0821, 2.6021, 3.6319, 5.6579, 9.6634", \
-            "2.7699, 3.0887, 3.5904, 4.5943, 6.6053, 10.6108", \
-            "4.2756, 4.7658, 5.5268, 6.6202, 8.584, 12.5569" \
+            "1.045, 1.3269, 1.8551, 2.8695, 4.8673, 8.8402", \
+            "1.126, 1.4082, 1.9434, 2.9682, 4.9753, 8.954", \
+            "1.336, 1.6107, 2.145, 3.1775, 5.1955, 9.1828", \
+            "1.8195, 2.0797, 2.5994, 3.6265, 5.6501, 9.6477", \
+            "2.7667, 3.0849, 3.5867, 4.5877, 6.5966, 10.594", \
+            "4.2698, 4.7598, 5.5212, 6.612, 8.5737, 12.5387" \
           );
         }
         rise_transition (INV_2_delay) {
           values ( \
-            "0.7818, 1.1051, 1.7511, 3.045, 5.6288, 10.801", \
-            "0.7815, 1.1051, 1.751, 3.0446, 5.6291, 10.8013", \
-            "0.7816, 1.105, 1.751, 3.0447, 5.6303, 10.8021", \
-            "0.8184, 1.1051, 1.7507, 3.0444, 5.6291, 10.7999", \
-            "1.2122, 1.3886, 1.8631, 3.0449, 5.6296, 10.802", \
-            "2.0117, 2.2635, 2.6151, 3.4462, 5.6684, 10.8011" \
+            "0.7804, 1.1029, 1.7485, 3.0389, 5.6209, 10.781", \
+            "0.7804, 1.103, 1.7487, 3.0384, 5.6207, 10.781", \
+            "0.7804, 1.103, 1.7489, 3.0389, 5.6217, 10.7822", \
+            "0.8172, 1.103, 1.7485, 3.0388, 5.6216, 10.7812", \
+            "1.2107, 1.3872, 1.8611, 3.0391, 5.6211, 10.7832", \
+            "2.0104, 2.2604, 2.6127, 3.441, 5.6614, 10.7827" \
           );
         }
         cell_fall (INV_2_delay) {
           values ( \
-            "0.51302, 0.62452, 0.83718, 1.25239, 2.07357, 3.71253", \
-            "0.59389, 0.70679, 0.92224, 1.33998, 2.16371, 3.80294", \
-            "0.7675, 0.88179, 1.09788, 1.51837, 2.3437, 3.98509", \
-            "0.95096, 1.14999, 1.44767, 1.88239, 2.70937, 4.35129", \
-            "1.02605, 1.34674, 1.83622, 2.52624, 3.45051, 5.09045", \
-            "0.79211, 1.27874, 2.04298, 3.15337, 4.65196, 6.58684" \
+            "0.51258, 0.62391, 0.83661, 1.25109, 2.07194, 3.70906", \
+            "0.59337, 0.70609, 0.92161, 1.33863, 2.16171, 3.7988", \
+            "0.7668, 0.88099, 1.09719, 1.5167, 2.34196, 3.9812", \
+            "0.95015, 1.149, 1.44668, 1.88071, 2.70744, 4.34831", \
+            "1.02519, 1.34549, 1.83515, 2.52376, 3.44785, 5.0869", \
+            "0.79173, 1.27771, 2.04219, 3.15017, 4.64847, 6.58109" \
           );
         }
         fall_transition (INV_2_delay) {
           values ( \
-            "0.34456, 0.48907, 0.7784, 1.35802, 2.51463, 4.83237", \
-            "0.3446, 0.48923, 0.77827, 1.35755, 2.51492, 4.83158", \
-            "0.41386, 0.52426, 0.78258, 1.35746, 2.51501, 4.8309", \
-            "0.71293, 0.81446, 0.97939, 1.42847, 2.51496, 4.83026", \
-            "1.20952, 1.37424, 1.61795, 1.95749, 2.76071, 4.84447", \
-            "2.00165, 2.28159, 2.68734, 3.23592, 3.9534, 5.45805" \
+            "0.34405, 0.4887, 0.77848, 1.35631, 2.51292, 4.82771", \
+            "0.34425, 0.48884, 0.77811, 1.35649, 2.51317, 4.82562", \
+            "0.41347, 0.52399, 0.78214, 1.35631, 2.51341, 4.82566", \
+            "0.7125, 0.81379, 0.97896, 1.42673, 2.51396, 4.82787", \
+            "1.20832, 1.3729, 1.61663, 1.95543, 2.75846, 4.84172", \
+            "1.99941, 2.27907, 2.68507, 3.23267, 3.94984, 5.45296" \
           );
         }
       }
@@ -281,22 +281,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (INV_2_energy) {
           values ( \
-            "0.982817, 1.00259, 1.01852, 1.02543, 1.01908, 0.994371", \
-            "0.955856, 0.975186, 0.995748, 1.00925, 1.0088, 0.987503", \
-            "0.930309, 0.94521, 0.965217, 0.983602, 0.990454, 0.974998", \
-            "0.919465, 0.925431, 0.936655, 0.951782, 0.962107, 0.952398", \
-            "0.938503, 0.933384, 0.928955, 0.928031, 0.929274, 0.920165", \
-            "1.01573, 0.997932, 0.972881, 0.944536, 0.91651, 0.885971" \
+            "0.984684, 1.00375, 1.01976, 1.02667, 1.02049, 0.995129", \
+            "0.95712, 0.976438, 0.997113, 1.01066, 1.01036, 0.988602", \
+            "0.931669, 0.946542, 0.966654, 0.985085, 0.991973, 0.976364", \
+            "0.920862, 0.926869, 0.938106, 0.953402, 0.963757, 0.953933", \
+            "0.93993, 0.934864, 0.930463, 0.92967, 0.930929, 0.921816", \
+            "1.01739, 0.999573, 0.97444, 0.946132, 0.918052, 0.888234" \
           );
         }
         fall_power (INV_2_energy) {
           values ( \
-            "-0.351542, -0.338763, -0.327689, -0.320117, -0.31584, -0.31374", \
-            "-0.371752, -0.355908, -0.339846, -0.327454, -0.319781, -0.315719", \
-            "-0.390051, -0.374415, -0.355475, -0.338055, -0.325765, -0.318614", \
-            "-0.392135, -0.382026, -0.366432, -0.34811, -0.332326, -0.3218", \
-            "-0.35254, -0.352726, -0.34946, -0.340976, -0.329569, -0.319719", \
-            "-0.227661, -0.240356, -0.256797, -0.273009, -0.284246, -0.290274" \
+            "-0.351904, -0.339215, -0.327955, -0.320303, -0.316008, -0.313938", \
+            "-0.372309, -0.356487, -0.340354, -0.327928, -0.320212, -0.31616", \
+            "-0.390687, -0.375069, -0.356033, -0.33859, -0.326252, -0.319089", \
+            "-0.392817, -0.382689, -0.367037, -0.348703, -0.332872, -0.322314", \
+            "-0.353152, -0.353339, -0.350064, -0.341568, -0.330119, -0.320234", \
+            "-0.228072, -0.240784, -0.257269, -0.273487, -0.284746, -0.290767" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (censusgate_ff_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.82493;
+    cell_leakage_power : 0.826674;
     pin (Y) {
       direction : output;
       function : "1";
@@ -346,7 +346,7 @@ library (censusgate_ff_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.630526;
+    cell_leakage_power : 0.632261;
     pin (Y) {
       direction : output;
       function : "0";
@@ -372,77 +372,77 @@ library (censusgate_ff_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 45861.7;
+    cell_leakage_power : 46083.1;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 54474;
+      value : 54872.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 55712.6;
+      value : 56148;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 55712.6;
+      value : 56148;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 47054;
+      value : 47075.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 55712.6;
+      value : 56148;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 47054;
+      value : 47075.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 47054;
+      value : 47075.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 4119.91;
+      value : 4122.99;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.3062;
-      rise_capacitance : 4.30591;
-      fall_capacitance : 4.30649;
+      capacitance : 4.30294;
+      rise_capacitance : 4.30285;
+      fall_capacitance : 4.30303;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.29296;
-      rise_capacitance : 4.29287;
-      fall_capacitance : 4.29304;
+      capacitance : 4.28452;
+      rise_capacitance : 4.29044;
+      fall_capacitance : 4.27861;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.94507;
-      rise_capacitance : 3.94485;
-      fall_capacitance : 3.94528;
+      capacitance : 3.93741;
+      rise_capacitance : 3.94273;
+      fall_capacitance : 3.93208;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 34.44;
+      max_capacitance : 34.43;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "27.0684, 28.2127, 30.2261, 33.65, 39.3923, 49.1147", \
-            "26.6674, 27.8117, 29.8242, 33.2457, 38.9899, 48.7127", \
-            "25.8765, 27.0204, 29.0307, 32.4546, 38.1959, 47.9172", \
-            "24.3313, 25.4751, 27.485, 30.9055, 36.6449, 46.3627", \
-            "21.357, 22.4977, 24.5041, 27.9122, 33.6387, 43.3305", \
-            "15.0751, 16.2462, 18.3028, 21.7994, 27.6603, 37.4308" \
+            "26.725, 27.8643, 29.8603, 33.2629, 38.9633, 48.6199", \
+            "26.3512, 27.488, 29.4855, 32.8874, 38.5879, 48.2417", \
+            "25.6126, 26.7515, 28.7461, 32.1469, 37.8475, 47.5012", \
+            "24.1665, 25.3032, 27.2997, 30.6986, 36.3958, 46.0466", \
+            "21.3727, 22.5086, 24.5019, 27.8914, 33.577, 43.2078", \
+            "15.5237, 16.6867, 18.7278, 22.2013, 27.9937, 37.6726" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.0463, 10.0295, 11.7934, 14.8477, 20.1667, 29.8423", \
-            "9.0488, 10.0321, 11.7948, 14.8506, 20.1662, 29.8387", \
-            "9.0486, 10.0286, 11.7887, 14.8447, 20.1708, 29.8454", \
-            "9.0474, 10.0321, 11.7932, 14.848, 20.1723, 29.8493", \
-            "9.0546, 10.0403, 11.8134, 14.8689, 20.2018, 29.8883", \
-            "9.6691, 10.6721, 12.4712, 15.5763, 20.8812, 30.4343" \
+            "8.9457, 9.9218, 11.6672, 14.7023, 19.9782, 29.5662", \
+            "8.9455, 9.9192, 11.6678, 14.7011, 19.9739, 29.5773", \
+            "8.9456, 9.9225, 11.6652, 14.7005, 19.974, 29.5737", \
+            "8.9423, 9.9225, 11.6716, 14.7022, 19.9789, 29.5799", \
+            "8.9472, 9.9274, 11.6804, 14.7218, 20.0019, 29.5974", \
+            "9.5229, 10.5197, 12.303, 15.3624, 20.5863, 30.0568" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "20.936, 21.848, 23.384, 25.828, 29.53, 34.982", \
-            "21.388, 22.3, 23.835, 26.277, 29.982, 35.434", \
-            "22.308, 23.22, 24.757, 27.199, 30.901, 36.356", \
-            "24.219, 25.129, 26.664, 29.11, 32.809, 38.263", \
-            "28.257, 29.169, 30.704, 33.147, 36.844, 42.294", \
-            "36.994, 37.908, 39.441, 41.877, 45.563, 50.986" \
+            "21.101, 22.018, 23.562, 26.021, 29.748, 35.249", \
+            "21.523, 22.438, 23.983, 26.442, 30.17, 35.671", \
+            "22.378, 23.294, 24.837, 27.295, 31.023, 36.526", \
+            "24.145, 25.059, 26.602, 29.061, 32.788, 38.29", \
+            "27.877, 28.793, 30.335, 32.795, 36.518, 42.016", \
+            "35.946, 36.861, 38.4, 40.861, 44.574, 50.048" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.449, 8.145, 9.27, 10.958, 13.417, 17.271", \
-            "7.452, 8.143, 9.267, 10.959, 13.415, 17.267", \
-            "7.453, 8.146, 9.268, 10.959, 13.417, 17.271", \
-            "7.449, 8.144, 9.265, 10.96, 13.413, 17.274", \
-            "7.453, 8.142, 9.263, 10.959, 13.431, 17.288", \
-            "7.453, 8.144, 9.274, 10.974, 13.463, 17.351" \
+            "7.52, 8.22, 9.356, 11.063, 13.543, 17.427", \
+            "7.521, 8.219, 9.352, 11.055, 13.546, 17.428", \
+            "7.519, 8.221, 9.352, 11.062, 13.548, 17.424", \
+            "7.516, 8.219, 9.355, 11.061, 13.549, 17.421", \
+            "7.519, 8.216, 9.346, 11.058, 13.554, 17.441", \
+            "7.522, 8.217, 9.348, 11.063, 13.581, 17.492" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "27.1019, 28.2469, 30.2589, 33.6828, 39.4256, 49.149", \
-            "26.7021, 27.8468, 29.8595, 33.2817, 39.0249, 48.7482", \
-            "25.9146, 27.059, 29.0713, 32.4909, 38.2336, 47.9551", \
-            "24.3734, 25.5173, 27.5274, 30.947, 36.6905, 46.4053", \
-            "21.4067, 22.5462, 24.5516, 27.9604, 33.6859, 43.3779", \
-            "15.1139, 16.284, 18.3431, 21.8446, 27.7034, 37.4797" \
+            "26.7592, 27.8967, 29.8942, 33.2984, 38.9974, 48.6522", \
+            "26.3859, 27.5232, 29.5219, 32.9225, 38.6231, 48.2774", \
+            "25.6495, 26.7876, 28.7843, 32.1835, 37.8848, 47.5385", \
+            "24.2082, 25.3452, 27.3418, 30.7382, 36.4386, 46.089", \
+            "21.4205, 22.556, 24.549, 27.9383, 33.626, 43.2539", \
+            "15.5631, 16.7257, 18.7688, 22.246, 28.0414, 37.7222" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.0489, 10.0301, 11.7943, 14.8486, 20.1672, 29.8409", \
-            "9.0494, 10.0311, 11.7931, 14.8488, 20.1668, 29.8365", \
-            "9.0469, 10.0308, 11.7934, 14.8502, 20.1684, 29.846", \
-            "9.0456, 10.0321, 11.7931, 14.8496, 20.1577, 29.8487", \
-            "9.055, 10.0389, 11.8118, 14.868, 20.2049, 29.8917", \
-            "9.6801, 10.6811, 12.4843, 15.5883, 20.895, 30.4514" \
+            "8.9443, 9.9193, 11.667, 14.6988, 19.9782, 29.5771", \
+            "8.9441, 9.9192, 11.6676, 14.7007, 19.9726, 29.5743", \
+            "8.9456, 9.9205, 11.6684, 14.6962, 19.9748, 29.5748", \
+            "8.9435, 9.922, 11.6702, 14.7028, 19.9779, 29.5742", \
+            "8.9444, 9.9273, 11.6801, 14.7201, 19.9962, 29.6012", \
+            "9.5337, 10.5292, 12.3194, 15.3727, 20.6035, 30.071" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "20.963, 21.876, 23.412, 25.853, 29.557, 35.012", \
-            "21.416, 22.327, 23.862, 26.306, 30.007, 35.462", \
-            "22.333, 23.243, 24.78, 27.226, 30.927, 36.382", \
-            "24.243, 25.153, 26.688, 29.134, 32.833, 38.287", \
-            "28.277, 29.188, 30.722, 33.168, 36.864, 42.315", \
-            "37.01, 37.923, 39.457, 41.9, 45.579, 51.008" \
+            "21.13, 22.044, 23.591, 26.049, 29.78, 35.278", \
+            "21.548, 22.466, 24.006, 26.468, 30.197, 35.697", \
+            "22.401, 23.32, 24.86, 27.321, 31.053, 36.55", \
+            "24.169, 25.082, 26.627, 29.084, 32.815, 38.315", \
+            "27.898, 28.814, 30.354, 32.816, 36.54, 42.035", \
+            "35.959, 36.875, 38.416, 40.874, 44.587, 50.065" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.452, 8.142, 9.269, 10.963, 13.416, 17.271", \
-            "7.451, 8.14, 9.267, 10.963, 13.423, 17.271", \
-            "7.455, 8.145, 9.268, 10.957, 13.419, 17.27", \
-            "7.453, 8.145, 9.266, 10.952, 13.422, 17.274", \
-            "7.448, 8.14, 9.27, 10.958, 13.424, 17.287", \
-            "7.452, 8.141, 9.274, 10.966, 13.468, 17.346" \
+            "7.515, 8.218, 9.345, 11.058, 13.534, 17.429", \
+            "7.517, 8.217, 9.356, 11.058, 13.54, 17.429", \
+            "7.521, 8.22, 9.353, 11.057, 13.54, 17.43", \
+            "7.515, 8.214, 9.352, 11.061, 13.547, 17.427", \
+            "7.521, 8.216, 9.346, 11.056, 13.55, 17.444", \
+            "7.521, 8.215, 9.351, 11.06, 13.581, 17.485" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ff_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "26.5681, 27.7134, 29.7234, 33.1469, 38.8919, 48.6121", \
-            "26.1481, 27.2928, 29.3025, 32.7265, 38.4699, 48.1903", \
-            "25.321, 26.4638, 28.4742, 31.8969, 37.6382, 47.3589", \
-            "23.7131, 24.8567, 26.8666, 30.2857, 36.0273, 45.745", \
-            "20.6562, 21.7964, 23.8027, 27.2164, 32.9457, 42.6446", \
-            "14.5285, 15.6893, 17.7269, 21.1955, 26.9978, 36.7329" \
+            "26.2285, 27.3659, 29.3646, 32.766, 38.4657, 48.1222", \
+            "25.8348, 26.9722, 28.9694, 32.3713, 38.0721, 47.7268", \
+            "25.0625, 26.1995, 28.1963, 31.5955, 37.2959, 46.9501", \
+            "23.5582, 24.6951, 26.6899, 30.0889, 35.7885, 45.44", \
+            "20.6861, 21.8232, 23.816, 27.2075, 32.8972, 42.5334", \
+            "14.9594, 16.1109, 18.1342, 21.5756, 27.3196, 36.977" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.0491, 10.0321, 11.7905, 14.8439, 20.1652, 29.8482", \
-            "9.0486, 10.0322, 11.7911, 14.8505, 20.1645, 29.8464", \
-            "9.0489, 10.0301, 11.7915, 14.8432, 20.1584, 29.8503", \
-            "9.0477, 10.0317, 11.7938, 14.8453, 20.1682, 29.8527", \
-            "9.0571, 10.04, 11.8088, 14.8719, 20.1978, 29.8781", \
-            "9.5181, 10.5133, 12.2921, 15.3708, 20.6679, 30.2542" \
+            "8.9454, 9.9225, 11.6702, 14.7017, 19.9717, 29.5663", \
+            "8.9442, 9.9188, 11.6664, 14.7008, 19.9746, 29.5714", \
+            "8.9457, 9.9185, 11.6684, 14.7032, 19.9783, 29.5759", \
+            "8.9458, 9.9179, 11.6666, 14.7031, 19.9783, 29.5762", \
+            "8.9475, 9.9275, 11.6786, 14.7075, 19.9973, 29.5914", \
+            "9.3618, 10.3479, 12.1157, 15.1568, 20.3952, 29.9205" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "20.521, 21.432, 22.97, 25.413, 29.116, 34.568", \
-            "20.983, 21.897, 23.432, 25.875, 29.576, 35.031", \
-            "21.928, 22.84, 24.375, 26.819, 30.522, 35.974", \
-            "23.873, 24.784, 26.319, 28.765, 32.462, 37.916", \
-            "27.964, 28.874, 30.41, 32.854, 36.551, 41.997", \
-            "36.759, 37.67, 39.208, 41.642, 45.332, 50.75" \
+            "20.686, 21.606, 23.148, 25.605, 29.338, 34.833", \
+            "21.12, 22.037, 23.579, 26.038, 29.768, 35.265", \
+            "21.994, 22.91, 24.454, 26.914, 30.643, 36.139", \
+            "23.795, 24.71, 26.253, 28.715, 32.439, 37.939", \
+            "27.579, 28.494, 30.036, 32.498, 36.219, 41.714", \
+            "35.708, 36.623, 38.161, 40.617, 44.33, 49.803" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.454, 8.149, 9.27, 10.959, 13.425, 17.272", \
-            "7.45, 8.149, 9.268, 10.963, 13.425, 17.273", \
-            "7.449, 8.144, 9.269, 10.964, 13.42, 17.273", \
-            "7.452, 8.143, 9.27, 10.953, 13.422, 17.277", \
-            "7.453, 8.147, 9.271, 10.958, 13.429, 17.277", \
-            "7.452, 8.146, 9.27, 10.97, 13.466, 17.342" \
+            "7.523, 8.219, 9.352, 11.062, 13.547, 17.431", \
+            "7.521, 8.222, 9.352, 11.059, 13.547, 17.432", \
+            "7.514, 8.22, 9.352, 11.055, 13.548, 17.433", \
+            "7.52, 8.222, 9.35, 11.049, 13.543, 17.434", \
+            "7.521, 8.218, 9.352, 11.052, 13.552, 17.444", \
+            "7.519, 8.218, 9.353, 11.069, 13.58, 17.49" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.486606, 0.452552, 0.394331, 0.301634, 0.163948, -0.0318261", \
-            "0.490067, 0.456013, 0.397792, 0.305095, 0.167391, -0.0282346", \
-            "0.49748, 0.463394, 0.405223, 0.31254, 0.174787, -0.020759", \
-            "0.515437, 0.481412, 0.423198, 0.33051, 0.192821, -0.00325298", \
-            "0.564243, 0.530121, 0.471695, 0.378265, 0.239066, 0.0401434", \
-            "0.695493, 0.660284, 0.59979, 0.502526, 0.357069, 0.149133" \
+            "0.489954, 0.455956, 0.39818, 0.305996, 0.169526, -0.0243004", \
+            "0.493277, 0.459363, 0.401484, 0.309372, 0.17295, -0.0207675", \
+            "0.500781, 0.466764, 0.408936, 0.316787, 0.18035, -0.0135011", \
+            "0.51716, 0.483244, 0.42544, 0.33332, 0.196746, 0.00263164", \
+            "0.562461, 0.528512, 0.470494, 0.377879, 0.240061, 0.0431869", \
+            "0.685831, 0.650808, 0.590689, 0.494437, 0.350902, 0.14565" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.37426, 1.35149, 1.31375, 1.25627, 1.17942, 1.09222", \
-            "1.36209, 1.33969, 1.30187, 1.24408, 1.1673, 1.08029", \
-            "1.3389, 1.31653, 1.27883, 1.22112, 1.14404, 1.05708", \
-            "1.29476, 1.27244, 1.2345, 1.17681, 1.09979, 1.01247", \
-            "1.21896, 1.1966, 1.15885, 1.10104, 1.02338, 0.934451", \
-            "1.10734, 1.08486, 1.04701, 0.988543, 0.908443, 0.813064" \
+            "1.37968, 1.35648, 1.3193, 1.25939, 1.18283, 1.09414", \
+            "1.36736, 1.34494, 1.30697, 1.24881, 1.17108, 1.08247", \
+            "1.34445, 1.32182, 1.28405, 1.22568, 1.1478, 1.05928", \
+            "1.30159, 1.27909, 1.24114, 1.18287, 1.10485, 1.01608", \
+            "1.22584, 1.20335, 1.16543, 1.1071, 1.02856, 0.938398", \
+            "1.10838, 1.08593, 1.04793, 0.988996, 0.908374, 0.812792" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.484693, 0.450607, 0.392436, 0.299657, 0.162102, -0.0337705", \
-            "0.488154, 0.4541, 0.395897, 0.303182, 0.165529, -0.0300806", \
-            "0.495602, 0.461548, 0.403345, 0.310695, 0.17304, -0.0226042", \
-            "0.513657, 0.479599, 0.42142, 0.328765, 0.190911, -0.00506511", \
-            "0.562798, 0.528675, 0.470199, 0.376818, 0.237603, 0.0383997", \
-            "0.694777, 0.659533, 0.599008, 0.501676, 0.356186, 0.148084" \
+            "0.487973, 0.45406, 0.396198, 0.304156, 0.167615, -0.0260679", \
+            "0.491502, 0.457519, 0.399592, 0.30751, 0.171072, -0.0226451", \
+            "0.498901, 0.464955, 0.407057, 0.314942, 0.178471, -0.0153799", \
+            "0.515382, 0.481467, 0.423629, 0.33154, 0.194837, 0.000821954", \
+            "0.560981, 0.527033, 0.469, 0.376415, 0.23832, 0.0414112", \
+            "0.685065, 0.650026, 0.589907, 0.493603, 0.349723, 0.144405" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.37579, 1.35345, 1.31538, 1.25775, 1.18092, 1.09361", \
-            "1.36368, 1.34139, 1.30336, 1.24587, 1.16879, 1.08191", \
-            "1.34038, 1.3181, 1.28021, 1.22253, 1.14559, 1.05858", \
-            "1.29611, 1.27379, 1.23587, 1.17831, 1.1011, 1.01389", \
-            "1.22007, 1.19778, 1.16, 1.10222, 1.02455, 0.935632", \
-            "1.10824, 1.08574, 1.04785, 0.989327, 0.909301, 0.813867" \
+            "1.38024, 1.35751, 1.31996, 1.26264, 1.18447, 1.09553", \
+            "1.36947, 1.34688, 1.30868, 1.25033, 1.17272, 1.08355", \
+            "1.34592, 1.3235, 1.28541, 1.22719, 1.14934, 1.06073", \
+            "1.30298, 1.28043, 1.24254, 1.18422, 1.10619, 1.01746", \
+            "1.22703, 1.20453, 1.16657, 1.10825, 1.02981, 0.939611", \
+            "1.10935, 1.08692, 1.04884, 0.989987, 0.90947, 0.813743" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ff_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.504921, 0.470868, 0.41263, 0.319934, 0.182263, -0.0131485", \
-            "0.508167, 0.474097, 0.415926, 0.323228, 0.185443, -0.00998665", \
-            "0.515134, 0.48108, 0.422875, 0.330192, 0.192603, -0.00304214", \
-            "0.531792, 0.497751, 0.439587, 0.346835, 0.209212, 0.0132689", \
-            "0.57532, 0.54123, 0.482851, 0.389635, 0.25085, 0.0527392", \
-            "0.696739, 0.66178, 0.601832, 0.505517, 0.361471, 0.155462" \
+            "0.508063, 0.474133, 0.41627, 0.324159, 0.187687, -0.00624386", \
+            "0.51134, 0.477359, 0.419497, 0.327383, 0.190912, -0.00303567", \
+            "0.518342, 0.484327, 0.426465, 0.334381, 0.197909, 0.00407635", \
+            "0.533529, 0.499612, 0.441806, 0.349686, 0.213113, 0.0189665", \
+            "0.574175, 0.540195, 0.482225, 0.389723, 0.252286, 0.0561584", \
+            "0.687426, 0.652719, 0.59315, 0.497794, 0.355673, 0.15202" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.36004, 1.33755, 1.30002, 1.24191, 1.16524, 1.07792", \
-            "1.3485, 1.32619, 1.28822, 1.23046, 1.15355, 1.0661", \
-            "1.32643, 1.30389, 1.2662, 1.20859, 1.13139, 1.04404", \
-            "1.28408, 1.26176, 1.22383, 1.16615, 1.089, 1.00125", \
-            "1.21129, 1.18891, 1.15116, 1.09331, 1.01551, 0.926062", \
-            "1.10344, 1.08107, 1.04309, 0.984521, 0.90403, 0.80829" \
+            "1.36462, 1.34161, 1.30389, 1.2458, 1.16833, 1.07816", \
+            "1.35438, 1.33159, 1.29365, 1.23519, 1.15761, 1.06836", \
+            "1.33192, 1.3093, 1.27136, 1.21314, 1.13515, 1.04598", \
+            "1.29079, 1.26831, 1.23035, 1.17207, 1.09385, 1.00473", \
+            "1.21789, 1.19539, 1.15742, 1.09907, 1.02044, 0.929776", \
+            "1.10403, 1.08158, 1.04357, 0.984664, 0.903969, 0.807807" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* censusgate cells at ss_125: process ss, 125 C, VDD 0.4565 V, VGG 0.2469 V, VBB 0 V */
+/* censusgate cells at ss_125: process ss, 125 C, VDD 0.4567 V, VGG 0.2483 V, VBB 0 V */
 /* Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib from build/extracted; do not edit */
 library (censusgate_ss_125) {
   comment : "Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib";
@@ -21,16 +21,16 @@ library (censusgate_ss_125) {
   slew_derate_from_library : 1;
   nom_process : 1;
   nom_temperature : 125;
-  nom_voltage : 0.4565;
+  nom_voltage : 0.4567;
   operating_conditions (ss_125) {
     process : 1;
     temperature : 125;
-    voltage : 0.4565;
+    voltage : 0.4567;
   }
   default_operating_conditions : ss_125;
-  voltage_map (VDD, 0.4565);
+  voltage_map (VDD, 0.4567);
   voltage_map (VSS, 0);
-  voltage_map (VGG, 0.2469);
+  voltage_map (VGG, 0.2483);
   voltage_map (VBB, 0);
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -41,38 +41,38 @@ library (censusgate_ss_125) {
   lu_table_template (INV_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   power_lut_template (INV_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   lu_table_template (INV_2_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   power_lut_template (INV_2_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -92,73 +92,73 @@ library (censusgate_ss_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 143.444;
+    cell_leakage_power : 143.528;
     leakage_power () {
       when : "!A";
-      value : 212.532;
+      value : 212.658;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 74.3559;
+      value : 74.3975;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.86938;
-      rise_capacitance : 4.8694;
-      fall_capacitance : 4.86936;
+      capacitance : 4.87297;
+      rise_capacitance : 4.8732;
+      fall_capacitance : 4.87273;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 42.63;
+      max_capacitance : 42.64;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_1_delay) {
           values ( \
-            "1.0634, 1.3353, 1.8602, 2.8926, 4.9437, 9.0358", \
-            "1.1672, 1.4441, 1.976, 3.0148, 5.0704, 9.1653", \
-            "1.3991, 1.6777, 2.2153, 3.2622, 5.3249, 9.4242", \
-            "1.8996, 2.1744, 2.7122, 3.765, 5.8363, 9.9432", \
-            "2.929, 3.2107, 3.7415, 4.7926, 6.8694, 10.9849", \
-            "4.6013, 5.0989, 5.8212, 6.8846, 8.957, 13.0771" \
+            "1.0618, 1.333, 1.8572, 2.8874, 4.9349, 9.0212", \
+            "1.1657, 1.4418, 1.973, 3.0097, 5.0615, 9.1508", \
+            "1.3973, 1.6751, 2.2119, 3.2567, 5.3156, 9.4094", \
+            "1.8977, 2.1717, 2.7088, 3.7595, 5.8269, 9.9277", \
+            "2.9257, 3.2068, 3.7368, 4.7856, 6.8585, 10.9684", \
+            "4.5965, 5.0935, 5.8152, 6.8767, 8.9451, 13.0592" \
           );
         }
         rise_transition (INV_1_delay) {
           values ( \
-            "0.7704, 1.0939, 1.7399, 3.0335, 5.6192, 10.7887", \
-            "0.7704, 1.0937, 1.74, 3.0331, 5.6195, 10.7891", \
-            "0.7704, 1.0938, 1.7401, 3.0335, 5.6194, 10.7896", \
-            "0.7704, 1.0936, 1.7401, 3.0333, 5.6192, 10.7884", \
-            "0.9992, 1.2132, 1.7577, 3.0335, 5.6201, 10.7895", \
-            "1.7802, 1.9489, 2.2453, 3.1841, 5.6194, 10.7887" \
+            "0.7692, 1.0919, 1.737, 3.028, 5.609, 10.7716", \
+            "0.7691, 1.0918, 1.737, 3.0276, 5.6097, 10.7725", \
+            "0.7692, 1.0917, 1.7372, 3.0277, 5.6093, 10.7713", \
+            "0.7693, 1.0919, 1.737, 3.0277, 5.6087, 10.7715", \
+            "0.9986, 1.2112, 1.7556, 3.028, 5.6097, 10.7722", \
+            "1.7785, 1.9476, 2.2426, 3.1779, 5.6092, 10.7725" \
           );
         }
         cell_fall (INV_1_delay) {
           values ( \
-            "0.69501, 0.85779, 1.17075, 1.78419, 3.00191, 5.4303", \
-            "0.79402, 0.9605, 1.27802, 1.89559, 3.1158, 5.54541", \
-            "1.00615, 1.1745, 1.4966, 2.11964, 3.34385, 5.77615", \
-            "1.44829, 1.62163, 1.94438, 2.57214, 3.80238, 6.23871", \
-            "2.1098, 2.40931, 2.84825, 3.4916, 4.72548, 7.16696", \
-            "2.9596, 3.46967, 4.22037, 5.24109, 6.58831, 9.03054" \
+            "0.6943, 0.85674, 1.16942, 1.78204, 2.99802, 5.42407", \
+            "0.79326, 0.95934, 1.27656, 1.89317, 3.11157, 5.5393", \
+            "1.00517, 1.17316, 1.49497, 2.11706, 3.33968, 5.76974", \
+            "1.44705, 1.62009, 1.94257, 2.56931, 3.79774, 6.23211", \
+            "2.10756, 2.40657, 2.84525, 3.48759, 4.71988, 7.15941", \
+            "2.95646, 3.4656, 4.21593, 5.23556, 6.58174, 9.02173" \
           );
         }
         fall_transition (INV_1_delay) {
           values ( \
-            "0.47317, 0.67544, 1.0796, 1.88896, 3.50594, 6.73858", \
-            "0.47319, 0.67558, 1.07974, 1.88847, 3.50603, 6.73932", \
-            "0.47327, 0.67545, 1.07948, 1.88818, 3.5069, 6.73967", \
-            "0.58937, 0.73447, 1.08852, 1.88897, 3.50614, 6.73897", \
-            "1.0449, 1.16425, 1.37294, 1.98054, 3.50634, 6.73974", \
-            "1.87429, 2.06528, 2.34217, 2.73939, 3.82052, 6.7467" \
+            "0.4726, 0.67453, 1.07842, 1.88583, 3.50072, 6.73294", \
+            "0.4727, 0.6745, 1.07846, 1.88626, 3.50218, 6.7312", \
+            "0.47276, 0.67454, 1.07824, 1.88558, 3.50194, 6.73186", \
+            "0.58898, 0.73368, 1.08722, 1.88637, 3.50174, 6.73113", \
+            "1.04418, 1.16301, 1.37155, 1.97844, 3.50157, 6.73082", \
+            "1.87282, 2.06353, 2.34024, 2.73762, 3.81596, 6.73857" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (INV_1_energy) {
           values ( \
-            "0.868982, 0.87744, 0.884039, 0.888673, 0.89018, 0.889187", \
-            "0.853054, 0.864325, 0.875213, 0.883211, 0.887294, 0.887834", \
-            "0.834214, 0.846507, 0.860721, 0.873177, 0.881207, 0.884231", \
-            "0.817562, 0.827931, 0.84236, 0.858275, 0.871071, 0.878368", \
-            "0.807493, 0.814075, 0.824831, 0.839828, 0.855974, 0.86796", \
-            "0.808716, 0.810758, 0.815522, 0.824583, 0.838134, 0.852712" \
+            "0.870179, 0.878739, 0.885564, 0.890006, 0.891591, 0.890516", \
+            "0.853919, 0.864865, 0.876057, 0.884053, 0.888244, 0.888731", \
+            "0.835155, 0.847544, 0.861776, 0.874297, 0.882398, 0.885488", \
+            "0.818418, 0.828809, 0.843304, 0.859108, 0.872033, 0.879129", \
+            "0.80834, 0.814948, 0.82572, 0.840769, 0.856821, 0.868895", \
+            "0.809556, 0.811661, 0.816394, 0.825379, 0.839047, 0.853541" \
           );
         }
         fall_power (INV_1_energy) {
           values ( \
-            "-0.289972, -0.280902, -0.273247, -0.268015, -0.265102, -0.263498", \
-            "-0.309073, -0.295813, -0.283255, -0.274051, -0.268438, -0.265421", \
-            "-0.332848, -0.317074, -0.299307, -0.28435, -0.274324, -0.268547", \
-            "-0.356862, -0.341959, -0.321934, -0.301209, -0.284903, -0.274547", \
-            "-0.373025, -0.362724, -0.345949, -0.323666, -0.301524, -0.284846", \
-            "-0.37357, -0.369315, -0.360378, -0.344333, -0.32219, -0.300341" \
+            "-0.290618, -0.2814, -0.273657, -0.268499, -0.26556, -0.264021", \
+            "-0.30935, -0.296183, -0.28357, -0.274315, -0.268622, -0.265633", \
+            "-0.333399, -0.317546, -0.299807, -0.284803, -0.274729, -0.268951", \
+            "-0.357334, -0.342425, -0.322355, -0.301595, -0.285253, -0.274859", \
+            "-0.373521, -0.363217, -0.346421, -0.32411, -0.301924, -0.285204", \
+            "-0.374051, -0.369795, -0.360855, -0.344806, -0.32263, -0.300732" \
           );
         }
       }
@@ -206,73 +206,73 @@ library (censusgate_ss_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 286.888;
+    cell_leakage_power : 287.055;
     leakage_power () {
       when : "!A";
-      value : 425.065;
+      value : 425.315;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 148.712;
+      value : 148.795;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 10.0729;
-      rise_capacitance : 10.0743;
-      fall_capacitance : 10.0715;
+      capacitance : 10.0694;
+      rise_capacitance : 10.0707;
+      fall_capacitance : 10.0682;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 87.95;
+      max_capacitance : 87.97;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_2_delay) {
           values ( \
-            "1.1342, 1.4176, 1.961, 3.0276, 5.1431, 9.3661", \
-            "1.2392, 1.5282, 2.0797, 3.1535, 5.2742, 9.5004", \
-            "1.4775, 1.7678, 2.3256, 3.4088, 5.5375, 9.7692", \
-            "1.996, 2.2818, 2.8395, 3.9294, 6.0677, 10.3078", \
-            "3.0679, 3.3567, 3.9066, 4.9943, 7.1392, 11.3887", \
-            "4.8149, 5.3254, 6.069, 7.1676, 9.3074, 13.5622" \
+            "1.1324, 1.4153, 1.9587, 3.0223, 5.1356, 9.351", \
+            "1.2374, 1.5259, 2.0771, 3.1481, 5.2666, 9.4852", \
+            "1.4755, 1.7653, 2.323, 3.4032, 5.5297, 9.7534", \
+            "1.9939, 2.2791, 2.8366, 3.9235, 6.0598, 10.292", \
+            "3.0643, 3.3528, 3.9026, 4.9872, 7.13, 11.3717", \
+            "4.8089, 5.3191, 6.0631, 7.1587, 9.2965, 13.5433" \
           );
         }
         rise_transition (INV_2_delay) {
           values ( \
-            "0.7967, 1.1301, 1.7965, 3.1312, 5.7971, 11.1313", \
-            "0.7966, 1.1302, 1.7962, 3.1312, 5.7968, 11.132", \
-            "0.7967, 1.1303, 1.7966, 3.1307, 5.7968, 11.1314", \
-            "0.7967, 1.1303, 1.7964, 3.1307, 5.7976, 11.1319", \
-            "1.0183, 1.2434, 1.8112, 3.1311, 5.7969, 11.131", \
-            "1.8218, 1.9981, 2.307, 3.2811, 5.797, 11.131" \
+            "0.7954, 1.1282, 1.7943, 3.1251, 5.7892, 11.1137", \
+            "0.7956, 1.1285, 1.7943, 3.1251, 5.7887, 11.1146", \
+            "0.7955, 1.1284, 1.7944, 3.1249, 5.7887, 11.1142", \
+            "0.7954, 1.1283, 1.7941, 3.1249, 5.7886, 11.1145", \
+            "1.0176, 1.2418, 1.8088, 3.1253, 5.7894, 11.1135", \
+            "1.8202, 1.9963, 2.3047, 3.2752, 5.7889, 11.113" \
           );
         }
         cell_fall (INV_2_delay) {
           values ( \
-            "0.73835, 0.90764, 1.23134, 1.86504, 3.12056, 5.62655", \
-            "0.84042, 1.01359, 1.34233, 1.98035, 3.23895, 5.74605", \
-            "1.06022, 1.23524, 1.56885, 2.21296, 3.47598, 5.98593", \
-            "1.5216, 1.69962, 2.03382, 2.68303, 3.95232, 6.46694", \
-            "2.21436, 2.52218, 2.97386, 3.63803, 4.91141, 7.43199", \
-            "3.10355, 3.62919, 4.40267, 5.45706, 6.84845, 9.3698" \
+            "0.73753, 0.90659, 1.23039, 1.86259, 3.11764, 5.62003", \
+            "0.83948, 1.01244, 1.3412, 1.97786, 3.23583, 5.73942", \
+            "1.05908, 1.23386, 1.56757, 2.2102, 3.47251, 5.97919", \
+            "1.52024, 1.6981, 2.03237, 2.68011, 3.94876, 6.45985", \
+            "2.21189, 2.51937, 2.97132, 3.63402, 4.90681, 7.4239", \
+            "3.09989, 3.62486, 4.39854, 5.45095, 6.84215, 9.36" \
           );
         }
         fall_transition (INV_2_delay) {
           values ( \
-            "0.48957, 0.69823, 1.11506, 1.94942, 3.61735, 6.95414", \
-            "0.48977, 0.69837, 1.11506, 1.94987, 3.61747, 6.95544", \
-            "0.48974, 0.69821, 1.11505, 1.94944, 3.61787, 6.95492", \
-            "0.60316, 0.75419, 1.12189, 1.94965, 3.61693, 6.95546", \
-            "1.07144, 1.19494, 1.41192, 2.04151, 3.61746, 6.95275", \
-            "1.9281, 2.12576, 2.41464, 2.82587, 3.94063, 6.96183" \
+            "0.48901, 0.69737, 1.11424, 1.94715, 3.61377, 6.94667", \
+            "0.48917, 0.69748, 1.11443, 1.94723, 3.61366, 6.94718", \
+            "0.48907, 0.69733, 1.1143, 1.94711, 3.61425, 6.94676", \
+            "0.60272, 0.75345, 1.12121, 1.94681, 3.61424, 6.9468", \
+            "1.07044, 1.19375, 1.41115, 2.03917, 3.61403, 6.94562", \
+            "1.92641, 2.1239, 2.41303, 2.82357, 3.93706, 6.95463" \
           );
         }
       }
@@ -281,22 +281,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (INV_2_energy) {
           values ( \
-            "1.80961, 1.83028, 1.84691, 1.85733, 1.86145, 1.85942", \
-            "1.773, 1.80012, 1.82589, 1.84455, 1.85426, 1.85589", \
-            "1.73051, 1.75937, 1.79256, 1.82162, 1.84043, 1.84841", \
-            "1.69304, 1.71717, 1.75049, 1.78721, 1.81714, 1.83408", \
-            "1.66981, 1.68546, 1.71053, 1.7453, 1.78244, 1.81039", \
-            "1.67072, 1.67628, 1.68832, 1.70992, 1.74184, 1.77553" \
+            "1.81101, 1.83172, 1.8484, 1.85885, 1.86293, 1.86134", \
+            "1.77464, 1.80183, 1.82764, 1.84634, 1.8561, 1.85777", \
+            "1.73231, 1.76118, 1.79445, 1.8234, 1.84231, 1.84999", \
+            "1.69496, 1.71905, 1.75236, 1.78919, 1.81906, 1.83623", \
+            "1.67169, 1.68729, 1.7124, 1.74715, 1.78447, 1.8124", \
+            "1.67255, 1.67816, 1.69014, 1.71186, 1.7438, 1.77742" \
           );
         }
         fall_power (INV_2_energy) {
           values ( \
-            "-0.581035, -0.559841, -0.542412, -0.530854, -0.52443, -0.521168", \
-            "-0.622415, -0.59245, -0.564286, -0.54385, -0.53157, -0.52492", \
-            "-0.674077, -0.638781, -0.599518, -0.566476, -0.544464, -0.53184", \
-            "-0.72519, -0.692461, -0.648433, -0.602889, -0.567303, -0.544681", \
-            "-0.759635, -0.737035, -0.700294, -0.651595, -0.603335, -0.567065", \
-            "-0.761417, -0.751748, -0.731896, -0.696613, -0.648354, -0.600731" \
+            "-0.581168, -0.559941, -0.542462, -0.531001, -0.524491, -0.521226", \
+            "-0.623191, -0.593137, -0.56489, -0.544408, -0.532071, -0.525497", \
+            "-0.674954, -0.639573, -0.600225, -0.567152, -0.545073, -0.532453", \
+            "-0.726191, -0.693429, -0.649285, -0.603707, -0.568037, -0.545356", \
+            "-0.760649, -0.738036, -0.701201, -0.652493, -0.604115, -0.567787", \
+            "-0.762378, -0.752729, -0.73283, -0.697535, -0.649208, -0.601516" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (censusgate_ss_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.188282;
+    cell_leakage_power : 0.188677;
     pin (Y) {
       direction : output;
       function : "1";
@@ -346,7 +346,7 @@ library (censusgate_ss_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.14509;
+    cell_leakage_power : 0.1454;
     pin (Y) {
       direction : output;
       function : "0";
@@ -372,77 +372,77 @@ library (censusgate_ss_125) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 53100.5;
+    cell_leakage_power : 53806.2;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 71623.6;
+      value : 72978.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 71148.4;
+      value : 72482.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 71148.4;
+      value : 72482.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 46497.8;
+      value : 46593.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 71148.4;
+      value : 72482.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 46497.8;
+      value : 46593.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 46497.8;
+      value : 46593.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 242.021;
+      value : 242.176;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.92225;
-      rise_capacitance : 3.92195;
-      fall_capacitance : 3.92255;
+      capacitance : 3.91074;
+      rise_capacitance : 3.91383;
+      fall_capacitance : 3.90764;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.90907;
-      rise_capacitance : 3.91003;
-      fall_capacitance : 3.9081;
+      capacitance : 3.90132;
+      rise_capacitance : 3.90142;
+      fall_capacitance : 3.90122;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.54424;
-      rise_capacitance : 3.54491;
-      fall_capacitance : 3.54357;
+      capacitance : 3.53334;
+      rise_capacitance : 3.53733;
+      fall_capacitance : 3.52934;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 34.44;
+      max_capacitance : 34.43;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "34.2411, 35.9928, 38.8931, 43.4614, 50.5342, 61.6759", \
-            "33.7756, 35.5319, 38.4283, 42.9961, 50.0675, 61.2104", \
-            "32.8482, 34.5995, 37.4985, 42.0688, 49.1362, 60.2785", \
-            "30.9874, 32.7361, 35.6348, 40.2, 47.2707, 58.4086", \
-            "27.2184, 28.9672, 31.8598, 36.428, 43.4925, 54.6244", \
-            "19.0936, 20.8983, 23.8857, 28.5836, 35.7596, 46.9547" \
+            "32.7655, 34.4782, 37.304, 41.7642, 48.6628, 59.5428", \
+            "32.3288, 34.0412, 36.8678, 41.3251, 48.2223, 59.1043", \
+            "31.4592, 33.1685, 35.9959, 40.4546, 47.3488, 58.2335", \
+            "29.71, 31.4189, 34.2465, 38.7036, 45.5965, 56.4755", \
+            "26.1684, 27.8795, 30.6991, 35.1527, 42.0469, 52.9179", \
+            "18.5246, 20.2877, 23.2003, 27.7784, 34.7622, 45.6888" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7395, 9.8347, 11.681, 14.7508, 19.9557, 29.3799", \
-            "8.74, 9.8291, 11.6938, 14.7563, 19.9542, 29.3752", \
-            "8.7413, 9.8377, 11.6867, 14.739, 19.9549, 29.3805", \
-            "8.7402, 9.84, 11.6877, 14.7488, 19.9567, 29.3823", \
-            "8.7427, 9.8441, 11.6973, 14.7455, 19.9582, 29.3869", \
-            "9.1363, 10.2613, 12.155, 15.2005, 20.3113, 29.5998" \
+            "8.4378, 9.5067, 11.3142, 14.3116, 19.391, 28.6239", \
+            "8.4384, 9.5078, 11.3236, 14.3118, 19.3935, 28.625", \
+            "8.4387, 9.5087, 11.3106, 14.3138, 19.3997, 28.6197", \
+            "8.4331, 9.5108, 11.3138, 14.3118, 19.3943, 28.6287", \
+            "8.4409, 9.5084, 11.3236, 14.3151, 19.4093, 28.6384", \
+            "8.8243, 9.9331, 11.7652, 14.7317, 19.7037, 28.8185" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "34.46, 35.901, 38.19, 41.589, 46.466, 53.615", \
-            "34.981, 36.423, 38.712, 42.111, 46.99, 54.138", \
-            "36.04, 37.482, 39.769, 43.168, 48.047, 55.196", \
-            "38.206, 39.644, 41.934, 45.334, 50.212, 57.361", \
-            "42.697, 44.137, 46.426, 49.823, 54.702, 61.852", \
-            "52.156, 53.595, 55.883, 59.282, 64.161, 71.309" \
+            "35.767, 37.251, 39.612, 43.128, 48.175, 55.571", \
+            "36.254, 37.739, 40.098, 43.617, 48.661, 56.056", \
+            "37.235, 38.72, 41.081, 44.598, 49.643, 57.039", \
+            "39.243, 40.727, 43.09, 46.603, 51.649, 59.044", \
+            "43.402, 44.888, 47.248, 50.762, 55.81, 63.205", \
+            "52.168, 53.653, 56.015, 59.525, 64.576, 71.967" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.264, 9.08, 10.323, 12.16, 15.109, 20.488", \
-            "8.265, 9.079, 10.324, 12.16, 15.117, 20.493", \
-            "8.263, 9.08, 10.318, 12.165, 15.109, 20.492", \
-            "8.266, 9.076, 10.321, 12.17, 15.104, 20.493", \
-            "8.262, 9.078, 10.322, 12.169, 15.104, 20.493", \
-            "8.264, 9.08, 10.323, 12.169, 15.119, 20.496" \
+            "8.584, 9.44, 10.733, 12.654, 15.691, 21.241", \
+            "8.586, 9.44, 10.73, 12.659, 15.709, 21.237", \
+            "8.583, 9.44, 10.735, 12.659, 15.697, 21.239", \
+            "8.584, 9.439, 10.736, 12.653, 15.707, 21.241", \
+            "8.586, 9.437, 10.729, 12.658, 15.696, 21.247", \
+            "8.59, 9.437, 10.734, 12.657, 15.705, 21.244" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "34.2861, 36.0429, 38.937, 43.5066, 50.583, 61.7225", \
-            "33.8269, 35.5766, 38.4737, 43.0444, 50.1163, 61.2583", \
-            "32.9, 34.6553, 37.5511, 42.1194, 49.1918, 60.3292", \
-            "31.0474, 32.7963, 35.6965, 40.2608, 47.3302, 58.4689", \
-            "27.2879, 29.0415, 31.9344, 36.4951, 43.5619, 54.696", \
-            "19.1531, 20.9565, 23.9512, 28.6572, 35.832, 47.0281" \
+            "32.81, 34.5206, 37.346, 41.8072, 48.7072, 59.5906", \
+            "32.3768, 34.0868, 36.9136, 41.3732, 48.2708, 59.1527", \
+            "31.5099, 33.2199, 36.0448, 40.5057, 47.4046, 58.2813", \
+            "29.7677, 31.4778, 34.3013, 38.7597, 45.659, 56.5353", \
+            "26.2355, 27.9448, 30.767, 35.2216, 42.1102, 52.9885", \
+            "18.5835, 20.3478, 23.2651, 27.8428, 34.8264, 45.7589" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7396, 9.8291, 11.6952, 14.7457, 19.9527, 29.3766", \
-            "8.7389, 9.8282, 11.6951, 14.7439, 19.9457, 29.3714", \
-            "8.7399, 9.8307, 11.6852, 14.7399, 19.9533, 29.3806", \
-            "8.7377, 9.8403, 11.6947, 14.7472, 19.9545, 29.3824", \
-            "8.7385, 9.8322, 11.6906, 14.7636, 19.9666, 29.3833", \
-            "9.1475, 10.284, 12.1611, 15.2152, 20.3157, 29.6042" \
+            "8.4398, 9.506, 11.3094, 14.314, 19.3977, 28.6186", \
+            "8.4325, 9.5074, 11.3172, 14.2981, 19.3872, 28.6184", \
+            "8.438, 9.5058, 11.3104, 14.3073, 19.3958, 28.6263", \
+            "8.4309, 9.5123, 11.3227, 14.314, 19.3929, 28.6266", \
+            "8.4413, 9.5118, 11.3244, 14.3209, 19.4023, 28.634", \
+            "8.8365, 9.9436, 11.7747, 14.7343, 19.7109, 28.8232" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "34.498, 35.938, 38.228, 41.629, 46.507, 53.654", \
-            "35.018, 36.458, 38.747, 42.148, 47.029, 54.176", \
-            "36.075, 37.516, 39.805, 43.206, 48.081, 55.232", \
-            "38.236, 39.677, 41.965, 45.365, 50.242, 57.394", \
-            "42.722, 44.163, 46.452, 49.848, 54.731, 61.877", \
-            "52.174, 53.616, 55.907, 59.304, 64.183, 71.33" \
+            "35.809, 37.29, 39.653, 43.166, 48.214, 55.607", \
+            "36.291, 37.776, 40.139, 43.651, 48.698, 56.092", \
+            "37.272, 38.755, 41.116, 44.63, 49.677, 57.073", \
+            "39.275, 40.759, 43.118, 46.632, 51.68, 59.075", \
+            "43.429, 44.913, 47.274, 50.788, 55.835, 63.231", \
+            "52.188, 53.672, 56.032, 59.547, 64.594, 71.988" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.259, 9.08, 10.323, 12.171, 15.099, 20.492", \
-            "8.264, 9.078, 10.32, 12.159, 15.102, 20.477", \
-            "8.263, 9.079, 10.323, 12.167, 15.118, 20.477", \
-            "8.264, 9.078, 10.321, 12.17, 15.108, 20.48", \
-            "8.262, 9.08, 10.319, 12.166, 15.102, 20.489", \
-            "8.259, 9.071, 10.324, 12.171, 15.1, 20.493" \
+            "8.588, 9.438, 10.736, 12.649, 15.7, 21.238", \
+            "8.584, 9.439, 10.736, 12.651, 15.702, 21.238", \
+            "8.584, 9.439, 10.736, 12.656, 15.693, 21.243", \
+            "8.588, 9.439, 10.735, 12.653, 15.708, 21.24", \
+            "8.582, 9.439, 10.73, 12.654, 15.692, 21.246", \
+            "8.589, 9.439, 10.731, 12.647, 15.708, 21.247" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ss_125) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "33.5611, 35.3141, 38.2124, 42.7818, 49.8589, 60.9954", \
-            "33.066, 34.8156, 37.7154, 42.2855, 49.3572, 60.495", \
-            "32.0713, 33.823, 36.7219, 41.2905, 48.3597, 59.502", \
-            "30.1016, 31.8532, 34.7522, 39.3166, 46.3874, 57.5277", \
-            "26.2026, 27.9514, 30.8466, 35.4112, 42.4803, 53.6144", \
-            "18.2498, 20.028, 22.9718, 27.6082, 34.7403, 45.9102" \
+            "32.091, 33.8015, 36.6263, 41.0903, 47.9861, 58.8694", \
+            "31.6244, 33.3353, 36.1592, 40.6211, 47.5194, 58.3997", \
+            "30.6974, 32.4101, 35.2341, 39.693, 46.5912, 57.4675", \
+            "28.8517, 30.561, 33.3874, 37.845, 44.7384, 55.619", \
+            "25.1883, 26.9002, 29.7194, 34.1774, 41.0721, 51.9454", \
+            "17.7016, 19.4351, 22.3058, 26.8242, 33.7715, 44.6821" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7407, 9.8401, 11.69, 14.7542, 19.9511, 29.3799", \
-            "8.7384, 9.8292, 11.6942, 14.7385, 19.9475, 29.3804", \
-            "8.7417, 9.84, 11.6951, 14.756, 19.9558, 29.3785", \
-            "8.736, 9.8366, 11.6943, 14.7543, 19.9557, 29.3757", \
-            "8.7418, 9.8438, 11.6934, 14.7547, 19.953, 29.3867", \
-            "8.9459, 10.0684, 11.9495, 15.0051, 20.1633, 29.5118" \
+            "8.4397, 9.5026, 11.314, 14.3131, 19.3868, 28.6185", \
+            "8.4401, 9.5028, 11.3228, 14.3025, 19.3894, 28.6252", \
+            "8.4387, 9.506, 11.3231, 14.3123, 19.3922, 28.6268", \
+            "8.4399, 9.5104, 11.3036, 14.313, 19.396, 28.6281", \
+            "8.4419, 9.5096, 11.3277, 14.3008, 19.4005, 28.6264", \
+            "8.6426, 9.7268, 11.5493, 14.5304, 19.5828, 28.7418" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "33.9, 35.34, 37.629, 41.03, 45.908, 53.056", \
-            "34.438, 35.879, 38.169, 41.566, 46.448, 53.593", \
-            "35.527, 36.969, 39.26, 42.659, 47.536, 54.684", \
-            "37.746, 39.185, 41.475, 44.873, 49.754, 56.902", \
-            "42.318, 43.757, 46.045, 49.445, 54.324, 61.472", \
-            "51.869, 53.306, 55.595, 58.993, 63.875, 71.021" \
+            "35.209, 36.695, 39.057, 42.571, 47.619, 55.01", \
+            "35.713, 37.197, 39.558, 43.074, 48.119, 55.514", \
+            "36.725, 38.21, 40.569, 44.084, 49.13, 56.526", \
+            "38.782, 40.264, 42.628, 46.142, 51.19, 58.585", \
+            "43.02, 44.502, 46.866, 50.38, 55.425, 62.82", \
+            "51.876, 53.359, 55.721, 59.235, 64.28, 71.675" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.263, 9.078, 10.32, 12.164, 15.113, 20.489", \
-            "8.261, 9.08, 10.317, 12.164, 15.118, 20.485", \
-            "8.264, 9.079, 10.324, 12.171, 15.097, 20.489", \
-            "8.261, 9.08, 10.322, 12.165, 15.116, 20.489", \
-            "8.262, 9.08, 10.321, 12.167, 15.118, 20.493", \
-            "8.26, 9.078, 10.321, 12.165, 15.115, 20.496" \
+            "8.582, 9.44, 10.735, 12.658, 15.704, 21.236", \
+            "8.589, 9.438, 10.736, 12.659, 15.709, 21.246", \
+            "8.59, 9.439, 10.736, 12.653, 15.702, 21.241", \
+            "8.584, 9.439, 10.736, 12.659, 15.703, 21.237", \
+            "8.589, 9.439, 10.736, 12.659, 15.709, 21.234", \
+            "8.587, 9.439, 10.736, 12.658, 15.707, 21.243" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.3578, 0.338892, 0.313675, 0.284862, 0.256873, 0.232674", \
-            "0.365816, 0.346908, 0.321741, 0.292927, 0.264914, 0.240328", \
-            "0.382112, 0.3632, 0.338033, 0.30912, 0.281249, 0.256707", \
-            "0.4154, 0.396489, 0.371319, 0.342458, 0.314376, 0.289288", \
-            "0.482904, 0.4639, 0.438365, 0.40886, 0.379711, 0.353119", \
-            "0.62392, 0.603592, 0.576382, 0.544795, 0.513447, 0.484406" \
+            "0.365864, 0.348021, 0.324276, 0.297088, 0.271345, 0.248923", \
+            "0.373761, 0.355774, 0.332007, 0.305035, 0.279, 0.256726", \
+            "0.389825, 0.371838, 0.348115, 0.321075, 0.294992, 0.272461", \
+            "0.421161, 0.403219, 0.379451, 0.352407, 0.326264, 0.303091", \
+            "0.486102, 0.468024, 0.443984, 0.416323, 0.389151, 0.365109", \
+            "0.621346, 0.602097, 0.576242, 0.546684, 0.517426, 0.491068" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.35808, 1.34319, 1.32216, 1.29798, 1.27501, 1.25799", \
-            "1.32371, 1.30839, 1.28796, 1.26389, 1.2407, 1.22406", \
-            "1.25571, 1.24067, 1.21996, 1.19582, 1.17287, 1.15596", \
-            "1.11935, 1.10425, 1.08353, 1.05963, 1.0366, 1.01956", \
-            "0.851041, 0.835942, 0.815288, 0.791341, 0.768341, 0.751169", \
-            "0.324906, 0.309877, 0.289225, 0.265251, 0.242073, 0.224166" \
+            "1.34388, 1.3287, 1.30718, 1.27982, 1.25489, 1.2367", \
+            "1.31113, 1.29498, 1.27352, 1.24776, 1.22169, 1.20349", \
+            "1.24405, 1.22809, 1.20622, 1.18028, 1.15505, 1.13604", \
+            "1.11163, 1.09575, 1.07382, 1.04804, 1.02276, 1.00364", \
+            "0.849443, 0.833527, 0.81158, 0.7859, 0.760713, 0.741328", \
+            "0.332704, 0.31678, 0.294928, 0.269249, 0.243919, 0.223965" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.355121, 0.336167, 0.310999, 0.282133, 0.25417, 0.229906", \
-            "0.363183, 0.344276, 0.319062, 0.290242, 0.26228, 0.237696", \
-            "0.37957, 0.36066, 0.335492, 0.306579, 0.278615, 0.254215", \
-            "0.413041, 0.394129, 0.368918, 0.340053, 0.311814, 0.286996", \
-            "0.480816, 0.461771, 0.436282, 0.406828, 0.377668, 0.351035", \
-            "0.62229, 0.601916, 0.57464, 0.543079, 0.511588, 0.482526" \
+            "0.363331, 0.345467, 0.321457, 0.294607, 0.268907, 0.2462", \
+            "0.371252, 0.353338, 0.329573, 0.302423, 0.276489, 0.25407", \
+            "0.387291, 0.369422, 0.34551, 0.318512, 0.292488, 0.269829", \
+            "0.41883, 0.400912, 0.377105, 0.350151, 0.323935, 0.301103", \
+            "0.484047, 0.465989, 0.441904, 0.414313, 0.387138, 0.362847", \
+            "0.619725, 0.600384, 0.574551, 0.544895, 0.515617, 0.489218" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.36011, 1.34492, 1.32426, 1.30043, 1.27774, 1.26044", \
-            "1.32628, 1.31123, 1.2902, 1.26639, 1.24339, 1.22646", \
-            "1.25812, 1.243, 1.22241, 1.1982, 1.17527, 1.15833", \
-            "1.12169, 1.10654, 1.08586, 1.06195, 1.03877, 1.02192", \
-            "0.853268, 0.838117, 0.817516, 0.793518, 0.770507, 0.753351", \
-            "0.326982, 0.311932, 0.291213, 0.267265, 0.244107, 0.226173" \
+            "1.34729, 1.33146, 1.30833, 1.28354, 1.25843, 1.2382", \
+            "1.31394, 1.29801, 1.27607, 1.25022, 1.22422, 1.20582", \
+            "1.24641, 1.2305, 1.2086, 1.18271, 1.15748, 1.1382", \
+            "1.11391, 1.09795, 1.07611, 1.05034, 1.02504, 1.00591", \
+            "0.851584, 0.835657, 0.813801, 0.788019, 0.762872, 0.743508", \
+            "0.334695, 0.318815, 0.296964, 0.271173, 0.245962, 0.226" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ss_125) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.382687, 0.363754, 0.33854, 0.309771, 0.281782, 0.257334", \
-            "0.389927, 0.371044, 0.345852, 0.316961, 0.289045, 0.264664", \
-            "0.404761, 0.385851, 0.360638, 0.331825, 0.303671, 0.279199", \
-            "0.435559, 0.416675, 0.391462, 0.362601, 0.334605, 0.309362", \
-            "0.49907, 0.480113, 0.454646, 0.425325, 0.396609, 0.370836", \
-            "0.634079, 0.614328, 0.587899, 0.557271, 0.526968, 0.49891" \
+            "0.390056, 0.372378, 0.348323, 0.321471, 0.295461, 0.272928", \
+            "0.397315, 0.379427, 0.3554, 0.328392, 0.302649, 0.280179", \
+            "0.411843, 0.393975, 0.370112, 0.343162, 0.317271, 0.294435", \
+            "0.440903, 0.42296, 0.399143, 0.372147, 0.346027, 0.32299", \
+            "0.502098, 0.484042, 0.460021, 0.432559, 0.405923, 0.382063", \
+            "0.631561, 0.612777, 0.587718, 0.55909, 0.530866, 0.505219" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.33514, 1.31996, 1.29927, 1.27541, 1.25271, 1.23518", \
-            "1.30161, 1.28653, 1.26573, 1.24161, 1.21874, 1.2015", \
-            "1.23422, 1.21909, 1.19832, 1.1744, 1.15123, 1.13432", \
-            "1.09918, 1.0841, 1.06335, 1.03927, 1.01635, 0.999361", \
-            "0.832672, 0.817574, 0.796876, 0.772929, 0.749871, 0.73262", \
-            "0.308704, 0.293679, 0.272986, 0.249019, 0.225834, 0.207817" \
+            "1.32158, 1.3071, 1.28387, 1.25829, 1.23197, 1.21373", \
+            "1.28995, 1.27402, 1.25172, 1.22604, 1.20065, 1.18143", \
+            "1.22302, 1.20719, 1.18528, 1.15941, 1.13426, 1.11491", \
+            "1.09177, 1.07587, 1.05403, 1.02822, 1.00293, 0.983702", \
+            "0.831303, 0.815406, 0.793511, 0.767791, 0.742608, 0.723087", \
+            "0.316605, 0.300722, 0.278849, 0.253159, 0.227832, 0.207768" \
           );
         }
       }

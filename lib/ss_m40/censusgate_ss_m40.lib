@@ -1,4 +1,4 @@
-/* censusgate cells at ss_m40: process ss, -40 C, VDD 0.5241 V, VGG 0.3486 V, VBB 0 V */
+/* censusgate cells at ss_m40: process ss, -40 C, VDD 0.5254 V, VGG 0.3516 V, VBB 0 V */
 /* Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib from build/extracted; do not edit */
 library (censusgate_ss_m40) {
   comment : "Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib";
@@ -21,16 +21,16 @@ library (censusgate_ss_m40) {
   slew_derate_from_library : 1;
   nom_process : 1;
   nom_temperature : -40;
-  nom_voltage : 0.5241;
+  nom_voltage : 0.5254;
   operating_conditions (ss_m40) {
     process : 1;
     temperature : -40;
-    voltage : 0.5241;
+    voltage : 0.5254;
   }
   default_operating_conditions : ss_m40;
-  voltage_map (VDD, 0.5241);
+  voltage_map (VDD, 0.5254);
   voltage_map (VSS, 0);
-  voltage_map (VGG, 0.3486);
+  voltage_map (VGG, 0.3516);
   voltage_map (VBB, 0);
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -41,38 +41,38 @@ library (censusgate_ss_m40) {
   lu_table_template (INV_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   power_lut_template (INV_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   lu_table_template (INV_2_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   power_lut_template (INV_2_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -92,73 +92,73 @@ library (censusgate_ss_m40) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.139421;
+    cell_leakage_power : 0.141473;
     leakage_power () {
       when : "!A";
-      value : 0.16006;
+      value : 0.162555;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.118783;
+      value : 0.120391;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.41932;
-      rise_capacitance : 4.41913;
-      fall_capacitance : 4.41951;
+      capacitance : 4.42974;
+      rise_capacitance : 4.43025;
+      fall_capacitance : 4.42923;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 42.63;
+      max_capacitance : 42.64;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_1_delay) {
           values ( \
-            "1.3544, 1.7104, 2.4077, 3.7907, 6.5436, 12.0468", \
-            "1.4901, 1.8504, 2.5536, 3.9399, 6.6975, 12.2025", \
-            "1.7775, 2.1412, 2.85, 4.2436, 7.0062, 12.5118", \
-            "2.379, 2.7415, 3.4525, 4.8533, 7.6237, 13.1317", \
-            "3.6155, 3.9747, 4.6837, 6.0859, 8.863, 14.3826", \
-            "6.1163, 6.4721, 7.1763, 8.5741, 11.3517, 16.8795" \
+            "1.3316, 1.6806, 2.3644, 3.72, 6.4205, 11.8161", \
+            "1.4672, 1.8208, 2.5102, 3.8695, 6.5735, 11.9702", \
+            "1.7542, 2.1108, 2.8059, 4.1713, 6.8796, 12.28", \
+            "2.3559, 2.711, 3.4084, 4.78, 7.4969, 12.9023", \
+            "3.5901, 3.9421, 4.637, 6.0113, 8.7339, 14.1474", \
+            "6.0876, 6.4358, 7.1259, 8.4968, 11.2207, 16.6372" \
           );
         }
         rise_transition (INV_1_delay) {
           values ( \
-            "0.9799, 1.4112, 2.2732, 3.9969, 7.4458, 14.3378", \
-            "0.98, 1.411, 2.2727, 3.9969, 7.4456, 14.3377", \
-            "0.9799, 1.4111, 2.2726, 3.9969, 7.4458, 14.3382", \
-            "0.9797, 1.411, 2.2729, 3.9968, 7.445, 14.3385", \
-            "0.9798, 1.4111, 2.273, 3.997, 7.445, 14.3379", \
-            "1.1183, 1.4689, 2.2727, 3.9973, 7.4452, 14.3374" \
+            "0.9611, 1.3831, 2.2286, 3.9181, 7.2983, 14.0584", \
+            "0.9611, 1.3834, 2.2285, 3.9184, 7.2984, 14.0583", \
+            "0.961, 1.3833, 2.2286, 3.9187, 7.2998, 14.0584", \
+            "0.961, 1.3836, 2.2284, 3.9192, 7.2983, 14.0585", \
+            "0.9611, 1.3834, 2.2281, 3.9184, 7.299, 14.0584", \
+            "1.1089, 1.448, 2.2287, 3.9185, 7.2981, 14.0589" \
           );
         }
         cell_fall (INV_1_delay) {
           values ( \
-            "0.76443, 0.94401, 1.29416, 1.98795, 3.36752, 6.12426", \
-            "0.90046, 1.08291, 1.4363, 2.13117, 3.51392, 6.27156", \
-            "1.17945, 1.36461, 1.72103, 2.41986, 3.80375, 6.56359", \
-            "1.75009, 1.93597, 2.29599, 2.99824, 4.38643, 7.14849", \
-            "2.89938, 3.09714, 3.45622, 4.16267, 5.55476, 8.31672", \
-            "4.93288, 5.27045, 5.77085, 6.50087, 7.89336, 10.6606" \
+            "0.75595, 0.93277, 1.27859, 1.96198, 3.32202, 6.03826", \
+            "0.89179, 1.07173, 1.41986, 2.10457, 3.46794, 6.18697", \
+            "1.16999, 1.35243, 1.70481, 2.39286, 3.75694, 6.47845", \
+            "1.74006, 1.92327, 2.27829, 2.97063, 4.33763, 7.06163", \
+            "2.88518, 3.08218, 3.43648, 4.13236, 5.50365, 8.22994", \
+            "4.90615, 5.24415, 5.74368, 6.46792, 7.84104, 10.5681" \
           );
         }
         fall_transition (INV_1_delay) {
           values ( \
-            "0.5057, 0.72933, 1.17653, 2.07054, 3.8588, 7.43251", \
-            "0.50574, 0.72939, 1.17632, 2.07023, 3.8584, 7.43287", \
-            "0.50569, 0.7293, 1.17619, 2.07089, 3.85916, 7.43298", \
-            "0.50626, 0.72952, 1.17623, 2.07051, 3.8598, 7.43466", \
-            "0.64961, 0.80939, 1.19478, 2.0711, 3.85871, 7.43462", \
-            "1.1409, 1.2924, 1.53584, 2.19799, 3.8595, 7.43459" \
+            "0.49854, 0.71878, 1.15929, 2.04042, 3.80284, 7.32539", \
+            "0.49851, 0.71871, 1.15953, 2.04003, 3.80256, 7.32652", \
+            "0.49859, 0.71881, 1.15922, 2.03989, 3.80285, 7.32656", \
+            "0.49957, 0.71889, 1.15922, 2.03999, 3.80244, 7.32559", \
+            "0.64745, 0.80329, 1.17988, 2.04077, 3.8031, 7.32719", \
+            "1.14028, 1.29117, 1.5297, 2.17472, 3.80386, 7.3279" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (INV_1_energy) {
           values ( \
-            "1.05311, 1.05859, 1.06376, 1.06685, 1.06838, 1.06846", \
-            "1.04124, 1.0498, 1.05765, 1.06339, 1.06658, 1.0676", \
-            "1.02568, 1.03584, 1.04711, 1.05635, 1.06268, 1.06577", \
-            "1.01012, 1.02003, 1.0326, 1.04546, 1.05549, 1.06181", \
-            "0.996672, 1.00483, 1.01626, 1.03035, 1.04412, 1.05419", \
-            "0.985872, 0.992349, 1.00154, 1.01391, 1.02872, 1.04302" \
+            "1.06029, 1.0666, 1.07129, 1.07449, 1.07595, 1.07628", \
+            "1.04787, 1.05634, 1.06456, 1.07042, 1.0736, 1.07513", \
+            "1.03239, 1.0427, 1.05409, 1.06355, 1.06991, 1.07312", \
+            "1.01644, 1.02646, 1.0391, 1.05229, 1.06232, 1.0689", \
+            "1.00311, 1.01122, 1.02269, 1.03696, 1.05089, 1.06124", \
+            "0.992216, 0.998757, 1.00792, 1.02026, 1.03513, 1.04994" \
           );
         }
         fall_power (INV_1_energy) {
           values ( \
-            "-0.327798, -0.322106, -0.317396, -0.3143, -0.312739, -0.311968", \
-            "-0.341129, -0.331579, -0.323517, -0.318025, -0.314819, -0.313083", \
-            "-0.359564, -0.346499, -0.333709, -0.324101, -0.318105, -0.314818", \
-            "-0.381957, -0.367103, -0.350124, -0.335066, -0.324553, -0.318332", \
-            "-0.403807, -0.390267, -0.371987, -0.352202, -0.335723, -0.324736", \
-            "-0.421616, -0.41108, -0.395424, -0.374844, -0.353313, -0.33604" \
+            "-0.330985, -0.324871, -0.320084, -0.317072, -0.315357, -0.314454", \
+            "-0.344173, -0.334461, -0.326128, -0.320405, -0.317097, -0.315342", \
+            "-0.36321, -0.349834, -0.336794, -0.326926, -0.320742, -0.317327", \
+            "-0.385831, -0.370808, -0.353475, -0.338055, -0.327244, -0.320834", \
+            "-0.407887, -0.394273, -0.375767, -0.35561, -0.338762, -0.327465", \
+            "-0.425796, -0.415222, -0.399478, -0.378687, -0.356776, -0.339074" \
           );
         }
       }
@@ -206,73 +206,73 @@ library (censusgate_ss_m40) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.278841;
+    cell_leakage_power : 0.282953;
     leakage_power () {
       when : "!A";
-      value : 0.320119;
+      value : 0.325109;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.237563;
+      value : 0.240796;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 9.17262;
-      rise_capacitance : 9.17371;
-      fall_capacitance : 9.17154;
+      capacitance : 9.18422;
+      rise_capacitance : 9.18545;
+      fall_capacitance : 9.18299;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 87.95;
+      max_capacitance : 87.97;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_2_delay) {
           values ( \
-            "1.454, 1.8235, 2.5444, 3.9718, 6.8106, 12.4862", \
-            "1.5929, 1.9675, 2.6948, 4.1266, 6.9718, 12.6498", \
-            "1.889, 2.2669, 3.0006, 4.441, 7.2895, 12.9718", \
-            "2.5128, 2.8893, 3.6257, 5.0732, 7.9318, 13.6211", \
-            "3.7966, 4.1689, 4.9025, 6.352, 9.2168, 14.9159", \
-            "6.396, 6.7646, 7.4929, 8.9386, 11.8046, 17.5118" \
+            "1.4294, 1.7914, 2.499, 3.8969, 6.6852, 12.2508", \
+            "1.5679, 1.9353, 2.6496, 4.0531, 6.8425, 12.4116", \
+            "1.8643, 2.2342, 2.9551, 4.3659, 7.163, 12.7329", \
+            "2.4876, 2.8567, 3.5795, 4.9963, 7.8, 13.3795", \
+            "3.769, 4.1343, 4.8543, 6.2728, 9.0857, 14.6695", \
+            "6.3646, 6.7256, 7.4407, 8.8562, 11.6699, 17.2633" \
           );
         }
         rise_transition (INV_2_delay) {
           values ( \
-            "1.0152, 1.4598, 2.3477, 4.1272, 7.6824, 14.7957", \
-            "1.0151, 1.4597, 2.3476, 4.1267, 7.6817, 14.7949", \
-            "1.0152, 1.4594, 2.3478, 4.1266, 7.6834, 14.7951", \
-            "1.0152, 1.4598, 2.3477, 4.1267, 7.6816, 14.7948", \
-            "1.0151, 1.4596, 2.3477, 4.1271, 7.6816, 14.7944", \
-            "1.1373, 1.5073, 2.3482, 4.127, 7.6806, 14.7939" \
+            "0.9954, 1.4314, 2.3039, 4.0461, 7.5332, 14.506", \
+            "0.9953, 1.431, 2.3036, 4.0455, 7.5337, 14.506", \
+            "0.9953, 1.4311, 2.3037, 4.0455, 7.5334, 14.5059", \
+            "0.9954, 1.4312, 2.3036, 4.0466, 7.5341, 14.5061", \
+            "0.9952, 1.4312, 2.3038, 4.0453, 7.5334, 14.5054", \
+            "1.1272, 1.4856, 2.3033, 4.0457, 7.5333, 14.5057" \
           );
         }
         cell_fall (INV_2_delay) {
           values ( \
-            "0.8158, 1.00186, 1.36355, 2.08024, 3.50413, 6.34617", \
-            "0.95671, 1.14583, 1.51104, 2.22981, 3.65393, 6.50114", \
-            "1.24608, 1.43812, 1.80774, 2.52929, 3.95561, 6.80211", \
-            "1.83884, 2.03185, 2.40419, 3.13072, 4.56202, 7.40827", \
-            "3.03662, 3.23874, 3.61074, 4.34027, 5.7765, 8.62881", \
-            "5.16266, 5.50674, 6.01922, 6.77291, 8.20879, 11.0649" \
+            "0.80646, 0.99009, 1.34753, 2.05292, 3.45697, 6.25768", \
+            "0.9472, 1.13387, 1.49429, 2.20167, 3.60738, 6.413", \
+            "1.23598, 1.42541, 1.79007, 2.50134, 3.90792, 6.71205", \
+            "1.82814, 2.01853, 2.38641, 3.10104, 4.51437, 7.3216", \
+            "3.02174, 3.22293, 3.58958, 4.30803, 5.72529, 8.53694", \
+            "5.13416, 5.47904, 5.99045, 6.73658, 8.15483, 10.971" \
           );
         }
         fall_transition (INV_2_delay) {
           values ( \
-            "0.52396, 0.75461, 1.21527, 2.13821, 3.98239, 7.66986", \
-            "0.52396, 0.75468, 1.21521, 2.13818, 3.98085, 7.67009", \
-            "0.52395, 0.75469, 1.21532, 2.13767, 3.98092, 7.67044", \
-            "0.52415, 0.75471, 1.21533, 2.13831, 3.98228, 7.66954", \
-            "0.65909, 0.82827, 1.23062, 2.13848, 3.98165, 7.66982", \
-            "1.15554, 1.31476, 1.57261, 2.26306, 3.98215, 7.67013" \
+            "0.51649, 0.74365, 1.19825, 2.10696, 3.92582, 7.55911", \
+            "0.51641, 0.74373, 1.19825, 2.10712, 3.92415, 7.55998", \
+            "0.5164, 0.74365, 1.1982, 2.10656, 3.92449, 7.55848", \
+            "0.51659, 0.74379, 1.19827, 2.10655, 3.92545, 7.56172", \
+            "0.6566, 0.82174, 1.21557, 2.10689, 3.92448, 7.55943", \
+            "1.15475, 1.31373, 1.56642, 2.23972, 3.92574, 7.56061" \
           );
         }
       }
@@ -281,22 +281,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (INV_2_energy) {
           values ( \
-            "2.20762, 2.22175, 2.23322, 2.24044, 2.24438, 2.24551", \
-            "2.17997, 2.20043, 2.21896, 2.23214, 2.23964, 2.2434", \
-            "2.14484, 2.16893, 2.19478, 2.21638, 2.23059, 2.23815", \
-            "2.10947, 2.13249, 2.16158, 2.19122, 2.21422, 2.22776", \
-            "2.07931, 2.09832, 2.12463, 2.15696, 2.18839, 2.21155", \
-            "2.05478, 2.0701, 2.09136, 2.11986, 2.15368, 2.18585" \
+            "2.22128, 2.23583, 2.24747, 2.25483, 2.25834, 2.25917", \
+            "2.1933, 2.21416, 2.23314, 2.24662, 2.2544, 2.25729", \
+            "2.1582, 2.18261, 2.20888, 2.23076, 2.24497, 2.25286", \
+            "2.12275, 2.14585, 2.17531, 2.20537, 2.22903, 2.24307", \
+            "2.09248, 2.11149, 2.13807, 2.17041, 2.20249, 2.22676", \
+            "2.06788, 2.08318, 2.10456, 2.13315, 2.16685, 2.19951" \
           );
         }
         fall_power (INV_2_energy) {
           values ( \
-            "-0.651919, -0.638159, -0.627554, -0.621264, -0.617545, -0.615582", \
-            "-0.680685, -0.658878, -0.640772, -0.628636, -0.621664, -0.617928", \
-            "-0.721082, -0.6915, -0.663158, -0.642031, -0.629004, -0.621747", \
-            "-0.76909, -0.735991, -0.698467, -0.665487, -0.642684, -0.62913", \
-            "-0.815703, -0.785661, -0.74561, -0.702437, -0.666692, -0.642961", \
-            "-0.853924, -0.830349, -0.795951, -0.751197, -0.704613, -0.667304" \
+            "-0.656942, -0.642585, -0.632105, -0.62539, -0.621623, -0.619559", \
+            "-0.687074, -0.664752, -0.646089, -0.633591, -0.626313, -0.622483", \
+            "-0.728325, -0.698121, -0.669142, -0.647428, -0.633909, -0.626479", \
+            "-0.777015, -0.743553, -0.705308, -0.671596, -0.648092, -0.634179", \
+            "-0.824063, -0.793849, -0.753288, -0.7094, -0.672822, -0.648417", \
+            "-0.862479, -0.838818, -0.80418, -0.759038, -0.711618, -0.673414" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (censusgate_ss_m40) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.0744545;
+    cell_leakage_power : 0.0756779;
     pin (Y) {
       direction : output;
       function : "1";
@@ -346,7 +346,7 @@ library (censusgate_ss_m40) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.0477914;
+    cell_leakage_power : 0.0485173;
     pin (Y) {
       direction : output;
       function : "0";
@@ -372,77 +372,77 @@ library (censusgate_ss_m40) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 60358.7;
+    cell_leakage_power : 63563.5;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 81996.5;
+      value : 87558.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 81334.2;
+      value : 86770.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 81334.2;
+      value : 86770.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 52290;
+      value : 53545.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 81334.2;
+      value : 86770.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 52290;
+      value : 53545.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 52290;
+      value : 53545.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 0.712045;
+      value : 0.744409;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.57625;
-      rise_capacitance : 3.5767;
-      fall_capacitance : 3.57581;
+      capacitance : 3.56617;
+      rise_capacitance : 3.56632;
+      fall_capacitance : 3.56602;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.56543;
-      rise_capacitance : 3.56603;
-      fall_capacitance : 3.56483;
+      capacitance : 3.55398;
+      rise_capacitance : 3.55599;
+      fall_capacitance : 3.55198;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.18004;
-      rise_capacitance : 3.18093;
-      fall_capacitance : 3.17916;
+      capacitance : 3.16832;
+      rise_capacitance : 3.17204;
+      fall_capacitance : 3.16461;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 34.44;
+      max_capacitance : 34.43;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "55.1877, 57.1832, 60.3891, 65.4239, 73.4275, 86.7833", \
-            "54.6686, 56.6647, 59.8719, 64.9042, 72.9081, 86.2621", \
-            "53.6048, 55.6029, 58.8073, 63.8413, 71.8435, 85.1955", \
-            "51.3576, 53.353, 56.5585, 61.5884, 69.5874, 82.9386", \
-            "46.5866, 48.5809, 51.7834, 56.8172, 64.8182, 78.1697", \
-            "36.9716, 38.9727, 42.1843, 47.2192, 55.2211, 68.574" \
+            "48.0562, 49.8567, 52.7657, 57.3581, 64.6857, 76.9495", \
+            "47.5627, 49.3625, 52.2703, 56.8611, 64.1868, 76.4519", \
+            "46.5447, 48.3448, 51.2513, 55.8453, 63.1693, 75.4307", \
+            "44.394, 46.194, 49.101, 53.6902, 61.0125, 73.2728", \
+            "39.8825, 41.6813, 44.5887, 49.1791, 56.5032, 68.7657", \
+            "30.7622, 32.5713, 35.4888, 40.0889, 47.4209, 59.6838" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.3332, 10.4768, 12.5406, 16.2246, 23.0147, 36.2811", \
-            "9.3333, 10.4774, 12.5398, 16.2244, 23.017, 36.2816", \
-            "9.3298, 10.478, 12.5394, 16.2235, 23.0164, 36.283", \
-            "9.3333, 10.4786, 12.5413, 16.2257, 23.0177, 36.2842", \
-            "9.3394, 10.4857, 12.546, 16.23, 23.0197, 36.2851", \
-            "9.4015, 10.5342, 12.5821, 16.2507, 23.0362, 36.2933" \
+            "8.17, 9.2474, 11.1757, 14.6061, 20.8875, 33.1265", \
+            "8.1686, 9.2488, 11.1753, 14.6054, 20.8896, 33.1269", \
+            "8.1707, 9.2465, 11.1752, 14.6058, 20.8844, 33.1246", \
+            "8.1706, 9.2481, 11.176, 14.6074, 20.8888, 33.1273", \
+            "8.1769, 9.2555, 11.1808, 14.6115, 20.8928, 33.131", \
+            "8.3037, 9.3487, 11.2499, 14.6564, 20.92, 33.1419" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "49.367, 50.828, 53.027, 56.21, 60.863, 68.137", \
-            "49.968, 51.43, 53.629, 56.811, 61.463, 68.737", \
-            "51.187, 52.648, 54.847, 58.029, 62.681, 69.956", \
-            "53.679, 55.139, 57.339, 60.521, 65.174, 72.45", \
-            "58.826, 60.288, 62.487, 65.668, 70.321, 77.596", \
-            "69.503, 70.963, 73.162, 76.344, 80.996, 88.272" \
+            "54.368, 56.014, 58.484, 62.041, 67.195, 75.2", \
+            "54.924, 56.572, 59.041, 62.596, 67.753, 75.757", \
+            "56.051, 57.698, 60.168, 63.722, 68.879, 76.884", \
+            "58.358, 60.005, 62.474, 66.03, 71.187, 79.19", \
+            "63.132, 64.778, 67.247, 70.802, 75.96, 83.964", \
+            "73.056, 74.702, 77.171, 80.727, 85.882, 93.887" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.23, 8.871, 9.933, 11.739, 15.085, 21.837", \
-            "8.23, 8.871, 9.93, 11.739, 15.085, 21.837", \
-            "8.232, 8.871, 9.932, 11.74, 15.082, 21.839", \
-            "8.232, 8.87, 9.933, 11.74, 15.085, 21.839", \
-            "8.23, 8.871, 9.931, 11.739, 15.085, 21.839", \
-            "8.231, 8.868, 9.933, 11.74, 15.083, 21.841" \
+            "9.392, 10.107, 11.287, 13.271, 16.9, 24.249", \
+            "9.392, 10.108, 11.287, 13.272, 16.904, 24.249", \
+            "9.391, 10.11, 11.285, 13.27, 16.902, 24.249", \
+            "9.392, 10.108, 11.286, 13.268, 16.904, 24.249", \
+            "9.392, 10.108, 11.287, 13.27, 16.904, 24.249", \
+            "9.392, 10.11, 11.285, 13.27, 16.904, 24.251" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "55.2354, 57.2328, 60.4385, 65.473, 73.4774, 86.8332", \
-            "54.7215, 56.7179, 59.9241, 64.959, 72.9615, 86.3154", \
-            "53.6668, 55.6647, 58.8691, 63.9054, 71.9052, 85.2576", \
-            "51.4316, 53.4261, 56.6339, 61.6627, 69.662, 83.012", \
-            "46.6727, 48.6662, 51.8696, 56.9018, 64.9035, 78.2556", \
-            "37.0731, 39.0729, 42.2847, 47.3206, 55.3223, 68.6755" \
+            "48.1047, 49.9048, 52.8133, 57.4066, 64.7323, 76.9986", \
+            "47.6135, 49.4143, 52.3221, 56.9142, 64.2388, 76.5038", \
+            "46.6037, 48.4039, 51.3107, 55.905, 63.2284, 75.4898", \
+            "44.4631, 46.2648, 49.1685, 53.7602, 61.0811, 73.3418", \
+            "39.9602, 41.7592, 44.6662, 49.257, 56.5807, 68.8441", \
+            "30.8516, 32.6611, 35.5787, 40.1793, 47.5086, 59.7744" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.3315, 10.4778, 12.5382, 16.2246, 23.0133, 36.282", \
-            "9.3331, 10.4767, 12.5402, 16.2222, 23.0165, 36.2808", \
-            "9.3314, 10.4783, 12.5397, 16.2247, 23.0169, 36.2822", \
-            "9.3329, 10.4744, 12.5384, 16.2254, 23.0169, 36.282", \
-            "9.3394, 10.4857, 12.547, 16.2297, 23.0213, 36.2851", \
-            "9.4041, 10.5303, 12.5816, 16.2486, 23.0364, 36.2933" \
+            "8.1682, 9.2466, 11.1755, 14.6024, 20.8896, 33.127", \
+            "8.1699, 9.2481, 11.1755, 14.6062, 20.8893, 33.1244", \
+            "8.1699, 9.2469, 11.1733, 14.6045, 20.8842, 33.1244", \
+            "8.1696, 9.2495, 11.1765, 14.6067, 20.8873, 33.1268", \
+            "8.1767, 9.255, 11.1805, 14.6091, 20.8921, 33.1311", \
+            "8.3049, 9.3492, 11.2516, 14.657, 20.9222, 33.1456" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "49.408, 50.869, 53.068, 56.252, 60.903, 68.179", \
-            "50.007, 51.467, 53.669, 56.85, 61.501, 68.776", \
-            "51.223, 52.683, 54.882, 58.065, 62.717, 69.992", \
-            "53.709, 55.17, 57.369, 60.551, 65.204, 72.479", \
-            "58.85, 60.311, 62.51, 65.69, 70.344, 77.618", \
-            "69.518, 70.979, 73.178, 76.359, 81.013, 88.286" \
+            "54.408, 56.055, 58.523, 62.08, 67.235, 75.239", \
+            "54.962, 56.608, 59.078, 62.635, 67.79, 75.796", \
+            "56.086, 57.731, 60.201, 63.758, 68.913, 76.918", \
+            "58.387, 60.034, 62.503, 66.059, 71.216, 79.22", \
+            "63.154, 64.798, 67.268, 70.824, 75.981, 83.987", \
+            "73.072, 74.717, 77.186, 80.741, 85.898, 93.901" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.23, 8.868, 9.932, 11.739, 15.081, 21.84", \
-            "8.232, 8.87, 9.932, 11.739, 15.083, 21.839", \
-            "8.232, 8.87, 9.933, 11.739, 15.083, 21.838", \
-            "8.23, 8.871, 9.933, 11.739, 15.083, 21.839", \
-            "8.231, 8.871, 9.931, 11.738, 15.085, 21.835", \
-            "8.229, 8.868, 9.932, 11.74, 15.082, 21.837" \
+            "9.392, 10.109, 11.286, 13.27, 16.903, 24.249", \
+            "9.391, 10.11, 11.287, 13.271, 16.899, 24.245", \
+            "9.392, 10.106, 11.288, 13.272, 16.901, 24.249", \
+            "9.392, 10.109, 11.286, 13.272, 16.904, 24.246", \
+            "9.392, 10.108, 11.286, 13.272, 16.905, 24.245", \
+            "9.392, 10.108, 11.288, 13.267, 16.905, 24.25" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_ss_m40) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "54.4381, 56.4347, 59.641, 64.6751, 72.6788, 86.0334", \
-            "53.8595, 55.8555, 59.0602, 64.0959, 72.0975, 85.4507", \
-            "52.6808, 54.6784, 57.8831, 62.919, 70.9188, 84.2709", \
-            "50.267, 52.263, 55.4686, 60.5007, 68.4986, 81.8505", \
-            "45.3366, 47.3302, 50.5362, 55.5672, 63.57, 76.921", \
-            "35.5221, 37.5203, 40.728, 45.7643, 53.7668, 67.116" \
+            "47.327, 49.1279, 52.0348, 56.6275, 63.9548, 76.2182", \
+            "46.7782, 48.5796, 51.4861, 56.0803, 63.4033, 75.667", \
+            "45.6664, 47.467, 50.3745, 54.9663, 62.2899, 74.5519", \
+            "43.3858, 45.1877, 48.0934, 52.684, 60.0072, 72.2673", \
+            "38.7518, 40.5506, 43.4584, 48.0496, 55.3722, 67.6349", \
+            "29.4779, 31.2867, 34.2007, 38.7975, 46.124, 58.3882" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "9.3326, 10.477, 12.5405, 16.2246, 23.0168, 36.2822", \
-            "9.333, 10.4783, 12.5397, 16.226, 23.0128, 36.2826", \
-            "9.3328, 10.4784, 12.5411, 16.2256, 23.0156, 36.2822", \
-            "9.3333, 10.4786, 12.5408, 16.2267, 23.0187, 36.2834", \
-            "9.3362, 10.4815, 12.5444, 16.2274, 23.0165, 36.2839", \
-            "9.3831, 10.5182, 12.5693, 16.2414, 23.0272, 36.2869" \
+            "8.1688, 9.2492, 11.1752, 14.6054, 20.8853, 33.1285", \
+            "8.1686, 9.2485, 11.1724, 14.605, 20.8898, 33.1266", \
+            "8.168, 9.2482, 11.1753, 14.6059, 20.89, 33.1255", \
+            "8.1707, 9.2496, 11.1752, 14.6065, 20.8892, 33.1269", \
+            "8.1741, 9.2511, 11.1779, 14.6075, 20.8923, 33.1297", \
+            "8.2624, 9.321, 11.2282, 14.6385, 20.9126, 33.1409" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "48.762, 50.224, 52.424, 55.606, 60.257, 67.531", \
-            "49.391, 50.853, 53.053, 56.234, 60.886, 68.16", \
-            "50.661, 52.122, 54.321, 57.503, 62.155, 69.431", \
-            "53.234, 54.695, 56.894, 60.075, 64.729, 72.005", \
-            "58.491, 59.951, 62.149, 65.33, 69.983, 77.258", \
-            "69.27, 70.732, 72.93, 76.11, 80.764, 88.039" \
+            "53.782, 55.427, 57.898, 61.455, 66.609, 74.612", \
+            "54.366, 56.012, 58.483, 62.037, 67.193, 75.197", \
+            "55.541, 57.188, 59.658, 63.212, 68.369, 76.373", \
+            "57.927, 59.573, 62.043, 65.598, 70.755, 78.759", \
+            "62.805, 64.45, 66.92, 70.477, 75.633, 83.637", \
+            "72.833, 74.478, 76.947, 80.503, 85.658, 93.662" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "8.231, 8.871, 9.932, 11.739, 15.083, 21.841", \
-            "8.23, 8.872, 9.932, 11.74, 15.084, 21.84", \
-            "8.232, 8.872, 9.932, 11.739, 15.084, 21.839", \
-            "8.231, 8.871, 9.933, 11.741, 15.085, 21.839", \
-            "8.232, 8.872, 9.93, 11.741, 15.083, 21.84", \
-            "8.229, 8.872, 9.933, 11.74, 15.086, 21.841" \
+            "9.393, 10.109, 11.288, 13.271, 16.903, 24.25", \
+            "9.393, 10.11, 11.285, 13.27, 16.899, 24.25", \
+            "9.392, 10.108, 11.285, 13.271, 16.904, 24.249", \
+            "9.391, 10.108, 11.287, 13.272, 16.903, 24.251", \
+            "9.392, 10.108, 11.288, 13.271, 16.901, 24.25", \
+            "9.391, 10.109, 11.287, 13.272, 16.901, 24.251" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.318665, 0.323131, 0.32924, 0.337372, 0.348032, 0.361424", \
-            "0.326488, 0.330952, 0.337091, 0.345185, 0.355678, 0.36901", \
-            "0.341538, 0.346006, 0.352138, 0.360233, 0.370775, 0.383818", \
-            "0.368508, 0.372944, 0.379055, 0.386942, 0.396874, 0.409059", \
-            "0.41236, 0.416618, 0.422486, 0.430345, 0.440493, 0.453194", \
-            "0.497932, 0.502291, 0.508346, 0.516264, 0.526039, 0.538324" \
+            "0.368509, 0.372935, 0.379288, 0.387644, 0.398342, 0.411714", \
+            "0.376553, 0.381115, 0.387324, 0.395708, 0.406463, 0.419732", \
+            "0.392081, 0.396558, 0.402881, 0.411216, 0.421691, 0.434303", \
+            "0.417979, 0.422486, 0.4287, 0.436584, 0.446577, 0.458626", \
+            "0.462534, 0.466912, 0.472996, 0.48106, 0.491318, 0.50373", \
+            "0.550539, 0.555023, 0.561168, 0.569223, 0.579167, 0.590877" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.4139, 1.41999, 1.42852, 1.44027, 1.45454, 1.47005", \
-            "1.37008, 1.37629, 1.38504, 1.39643, 1.41031, 1.42638", \
-            "1.28301, 1.28922, 1.29796, 1.30946, 1.32356, 1.33927", \
-            "1.10835, 1.11456, 1.12324, 1.1348, 1.14901, 1.16468", \
-            "0.763649, 0.769871, 0.778698, 0.790156, 0.804268, 0.819666", \
-            "0.0825024, 0.0887818, 0.0974835, 0.108994, 0.122834, 0.1376" \
+            "1.32625, 1.33161, 1.34125, 1.35284, 1.36629, 1.38323", \
+            "1.27974, 1.28577, 1.29457, 1.30662, 1.32083, 1.33759", \
+            "1.18637, 1.19272, 1.20159, 1.21316, 1.22751, 1.24408", \
+            "1.00236, 1.00869, 1.01757, 1.02921, 1.04358, 1.06011", \
+            "0.636719, 0.643025, 0.651929, 0.663655, 0.678059, 0.694348", \
+            "-0.0892, -0.082848, -0.0739653, -0.0622444, -0.0479753, -0.032218" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.315403, 0.319871, 0.325951, 0.334108, 0.344616, 0.358527", \
-            "0.323384, 0.327849, 0.333989, 0.342182, 0.352658, 0.366033", \
-            "0.338644, 0.343107, 0.349192, 0.357443, 0.36781, 0.380664", \
-            "0.365928, 0.370339, 0.376471, 0.38436, 0.394295, 0.406374", \
-            "0.409989, 0.414244, 0.420066, 0.42795, 0.438041, 0.450542", \
-            "0.495665, 0.500026, 0.506116, 0.514002, 0.523827, 0.53622" \
+            "0.365358, 0.369888, 0.376188, 0.38444, 0.395453, 0.409037", \
+            "0.373665, 0.378037, 0.384382, 0.392907, 0.403599, 0.41666", \
+            "0.389357, 0.393888, 0.400122, 0.408367, 0.41896, 0.43155", \
+            "0.415516, 0.420044, 0.426237, 0.434167, 0.444137, 0.456388", \
+            "0.460225, 0.464606, 0.470685, 0.478623, 0.489059, 0.50153", \
+            "0.548335, 0.55282, 0.559022, 0.567061, 0.576916, 0.58916" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.41666, 1.423, 1.4321, 1.44285, 1.45677, 1.47287", \
-            "1.3729, 1.37902, 1.38773, 1.39899, 1.41308, 1.429", \
-            "1.28569, 1.29198, 1.30063, 1.31206, 1.32603, 1.34202", \
-            "1.11093, 1.11717, 1.1258, 1.13732, 1.15157, 1.16719", \
-            "0.766072, 0.772358, 0.781077, 0.792617, 0.806635, 0.822095", \
-            "0.0847638, 0.0909993, 0.0997458, 0.111234, 0.125093, 0.139879" \
+            "1.32811, 1.3344, 1.34352, 1.35501, 1.369, 1.38661", \
+            "1.28255, 1.28812, 1.29758, 1.30925, 1.3233, 1.34023", \
+            "1.18894, 1.1953, 1.20417, 1.21574, 1.23011, 1.24666", \
+            "1.00483, 1.01118, 1.01999, 1.03164, 1.04608, 1.06246", \
+            "0.639027, 0.645336, 0.65432, 0.665997, 0.680372, 0.69671", \
+            "-0.0870626, -0.0806507, -0.0717575, -0.060081, -0.0457732, -0.0300144" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_ss_m40) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.35182, 0.356287, 0.362398, 0.370524, 0.38104, 0.394476", \
-            "0.357967, 0.362429, 0.36854, 0.376713, 0.387146, 0.400615", \
-            "0.36995, 0.374438, 0.380555, 0.388593, 0.398972, 0.412021", \
-            "0.392699, 0.397161, 0.403248, 0.411186, 0.42139, 0.433801", \
-            "0.433775, 0.438135, 0.444168, 0.452076, 0.462348, 0.475136", \
-            "0.517565, 0.521976, 0.528006, 0.535841, 0.545928, 0.557802" \
+            "0.39928, 0.403949, 0.410135, 0.418501, 0.429352, 0.442374", \
+            "0.405882, 0.410305, 0.416603, 0.424988, 0.435683, 0.448573", \
+            "0.4183, 0.42278, 0.429149, 0.437461, 0.448049, 0.460549", \
+            "0.440637, 0.445149, 0.45136, 0.459422, 0.469655, 0.481991", \
+            "0.483012, 0.487467, 0.493708, 0.501825, 0.512342, 0.524734", \
+            "0.569414, 0.573887, 0.580102, 0.588087, 0.59819, 0.610163" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.38483, 1.39108, 1.40048, 1.41112, 1.42548, 1.441", \
-            "1.34185, 1.34805, 1.35667, 1.3684, 1.38248, 1.39784", \
-            "1.25596, 1.26216, 1.27092, 1.28229, 1.29636, 1.31195", \
-            "1.08322, 1.08944, 1.0981, 1.10965, 1.12382, 1.13913", \
-            "0.741026, 0.747274, 0.756025, 0.767486, 0.781578, 0.796739", \
-            "0.0623727, 0.0686116, 0.0773115, 0.0887845, 0.102655, 0.117245" \
+            "1.29785, 1.30525, 1.31371, 1.32578, 1.33995, 1.356", \
+            "1.2537, 1.25953, 1.26883, 1.28034, 1.29463, 1.31082", \
+            "1.16112, 1.16739, 1.17636, 1.18795, 1.20229, 1.2187", \
+            "0.978735, 0.985096, 0.993939, 1.00553, 1.01991, 1.03625", \
+            "0.615252, 0.621588, 0.630491, 0.642165, 0.656553, 0.672672", \
+            "-0.108551, -0.102245, -0.0932948, -0.0816384, -0.0673569, -0.0517657" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* censusgate cells at tt_27: process tt, 27 C, VDD 0.4475 V, VGG 0.2564 V, VBB 0 V */
+/* censusgate cells at tt_27: process tt, 27 C, VDD 0.4481 V, VGG 0.258 V, VBB 0 V */
 /* Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib from build/extracted; do not edit */
 library (censusgate_tt_27) {
   comment : "Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib";
@@ -21,16 +21,16 @@ library (censusgate_tt_27) {
   slew_derate_from_library : 1;
   nom_process : 1;
   nom_temperature : 27;
-  nom_voltage : 0.4475;
+  nom_voltage : 0.4481;
   operating_conditions (tt_27) {
     process : 1;
     temperature : 27;
-    voltage : 0.4475;
+    voltage : 0.4481;
   }
   default_operating_conditions : tt_27;
-  voltage_map (VDD, 0.4475);
+  voltage_map (VDD, 0.4481);
   voltage_map (VSS, 0);
-  voltage_map (VGG, 0.2564);
+  voltage_map (VGG, 0.258);
   voltage_map (VBB, 0);
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -41,38 +41,38 @@ library (censusgate_tt_27) {
   lu_table_template (INV_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   power_lut_template (INV_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2272, 0.4543, 0.9087, 1.817, 3.635, 7.269");
-    index_2 ("1.332, 2.665, 5.329, 10.66, 21.32, 42.63");
+    index_1 ("0.227, 0.454, 0.908, 1.816, 3.632, 7.264");
+    index_2 ("1.333, 2.665, 5.33, 10.66, 21.32, 42.64");
   }
   lu_table_template (INV_2_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   power_lut_template (INV_2_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.2363, 0.4725, 0.9451, 1.89, 3.78, 7.56");
-    index_2 ("2.748, 5.497, 10.99, 21.99, 43.97, 87.95");
+    index_1 ("0.2361, 0.4721, 0.9443, 1.889, 3.777, 7.554");
+    index_2 ("2.749, 5.498, 11, 21.99, 43.99, 87.97");
   }
   lu_table_template (MAJ3_1_delay) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   power_lut_template (MAJ3_1_energy) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.9667, 1.933, 3.867, 7.733, 15.47, 30.93");
-    index_2 ("1.076, 2.152, 4.305, 8.61, 17.22, 34.44");
+    index_1 ("0.8994, 1.799, 3.598, 7.195, 14.39, 28.78");
+    index_2 ("1.076, 2.152, 4.303, 8.607, 17.21, 34.43");
   }
   cell (INV_1) {
     area : 11.2896;
@@ -92,73 +92,73 @@ library (censusgate_tt_27) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 10.9528;
+    cell_leakage_power : 10.974;
     leakage_power () {
       when : "!A";
-      value : 19.7465;
+      value : 19.784;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 2.15908;
+      value : 2.16402;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.73935;
-      rise_capacitance : 4.74596;
-      fall_capacitance : 4.73274;
+      capacitance : 4.75077;
+      rise_capacitance : 4.75028;
+      fall_capacitance : 4.75126;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 42.63;
+      max_capacitance : 42.64;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_1_delay) {
           values ( \
-            "1.235, 1.5633, 2.1968, 3.4417, 5.9135, 10.845", \
-            "1.3455, 1.679, 2.3206, 3.5735, 6.0515, 10.9857", \
-            "1.5982, 1.9321, 2.5792, 3.841, 6.3278, 11.2676", \
-            "2.145, 2.475, 3.1211, 4.3884, 6.8847, 11.8349", \
-            "3.2818, 3.6063, 4.2464, 5.5112, 8.0131, 12.9724", \
-            "5.4626, 5.8895, 6.5405, 7.798, 10.296, 15.2607" \
+            "1.227, 1.5527, 2.1817, 3.4169, 5.8696, 10.7642", \
+            "1.3377, 1.6683, 2.3052, 3.5482, 6.007, 10.9062", \
+            "1.5901, 1.9213, 2.5636, 3.816, 6.2836, 11.1881", \
+            "2.1369, 2.464, 3.1053, 4.3628, 6.8399, 11.7544", \
+            "3.2722, 3.594, 4.2293, 5.4844, 7.967, 12.8913", \
+            "5.4475, 5.8739, 6.5216, 7.7692, 10.2481, 15.1773" \
           );
         }
         rise_transition (INV_1_delay) {
           values ( \
-            "0.887, 1.2732, 2.0454, 3.5892, 6.6775, 12.8529", \
-            "0.887, 1.2731, 2.0449, 3.5898, 6.6784, 12.8506", \
-            "0.8869, 1.2731, 2.0444, 3.5896, 6.6776, 12.8527", \
-            "0.887, 1.2732, 2.0446, 3.5897, 6.6776, 12.8509", \
-            "0.9359, 1.2778, 2.0449, 3.5896, 6.678, 12.8491", \
-            "1.4526, 1.6346, 2.1834, 3.5891, 6.6774, 12.8492" \
+            "0.8805, 1.2636, 2.0299, 3.5621, 6.6273, 12.7563", \
+            "0.8803, 1.2635, 2.0298, 3.5623, 6.626, 12.7588", \
+            "0.8805, 1.2635, 2.0294, 3.5623, 6.6275, 12.7562", \
+            "0.8805, 1.2635, 2.0298, 3.5624, 6.6268, 12.7585", \
+            "0.9312, 1.2694, 2.0296, 3.5622, 6.6274, 12.7576", \
+            "1.4514, 1.6307, 2.1724, 3.5618, 6.6274, 12.7591" \
           );
         }
         cell_fall (INV_1_delay) {
           values ( \
-            "0.57205, 0.6985, 0.94311, 1.42521, 2.38397, 4.29702", \
-            "0.68892, 0.8179, 1.06536, 1.54965, 2.50956, 4.4235", \
-            "0.93022, 1.06113, 1.31189, 1.79939, 2.76137, 4.67655", \
-            "1.41418, 1.55781, 1.80999, 2.3009, 3.2663, 5.18323", \
-            "2.17352, 2.42586, 2.79288, 3.31174, 4.27996, 6.19941", \
-            "3.27495, 3.71365, 4.35008, 5.20701, 6.31574, 8.23583" \
+            "0.56998, 0.69572, 0.9392, 1.41885, 2.3728, 4.27732", \
+            "0.68668, 0.81502, 1.06135, 1.54313, 2.49838, 4.40318", \
+            "0.92765, 1.05783, 1.30745, 1.79254, 2.74967, 4.65614", \
+            "1.41078, 1.55417, 1.8052, 2.29364, 3.2541, 5.16223", \
+            "2.16709, 2.419, 2.78566, 3.30301, 4.26633, 6.17709", \
+            "3.26415, 3.70202, 4.33786, 5.19351, 6.3, 8.21143" \
           );
         }
         fall_transition (INV_1_delay) {
           values ( \
-            "0.35879, 0.51549, 0.82886, 1.45546, 2.70873, 5.21374", \
-            "0.35879, 0.5156, 0.82893, 1.4557, 2.70852, 5.21547", \
-            "0.35891, 0.51559, 0.82859, 1.45525, 2.70922, 5.21405", \
-            "0.46922, 0.57659, 0.8428, 1.45572, 2.70955, 5.21518", \
-            "0.83955, 0.94115, 1.10529, 1.55748, 2.71033, 5.21439", \
-            "1.53298, 1.68606, 1.91674, 2.24302, 3.03108, 5.236" \
+            "0.35723, 0.51298, 0.82474, 1.44818, 2.69518, 5.18905", \
+            "0.35716, 0.51295, 0.82478, 1.44848, 2.69506, 5.18904", \
+            "0.35724, 0.513, 0.82487, 1.44841, 2.69584, 5.18918", \
+            "0.4687, 0.57487, 0.83889, 1.44844, 2.69541, 5.19004", \
+            "0.83895, 0.93999, 1.10319, 1.55138, 2.69725, 5.1896", \
+            "1.53151, 1.68425, 1.9148, 2.24004, 3.02138, 5.21207" \
           );
         }
       }
@@ -167,22 +167,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (INV_1_energy) {
           values ( \
-            "0.803267, 0.812416, 0.820069, 0.824801, 0.827445, 0.827787", \
-            "0.788819, 0.799681, 0.810607, 0.819198, 0.824351, 0.826211", \
-            "0.771544, 0.782658, 0.796255, 0.808971, 0.818004, 0.822696", \
-            "0.75629, 0.765764, 0.778884, 0.79414, 0.807561, 0.816227", \
-            "0.744428, 0.751633, 0.762227, 0.776458, 0.792367, 0.805696", \
-            "0.736408, 0.74141, 0.749037, 0.75999, 0.774437, 0.790258" \
+            "0.807385, 0.815806, 0.823147, 0.828105, 0.830752, 0.831199", \
+            "0.791325, 0.802204, 0.813149, 0.821982, 0.826812, 0.829361", \
+            "0.774294, 0.785425, 0.799031, 0.81181, 0.820906, 0.825413", \
+            "0.758707, 0.768205, 0.781373, 0.796772, 0.810274, 0.81932", \
+            "0.746961, 0.754207, 0.764813, 0.779022, 0.795046, 0.808318", \
+            "0.738955, 0.743921, 0.751556, 0.762531, 0.777056, 0.792963" \
           );
         }
         fall_power (INV_1_energy) {
           values ( \
-            "-0.267657, -0.261086, -0.255729, -0.252596, -0.250609, -0.249581", \
-            "-0.28138, -0.27137, -0.262564, -0.256455, -0.252856, -0.250891", \
-            "-0.299958, -0.286981, -0.273648, -0.263241, -0.256615, -0.252841", \
-            "-0.321109, -0.307387, -0.290675, -0.275043, -0.263683, -0.256773", \
-            "-0.339934, -0.328497, -0.311963, -0.29272, -0.275673, -0.263829", \
-            "-0.352847, -0.345059, -0.332387, -0.314247, -0.293574, -0.275855" \
+            "-0.268826, -0.262242, -0.257026, -0.253677, -0.251761, -0.250759", \
+            "-0.282588, -0.2725, -0.26363, -0.257407, -0.253796, -0.251751", \
+            "-0.301459, -0.288346, -0.274937, -0.264417, -0.257705, -0.253918", \
+            "-0.322628, -0.308871, -0.292048, -0.276257, -0.264784, -0.25778", \
+            "-0.341534, -0.330078, -0.313465, -0.294107, -0.276892, -0.264935", \
+            "-0.354429, -0.346666, -0.333961, -0.315758, -0.294977, -0.277088" \
           );
         }
       }
@@ -206,73 +206,73 @@ library (censusgate_tt_27) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 21.9056;
+    cell_leakage_power : 21.948;
     leakage_power () {
       when : "!A";
-      value : 39.493;
+      value : 39.568;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 4.31818;
+      value : 4.32805;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 9.81973;
-      rise_capacitance : 9.82365;
-      fall_capacitance : 9.81581;
+      capacitance : 9.82489;
+      rise_capacitance : 9.82858;
+      fall_capacitance : 9.82121;
     }
     pin (Y) {
       direction : output;
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 87.95;
+      max_capacitance : 87.97;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (INV_2_delay) {
           values ( \
-            "1.3195, 1.6615, 2.3172, 3.6036, 6.153, 11.2418", \
-            "1.4312, 1.7788, 2.4438, 3.7389, 6.2954, 11.3874", \
-            "1.6905, 2.0384, 2.7095, 4.0152, 6.581, 11.6803", \
-            "2.2575, 2.6003, 3.2698, 4.5813, 7.1586, 12.2688", \
-            "3.4374, 3.774, 4.4368, 5.7454, 8.3282, 13.449", \
-            "5.7133, 6.1497, 6.8202, 8.1205, 10.6998, 15.8272" \
+            "1.3107, 1.6501, 2.3022, 3.5771, 6.1098, 11.1584", \
+            "1.4225, 1.7675, 2.4284, 3.7127, 6.2514, 11.3055", \
+            "1.682, 2.027, 2.6941, 3.9884, 6.5372, 11.5981", \
+            "2.2484, 2.5887, 3.2542, 4.5546, 7.1146, 12.1852", \
+            "3.4271, 3.7611, 4.4197, 5.7171, 8.2824, 13.3646", \
+            "5.6962, 6.1327, 6.8008, 8.0902, 10.6514, 15.739" \
           );
         }
         rise_transition (INV_2_delay) {
           values ( \
-            "0.9182, 1.3166, 2.1126, 3.7059, 6.8891, 13.2623", \
-            "0.9184, 1.3168, 2.112, 3.7059, 6.8901, 13.2622", \
-            "0.9185, 1.3166, 2.1121, 3.7058, 6.8889, 13.2601", \
-            "0.9184, 1.3167, 2.1121, 3.7062, 6.8901, 13.2629", \
-            "0.9589, 1.3171, 2.1124, 3.7058, 6.8898, 13.2595", \
-            "1.4764, 1.6718, 2.2462, 3.7056, 6.8891, 13.2631" \
+            "0.9117, 1.3067, 2.098, 3.6777, 6.8411, 13.1632", \
+            "0.9114, 1.307, 2.0981, 3.6778, 6.8405, 13.1644", \
+            "0.9116, 1.3066, 2.0979, 3.6777, 6.8408, 13.1643", \
+            "0.9117, 1.3068, 2.0978, 3.6782, 6.8399, 13.1656", \
+            "0.9541, 1.3085, 2.0981, 3.6773, 6.8398, 13.1638", \
+            "1.4756, 1.6674, 2.2348, 3.6779, 6.8399, 13.1606" \
           );
         }
         cell_fall (INV_2_delay) {
           values ( \
-            "0.60847, 0.73971, 0.99263, 1.49038, 2.47912, 4.45318", \
-            "0.72932, 0.86347, 1.11944, 1.61952, 2.60961, 4.58461", \
-            "0.97964, 1.11576, 1.37539, 1.87903, 2.87133, 4.84811", \
-            "1.48497, 1.6319, 1.893, 2.40045, 3.39639, 5.37496", \
-            "2.28056, 2.53873, 2.91572, 3.45081, 4.44973, 6.431", \
-            "3.43405, 3.88453, 4.53858, 5.42247, 6.56694, 8.54894" \
+            "0.60615, 0.73677, 0.98886, 1.48364, 2.46821, 4.43279", \
+            "0.72683, 0.86033, 1.11556, 1.61266, 2.5987, 4.56373", \
+            "0.97685, 1.1123, 1.37108, 1.87181, 2.86006, 4.82669", \
+            "1.48135, 1.62811, 1.88835, 2.39285, 3.38475, 5.35336", \
+            "2.27372, 2.53159, 2.9087, 3.44177, 4.43652, 6.4082", \
+            "3.4221, 3.87212, 4.52616, 5.40799, 6.55124, 8.52327" \
           );
         }
         fall_transition (INV_2_delay) {
           values ( \
-            "0.37159, 0.53329, 0.85601, 1.50267, 2.7948, 5.37969", \
-            "0.37165, 0.5332, 0.85611, 1.50267, 2.79459, 5.38012", \
-            "0.37165, 0.5333, 0.85606, 1.5028, 2.79483, 5.37952", \
-            "0.47758, 0.59085, 0.86828, 1.50303, 2.79559, 5.38032", \
-            "0.85714, 0.9631, 1.13432, 1.60332, 2.79566, 5.38054", \
-            "1.56796, 1.72851, 1.97085, 2.31052, 3.12577, 5.39963" \
+            "0.3698, 0.53079, 0.85244, 1.49522, 2.78267, 5.35475", \
+            "0.36988, 0.5307, 0.85246, 1.49518, 2.78184, 5.35436", \
+            "0.36994, 0.53069, 0.85256, 1.49518, 2.78208, 5.35494", \
+            "0.47704, 0.58923, 0.8651, 1.49548, 2.78277, 5.35518", \
+            "0.85636, 0.96217, 1.13287, 1.59789, 2.78318, 5.35551", \
+            "1.56619, 1.7267, 1.96849, 2.30808, 3.11585, 5.37543" \
           );
         }
       }
@@ -281,22 +281,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (INV_2_energy) {
           values ( \
-            "1.67702, 1.69793, 1.71514, 1.72672, 1.73233, 1.73403", \
-            "1.64231, 1.66797, 1.69355, 1.71343, 1.72531, 1.73005", \
-            "1.60332, 1.62957, 1.66073, 1.68977, 1.71078, 1.72206", \
-            "1.56918, 1.59106, 1.62124, 1.65623, 1.68704, 1.70686", \
-            "1.54261, 1.55945, 1.5838, 1.61613, 1.65254, 1.68329", \
-            "1.52402, 1.53596, 1.55379, 1.57916, 1.61195, 1.64845" \
+            "1.68245, 1.70316, 1.72058, 1.73216, 1.73836, 1.73947", \
+            "1.6475, 1.67327, 1.69899, 1.71903, 1.73087, 1.73607", \
+            "1.60857, 1.63491, 1.66628, 1.69573, 1.7166, 1.72799", \
+            "1.57446, 1.59642, 1.62668, 1.66176, 1.69287, 1.71372", \
+            "1.54789, 1.56468, 1.5891, 1.62157, 1.6579, 1.68906", \
+            "1.52925, 1.54122, 1.55904, 1.58447, 1.61754, 1.65382" \
           );
         }
         fall_power (INV_2_energy) {
           values ( \
-            "-0.533948, -0.518715, -0.507051, -0.499769, -0.495654, -0.493504", \
-            "-0.564121, -0.541297, -0.521588, -0.508064, -0.500152, -0.495909", \
-            "-0.604715, -0.575483, -0.545903, -0.522925, -0.508432, -0.500262", \
-            "-0.649922, -0.619529, -0.582707, -0.548354, -0.523571, -0.508582", \
-            "-0.690089, -0.664861, -0.628651, -0.586569, -0.549521, -0.523822", \
-            "-0.717816, -0.700524, -0.672615, -0.633078, -0.588223, -0.54977" \
+            "-0.535973, -0.520413, -0.508536, -0.50121, -0.496999, -0.494714", \
+            "-0.566598, -0.54363, -0.523671, -0.510054, -0.501993, -0.497758", \
+            "-0.607559, -0.578146, -0.548274, -0.525112, -0.51043, -0.502154", \
+            "-0.653049, -0.622568, -0.585459, -0.550859, -0.52579, -0.510631", \
+            "-0.693368, -0.668079, -0.631684, -0.589392, -0.551995, -0.526054", \
+            "-0.721101, -0.703803, -0.675818, -0.636157, -0.591024, -0.552256" \
           );
         }
       }
@@ -320,7 +320,7 @@ library (censusgate_tt_27) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.34328;
+    cell_leakage_power : 0.345656;
     pin (Y) {
       direction : output;
       function : "1";
@@ -346,7 +346,7 @@ library (censusgate_tt_27) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 0.301208;
+    cell_leakage_power : 0.303403;
     pin (Y) {
       direction : output;
       function : "0";
@@ -372,77 +372,77 @@ library (censusgate_tt_27) {
       voltage_name : VBB;
       pg_type : pwell;
     }
-    cell_leakage_power : 51681.3;
+    cell_leakage_power : 52870.2;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 70289.8;
+      value : 72379.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 69660;
+      value : 71699.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 69660;
+      value : 71699.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 44719.8;
+      value : 45154.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 69660;
+      value : 71699.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 44719.8;
+      value : 45154.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 44719.8;
+      value : 45154.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 21.1719;
+      value : 21.2415;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.81845;
-      rise_capacitance : 3.81925;
-      fall_capacitance : 3.81766;
+      capacitance : 3.80686;
+      rise_capacitance : 3.81267;
+      fall_capacitance : 3.80106;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.80662;
-      rise_capacitance : 3.80791;
-      fall_capacitance : 3.80533;
+      capacitance : 3.79898;
+      rise_capacitance : 3.80113;
+      fall_capacitance : 3.79682;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.43295;
-      rise_capacitance : 3.4336;
-      fall_capacitance : 3.4323;
+      capacitance : 3.42694;
+      rise_capacitance : 3.42652;
+      fall_capacitance : 3.42736;
     }
     pin (Y) {
       direction : output;
       function : "(A & B) | (B & C) | (A & C)";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 34.44;
+      max_capacitance : 34.43;
       timing () {
         related_pin : "A";
         when : "(!B & C) | (B & !C)";
@@ -450,42 +450,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "39.3556, 41.317, 44.4506, 49.2959, 56.8125, 68.993", \
-            "38.8606, 40.8201, 43.9547, 48.7963, 56.3146, 68.4962", \
-            "37.8581, 39.8168, 42.9515, 47.7928, 55.3106, 67.4899", \
-            "35.7986, 37.7631, 40.8934, 45.735, 53.2489, 65.4287", \
-            "31.5513, 33.5121, 36.6452, 41.4819, 48.996, 61.1735", \
-            "22.5528, 24.591, 27.8369, 32.767, 40.3435, 52.5543" \
+            "37.1097, 38.9867, 41.9959, 46.6555, 53.8934, 65.6522", \
+            "36.6425, 38.5225, 41.5284, 46.1854, 53.4274, 65.183", \
+            "35.6989, 37.578, 40.586, 45.245, 52.483, 64.2366", \
+            "33.7685, 35.645, 38.6515, 43.3087, 50.5463, 62.3011", \
+            "29.7791, 31.6583, 34.6611, 39.3167, 46.5523, 58.3075", \
+            "21.3268, 23.2758, 26.3826, 31.1221, 38.4147, 50.1978" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7915, 9.8417, 11.6865, 14.9308, 20.8096, 32.0971", \
-            "8.7893, 9.8448, 11.6793, 14.9311, 20.8111, 32.0995", \
-            "8.7903, 9.8448, 11.6763, 14.931, 20.8116, 32.0997", \
-            "8.7888, 9.8303, 11.6829, 14.9311, 20.8076, 32.1006", \
-            "8.7912, 9.8499, 11.6868, 14.9274, 20.8158, 32.1048", \
-            "9.2129, 10.2669, 12.0798, 15.2492, 21.0068, 32.202" \
+            "8.3308, 9.3515, 11.1424, 14.2937, 19.9866, 30.9138", \
+            "8.3316, 9.3528, 11.1412, 14.2954, 19.9888, 30.914", \
+            "8.3376, 9.3516, 11.1406, 14.2936, 19.9898, 30.9106", \
+            "8.3277, 9.3526, 11.1413, 14.2957, 19.9864, 30.9156", \
+            "8.3367, 9.349, 11.148, 14.3016, 19.9929, 30.9187", \
+            "8.7256, 9.7491, 11.5111, 14.5836, 20.1649, 31.0086" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "35.473, 36.959, 39.17, 42.24, 46.413, 52.288", \
-            "36.032, 37.519, 39.73, 42.8, 46.972, 52.848", \
-            "37.167, 38.654, 40.864, 43.933, 48.108, 53.984", \
-            "39.491, 40.975, 43.185, 46.256, 50.43, 56.306", \
-            "44.301, 45.786, 47.994, 51.065, 55.24, 61.116", \
-            "54.364, 55.848, 58.057, 61.126, 65.3, 71.177" \
+            "36.974, 38.53, 40.844, 44.061, 48.422, 54.548", \
+            "37.494, 39.051, 41.362, 44.579, 48.942, 55.069", \
+            "38.546, 40.102, 42.416, 45.63, 49.994, 56.121", \
+            "40.698, 42.254, 44.567, 47.784, 52.146, 58.273", \
+            "45.157, 46.711, 49.023, 52.24, 56.604, 62.733", \
+            "54.492, 56.047, 58.359, 61.572, 65.938, 72.063" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.921, 8.489, 9.334, 10.629, 12.785, 16.813", \
-            "7.927, 8.489, 9.324, 10.633, 12.786, 16.813", \
-            "7.927, 8.489, 9.336, 10.623, 12.77, 16.809", \
-            "7.929, 8.489, 9.337, 10.632, 12.774, 16.81", \
-            "7.916, 8.489, 9.337, 10.612, 12.778, 16.814", \
-            "7.919, 8.488, 9.335, 10.63, 12.788, 16.817" \
+            "8.336, 8.93, 9.811, 11.18, 13.403, 17.568", \
+            "8.334, 8.928, 9.822, 11.18, 13.41, 17.571", \
+            "8.332, 8.93, 9.812, 11.174, 13.412, 17.567", \
+            "8.335, 8.93, 9.815, 11.182, 13.412, 17.564", \
+            "8.334, 8.92, 9.814, 11.167, 13.403, 17.564", \
+            "8.323, 8.929, 9.817, 11.168, 13.403, 17.572" \
           );
         }
       }
@@ -496,42 +496,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "39.3993, 41.3607, 44.4938, 49.3394, 56.8577, 69.0396", \
-            "38.9057, 40.8666, 43.9997, 48.843, 56.3609, 68.5434", \
-            "37.9099, 39.8692, 43.001, 47.8441, 55.3616, 67.5426", \
-            "35.86, 37.8226, 40.9532, 45.7968, 53.3114, 65.4889", \
-            "31.6249, 33.5848, 36.7138, 41.5544, 49.0659, 61.2424", \
-            "22.6208, 24.6643, 27.9079, 32.8425, 40.4228, 52.6327" \
+            "37.1504, 39.0299, 42.0374, 46.6951, 53.9381, 65.6941", \
+            "36.6882, 38.5659, 41.5732, 46.2299, 53.4714, 65.23", \
+            "35.7499, 37.6286, 40.6367, 45.2958, 52.534, 64.2874", \
+            "33.827, 35.7043, 38.7119, 43.3669, 50.6055, 62.3586", \
+            "29.8478, 31.7248, 34.727, 39.3858, 46.6215, 58.3734", \
+            "21.3914, 23.3433, 26.4519, 31.1948, 38.4855, 50.2704" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7895, 9.8327, 11.6793, 14.9308, 20.8104, 32.0991", \
-            "8.7811, 9.8376, 11.6865, 14.9215, 20.8094, 32.0993", \
-            "8.7906, 9.8311, 11.6822, 14.9215, 20.8099, 32.0998", \
-            "8.7869, 9.847, 11.6802, 14.9309, 20.8106, 32.0992", \
-            "8.7791, 9.8353, 11.68, 14.9339, 20.8142, 32.1023", \
-            "9.224, 10.2691, 12.0918, 15.2526, 21.011, 32.2079" \
+            "8.331, 9.3497, 11.141, 14.2883, 19.9877, 30.9106", \
+            "8.322, 9.3492, 11.1346, 14.2898, 19.9874, 30.9137", \
+            "8.3376, 9.3528, 11.1382, 14.2914, 19.9897, 30.9103", \
+            "8.3248, 9.3571, 11.138, 14.2944, 19.9868, 30.9118", \
+            "8.3302, 9.355, 11.1489, 14.3004, 19.9939, 30.9153", \
+            "8.7375, 9.7625, 11.5205, 14.5893, 20.1676, 31.0081" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "35.509, 36.995, 39.205, 42.276, 46.45, 52.325", \
-            "36.067, 37.553, 39.763, 42.835, 47.008, 52.883", \
-            "37.2, 38.686, 40.895, 43.965, 48.139, 54.016", \
-            "39.517, 41.005, 43.213, 46.284, 50.458, 56.333", \
-            "44.322, 45.808, 48.016, 51.087, 55.262, 61.137", \
-            "54.379, 55.864, 58.072, 61.142, 65.318, 71.191" \
+            "37.01, 38.565, 40.879, 44.094, 48.458, 54.584", \
+            "37.529, 39.085, 41.397, 44.613, 48.976, 55.102", \
+            "38.579, 40.133, 42.447, 45.662, 50.026, 56.153", \
+            "40.725, 42.282, 44.595, 47.811, 52.173, 58.301", \
+            "45.178, 46.733, 49.045, 52.261, 56.626, 62.754", \
+            "54.507, 56.064, 58.374, 61.589, 65.954, 72.079" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.928, 8.486, 9.329, 10.631, 12.769, 16.814", \
-            "7.926, 8.483, 9.331, 10.634, 12.769, 16.81", \
-            "7.923, 8.489, 9.33, 10.614, 12.775, 16.807", \
-            "7.921, 8.488, 9.336, 10.631, 12.773, 16.815", \
-            "7.928, 8.488, 9.328, 10.621, 12.773, 16.813", \
-            "7.919, 8.486, 9.329, 10.623, 12.768, 16.816" \
+            "8.321, 8.931, 9.809, 11.174, 13.412, 17.566", \
+            "8.332, 8.93, 9.809, 11.174, 13.411, 17.569", \
+            "8.321, 8.93, 9.809, 11.172, 13.405, 17.566", \
+            "8.334, 8.931, 9.81, 11.164, 13.404, 17.571", \
+            "8.331, 8.931, 9.816, 11.167, 13.408, 17.567", \
+            "8.334, 8.93, 9.807, 11.174, 13.404, 17.573" \
           );
         }
       }
@@ -542,42 +542,42 @@ library (censusgate_tt_27) {
         timing_type : combinational;
         cell_rise (MAJ3_1_delay) {
           values ( \
-            "38.7034, 40.661, 43.7947, 48.6419, 56.1565, 68.3363", \
-            "38.16, 40.1242, 43.2561, 48.0988, 55.6158, 67.7968", \
-            "37.0811, 39.0407, 42.1762, 47.017, 54.5335, 66.7113", \
-            "34.8993, 36.8601, 39.9941, 44.8355, 52.3508, 64.5278", \
-            "30.5208, 32.4794, 35.611, 40.4542, 47.9681, 60.1451", \
-            "21.6094, 23.608, 26.8018, 31.6987, 39.2481, 51.4461" \
+            "36.4625, 38.3409, 41.3454, 46.008, 53.246, 65.0052", \
+            "35.9583, 37.8353, 40.8438, 45.4998, 52.7411, 64.498", \
+            "34.9469, 36.8235, 39.8307, 44.4886, 51.7282, 63.4825", \
+            "32.9042, 34.7816, 37.7858, 42.4443, 49.6823, 61.4372", \
+            "28.7984, 30.6742, 33.6789, 38.3362, 45.5764, 57.3265", \
+            "20.425, 22.3381, 25.3991, 30.1042, 37.375, 49.1462" \
           );
         }
         rise_transition (MAJ3_1_delay) {
           values ( \
-            "8.7904, 9.8419, 11.6863, 14.9301, 20.8099, 32.0972", \
-            "8.7913, 9.8359, 11.6793, 14.9308, 20.8095, 32.0984", \
-            "8.7897, 9.8408, 11.6825, 14.9308, 20.8113, 32.098", \
-            "8.7871, 9.8389, 11.6825, 14.9254, 20.8098, 32.0983", \
-            "8.7866, 9.8388, 11.6787, 14.9345, 20.8154, 32.1024", \
-            "8.9977, 10.0564, 11.8987, 15.1029, 20.9278, 32.1646" \
+            "8.3295, 9.3497, 11.1432, 14.2928, 19.9849, 30.914", \
+            "8.3309, 9.3495, 11.1387, 14.2956, 19.9877, 30.9138", \
+            "8.3332, 9.3495, 11.1425, 14.295, 19.9886, 30.9143", \
+            "8.3377, 9.3491, 11.1438, 14.2904, 19.9846, 30.9114", \
+            "8.327, 9.3524, 11.1439, 14.2993, 19.9939, 30.9137", \
+            "8.5394, 9.5635, 11.3408, 14.459, 20.094, 30.9717" \
           );
         }
         cell_fall (MAJ3_1_delay) {
           values ( \
-            "34.944, 36.429, 38.639, 41.709, 45.882, 51.756", \
-            "35.524, 37.009, 39.218, 42.29, 46.463, 52.339", \
-            "36.696, 38.184, 40.394, 43.463, 47.636, 53.511", \
-            "39.082, 40.567, 42.776, 45.849, 50.021, 55.897", \
-            "43.98, 45.464, 47.674, 50.744, 54.919, 60.795", \
-            "54.13, 55.614, 57.823, 60.894, 65.068, 70.943" \
+            "36.448, 38.004, 40.316, 43.533, 47.897, 54.024", \
+            "36.99, 38.546, 40.858, 44.076, 48.437, 54.563", \
+            "38.079, 39.633, 41.945, 45.162, 49.525, 55.654", \
+            "40.29, 41.848, 44.16, 47.374, 51.739, 57.867", \
+            "44.834, 46.39, 48.701, 51.918, 56.281, 62.407", \
+            "54.257, 55.813, 58.122, 61.339, 65.703, 71.829" \
           );
         }
         fall_transition (MAJ3_1_delay) {
           values ( \
-            "7.921, 8.489, 9.333, 10.628, 12.779, 16.815", \
-            "7.917, 8.489, 9.329, 10.632, 12.778, 16.815", \
-            "7.923, 8.489, 9.337, 10.631, 12.783, 16.815", \
-            "7.924, 8.489, 9.331, 10.633, 12.786, 16.81", \
-            "7.924, 8.489, 9.331, 10.633, 12.772, 16.808", \
-            "7.922, 8.489, 9.337, 10.632, 12.776, 16.812" \
+            "8.334, 8.931, 9.814, 11.178, 13.412, 17.568", \
+            "8.33, 8.93, 9.824, 11.181, 13.413, 17.571", \
+            "8.33, 8.93, 9.822, 11.173, 13.411, 17.569", \
+            "8.336, 8.931, 9.812, 11.17, 13.404, 17.564", \
+            "8.322, 8.929, 9.814, 11.181, 13.405, 17.567", \
+            "8.336, 8.931, 9.808, 11.182, 13.407, 17.573" \
           );
         }
       }
@@ -586,22 +586,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.202299, 0.200942, 0.200505, 0.202242, 0.206763, 0.215145", \
-            "0.209597, 0.208289, 0.207804, 0.209587, 0.214125, 0.222243", \
-            "0.224051, 0.222743, 0.22228, 0.224039, 0.228554, 0.236363", \
-            "0.252276, 0.250942, 0.250478, 0.252265, 0.256668, 0.264094", \
-            "0.30452, 0.303058, 0.30239, 0.303701, 0.307814, 0.315038", \
-            "0.409064, 0.407304, 0.406389, 0.407453, 0.411265, 0.418192" \
+            "0.219634, 0.218686, 0.218655, 0.220898, 0.226041, 0.234497", \
+            "0.226908, 0.22589, 0.225883, 0.228216, 0.233307, 0.241676", \
+            "0.241313, 0.24029, 0.240286, 0.242498, 0.247554, 0.256242", \
+            "0.268078, 0.267063, 0.267072, 0.269361, 0.274079, 0.282061", \
+            "0.319008, 0.317949, 0.317718, 0.319552, 0.323978, 0.331732", \
+            "0.420571, 0.419214, 0.41875, 0.420409, 0.424732, 0.43212" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.10609, 1.10623, 1.10757, 1.11135, 1.11966, 1.13098", \
-            "1.07043, 1.07022, 1.07145, 1.07564, 1.08349, 1.09528", \
-            "0.99893, 0.998889, 1.00022, 1.00426, 1.01216, 1.02394", \
-            "0.855832, 0.855714, 0.857091, 0.86118, 0.869208, 0.880811", \
-            "0.573555, 0.573511, 0.574855, 0.57886, 0.586863, 0.598198", \
-            "0.0169795, 0.01695, 0.0183134, 0.02234, 0.0301103, 0.040755" \
+            "1.0787, 1.07939, 1.07932, 1.08308, 1.09135, 1.1033", \
+            "1.04465, 1.04417, 1.04482, 1.04881, 1.05589, 1.06811", \
+            "0.973432, 0.973056, 0.973869, 0.977211, 0.984951, 0.99638", \
+            "0.832608, 0.832227, 0.833058, 0.836643, 0.844208, 0.855695", \
+            "0.55322, 0.55286, 0.553781, 0.557326, 0.564901, 0.576142", \
+            "0.000180024, -0.000151275, 0.000762287, 0.00434368, 0.0117114, 0.0224003" \
           );
         }
       }
@@ -610,22 +610,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.199785, 0.198425, 0.197966, 0.199774, 0.20429, 0.212343", \
-            "0.207192, 0.20584, 0.205384, 0.207092, 0.211746, 0.219598", \
-            "0.221739, 0.220427, 0.219963, 0.221724, 0.226113, 0.234049", \
-            "0.250118, 0.248836, 0.248391, 0.250153, 0.254406, 0.262027", \
-            "0.302609, 0.301165, 0.300435, 0.301837, 0.305859, 0.313215", \
-            "0.407288, 0.40555, 0.404525, 0.40561, 0.409402, 0.41639" \
+            "0.21719, 0.216266, 0.216208, 0.218498, 0.223663, 0.232795", \
+            "0.22446, 0.223534, 0.223489, 0.225766, 0.230909, 0.239361", \
+            "0.238978, 0.238006, 0.237944, 0.240234, 0.245332, 0.253939", \
+            "0.265993, 0.265026, 0.26501, 0.267298, 0.27206, 0.280372", \
+            "0.317101, 0.316042, 0.315806, 0.317692, 0.322249, 0.330046", \
+            "0.418821, 0.417443, 0.416981, 0.418593, 0.422828, 0.430304" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.10822, 1.10822, 1.10956, 1.11341, 1.12173, 1.13351", \
-            "1.07258, 1.07259, 1.07381, 1.07775, 1.08565, 1.0976", \
-            "1.00111, 1.00111, 1.00246, 1.00637, 1.0145, 1.02614", \
-            "0.857864, 0.857966, 0.859248, 0.863133, 0.87134, 0.882969", \
-            "0.575516, 0.575471, 0.576828, 0.580867, 0.588819, 0.600213", \
-            "0.018846, 0.0188183, 0.0201705, 0.0242481, 0.0319833, 0.0426336" \
+            "1.08212, 1.08229, 1.08156, 1.08559, 1.09235, 1.1059", \
+            "1.04673, 1.04673, 1.0471, 1.05079, 1.05858, 1.06999", \
+            "0.975543, 0.975192, 0.975895, 0.979486, 0.987065, 0.998696", \
+            "0.834627, 0.834316, 0.835122, 0.838688, 0.846253, 0.857732", \
+            "0.555175, 0.554867, 0.555765, 0.559284, 0.566853, 0.578091", \
+            "0.00199819, 0.00168692, 0.00259894, 0.00615155, 0.0135764, 0.0242282" \
           );
         }
       }
@@ -634,22 +634,22 @@ library (censusgate_tt_27) {
         related_pg_pin : VDD;
         rise_power (MAJ3_1_energy) {
           values ( \
-            "0.225844, 0.224534, 0.224074, 0.225767, 0.230266, 0.238602", \
-            "0.232182, 0.23087, 0.230388, 0.232149, 0.236754, 0.24476", \
-            "0.244846, 0.243558, 0.243096, 0.244833, 0.249305, 0.257663", \
-            "0.270363, 0.269051, 0.268588, 0.270304, 0.274864, 0.282602", \
-            "0.320123, 0.318723, 0.318106, 0.319599, 0.323909, 0.331446", \
-            "0.422744, 0.421095, 0.420294, 0.421695, 0.42562, 0.432722" \
+            "0.242662, 0.241528, 0.241498, 0.243993, 0.24882, 0.257335", \
+            "0.24876, 0.247788, 0.247786, 0.25009, 0.255184, 0.263657", \
+            "0.261481, 0.26046, 0.260481, 0.262834, 0.267833, 0.276089", \
+            "0.28577, 0.284794, 0.284784, 0.287005, 0.291771, 0.300325", \
+            "0.334367, 0.333305, 0.333145, 0.335225, 0.339896, 0.348074", \
+            "0.434115, 0.432895, 0.432589, 0.434515, 0.438842, 0.44654" \
           );
         }
         fall_power (MAJ3_1_energy) {
           values ( \
-            "1.08504, 1.08513, 1.08635, 1.09035, 1.09864, 1.10993", \
-            "1.04987, 1.04952, 1.05073, 1.05474, 1.06267, 1.07447", \
-            "0.979039, 0.979015, 0.980207, 0.984247, 0.992249, 1.00386", \
-            "0.837096, 0.83718, 0.838387, 0.842459, 0.850381, 0.861923", \
-            "0.556602, 0.556562, 0.557868, 0.561937, 0.569877, 0.581084", \
-            "0.00184349, 0.00181713, 0.00315087, 0.00717842, 0.0149286, 0.0254387" \
+            "1.06022, 1.05903, 1.06004, 1.06416, 1.07143, 1.08225", \
+            "1.02419, 1.02434, 1.02473, 1.02875, 1.03598, 1.04751", \
+            "0.953985, 0.953609, 0.954479, 0.958108, 0.965451, 0.977077", \
+            "0.814361, 0.813986, 0.814875, 0.818371, 0.825987, 0.837245", \
+            "0.536606, 0.536243, 0.537149, 0.540707, 0.548217, 0.559366", \
+            "-0.0147527, -0.0151075, -0.0141809, -0.0105985, -0.00323545, 0.00733045" \
           );
         }
       }
