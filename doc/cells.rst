@@ -58,7 +58,7 @@ Every cell also has VDD, VSS, VGG and VBB. The widths are what ``make cells`` gi
 Device sizes
 ------------
 
-The logic cells run on the regulated VDD, which BIASGEN sets so that one unit pMOS of the majority gates (0.3 um by 2.295 um, from the MAJ3_1 sizing page) carries Iref = 100 nA with its gate at VSS. The target of each corner is in ``signoff/corners.toml``, written by ``make corners``.
+The logic cells run on the regulated VDD, which BIASGEN sets so that its pMOS monitor array carries Iref = 100 nA with its gate at VSS and its drain on a diode-connected nMOS array, and a replica of the pair gives VGG. Each array is 8 parallel strings of 8 units in series. The pMOS array's unit is the input pMOS of the majority gates (0.3 um by 2.295 um, from the MAJ3_1 sizing page), and the nMOS array's unit is the nMOS unit of their threshold devices. ``make corners`` solves the target VDD and VGG of each corner on these arrays, which it takes from BIASGEN's schematic, and writes them in ``signoff/corners.toml``. The section Target bias of the Specification page gives the bench.
 
 =============  ==============  ==============  ================================================
 cell           pMOS W/L (um)   nMOS W/L (um)   reason
@@ -90,7 +90,7 @@ MPI         sg13_lv_pmos  0.905 / 0.5          output inverter, skewed towards t
 MNI         sg13_lv_nmos  0.3 / 0.5            output inverter
 ==========  ============  ===================  ====================================================
 
-The input units and the threshold device's fingers are copies of the library's unit devices, which ``censusgate/units.py`` holds for every gate, and which the corner bench of ``make corners`` reads. A larger device is whole fingers of its unit, never a unit with its W and L rescaled and never a unit drawn as shorter sections in series. After the extraction, ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1``. For each unit device of the CDL, it takes the extracted fingers of the same model on the same gate between the same two nets. The build stops when one of these fingers has another width or length than the unit's finger, or when their count differs from the CDL's finger count. A unit drawn as sections in series leaves fingers of another length on other nets, so the count on the unit's nets falls short.
+The input units and the threshold device's fingers are copies of the library's unit devices, which ``censusgate/units.py`` holds for every gate. BIASGEN's arrays, on which ``make corners`` solves the targets, are 64 copies of each unit, and a test holds them to it. A larger device is whole fingers of its unit, never a unit with its W and L rescaled and never a unit drawn as shorter sections in series. After the extraction, ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1``. For each unit device of the CDL, it takes the extracted fingers of the same model on the same gate between the same two nets. The build stops when one of these fingers has another width or length than the unit's finger, or when their count differs from the CDL's finger count. A unit drawn as sections in series leaves fingers of another length on other nets, so the count on the unit's nets falls short.
 
 The threshold device is drawn as the nMOS unit is, its three fingers stacked across the row under one straight poly, each on its own strip of Activ. Its gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The pMOS row of the three input units and the inverter's pMOS sets the cell's width of 21 sites, 10.08 um. The cell takes 59.27 um2 (the figure MAJ3_1.area_um2 of ``signoff run signoff/central.toml``), against 8.39 um2 of gate area in its devices (MAJ3_1 sizing page). The MAJ3_1 area page gives each drawing the library has built and the bound that sets its width.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. It has four sections. The first review of the plan gives findings DR1 to DR11, the second review gives five numbered cases, the third review gives findings DR12 to DR16, and the fourth review gives findings DR17 to DR21.
+This page keeps the project's record of review findings on the plan, with what was run for each and what covers it. It has five sections. The first review of the plan gives findings DR1 to DR11, the second review gives five numbered cases, the third review gives findings DR12 to DR16, the fourth review gives findings DR17 to DR21, and the plan's own check gives finding DR22.
 
 First review of the plan
 ------------------------
@@ -44,7 +44,7 @@ A VGG 10 mV high at tt 27 C, which the plan's millivolt row allowed, gives about
 
 * Severity: serious.
 * Fix: BIASGEN makes VGG from the pMOS monitor's own current through a replica, so an error in VDD moves the input current and the threshold current together and r stays matched. The specification states the bias in current, with I0 within 5% of Iref, and derives each millivolt limit from it at each corner. Every row that involves BIASGEN runs at both ends of the VDDX range, with no rail load and with full load, as the section Rows of the Specification page states.
-* Covered by: the I0 tracking, threshold ratio and target bias rows with BIASGEN in the bench. None is built yet, because BIASGEN does not exist. The derivation of the millivolt limits from current exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives a unit device at each derived step in a second simulation and finds the stated share of Iref. ``test_derived_limits_take_the_tighter_side`` gives unequal steps in both orders, and ``test_derived_limits_against_hand_calculation`` compares the limits with a hand calculation.
+* Covered by: the I0 tracking, threshold ratio and target bias rows with BIASGEN in the bench. None is built yet, because BIASGEN does not exist. The derivation of the millivolt limits from current exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives the monitor arrays at each derived step in a second simulation and finds the stated share of Iref. ``test_derived_limits_take_the_tighter_side`` gives unequal steps in both orders, and ``test_derived_limits_against_hand_calculation`` compares the limits with a hand calculation.
 * Pending: ``censusgate:todo:spec:i0_tracking``, ``censusgate:todo:spec:threshold_ratio`` and ``censusgate:todo:spec:target_bias``, with BIASGEN as ``censusgate:todo:BIASGEN``.
 
 DR4. Corner values copied from BIASGEN made the regulation row unable to fail
@@ -53,7 +53,7 @@ DR4. Corner values copied from BIASGEN made the regulation row unable to fail
 ``make corners`` wrote BIASGEN's own outputs into the limits file as each corner's VDD and VGG, and the regulation row then compared BIASGEN with those same numbers. The difference was zero whatever BIASGEN did. A locked limits file would also have failed CI at the next change of a printed digit.
 
 * Severity: serious.
-* Fix: the target bias comes from a bench of the unit devices with ideal sources at Iref. A developer runs ``make corners``, which writes ``signoff/corners.toml``, and the file is committed. CI never rewrites it, and a test rebuilds it and compares. Fault entries and paths stay in the configuration, so the limits file holds only numbers of the specification and can be locked. ``make corners`` runs before ``make lib``.
+* Fix: the target bias comes from a bench of the monitor arrays with ideal sources at Iref, which DR22 below moved from single unit devices to BIASGEN's own arrays. A developer runs ``make corners``, which writes ``signoff/corners.toml``, and the file is committed. CI never rewrites it, and a test rebuilds it and compares. Fault entries and paths stay in the configuration, so the limits file holds only numbers of the specification and can be locked. ``make corners`` runs before ``make lib``.
 * Covered by: in ``tests/test_corners.py``, ``test_corners_file_rebuilds`` runs ``python -m censusgate.corners --check``, which rebuilds the corners in a temporary folder, writes nothing and compares them with the committed file. ``test_rebuild_tolerance_either_side`` puts a rebuilt VDD just inside and just past the tolerance, in both orders. ``signoff/censusgate.limits.toml`` holds only the kind and the kit so far, and the fault entry and paths are in ``signoff/central.toml``. The planted BIASGEN mirror fault, which must fail the target bias row, is not built yet, because BIASGEN does not exist. DR14 below made it wider.
 * Pending: ``censusgate:todo:fault:biasgen_mirror`` and ``censusgate:todo:spec:target_bias``. ``make lib`` does not exist yet, and its place after ``make corners`` comes with the characteriser, pending as ``central:liberty``.
 
@@ -94,7 +94,7 @@ When many sum lines switch together, each threshold device kicks VGG through its
 
 * Severity: moderate.
 * Fix: cap_cmim decoupling on VGG and VBB, and a transient bench of the whole block driven by BIASGEN. DR16 below turned the row's limit from a bare millivolt figure into a share of the threshold current at every gating corner.
-* Covered by: the VGG disturbance row. It is not built yet, because BIASGEN and the routed block do not exist. The derivation of its limit exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives the unit nMOS at the derived step up and down and finds the stated share of Iref.
+* Covered by: the VGG disturbance row. It is not built yet, because BIASGEN and the routed block do not exist. The derivation of its limit exists. In ``tests/test_corners.py``, ``test_limit_steps_against_second_simulation`` drives the nMOS array at the derived step up and down and finds the stated share of Iref.
 * Pending: ``censusgate:todo:spec:vgg_disturbance`` and ``censusgate:todo:review3:vgg_disturbance``.
 
 DR9. Release 1 could never be tagged while rows of release 2 stood in the pending list
@@ -137,7 +137,7 @@ The five cases below were found by reading the plan and the specification. Each 
 
 A load step lets VDD overshoot within the stability row's 10%. The input pMOS currents follow VDD at once, while VGG follows only through its diode and decoupling capacitor, so the ratio r of a quiet gate can leave its window for a while. A droop after a load increase is limited by no row at all. The VGG disturbance row checks VGG alone, and Liberty uses ideal supplies, so nothing in the plan would see a false output.
 
-The case holds for the plan, with a smaller sensitivity than the case assumed. The corner study (``python -m censusgate.corners --study``, written to ``doc/corner_study.txt``) finds that 10% more current in the unit pMOS takes 7.0 mV at tt_27, because at 100 nA the unit devices are in moderate inversion rather than weak inversion. Taken at that slope, a 42 mV overshoot with VGG held still raises the input current by about 1.8 times, not 3 times. That is still enough to take MAJ3 with two inputs high past r = 1.5.
+The case holds for the plan, with a smaller sensitivity than the case assumed. The corner study (``python -m censusgate.corners --study``, written to ``doc/corner_study.txt``) finds that 10% more current in the pMOS monitor array takes 7.0 mV at tt_27, because at 100 nA the unit devices are in moderate inversion rather than weak inversion. Taken at that slope, a 42 mV overshoot with VGG held still raises the input current by about 1.8 times, not 3 times. That is still enough to take MAJ3 with two inputs high past r = 1.5.
 
 * Status: not built yet. BIASGEN and MAJ3_1 do not exist.
 * Rule: a gating row in which quiet majority gates, supplied by BIASGEN, go through load steps in both directions and through block-wide switching. DR13 below changed what the row judges, from output levels to sum-line margins and the rise of low outputs.
@@ -159,7 +159,7 @@ The case holds for the plan.
 
 VGG is made by a replica pMOS feeding a diode-connected nMOS, so the replica has only VDD - VGG across it. With fast pMOS and slow nMOS that headroom shrinks, and no corner of the plan skews the two.
 
-The shortest simulation that shows the mechanism is the target bias of the unit devices with ideal sources at the skewed corners, which ``python -m censusgate.corners --study`` runs. It wrote ``doc/corner_study.txt``. VDD - VGG stays above 4 kT/q at every skewed corner, by 35 mV at -40 C and by 8 mV at 125 C, both at sf. At this bias point the replica keeps its headroom, so the failure the case describes does not appear. The plan still has no skewed corner, and the headroom after BIASGEN's own errors is not measured.
+The shortest simulation that shows the mechanism is the target bias of the monitor arrays with ideal sources at the skewed corners, which ``python -m censusgate.corners --study`` runs. It wrote ``doc/corner_study.txt`` at commit e5ac2ee. VDD - VGG stays above 4 kT/q at every skewed corner, by 35 mV at -40 C and by 11 mV at 125 C, both at sf. At this bias point the replica keeps its headroom, so the failure the case describes does not appear. The plan still has no skewed corner, and the headroom after BIASGEN's own errors is not measured.
 
 * Status: built for MAJ3_1 with the corners' bias. sf_m40, fs_m40, sf_125 and fs_125 are corners of ``signoff/corners.toml``, and MAJ3_1's replica-headroom, threshold-ratio and sum-line rows run there. The MAJ3_1 sizing page holds the headroom with the bias 5% of current off. BIASGEN and its bias rows do not exist.
 * Rule: the bias, threshold-ratio and sum-line rows run at sf and fs at -40 and 125 C, and a row holds VDD - VGG at least 4 kT/q.
@@ -179,7 +179,7 @@ The case holds for the plan.
 5. ss at -40 C has no timing data
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With Iref fixed, delay grows with the voltage swing, which is largest for slow devices in the cold. The corner bench puts VDD at 524 mV at ss -40 C, the highest of all corners in ``doc/corner_study.txt``. The plan characterises no ss_m40 Liberty, so the worst-corner report could name a faster corner as the worst.
+With Iref fixed, delay grows with the voltage swing, which is largest for slow devices in the cold. The corner bench puts VDD at 525 mV at ss -40 C, the highest of all corners in ``doc/corner_study.txt``. The plan characterises no ss_m40 Liberty, so the worst-corner report could name a faster corner as the worst.
 
 The case holds for the plan.
 
@@ -207,7 +207,7 @@ DR13. The quiet-gates row judged outputs at half of VDD
 
 A quiet gate's low output that rises to 150 mV for 1 us passes a test at VDD/2. A far smaller rise already takes current from the input pMOS it drives, so a driven MAJ3 with one input high loses its pull-up.
 
-The corner study (``python -m censusgate.corners --study``) puts the rise that costs a unit input pMOS 10% of its current at 7.42 mV at tt_27 and 6.27 mV at tt_m40.
+The corner study (``python -m censusgate.corners --study``) puts the rise that costs the pMOS monitor array 10% of its current, which stands for a driven input pMOS, at 7.45 mV at tt_27 and 6.30 mV at tt_m40.
 
 * Severity: serious.
 * Fix: the row judges the sum-line margin of the quiet gates and of the gates they drive with one and with two inputs high, and limits the rise of a low output to that voltage at each corner.
@@ -219,7 +219,7 @@ DR14. The target-bias limit came from the weak-inversion slope
 
 The plan gave 1.6 mV for 5% of current at tt_27. The unit devices sit in moderate inversion at Iref, so that limit would fail a regulator that the I0 tracking row passes. With the correct limit, a mirror drawn 5% wide moves I0 by exactly 5%, so the sign of BIASGEN's own offset would decide whether the planted fault is caught.
 
-The corner study now solves each unit device at 5% more and 5% less current and takes the smaller step. At tt_27 that gives 3.53 mV on VDD and 2.71 mV on VGG. A test drives the devices at those steps in a second simulation and finds 1.05 and 0.95 Iref within 0.2%.
+The corner study now solves the monitor arrays at 5% more and 5% less current and takes the smaller step. At tt_27 that gives 3.55 mV on VDD and 2.71 mV on VGG. A test drives the arrays at those steps in a second simulation and finds 1.05 and 0.95 Iref within 0.2%.
 
 * Severity: serious.
 * Fix: every millivolt limit is derived per corner from the corner study, and the planted mirror fault is 20% wide, on grid.
@@ -262,7 +262,7 @@ In the kit's models the current per square of a device depends on its length. Tw
 * Fix: the unit is one constant of the library, in ``censusgate/units.py``, used by every gate and every bias generator array. A larger device is whole copies of the unit's finger, and no unit is drawn as sections.
 * Covered by:
 
-  - In ``tests/test_units.py``, ``test_input_devices_are_pmos_units`` and ``test_threshold_device_is_one_and_a_half_nmos_units`` hold MAJ3_1's schematic to the constant, ``test_sizing_choice_is_the_units`` holds the sizing page's chosen point to it, and ``test_filled_bench_names_the_units`` and ``test_bench_devices_take_the_named_units`` hold the corner bench to it.
+  - In ``tests/test_units.py``, ``test_input_devices_are_pmos_units`` and ``test_threshold_device_is_one_and_a_half_nmos_units`` hold MAJ3_1's schematic to the constant, ``test_sizing_choice_is_the_units`` holds the sizing page's chosen point to it, ``test_filled_bench_names_the_units`` and ``test_bench_devices_take_the_named_units`` hold the corner study's single-unit bench to it, and ``test_biasgen_arrays_are_eight_strings_of_eight_units`` holds BIASGEN's arrays, on which ``make corners`` solves the targets, to it.
   - ``make lib`` runs ``python -m censusgate.unit_check MAJ3_1`` on the extracted cell and stops on any unit finger of another width or length, or any count of fingers that differs from the schematic. In ``tests/test_unit_check.py``, ``test_bad_extraction_fails`` feeds it a copy of MAJ3_1's extraction with one finger drawn as two 3.18 um sections in series, a finger 5 nm wider, a finger 5 nm longer, a finger missing and a finger too many, and each fails. ``test_good_extraction_passes`` passes the extraction as drawn.
 
 * Pending: ``censusgate:todo:review4:biasgen_units``, until the same check runs on the bias generator's arrays.
@@ -311,3 +311,25 @@ The VGG decoupling needs about 77 fF for each gate that switches with the others
 * Fix: the bias generator has a rated load in the specification, 64 majority gates with their inverters, which covers RCA8 and must cover CLA8, and its decoupling is sized for it. The VGG disturbance and quiet-gates rows run once the routed block exists, with the bias generator supplying it.
 * Covered by: the bias generator's start-up and stability rows on the rated load, then the VGG disturbance and quiet-gates rows on the routed block. None of them exists yet.
 * Pending: ``censusgate:todo:review4:rated_load``.
+
+The plan's own check
+--------------------
+
+The finding below was found by the plan's own ngspice run on the kit's models, before BIASGEN was drawn. The figures below come from ``python -m censusgate.corners --study`` at commit e5ac2ee, which repeated that check on BIASGEN's schematic and wrote ``doc/corner_study.txt``.
+
+DR22. The targets were solved on a single unit, but BIASGEN's monitors are 8-by-8 arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make corners`` solved each corner's VDD on a single unit pMOS with its drain at VSS, and VGG on a single diode-connected unit nMOS. BIASGEN's monitor and replica are arrays of 8 parallel strings of 8 units in series, and the pMOS monitor's drain sits on the nMOS diode array. Each unit of a string sees only part of the string's drain voltage, so an array does not carry a unit's current at a unit's bias. At the single unit's VGG the nMOS diode array carries 0.9706 of Iref at tt_27 and 0.9353 at ss_m40. At the single unit's VDD, with its drain at the array's VGG, the pMOS array carries 0.9520 (sf_125) to 1.0068 (fs_125) of Iref over the nine corners. A perfect BIASGEN would then miss the 5% target-bias limit at ss_m40.
+
+* Severity: serious.
+* Fix: ``make corners`` solves the targets on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from ``blocks/biasgen/BIASGEN.cdl`` and biased as BIASGEN biases its monitor and replica, in one DC operating point with an ideal Iref. The steps behind the millivolt limits are solved on the same arrays at the scaled currents, and each corner's params carry the target-bias row's limits as ``vdd_limit`` and ``vgg_limit``. The corner study tabulates each array's current at the single unit's targets and the unit's current at the array targets, at every corner. The section Target bias of the Specification page describes the bench.
+* Covered by:
+
+  - The run ``python -m censusgate.corners --study`` at commit e5ac2ee, whose array-to-unit table in ``doc/corner_study.txt`` gives the figures above. The single unit's targets there equal, to the 0.1 mV they are written to, the targets that ``signoff/corners.toml`` held at commit fb2ee8c.
+  - In ``tests/test_corners.py``, ``test_bench_with_arrays_not_biasgen_is_refused`` changes the filled bench in ten ways, among them a subcircuit of its own, another array, a pMOS bulk on 0, a unit device and the monitor's drain apart from vgg, and each is refused. ``test_filled_bench_takes_biasgen_arrays`` passes the bench as it stands, ``test_bench_includes_biasgen_schematic`` finds BIASGEN's schematic beside the deck in every run, and ``test_biasgen_schematic_that_cannot_serve_is_refused`` refuses a BIASGEN whose replica is biased otherwise than its monitor, one without its VGG array and a missing schematic.
+  - In ``tests/test_corners.py``, ``test_array_to_unit_against_hand_calculation`` compares the tt_27 row of the array-to-unit table with the arrays' own slope, and ``test_tt_27_against_second_simulation`` and ``test_limit_steps_against_second_simulation`` drive arrays written again in the test case at the solved bias and at each step.
+  - In ``tests/test_units.py``, ``test_biasgen_arrays_are_eight_strings_of_eight_units`` holds BIASGEN's arrays to 8 strings of 8 library units in series.
+  - The target-bias row with BIASGEN in the bench, which is not built yet.
+
+* Pending: ``censusgate:todo:spec:target_bias``, with BIASGEN as ``censusgate:todo:BIASGEN``, and ``censusgate:todo:check:self_bias_arrays``, because the self-biased stretch rows of MAJ3_1's bench still solve their bias on single units.

@@ -19,10 +19,10 @@ The kit's own three-input majority takes 23.59 um2, as ``make yardstick`` maps i
 drawing           sites  width (um)  area (um2)  to kit's  least margin     bound that stopped it
 ================  =====  ==========  ==========  ========  ===============  ===============================================
 side by side      46     22.08       129.83      5.50      61.96 mV ff_125  the nMOS row, with the threshold device's fingers along it
-stacked           21     10.08       59.27       2.51      61.96 mV ff_125  the pMOS row, with the three input units and the inverter
+stacked           21     10.08       59.27       2.51      62.38 mV ff_125  the pMOS row, with the three input units and the inverter
 ================  =====  ==========  ==========  ========  ===============  ===============================================
 
-Both drawings hold every other specification row of MAJ3_1, and ``doc/maj3_rows.txt`` gives the stacked drawing's rows at each corner. The margin does not move between the drawings, because the rows are DC figures and the extracted devices have the same W, L and finger count in both.
+Both drawings hold every other specification row of MAJ3_1, and ``doc/maj3_rows.txt`` gives the stacked drawing's rows at each corner. The two margins were taken at different targets. The side-by-side drawing's comes from targets solved on single units, and the stacked drawing's from targets solved on BIASGEN's arrays (DR22 of the Design review page). At the single-unit targets the stacked drawing gave 61.96 mV as well (``doc/maj3_rows.txt`` at commit fb2ee8c), so the margin does not move between the drawings, because the rows are DC figures and the extracted devices have the same W, L and finger count in both.
 
 The runs
 ~~~~~~~~
@@ -30,7 +30,7 @@ The runs
 Each figure of the table comes from these runs.
 
 * Side by side, the drawing of MAJ3_1 before stacks existed. The sites are what ``make cells`` printed at commit 8bfcbb4 (``cells: MAJ3_1 OPTIMAL, 46 sites``). The area is the figure ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` at that commit, and the margin is the row ``sum_line_margin`` of ``doc/maj3_rows.txt`` there. ``test_majority_side_by_side_takes_46_sites`` in ``tests/test_solver.py`` solves MAJ3_1 today with every device's fingers held side by side and finds the same 46 sites, so the stack alone makes the difference.
-* Stacked, the drawing of this release. ``make cells`` prints ``cells: MAJ3_1 OPTIMAL, 21 sites``. ``test_majority_stacks_its_threshold_device_when_left_free`` in ``tests/test_solver.py`` solves MAJ3_1 with the threshold device free to take either way, and the solver stacks it in the same 21 sites. The area is ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` in ``make``, and ``make rows`` writes the margin into ``doc/maj3_rows.txt`` from the same run.
+* Stacked, the drawing of this release. ``make cells`` prints ``cells: MAJ3_1 OPTIMAL, 21 sites``. ``test_majority_stacks_its_threshold_device_when_left_free`` in ``tests/test_solver.py`` solves MAJ3_1 with the threshold device free to take either way, and the solver stacks it in the same 21 sites. The area is ``MAJ3_1.area_um2`` of ``signoff run signoff/central.toml`` in ``make``, and ``make rows`` writes the margin into ``doc/maj3_rows.txt`` from the same run, at commit e5ac2ee on the array targets.
 
 Where the width goes
 --------------------

@@ -50,7 +50,7 @@ How the study runs
 ``python -m censusgate.sizing`` runs every step below and prints its progress. It runs each ngspice process with one thread in its own folder under ``build/sizing``, on a pool of four workers. Each search is a bisection on the 5 nm grid, bounded by the number of steps it can need. Every failed run, ngspice error, missing value or unparsed line stops the study with an error.
 
 1. It reads the kit's mismatch parameters.
-2. It searches the shortest nMOS unit length, with the narrowest fingers, that holds the guarded VGG floor at every corner. The bench ``benches/maj3_sizing/bias.sp`` solves VDD and VGG with ideal sources as the corner bench does, but with the design point's own units.
+2. It searches the shortest nMOS unit length, with the narrowest fingers, that holds the guarded VGG floor at every corner. The bench ``benches/maj3_sizing/bias.sp`` solves VDD and VGG with ideal sources on single units, as the corner bench did before it moved to BIASGEN's arrays, but with the design point's own units.
 3. It searches the shortest pMOS unit length, at the narrowest width, that holds the guarded replica headroom at every corner with that nMOS unit. Both searches run from 0.5 um to the model's longest length of 10 um.
 4. For each of three sets of units it skews the output inverter two ways. One search widens the inverter pMOS over an nMOS of the least size. The other lengthens the inverter nMOS under a pMOS of the least size. Each finds the least size that lifts the threshold far enough above the sum level at two and three inputs high to meet the margin bound and 2 mV more at the margin corners.
 5. It runs ``benches/maj3_sizing/corner.sp`` on every design point at every corner and checks every bound.

@@ -21,7 +21,32 @@ tt_150  tt       150 C         every row and Liberty, reported and not gating
 ff_150  ff       150 C         every row and Liberty, reported and not gating
 ======  =======  ============  ============================================================================
 
-Every row whose range reaches -40 C gates at tt_m40 and at ss_m40. ``signoff/corners.toml`` holds the target VDD and VGG of the nine corners from -40 C to 125 C, written by ``make corners`` from a bench with ideal sources, and signoff runs every check at each of them. The 150 C corners and ff_m40 stay in the corner study only.
+Every row whose range reaches -40 C gates at tt_m40 and at ss_m40. ``signoff/corners.toml`` holds the target VDD and VGG of the nine corners from -40 C to 125 C, written by ``make corners``, and signoff runs every check at each of them. The 150 C corners and ff_m40 stay in the corner study only.
+
+Target bias
+-----------
+
+Each corner's target VDD and VGG is the bias that BIASGEN must deliver, defined apart from its loop. ``make corners`` solves it with ngspice on BIASGEN's own pMOS monitor array and diode-connected nMOS array, which it takes from BIASGEN's schematic ``blocks/biasgen/BIASGEN.cdl``. The bench biases them as BIASGEN biases its monitor and its replica. In one DC operating point an ideal Iref of 100 nA flows into the pMOS array's source, whose gate is at VSS and whose drain sits on the nMOS array. VDD is the pMOS array's source voltage and VGG the nMOS array's gate voltage. The pMOS array's gate takes a small current of its own, so the nMOS array carries Iref less 0.013% to 0.08% of it. ``make corners`` refuses a bench whose arrays or their bias differ from BIASGEN's, so the targets follow BIASGEN's schematic.
+
+An array does not carry a unit's current at a unit's bias. Each unit of a string sees only part of the string's drain voltage, and the pMOS array's drain stands at VGG, not at VSS. The table below gives each array's current over Iref at the targets of a single unit, a unit pMOS with its gate and drain at VSS and a diode-connected unit nMOS, with the pMOS array's drain at the array's VGG. ``python -m censusgate.corners --study`` wrote it into ``doc/corner_study.txt`` at commit e5ac2ee, with the unit's current at the array targets as well.
+
+======  ============================  ============================
+corner  pMOS array at the unit's VDD  nMOS array at the unit's VGG
+======  ============================  ============================
+tt_27   0.9923                        0.9706
+ss_125  0.9974                        0.9813
+ff_125  0.9978                        0.9920
+tt_m40  0.9811                        0.9508
+ss_m40  0.9786                        0.9353
+sf_m40  0.9549                        0.9429
+fs_m40  0.9818                        0.9589
+sf_125  0.9520                        0.9866
+fs_125  1.0068                        0.9905
+======  ============================  ============================
+
+Targets solved on a single unit would put a perfect BIASGEN more than 5% of current off at ss_m40, outside the target-bias row. Solved on the arrays, the target-bias row measures the errors of BIASGEN's loop and mirrors alone. The gates' rows with BIASGEN in the bench carry the difference between a unit and its array.
+
+``make corners`` also writes the target-bias row's limits into each corner's params as ``vdd_limit`` and ``vgg_limit``, in volts to 0.01 mV. They are the target VDD and target VGG columns of the table in the section Limits derived from current. The target-bias bench, once BIASGEN is built, reads them as ``{vdd_limit}`` and ``{vgg_limit}``. ``python -m censusgate.corners --check`` rebuilds the file and compares each target within 0.2 mV and each limit within 0.02 mV.
 
 Rows
 ----
@@ -75,7 +100,7 @@ MAJ3_1 figures
 
 ``benches/maj3/maj3_dc.sp`` gives MAJ3_1's rows on the netlist that signoff extracts, with the corners' ideal bias. It holds one gate at each input count for the sum-line levels and the static current. A further gate sweeps its VGG with one and with two inputs high, which finds the output inverter's threshold and the VGG at which each decision turns. Swept again with no input high, the same gate's supply current is its threshold device's current, so the bench converts each turning VGG into a factor of threshold current. The natural log of that factor is the threshold-ratio figure, because r lies inside its window exactly while both logs are positive.
 
-``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew. There it stands 1.96 mV above the row's 60 mV bound on the stacked drawing, as it did on the side-by-side drawing before it (MAJ3_1 area page). The VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
+``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew. There it stands 2.38 mV above the row's 60 mV bound on the stacked drawing. The VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
 
 The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
 
@@ -85,30 +110,30 @@ The file reads as follows, from the run of ``signoff run signoff/central.toml`` 
 Limits derived from current
 ---------------------------
 
-Three rows state their limit in current, and their benches judge a voltage. ``python -m censusgate.corners --study`` derives the voltage at each corner by solving a unit device at the shifted current in each direction, and takes the smaller step of the two. It wrote the table below into ``doc/corner_study.txt``, with the same unit devices as ``make corners``, the units that the MAJ3_1 sizing page chose, at Iref = 100 nA.
+Three rows state their limit in current, and their benches judge a voltage. ``python -m censusgate.corners --study`` derives the voltage at each corner by solving BIASGEN's arrays, as ``make corners`` does, at the shifted current in each direction, and takes the smaller step of the two. The pMOS array's step stands for a driven input pMOS, and the nMOS array's for a threshold device. The study wrote the table below into ``doc/corner_study.txt`` at commit e5ac2ee, at Iref = 100 nA.
 
 ======  ===============  ===============  ====================  ====================
 corner  target VDD (mV)  target VGG (mV)  VGG disturbance (mV)  low-output rise (mV)
 ======  ===============  ===============  ====================  ====================
-tt_27   3.53             2.71             1.09                  7.42
-ss_125  4.40             3.59             1.45                  9.25
-ff_125  4.28             3.38             1.36                  9.01
-tt_m40  2.99             2.22             0.90                  6.27
-ss_m40  3.02             2.25             0.91                  6.33
-sf_m40  2.98             2.23             0.90                  6.25
-fs_m40  3.01             2.20             0.89                  6.30
-sf_125  4.31             3.57             1.44                  9.06
-fs_125  4.37             3.49             1.41                  9.18
+tt_27   3.55             2.71             1.09                  7.45
+ss_125  4.44             3.59             1.45                  9.32
+ff_125  4.34             3.37             1.36                  9.11
+tt_m40  3.00             2.22             0.90                  6.30
+ss_m40  3.03             2.25             0.91                  6.35
+sf_m40  3.08             2.23             0.90                  6.44
+fs_m40  3.01             2.20             0.89                  6.31
+sf_125  4.51             3.56             1.44                  9.45
+fs_125  4.37             3.47             1.40                  9.18
 ======  ===============  ===============  ====================  ====================
 
-The target columns move a unit's current by 5%. The VGG disturbance column moves the threshold current by 2%. The low-output rise takes 10% of the current of a driven input pMOS. The limits are smallest in the cold, because they scale with kT/q. A test drives the unit devices at the tt_27 bias moved by each step, in a second simulation, and finds the stated share of Iref within 0.2%.
+The target columns move the arrays' current by 5%. The VGG disturbance column moves the threshold current by 2%. The low-output rise takes 10% of the current of a driven input pMOS. The limits are smallest in the cold, because they scale with kT/q. A test drives the arrays at the tt_27 bias moved by each step, in a second simulation, and finds the stated share of Iref within 0.2%.
 
 Bias generator
 --------------
 
 BIASGEN is the regulated supply of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.2), drawn as one block. Its ports are VDDX, VSS, IREF, VDD, VGG and VBB. A pMOS pass device from VDDX to VDD is driven by a loop that holds a monitor pMOS, with its source on VDD and its gate on VSS, at Iref. VGG is made from the monitor's own current. A replica of the pMOS monitor feeds a diode-connected nMOS monitor, whose gate is VGG, so an error in VDD moves the input current and the threshold current together.
 
-Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L and carries Iref at the unit's bias, while its offset is averaged over 64 units. VGG and VBB each have a cap_cmim decoupling capacitor sized for the VGG disturbance row. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
+Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L, while its offset is averaged over 64 units. It does not carry Iref at the unit's bias, so the targets are solved on the arrays, as the section Target bias describes. VGG and VBB each have a cap_cmim decoupling capacitor sized for the VGG disturbance row. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
 
 Seeded faults
 -------------
@@ -175,4 +200,4 @@ The whole run keeps 91% of the hour spare on 8 cores and 82% on 2 cores. The fir
 Review cases
 ------------
 
-The rows for replica headroom and quiet gates, the start-up conditions, the gating at -40 C, the per-corner millivolt limits, the 20% mirror fault, the 8-by-8 monitor arrays and this budget come from the reviews of the plan. The Design review page gives each case with what was run for it.
+The rows for replica headroom and quiet gates, the start-up conditions, the gating at -40 C, the per-corner millivolt limits, the 20% mirror fault, the 8-by-8 monitor arrays, the targets solved on those arrays and this budget come from the reviews of the plan. The Design review page gives each case with what was run for it.

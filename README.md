@@ -73,7 +73,7 @@ These targets serve while you work on the library.
 | `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet` (about 15 s after `make lib-extended`) |
-| `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
+| `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
 | `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt`, and saves the sign-off's values in `tests/fixtures/rows` for the test that compares the two |
