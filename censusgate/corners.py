@@ -393,10 +393,15 @@ def check_arrays(deck, where, chain=False):
     return subcircuits
 
 
-def bias_deck(process, temperature):
-    """Fill in the array bias template for one process and temperature, refusing arrays that are not BIASGEN's."""
+def check_process(process):
+    """Refuse a process that the kit's model library does not name."""
     if process not in PROCESSES:
         raise BenchError(f"unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
+
+
+def bias_deck(process, temperature):
+    """Fill in the array bias template for one process and temperature, refusing arrays that are not BIASGEN's."""
+    check_process(process)
     deck = fill(BIAS_TEMPLATE, {"process": process, "temperature": temperature})
     check_arrays(deck, shown(BIAS_TEMPLATE), chain=True)
     return deck
@@ -404,8 +409,7 @@ def bias_deck(process, temperature):
 
 def current_deck(process, temperature, pmos_source, pmos_drain, nmos_gate):
     """Fill in the array current template: the pMOS array's source and drain voltages and the nMOS array's."""
-    if process not in PROCESSES:
-        raise BenchError(f"unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
+    check_process(process)
     deck = fill(CURRENT_TEMPLATE, {
         "process": process, "temperature": temperature,
         "pmos_source": f"{pmos_source:.10e}", "pmos_drain": f"{pmos_drain:.10e}", "nmos_gate": f"{nmos_gate:.10e}",
@@ -416,8 +420,7 @@ def current_deck(process, temperature, pmos_source, pmos_drain, nmos_gate):
 
 def unit_deck(process, temperature, array_vdd, array_vgg):
     """Fill in the single-unit study template with the library's units and the array targets."""
-    if process not in PROCESSES:
-        raise BenchError(f"unknown process {process!r}, expected one of {', '.join(PROCESSES)}")
+    check_process(process)
     return fill(UNIT_TEMPLATE, {
         "process": process, "temperature": temperature,
         "array_vdd": f"{array_vdd:.10e}", "array_vgg": f"{array_vgg:.10e}",

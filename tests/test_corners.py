@@ -362,3 +362,14 @@ def test_study_tabulates_the_arrays_against_a_unit():
     rows = lines[lines.index(header) + 1:]
     assert len(rows) == 12
     assert rows[0].split() == ["tt_27", "447.5", "256.4", "0.9923", "0.9706", "1.0077", "1.0298", "288"]
+
+
+@pytest.mark.parametrize("fill", [
+    lambda process: corners.bias_deck(process, 27),
+    lambda process: corners.current_deck(process, 27, 0.448, 0.258, 0.258),
+    lambda process: corners.unit_deck(process, 27, 0.448, 0.258),
+], ids=["array bias", "array current", "single unit"])
+def test_benches_refuse_an_unknown_process(fill):
+    assert fill("tt")
+    with pytest.raises(corners.BenchError, match="unknown process 'nokit'"):
+        fill("nokit")
