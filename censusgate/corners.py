@@ -430,8 +430,10 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, help="corners file (default signoff/corners.toml, or "
                         "signoff/extended_corners.toml with --extended)")
     parser.add_argument("--extended", action="store_true", help="the extended Liberty corners instead")
+    parser.add_argument("--runs", type=Path, default=RUN_ROOT, help="folder for the ngspice run folders "
+                        "(default build/corners)")
     mode = parser.add_mutually_exclusive_group()
-    mode.add_argument("--check", action="store_true", help="rebuild and compare with --out, writing nothing")
+    mode.add_argument("--check", action="store_true", help="rebuild and compare with --out, writing only run folders")
     mode.add_argument("--study", action="store_true", help="print the extra corners' table and write doc/corner_study.txt")
     options = parser.parse_args(arguments)
 
@@ -447,7 +449,7 @@ def main(arguments=None):
     try:
         # Tabulate the study corners
         if options.study:
-            text = study_text(target_biases(CI_CORNERS + STUDY_CORNERS, RUN_ROOT / "study"))
+            text = study_text(target_biases(CI_CORNERS + STUDY_CORNERS, options.runs / "study"))
             print(text, end="")
             STUDY_FILE.parent.mkdir(parents=True, exist_ok=True)
             STUDY_FILE.write_text(text)
@@ -459,7 +461,7 @@ def main(arguments=None):
             if not out.is_file():
                 print(f"corners: {shown(out)}: missing", file=sys.stderr)
                 return 1
-            text = render(target_biases(wanted, RUN_ROOT / "check"))
+            text = render(target_biases(wanted, options.runs / "check"))
             with tempfile.TemporaryDirectory() as folder:
                 rebuilt = Path(folder) / "corners.toml"
                 rebuilt.write_text(text)
@@ -472,7 +474,7 @@ def main(arguments=None):
             return 0
 
         # Write the corners file
-        text = render(target_biases(wanted, RUN_ROOT / "file"))
+        text = render(target_biases(wanted, options.runs / "file"))
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(f"wrote {shown(out)}")

@@ -54,7 +54,7 @@ DR4. Corner values copied from BIASGEN made the regulation row unable to fail
 
 * Severity: serious.
 * Fix: the target bias comes from a bench of the unit devices with ideal sources at Iref. A developer runs ``make corners``, which writes ``signoff/corners.toml``, and the file is committed. CI never rewrites it, and a test rebuilds it and compares. Fault entries and paths stay in the configuration, so the limits file holds only numbers of the specification and can be locked. ``make corners`` runs before ``make lib``.
-* Covered by: in ``tests/test_corners.py``, ``test_corners_file_rebuilds`` runs ``python -m censusgate.corners --check``, which rebuilds the corners in a temporary folder, writes nothing and compares them with the committed file. ``test_rebuild_tolerance_either_side`` puts a rebuilt VDD just inside and just past the tolerance, in both orders. ``signoff/censusgate.limits.toml`` holds only the kind and the kit so far, and the fault entry and paths are in ``signoff/central.toml``. The planted BIASGEN mirror fault, which must fail the target bias row, is not built yet, because BIASGEN does not exist. DR14 below made it wider.
+* Covered by: in ``tests/test_corners.py``, ``test_corners_file_rebuilds`` runs ``python -m censusgate.corners --check`` with its run folders in the test's own temporary folder. The check rebuilds the corners, writes no corners file and compares them with the committed file. ``test_rebuild_tolerance_either_side`` puts a rebuilt VDD just inside and just past the tolerance, in both orders. ``signoff/censusgate.limits.toml`` holds only the kind and the kit so far, and the fault entry and paths are in ``signoff/central.toml``. The planted BIASGEN mirror fault, which must fail the target bias row, is not built yet, because BIASGEN does not exist. DR14 below made it wider.
 * Pending: ``censusgate:todo:fault:biasgen_mirror`` and ``censusgate:todo:spec:target_bias``. ``make lib`` does not exist yet, and its place after ``make corners`` comes with the characteriser, pending as ``central:liberty``.
 
 DR5. Single small devices could not hold the ratio windows under mismatch

@@ -63,9 +63,13 @@ def test_rebuild_tolerance_either_side(tmp_path, rebuilt_vdd, differs):
     assert bool(corners.compare_corners(rebuilt, committed)) == differs
 
 
-def test_tt_27_against_second_simulation(tmp_path):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+# Solve the tt_27 bias once for the tests that check it with a second simulation
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    return corners.target_bias("tt", 27, tmp_path_factory.mktemp("bias"))
 
+
+def test_tt_27_against_second_simulation(bias, tmp_path):
     # Drive the unit devices at the solved bias and 18 mV below it
     deck = (CASES / "unit_current.sp").read_text()
     for placeholder, voltage in (
@@ -87,9 +91,7 @@ def test_tt_27_against_second_simulation(tmp_path):
     assert 1.3 < currents["nmos_at_vgg"] / currents["nmos_below_vgg"] < weak_inversion
 
 
-def test_tt_27_step_against_second_simulation(tmp_path):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
-
+def test_tt_27_step_against_second_simulation(bias, tmp_path):
     # Drive the unit devices at the solved bias plus the study's step
     deck = (CASES / "unit_current.sp").read_text()
     for placeholder, voltage in (
@@ -105,12 +107,14 @@ def test_tt_27_step_against_second_simulation(tmp_path):
     assert currents["nmos_at_vgg"] == pytest.approx(1.1 * IREF, rel=0.005)
 
 
-def test_corners_file_rebuilds():
+# Run the check in the test's own folder, so that parallel workers share no run folder
+def test_corners_file_rebuilds(tmp_path):
     completed = subprocess.run(
-        [sys.executable, "-m", "censusgate.corners", "--check"],
+        [sys.executable, "-m", "censusgate.corners", "--check", "--runs", str(tmp_path)],
         cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
     )
     assert completed.returncode == 0, completed.stderr
+    assert (tmp_path / "check" / "tt_27").is_dir()
 
 
 def bias_with(**steps):
@@ -145,8 +149,7 @@ def test_bench_refuses_a_step_of_the_wrong_sign(tmp_path, monkeypatch):
     ("pmos", 1.05, "vdd_up5"), ("pmos", 0.95, "vdd_down5"), ("pmos", 0.90, "vdd_down10"),
     ("nmos", 1.05, "vgg_up5"), ("nmos", 0.95, "vgg_down5"), ("nmos", 1.02, "vgg_up2"), ("nmos", 0.98, "vgg_down2"),
 ])
-def test_limit_steps_against_second_simulation(tmp_path, device, share, step_name):
-    bias = corners.target_bias("tt", 27, tmp_path / "bias")
+def test_limit_steps_against_second_simulation(bias, tmp_path, device, share, step_name):
     step = getattr(bias, step_name)
     base = bias.vdd if device == "pmos" else bias.vgg
     moved = base + step if share > 1 else base - step
@@ -180,12 +183,13 @@ def test_derived_limits_against_hand_calculation():
     assert limits.low_output_rise == pytest.approx(-scaled(bias.vdd_step, -0.10), rel=0.1)
 
 
-def test_extended_corners_file_rebuilds():
+def test_extended_corners_file_rebuilds(tmp_path):
     completed = subprocess.run(
-        [sys.executable, "-m", "censusgate.corners", "--extended", "--check"],
+        [sys.executable, "-m", "censusgate.corners", "--extended", "--check", "--runs", str(tmp_path)],
         cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
     )
     assert completed.returncode == 0, completed.stderr
+    assert (tmp_path / "check" / "ss_m40").is_dir()
 
 
 def test_extended_corners_take_ss_m40_from_make_lib():
