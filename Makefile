@@ -16,10 +16,14 @@ all: cells signoff
 
 # Make the Python environment from pyproject.toml
 # Stamp the install, so that a newer pyproject.toml installs again.
+# Compile the packages on every core after pip, which compiles one file at a time, and leave out
+# the packages' own tests, which nothing here imports.
 $(VENV_STAMP): pyproject.toml
 	@echo "venv: installing the Python packages into $(VENV)"
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e '.[test]'
+	$(VENV)/bin/pip install -q --no-compile -e '.[test]'
+	@echo "venv: compiling the packages"
+	$(VENV)/bin/python -m compileall -q -j 0 -x '/site-packages/.*/tests/' $(VENV)/lib
 	touch $@
 
 # Draw every row cell and the PCell sample block, with their LEF

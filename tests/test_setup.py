@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -61,3 +62,17 @@ def test_ci_calls_only_make_test():
     commands = [line.strip() for line in script.splitlines() if line.strip() and not line.lstrip().startswith("#")]
     assert "make test" in commands
     assert not any(re.search(r"-m venv|\bpip\b", command) for command in commands)
+
+
+# Pin a fresh process to some of this run's cores, then ask the project's hook for the worker count
+@pytest.mark.parametrize("share", ["one", "all"])
+def test_workers_follow_the_cores_the_process_may_use(share):
+    allowed = sorted(os.sched_getaffinity(0))
+    cores = allowed[:1] if share == "one" else allowed
+    print(f"setup: worker count on cores {cores}")
+    probe = (f"import os; os.sched_setaffinity(0, {set(cores)}); import conftest; "
+             "print(conftest.pytest_xdist_auto_num_workers(None))")
+    completed = subprocess.run([sys.executable, "-c", probe], cwd=ROOT / "tests", capture_output=True, text=True,
+                               timeout=60)
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.split() == [str(len(cores))]

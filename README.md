@@ -49,7 +49,9 @@ These tools must be on the machine before you start.
 | ngspice 45 | the corner bench |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, layers and device models |
 
-The build installs the Python packages it imports (KLayout 0.30 as the module `klayout`, OR-Tools CP-SAT as `ortools`, and pytest) into `.venv` from `pyproject.toml`. It does so on the first `make` or `make test`, and again whenever `pyproject.toml` is newer than the install.
+The build installs the Python packages it imports (KLayout 0.30 as the module `klayout`, OR-Tools CP-SAT as `ortools`, pytest, and pytest-xdist) into `.venv` from `pyproject.toml`. It does so on the first `make` or `make test`, and again whenever `pyproject.toml` is newer than the install.
+
+pytest runs the tests on one worker for each core that it may use, so `taskset -c 0,1` gives two workers. To run a single test in one process, add `-n 0` to the pytest command.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
