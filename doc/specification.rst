@@ -139,7 +139,8 @@ CI must end within 60 minutes and keep 20% of that spare on a machine with 2 cor
 ==================================  ==========  ==========  ========================================================
 CI step                             on 8 cores  on 2 cores  what holds it there
 ==================================  ==========  ==========  ========================================================
-install and pytest                  2 min       3 min
+install and pytest                  2 min       3 min       one pytest worker a core, the Python packages compiled
+                                                            on every core
 cells, LEF, corners file check      1 min       2 min
 extract and characterise, four      2 min       8 min       every table point of an arc in one ngspice process, both
 Liberty corners                                             edges in one transient
@@ -154,12 +155,12 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The table below gives the steps built so far, measured by ``.ci/run`` on a fresh clone with an empty HOME, once on 8 cores at the commit that rebuilt the views of the stacked MAJ3_1 (6f0df1c) and once under ``taskset -c 0,1`` two commits later (e63ba92), which changed only the solver's code layout. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
+The table below gives the steps built so far, measured on a fresh clone with an empty HOME, on 8 cores and under ``taskset -c 0,1``. The first row is ``make pytest``, which makes ``.venv`` and runs pytest, measured twice on 8 cores and twice on 2 cores at the commit that runs pytest on one worker a core (85a75d5). The row gives the slower run of each pair. The other rows come from ``.ci/run``, once on 8 cores at the commit that rebuilt the views of the stacked MAJ3_1 (6f0df1c) and once on 2 cores two commits later (e63ba92), which changed only the solver's code layout. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
 
 ===============================================  =======  =======  ===========================================
 step                                             8 cores  2 cores  budget line
 ===============================================  =======  =======  ===========================================
-Debian packages, .venv and pytest                141 s    154 s    install and pytest, 2 and 3 min
+.venv and pytest                                 85 s     97 s     install and pytest, 2 and 3 min
 cells and LEF                                    9 s      9 s      cells, LEF, corners file check, 1 and 2 min
 extract and characterise four Liberty corners    76 s     161 s    2 and 8 min
 signoff: drawn checks and logic at nine corners  35 s     138 s    1 and 4 min
@@ -170,7 +171,9 @@ signoff, whole                                   106 s    312 s
 whole                                            332 s    636 s    14 and 45 min
 ===============================================  =======  =======  ===========================================
 
-The whole run keeps 91% of the hour spare on 8 cores and 82% on 2 cores. The first step is 21 s over its line on 8 cores, because pytest takes 90 s there, one process on one core, and the solver's tests of the stacked drawing solve MAJ3_1 three times. It keeps its line on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
+The install and pytest step keeps its line on both, with 35 s to spare on 8 cores and 83 s on 2 cores in the slower runs. The faster runs took 67 s on 8 cores and 91 s on 2 cores, and pytest alone took 38 s to 67 s in the four runs. pytest runs on one worker for each core the process may use, and pip installs the Python packages without compiling them, which ``compileall`` then does on every core. Other work ran ngspice on the same machine during these runs. The machine's 1-minute load average, read before and after each run, lay between 3.1 and 7.7 around the runs on 8 cores and between 4.5 and 7.7 around those on 2 cores.
+
+The whole run was measured with the earlier first step, which also installed the Debian packages. It kept 91% of the hour spare on 8 cores and 82% on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
 
 Review cases
 ------------
