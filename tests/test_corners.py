@@ -118,12 +118,14 @@ def test_tt_27_step_against_second_simulation(tt_27, tmp_path):
     assert currents["nmos_a"] == pytest.approx(1.1 * IREF, rel=0.005)
 
 
-def test_corners_file_rebuilds():
+# Run the check in the test's own folder, so that parallel workers share no run folder
+def test_corners_file_rebuilds(tmp_path):
     completed = subprocess.run(
-        [sys.executable, "-m", "censusgate.corners", "--check"],
+        [sys.executable, "-m", "censusgate.corners", "--check", "--runs", str(tmp_path)],
         cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
     )
     assert completed.returncode == 0, completed.stderr
+    assert (tmp_path / "check" / "tt_27").is_dir()
 
 
 def bias_with(**steps):
@@ -211,12 +213,13 @@ def test_derived_limits_against_hand_calculation():
     assert limits.low_output_rise == pytest.approx(-scaled(bias.vdd_step, -0.10), rel=0.1)
 
 
-def test_extended_corners_file_rebuilds():
+def test_extended_corners_file_rebuilds(tmp_path):
     completed = subprocess.run(
-        [sys.executable, "-m", "censusgate.corners", "--extended", "--check"],
+        [sys.executable, "-m", "censusgate.corners", "--extended", "--check", "--runs", str(tmp_path)],
         cwd=corners.ROOT, capture_output=True, text=True, timeout=120,
     )
     assert completed.returncode == 0, completed.stderr
+    assert (tmp_path / "check" / "ss_m40").is_dir()
 
 
 def test_extended_corners_take_ss_m40_from_make_lib():
