@@ -97,8 +97,8 @@ def test_block_hierarchy_flattens_to_every_device():
 
 def test_block_capacitors_are_read():
     capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
-    assert set(capacitors) == {"XCC", "XCVGG", "XCVBB"}
-    assert (capacitors["XCC"].plus, capacitors["XCC"].minus) == ("Q", "VDD")
+    assert set(capacitors) == {"XCC1", "XCC2", "XCVGG", "XCVBB"}
+    assert (capacitors["XCC1"].plus, capacitors["XCC1"].minus) == ("Q", "VDD")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -116,5 +116,5 @@ def test_block_refuses_a_broken_file(case, message):
 def test_ngspice_text_makes_kit_devices_instances():
     text = netlist.ngspice_text(BIASGEN)
     assert "\nXMPASS VDD Q VDDX VDDX sg13_lv_pmos" in text
-    assert "\nXCC Q VDD cap_cmim" in text
+    assert "\nXCC1 Q VDD cap_cmim" in text
     assert not re.search(r"^M", text, re.M)

@@ -56,8 +56,10 @@ XS8 D G S B BIASGEN_NSTRING
 *.PININFO VDDX:B VSS:B IREF:I VDD:O VGG:O VBB:B
 
 * Pass device from VDDX to VDD, with the compensation capacitor from gate to drain
-MPASS VDD Q VDDX VDDX sg13_lv_pmos w=10u l=1u ng=4
-XCC Q VDD cap_cmim w=25.8u l=25.8u
+* The 10 pF is two cmim devices in parallel, because MIM.g allows at most 5625 um2 a device.
+MPASS VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
+XCC1 Q VDD cap_cmim w=57.7u l=57.7u
+XCC2 Q VDD cap_cmim w=57.7u l=57.7u
 
 * Drain Iref from the regulating node: IREF into a diode array, mirrored onto Q
 XNREF IREF IREF VSS VSS BIASGEN_NARRAY

@@ -1,0 +1,60 @@
+* BIASGEN lowest supply
+
+* signoff runs this deck on BIASGEN at each corner. It lowers VDDX from 1.32 V in 5 mV steps and
+* prints the lowest VDDX above which a unit pMOS probe on the rails carries Iref within 5%. load
+* is 0 for no rail load or 1 for the rated load.
+
+.param load=0 iref=100n
+.param unit_pmos_w=0.3u unit_pmos_l=2.295u
+
+* Start Newton from the targets, as the regulation deck does
+.nodeset v(vdd)={vdd} v(vgg)={vgg}
+
+* Rated load: 64 MAJ3_1, each driving one INV_1, in lockstep
+* Keep this copy equal to benches/biasgen/rated_load.lib, which a test checks. signoff supplies
+* only the cells that a deck names, so each deck carries the subcircuit itself.
+.subckt RATED_LOAD VDD VSS VGG VBB A B C gates=64
+Bvdd vdd_copy VSS V = v(VDD, VSS)
+Bvgg vgg_copy VSS V = v(VGG, VSS)
+Bvbb vbb_copy VSS V = v(VBB, VSS)
+Vsense_vdd vdd_copy vdd_one 0
+Vsense_vgg vgg_copy vgg_one 0
+Vsense_vbb vbb_copy vbb_one 0
+XG A B C y vdd_one VSS vgg_one vbb_one MAJ3_1
+XI y out vdd_one VSS vgg_one vbb_one INV_1
+Fvdd VDD VSS Vsense_vdd {gates}
+Fvgg VGG VSS Vsense_vgg {gates}
+Fvbb VBB VSS Vsense_vbb {gates}
+.ends
+
+* Supply, reference and BIASGEN, with VBB tied to VSS
+Vvddx vddx 0 1.32
+Iiref 0 iref {iref}
+Vvbb vbb 0 0
+XDUT vddx 0 iref vdd vgg vbb BIASGEN
+
+* Load the rails with the rated load, at the input count of the largest static current
+XLOAD vdd 0 vgg vbb vdd 0 0 RATED_LOAD gates={64*load}
+
+* Probe a unit pMOS on the rails, its drain held at VGG
+Bprobe_drain probe_drain 0 V = v(vgg)
+Vprobe probe_drain probe_d 0
+XMPROBE probe_d 0 vdd vdd sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+
+.control
+set num_threads=1
+set numdgt=10
+
+* Lower VDDX and take the probe's error against Iref
+dc Vvddx 1.32 0.3 -0.005
+let iref_value = @Iiref[dc]
+let i0_error = -i(Vprobe) / iref_value - 1
+
+* Take the first VDDX, coming down, where the error leaves the 5% band
+let outside = abs(i0_error) gt 0.05
+meas dc vddx_lowest find v(vddx) when outside = 0.5 cross=1
+let error_at_top = i0_error[0]
+print error_at_top
+.endc
+
+.end

@@ -1,0 +1,78 @@
+* BIASGEN regulation
+
+* signoff runs this deck on BIASGEN at each corner and prints its regulation figures. The deck names
+* only BIASGEN, the kit's devices and the rated load of benches/biasgen/rated_load.lib, so it runs
+* unchanged on the schematic and on the extracted netlist. vdd and vgg are the corner's targets,
+* vdd_limit and vgg_limit the millivolts that 5% of current allows there. vddx is the external
+* supply, and load is 0 for no rail load or 1 for the rated load.
+
+.param vddx=1.2 load=0 iref=100n
+.param unit_pmos_w=0.3u unit_pmos_l=2.295u
+
+* Start Newton from the targets, which saves about a tenth of the iterations
+.nodeset v(vdd)={vdd} v(vgg)={vgg}
+
+* Rated load: 64 MAJ3_1, each driving one INV_1, in lockstep
+* Keep this copy equal to benches/biasgen/rated_load.lib, which a test checks. signoff supplies
+* only the cells that a deck names, so each deck carries the subcircuit itself.
+.subckt RATED_LOAD VDD VSS VGG VBB A B C gates=64
+Bvdd vdd_copy VSS V = v(VDD, VSS)
+Bvgg vgg_copy VSS V = v(VGG, VSS)
+Bvbb vbb_copy VSS V = v(VBB, VSS)
+Vsense_vdd vdd_copy vdd_one 0
+Vsense_vgg vgg_copy vgg_one 0
+Vsense_vbb vbb_copy vbb_one 0
+XG A B C y vdd_one VSS vgg_one vbb_one MAJ3_1
+XI y out vdd_one VSS vgg_one vbb_one INV_1
+Fvdd VDD VSS Vsense_vdd {gates}
+Fvgg VGG VSS Vsense_vgg {gates}
+Fvbb VBB VSS Vsense_vbb {gates}
+.ends
+
+* Supply, reference and BIASGEN, with VBB tied to VSS as in the routed block
+Vvddx vddx 0 {vddx}
+Iiref 0 iref {iref}
+Vvbb vbb 0 0
+XDUT vddx 0 iref vdd vgg vbb BIASGEN
+
+* Load the rails with the rated load, at the input count of the largest static current
+XLOAD vdd 0 vgg vbb vdd 0 0 RATED_LOAD gates={64*load}
+
+* Probe a unit pMOS on the rails, its drain held at VGG as the monitor's is
+Bprobe_drain probe_drain 0 V = v(vgg)
+Vprobe probe_drain probe_d 0
+XMPROBE probe_d 0 vdd vdd sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
+
+* Read the targets, their limits and the temperature as node voltages for the control section
+Btarget_vdd target_vdd 0 V = {vdd}
+Btarget_vgg target_vgg 0 V = {vgg}
+Blimit_vdd limit_vdd 0 V = {vdd_limit}
+Blimit_vgg limit_vgg 0 V = {vgg_limit}
+Btemperature temperature 0 V = temper
+
+.control
+set num_threads=1
+set numdgt=10
+
+* Solve the operating point
+op
+
+* Compare the outputs with the targets and their limits
+let vdd_out = v(vdd)
+let vgg_out = v(vgg)
+let vdd_error = v(vdd) - v(target_vdd)
+let vgg_error = v(vgg) - v(target_vgg)
+let vdd_error_share = abs(vdd_error) / v(limit_vdd)
+let vgg_error_share = abs(vgg_error) / v(limit_vgg)
+
+* Take the probe's current against Iref, the 4 kT/q slacks and the current from VDDX
+let i0_error = -i(Vprobe) / @Iiref[dc] - 1
+let floor = 4 * 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
+let vgg_over_floor = v(vgg) - floor
+let headroom_over_floor = v(vdd) - v(vgg) - floor
+let supply_current = -i(Vvddx)
+print vdd_out vgg_out vdd_error vgg_error vdd_error_share vgg_error_share
+print i0_error vgg_over_floor headroom_over_floor supply_current
+.endc
+
+.end

@@ -1,0 +1,304 @@
+"""BIASGEN loop gain."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from censusgate import corners, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "blocks" / "biasgen" / "BIASGEN.cdl"
+TEMPLATE = ROOT / "benches" / "biasgen" / "loop_gain.sp"
+RATED_LOAD = ROOT / "benches" / "biasgen" / "rated_load.lib"
+GATES = ("MAJ3_1", "INV_1")
+EXTRACTED = ROOT / "build" / "extracted"
+RUN_ROOT = ROOT / "build" / "biasgen" / "loop"
+LOOP_FILE = ROOT / "doc" / "biasgen_loop.txt"
+COMMAND = "python -m censusgate.biasgen"
+
+SUPPLIES = (1.08, 1.32)
+LOADS = (0, 1)
+VALUES = ("vdd_closed", "q_closed", "sense_conductance", "q_conductance", "pass_gain", "loop_real")
+
+# Hold the least phase margin of every corner, supply and load to this
+PHASE_MARGIN_LEAST = 60.0
+
+
+class LoopError(RuntimeError):
+    """A loop-gain run or file that gave no trustworthy figure."""
+
+
+@dataclass(frozen=True)
+class LoopFigures:
+    """One run's loop figures: the AC return ratio and its stage gains from DC nudges."""
+    dc_gain_db: float
+    unity_hz: float
+    phase_margin: float
+    margin_hz: float
+    sense_conductance: float
+    q_conductance: float
+    pass_gain: float
+
+    @property
+    def hand_gain(self):
+        """Multiply the stage gains: VDD to Q's current, Q's own resistance, and Q back to VDD."""
+        return self.sense_conductance / self.q_conductance * self.pass_gain
+
+
+def pass_device(top):
+    """Find BIASGEN's pass device: the one pMOS from VDDX to VDD."""
+    found = [device for device in top.devices if device.kind == "p" and device.source == "VDDX" and device.drain == "VDD"]
+    if len(found) != 1:
+        raise LoopError(f"{top.name}: {len(found)} pMOS from VDDX to VDD, expected one pass device")
+    return found[0]
+
+
+def opened_netlist(path=SCHEMATIC):
+    """Return BIASGEN's schematic for ngspice, opened at VDD as BIASGEN_OPEN with the ports VDDP and Q.
+
+    The pass device's drain and each capacitor from its gate to VDD move to VDDP, so that the loop
+    can be closed again through injection sources at VDD.
+    """
+    try:
+        subcircuits = netlist.read_hierarchy(path)
+    except netlist.NetlistError as error:
+        raise LoopError(str(error)) from None
+    if "BIASGEN" not in subcircuits:
+        raise LoopError(f"{path}: no BIASGEN subcircuit")
+    top = subcircuits["BIASGEN"]
+    device = pass_device(top)
+    capacitors = {item.name for item in top.capacitors if {item.plus, item.minus} == {device.gate, "VDD"}}
+    if not capacitors:
+        raise LoopError(f"{path}: no compensation capacitor from {device.gate} to VDD")
+
+    # Rename the top, move the pass device's drain and the capacitors' VDD ends
+    lines = []
+    inside = False
+    for line in netlist.ngspice_text(path).splitlines():
+        fields = line.split()
+        if fields[:2] == [".SUBCKT", "BIASGEN"]:
+            inside = True
+            line = " ".join([".SUBCKT", "BIASGEN_OPEN"] + fields[2:] + ["VDDP", device.gate])
+        elif inside and fields[:1] == [".ENDS"]:
+            inside = False
+        elif inside and fields and fields[0] == "X" + device.name:
+            fields[1] = "VDDP"
+            line = " ".join(fields)
+        elif inside and fields and fields[0] in capacitors:
+            fields[1:3] = ["VDDP" if net == "VDD" else net for net in fields[1:3]]
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def rated_load_text():
+    """Return the rated-load subcircuit of benches/biasgen/rated_load.lib, without its title line."""
+    if not RATED_LOAD.is_file():
+        raise LoopError(f"{RATED_LOAD}: missing")
+    return RATED_LOAD.read_text().split("\n", 1)[1].strip()
+
+
+def gate_netlists(folder=EXTRACTED):
+    """Return the extracted netlists of the rated load's gates."""
+    texts = []
+    for name in GATES:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise LoopError(f"{path}: missing; run make lib first")
+        texts.append(path.read_text())
+    return "\n".join(texts)
+
+
+def gate_schematics():
+    """Return the schematics of the rated load's gates, for a run before anything is extracted."""
+    return "\n".join(netlist.ngspice_text(ROOT / "cells" / f"{name}.cdl") for name in GATES)
+
+
+def loop_deck(corner, vddx, load):
+    """Fill in the loop-gain template for one corner of the corners file, supply and load."""
+    try:
+        return corners.fill(TEMPLATE, {
+            "process": corner["process"], "temperature": corner["temp"], "vddx": vddx, "load": load,
+            "vdd": corner["vdd"], "vgg": corner["params"]["vgg"], "rated_load": rated_load_text(),
+        })
+    except (KeyError, TypeError) as error:
+        raise LoopError(f"corner {corner.get('name')!r}: unreadable: {error!r}") from None
+
+
+def read_response(path):
+    """Read the return ratio that the deck wrote: frequency, gain in dB and unwrapped phase in degrees."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+        if len(values) != 4 or values[0] != values[2] or not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}:{number}: expected frequency, gain, frequency, phase in {line.strip()!r}")
+        rows.append((values[0], values[1], values[3]))
+    if len(rows) < 2:
+        raise LoopError(f"{path}: fewer than two frequencies")
+    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise LoopError(f"{path}: frequencies do not rise")
+    return rows
+
+
+def crossings(rows):
+    """List each frequency where the gain crosses 0 dB, with the phase there, interpolated in log frequency."""
+    found = []
+    for (f1, gain1, phase1), (f2, gain2, phase2) in zip(rows, rows[1:]):
+        if (gain1 > 0) == (gain2 > 0):
+            continue
+        share = gain1 / (gain1 - gain2)
+        frequency = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+        found.append((frequency, phase1 + share * (phase2 - phase1)))
+    return found
+
+
+def margins(rows):
+    """Return the unity-gain frequency, the least phase margin over every 0 dB crossing, and where it lies."""
+    if rows[0][1] <= 0:
+        raise LoopError(f"the loop gain at {rows[0][0]:g} Hz is {rows[0][1]:.1f} dB, not above 0 dB")
+    if rows[-1][1] >= 0:
+        raise LoopError(f"the loop gain at {rows[-1][0]:g} Hz is still {rows[-1][1]:.1f} dB; sweep higher")
+    found = crossings(rows)
+    margin, where = min((180.0 + phase, frequency) for frequency, phase in found)
+    return found[0][0], margin, where
+
+
+def read_loop(folder):
+    """Read one loop-gain run folder into its figures."""
+    try:
+        values = corners.read_values(folder, VALUES)
+    except corners.BenchError as error:
+        raise LoopError(str(error)) from None
+    rows = read_response(Path(folder) / "loop.txt")
+    unity, margin, where = margins(rows)
+
+    # Refuse an operating point that ngspice reached only by its transient fallback, which may be unsettled
+    log = (Path(folder) / "ngspice.out").read_text(errors="replace")
+    if "Transient op" in log:
+        raise LoopError(f"{folder}: the operating point needed ngspice's transient fallback")
+
+    # Refuse a loop whose DC return ratio is not positive, which a swapped sense would give
+    if values["loop_real"] <= 0:
+        raise LoopError(f"{folder}: the return ratio at {rows[0][0]:g} Hz is {values['loop_real']:.4g}, "
+                        f"so the loop feeds back positively")
+    return LoopFigures(dc_gain_db=rows[0][1], unity_hz=unity, phase_margin=margin, margin_hz=where,
+                       sense_conductance=values["sense_conductance"], q_conductance=values["q_conductance"],
+                       pass_gain=values["pass_gain"])
+
+
+def run_loop(corner, vddx, load, folder, gates=None):
+    """Run the loop-gain deck once in its own folder and read its figures, with the extracted gates unless told."""
+    folder = Path(folder)
+    cells = opened_netlist() + "\n" + (gates if gates is not None else gate_netlists())
+    corners.run_deck(loop_deck(corner, vddx, load), folder, (), files={"cells.spice": cells})
+    return read_loop(folder)
+
+
+def read_corners_file(path=corners.CORNERS_FILE):
+    """Read the gating corners of the corners file, in its order."""
+    try:
+        return list(tomllib.loads(Path(path).read_text())["corner"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise LoopError(f"{path}: unreadable: {error!r}") from None
+
+
+def worst(results):
+    """Return the key of the least phase margin among results by (corner, supply, load)."""
+    if not results:
+        raise LoopError("no result to take a worst of")
+    return min(results, key=lambda key: results[key].phase_margin)
+
+
+def loop_text(results, commit):
+    """Tabulate every run's loop figures and name the least phase margin."""
+    lines = [
+        f"Written by {COMMAND} at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
+        "",
+        "Return ratio of BIASGEN's loop, opened at VDD, by Middlebrook's voltage and current injections.",
+        "DC gain: at 0.1 Hz. Stage gains: the product of the DC stage gains, VDD to Q's current over Q's",
+        "own conductance, times Q back to VDD, each taken by a nudge at the operating point.",
+        "Phase margin: 180 degrees plus the phase, the least over every 0 dB crossing, and where it lies.",
+        "",
+        f"{'corner':8} {'VDDX':>5} {'load':>5}  {'DC gain':>8} {'stage gains':>11}  {'unity':>9}  {'margin':>7} {'at':>9}",
+        f"{'':8} {'V':>5} {'':>5}  {'dB':>8} {'dB':>11}  {'kHz':>9}  {'deg':>7} {'kHz':>9}",
+    ]
+    for (name, vddx, load), figures in results.items():
+        lines.append(
+            f"{name:8} {vddx:5.2f} {'rated' if load else 'none':>5}  {figures.dc_gain_db:8.1f} "
+            f"{20 * math.log10(figures.hand_gain):11.1f}  {figures.unity_hz / 1e3:9.1f}  "
+            f"{figures.phase_margin:7.1f} {figures.margin_hz / 1e3:9.1f}"
+        )
+    name, vddx, load = worst(results)
+    lines += ["", f"Least phase margin: {results[(name, vddx, load)].phase_margin:.1f} degrees at {name}, "
+              f"VDDX {vddx:.2f} V, {'rated load' if load else 'no rail load'} (at least {PHASE_MARGIN_LEAST:.0f})."]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--corners", nargs="+", help="corner names (default: every corner of signoff/corners.toml)")
+    parser.add_argument("--commit", default="uncommitted", help="commit to name in the table")
+    options = parser.parse_args(arguments)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    try:
+        # Choose the runs
+        table = {corner["name"]: corner for corner in read_corners_file()}
+        names = options.corners or list(table)
+        unknown = sorted(set(names) - set(table))
+        if unknown:
+            raise LoopError(f"unknown corners {', '.join(unknown)}")
+        runs = [(name, vddx, load) for name in names for vddx in SUPPLIES for load in LOADS]
+
+        # Run them on a pool of threads, each waiting on its own ngspice process
+        results, failures = {}, []
+        started = time.monotonic()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
+            futures = {
+                pool.submit(run_loop, table[name], vddx, load, RUN_ROOT / f"{name}_{vddx}_{load}"): (name, vddx, load)
+                for name, vddx, load in runs
+            }
+            for future in concurrent.futures.as_completed(futures):
+                key = futures[future]
+                try:
+                    figures = future.result()
+                except (LoopError, corners.BenchError) as error:
+                    failures.append(key)
+                    print(f"{key}: failed: {error}", flush=True)
+                    continue
+                results[key] = figures
+                print(f"{key[0]:8} VDDX {key[1]:.2f} load {key[2]}  DC {figures.dc_gain_db:.1f} dB  "
+                      f"margin {figures.phase_margin:.1f} deg  ({time.monotonic() - started:.0f} s)", flush=True)
+        if failures:
+            raise LoopError(f"{len(failures)} of {len(runs)} runs failed")
+
+        # Write the table in the run order
+        text = loop_text({key: results[key] for key in runs}, options.commit)
+        LOOP_FILE.write_text(text)
+        print(text, end="")
+        print(f"wrote {corners.shown(LOOP_FILE)}")
+        return 0
+
+    except LoopError as error:
+        print(f"biasgen: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
