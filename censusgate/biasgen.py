@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import re
 import sys
 import time
 import tomllib
@@ -24,10 +25,14 @@ COMMAND = "python -m censusgate.biasgen"
 
 SUPPLIES = (1.08, 1.32)
 LOADS = (0, 1)
-VALUES = ("vdd_closed", "q_closed", "sense_conductance", "q_conductance", "pass_gain", "loop_real")
+LOOP_VALUES = ("vdd_closed", "q_closed", "loop_real")
+STAGE_VALUES = ("sense_conductance", "q_conductance", "pass_gain")
 
 # Hold the least phase margin of every corner, supply and load to this
 PHASE_MARGIN_LEAST = 60.0
+
+
+NODE_LINE = re.compile(r"^\.ic v\(([\w.#]+)\) = ([-+0-9.eE]+)\s*$")
 
 
 class LoopError(RuntimeError):
@@ -36,19 +41,19 @@ class LoopError(RuntimeError):
 
 @dataclass(frozen=True)
 class LoopFigures:
-    """One run's loop figures: the AC return ratio and its stage gains from DC nudges."""
+    """One run's loop figures: the AC return ratio, and its stage gains from DC nudges where asked."""
     dc_gain_db: float
     unity_hz: float
     phase_margin: float
     margin_hz: float
-    sense_conductance: float
-    q_conductance: float
-    pass_gain: float
+    stages: dict | None = None
 
     @property
     def hand_gain(self):
         """Multiply the stage gains: VDD to Q's current, Q's own resistance, and Q back to VDD."""
-        return self.sense_conductance / self.q_conductance * self.pass_gain
+        if self.stages is None:
+            raise LoopError("this run took no stage gains")
+        return self.stages["sense_conductance"] / self.stages["q_conductance"] * self.stages["pass_gain"]
 
 
 def pass_device(top):
@@ -120,12 +125,16 @@ def gate_schematics():
     return "\n".join(netlist.ngspice_text(ROOT / "cells" / f"{name}.cdl") for name in GATES)
 
 
-def loop_deck(corner, vddx, load):
-    """Fill in the loop-gain template for one corner of the corners file, supply and load."""
+def loop_deck(corner, vddx, load, stage_gains=False, nodesets=None):
+    """Fill in the loop-gain template for one corner of the corners file, supply and load.
+
+    Without nodesets the deck settles by a ramp and writes them; with them it takes the loop's figures.
+    """
     try:
         return corners.fill(TEMPLATE, {
             "process": corner["process"], "temperature": corner["temp"], "vddx": vddx, "load": load,
-            "vdd": corner["vdd"], "vgg": corner["params"]["vgg"], "rated_load": rated_load_text(),
+            "rated_load": rated_load_text(), "stage_gains": int(stage_gains), "settle": int(nodesets is None),
+            "nodeset": "\n".join(nodesets or []),
         })
     except (KeyError, TypeError) as error:
         raise LoopError(f"corner {corner.get('name')!r}: unreadable: {error!r}") from None
@@ -176,10 +185,10 @@ def margins(rows):
     return found[0][0], margin, where
 
 
-def read_loop(folder):
+def read_loop(folder, stage_gains=False):
     """Read one loop-gain run folder into its figures."""
     try:
-        values = corners.read_values(folder, VALUES)
+        values = corners.read_values(folder, LOOP_VALUES + (STAGE_VALUES if stage_gains else ()))
     except corners.BenchError as error:
         raise LoopError(str(error)) from None
     rows = read_response(Path(folder) / "loop.txt")
@@ -194,17 +203,38 @@ def read_loop(folder):
     if values["loop_real"] <= 0:
         raise LoopError(f"{folder}: the return ratio at {rows[0][0]:g} Hz is {values['loop_real']:.4g}, "
                         f"so the loop feeds back positively")
-    return LoopFigures(dc_gain_db=rows[0][1], unity_hz=unity, phase_margin=margin, margin_hz=where,
-                       sense_conductance=values["sense_conductance"], q_conductance=values["q_conductance"],
-                       pass_gain=values["pass_gain"])
+    stages = {name: values[name] for name in STAGE_VALUES} if stage_gains else None
+    return LoopFigures(dc_gain_db=rows[0][1], unity_hz=unity, phase_margin=margin, margin_hz=where, stages=stages)
 
 
-def run_loop(corner, vddx, load, folder, gates=None):
-    """Run the loop-gain deck once in its own folder and read its figures, with the extracted gates unless told."""
+def read_nodesets(path):
+    """Turn the node voltages that ngspice's wrnodev wrote into nodeset lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: missing")
+    nodesets = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line)
+        if not match or not math.isfinite(float(match[2])):
+            raise LoopError(f"{path}:{number}: unparsed line {line.strip()!r}")
+        nodesets.append(f".nodeset v({match[1]})={match[2]}")
+    if not nodesets:
+        raise LoopError(f"{path}: no node voltage")
+    return nodesets
+
+
+def run_loop(corner, vddx, load, folder, gates=None, stage_gains=False):
+    """Run the loop-gain deck in its own folder, settling first, and read its figures, with the extracted gates unless told."""
     folder = Path(folder)
-    cells = opened_netlist() + "\n" + (gates if gates is not None else gate_netlists())
-    corners.run_deck(loop_deck(corner, vddx, load), folder, (), files={"cells.spice": cells})
-    return read_loop(folder)
+    cells = {"cells.spice": opened_netlist() + "\n" + (gates if gates is not None else gate_netlists())}
+
+    # Settle by a ramp, then start the figures' run from the settled voltages
+    corners.run_deck(loop_deck(corner, vddx, load, stage_gains), folder / "settle", (), files=cells)
+    nodesets = read_nodesets(folder / "settle" / "nodes.txt")
+    corners.run_deck(loop_deck(corner, vddx, load, stage_gains, nodesets), folder / "loop", (), files=cells)
+    return read_loop(folder / "loop", stage_gains)
 
 
 def read_corners_file(path=corners.CORNERS_FILE):
@@ -228,17 +258,16 @@ def loop_text(results, commit):
         f"Written by {COMMAND} at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
         "",
         "Return ratio of BIASGEN's loop, opened at VDD, by Middlebrook's voltage and current injections.",
-        "DC gain: at 0.1 Hz. Stage gains: the product of the DC stage gains, VDD to Q's current over Q's",
-        "own conductance, times Q back to VDD, each taken by a nudge at the operating point.",
+        "DC gain: at 0.1 Hz. Unity: the first 0 dB crossing.",
         "Phase margin: 180 degrees plus the phase, the least over every 0 dB crossing, and where it lies.",
         "",
-        f"{'corner':8} {'VDDX':>5} {'load':>5}  {'DC gain':>8} {'stage gains':>11}  {'unity':>9}  {'margin':>7} {'at':>9}",
-        f"{'':8} {'V':>5} {'':>5}  {'dB':>8} {'dB':>11}  {'kHz':>9}  {'deg':>7} {'kHz':>9}",
+        f"{'corner':8} {'VDDX':>5} {'load':>5}  {'DC gain':>8}  {'unity':>9}  {'margin':>7} {'at':>9}",
+        f"{'':8} {'V':>5} {'':>5}  {'dB':>8}  {'kHz':>9}  {'deg':>7} {'kHz':>9}",
     ]
     for (name, vddx, load), figures in results.items():
         lines.append(
-            f"{name:8} {vddx:5.2f} {'rated' if load else 'none':>5}  {figures.dc_gain_db:8.1f} "
-            f"{20 * math.log10(figures.hand_gain):11.1f}  {figures.unity_hz / 1e3:9.1f}  "
+            f"{name:8} {vddx:5.2f} {'rated' if load else 'none':>5}  {figures.dc_gain_db:8.1f}  "
+            f"{figures.unity_hz / 1e3:9.1f}  "
             f"{figures.phase_margin:7.1f} {figures.margin_hz / 1e3:9.1f}"
         )
     name, vddx, load = worst(results)

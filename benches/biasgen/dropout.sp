@@ -1,14 +1,11 @@
 * BIASGEN lowest supply
 
-* signoff runs this deck on BIASGEN at each corner. It lowers VDDX from 1.32 V in 5 mV steps and
-* prints the lowest VDDX above which a unit pMOS probe on the rails carries Iref within 5%. load
-* is 0 for no rail load or 1 for the rated load.
+* signoff runs this deck on BIASGEN at each corner. It raises VDDX from 0.3 V to 1.32 V in 5 mV
+* steps and prints the lowest VDDX above which a unit pMOS probe on the rails carries Iref within
+* 5%. load is 0 for no rail load or 1 for the rated load.
 
 .param load=0 iref=100n
 .param unit_pmos_w=0.3u unit_pmos_l=2.295u
-
-* Start Newton from the targets, as the regulation deck does
-.nodeset v(vdd)={vdd} v(vgg)={vgg}
 
 * Rated load: 64 MAJ3_1, each driving one INV_1, in lockstep
 * Keep this copy equal to benches/biasgen/rated_load.lib, which a test checks. signoff supplies
@@ -45,15 +42,15 @@ XMPROBE probe_d 0 vdd vdd sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
 set num_threads=1
 set numdgt=10
 
-* Lower VDDX and take the probe's error against Iref
-dc Vvddx 1.32 0.3 -0.005
+* Raise VDDX from a state with every device off, as the regulation deck does, and take the probe's error
+dc Vvddx 0.3 1.32 0.005
 let iref_value = @Iiref[dc]
 let i0_error = -i(Vprobe) / iref_value - 1
 
-* Take the first VDDX, coming down, where the error leaves the 5% band
+* Take the highest VDDX where the error crosses the edge of the 5% band
 let outside = abs(i0_error) gt 0.05
-meas dc vddx_lowest find v(vddx) when outside = 0.5 cross=1
-let error_at_top = i0_error[0]
+meas dc vddx_lowest find v(vddx) when outside = 0.5 cross=last
+let error_at_top = i0_error[length(i0_error) - 1]
 print error_at_top
 .endc
 

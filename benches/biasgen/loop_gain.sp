@@ -4,6 +4,9 @@
 * schematic opened at VDD (BIASGEN_OPEN): the pass device's drain and the compensation capacitor
 * leave on VDDP, and the regulating node Q is a port. The loop is closed again through Vinj for
 * the operating point, and Middlebrook's two injections at VDD give the return ratio.
+* A plain operating point of this loop can fail every gmin and source step. The runner therefore
+* runs the deck twice: with settle = 1 it raises VDDX by a ramp and writes every node's voltage,
+* and with settle = 0 it starts from those voltages as nodesets.
 
 .lib cornerMOSlv.lib mos_@process@
 .lib cornerCAP.lib cap_typ
@@ -17,7 +20,9 @@
 @rated_load@
 
 * Supply, reference and the opened BIASGEN, with VBB tied to VSS
-Vvddx vddx 0 {vddx}
+Vramp ramp 0 1
+Bvddx vddx_source 0 V = {vddx} * v(ramp)
+Vvddx vddx_source vddx 0
 Iiref 0 iref {iref}
 Vvbb vbb 0 0
 XDUT vddx 0 iref vdd vgg vbb vddp q BIASGEN_OPEN
@@ -35,27 +40,59 @@ Rhold_vdd hold_vdd vdd 1e15
 * Load the rails with the rated load, at the input count of the largest static current
 XLOAD vdd 0 vgg vbb vdd 0 0 RATED_LOAD gates={64*load}
 
-* Start Newton from the targets
-.nodeset v(vdd)=@vdd@ v(vgg)=@vgg@
-
-* Tighten reltol tenfold, because the default of 1e-3 allows 0.45 mV at VDD, near the nudges below
-* A reltol of 1e-5 or less leaves this loop's operating point to ngspice's transient fallback.
-.options reltol=1e-4 abstol=1e-15
+* Start Newton from the settled voltages
+@nodeset@
 
 .control
 set num_threads=1
 set numdgt=10
+set settle = @settle@
+set stage_gains = @stage_gains@
+
+* Settle by a ramp of VDDX from a quarter of its value, and write every node's voltage
+if $settle
+dc Vramp 0.25 1 0.01
+wrnodev nodes.txt
+else
 
 * Solve the closed loop
 op
 let vdd_closed = v(vdd)
 let q_closed = v(q)
 print vdd_closed q_closed
+set q_closed_value = "$&q_closed"
+
+* Inject a voltage at VDD
+alter @Vinj[acmag] = 1
+ac dec 20 0.1 100meg
+let voltage_ratio = -v(vddp) / v(vdd)
+set voltage_plot = $curplot
+
+* Inject a current at VDD
+alter @Vinj[acmag] = 0
+alter @Iinj[acmag] = 1
+ac dec 20 0.1 100meg
+let current_ratio = i(Vinj) / (1 - i(Vinj))
+
+* Combine the two into the return ratio, and write it for the reader
+let voltage_first = {$voltage_plot}.voltage_ratio
+let loop = (voltage_first * current_ratio - 1) / (voltage_first + current_ratio + 2)
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let loop_real = real(loop[0])
+print loop_real
+wrdata loop.txt loop_db loop_phase
+
+* Take the stage gains when asked, with reltol tightened tenfold
+* The default reltol of 1e-3 allows 0.45 mV at VDD, near the nudges. The operating point above
+* keeps the default, because a tighter reltol can fail every gmin step of this loop at ss_m40.
+if $stage_gains
+option reltol=1e-4 abstol=1e-15
 
 * Hold Q at its operating point and take the sense stage's gain from VDD to Q's current
 * Nudge VDD with 20 nA into it, which moves it by about a millivolt, small against kT/q.
 * Keep each figure as a number, because every analysis makes a new plot.
-set q_value = "$&q_closed"
+set q_value = "$q_closed_value"
 alter Vhold dc = $q_value
 alter Rhold = 1e-3
 op
@@ -90,31 +127,9 @@ let sense_conductance = $sense_value
 let pass_gain = $pass_value
 let q_conductance = -(i(Vhold) - $hold_base) / 1e-2
 print sense_conductance q_conductance pass_gain
+end
+end
 
-* Release Q and inject a voltage at VDD
-alter Rhold = 1e15
-alter Vhold dc = 0
-alter Rhold_vdd = 1e15
-alter Vhold_vdd dc = 0
-alter @Vinj[acmag] = 1
-ac dec 20 0.1 100meg
-let voltage_ratio = -v(vddp) / v(vdd)
-set voltage_plot = $curplot
-
-* Inject a current at VDD
-alter @Vinj[acmag] = 0
-alter @Iinj[acmag] = 1
-ac dec 20 0.1 100meg
-let current_ratio = i(Vinj) / (1 - i(Vinj))
-
-* Combine the two into the return ratio, and write it for the reader
-let voltage_first = {$voltage_plot}.voltage_ratio
-let loop = (voltage_first * current_ratio - 1) / (voltage_first + current_ratio + 2)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-let loop_real = real(loop[0])
-print loop_real
-wrdata loop.txt loop_db loop_phase
 .endc
 
 .end
