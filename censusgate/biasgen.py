@@ -31,6 +31,11 @@ STAGE_VALUES = ("sense_conductance", "q_conductance", "pass_gain")
 # Hold the least phase margin of every corner, supply and load to this
 PHASE_MARGIN_LEAST = 60.0
 
+# Size the compensation study's capacitors by the kit's cmim area capacitance, 1.5 fF/um2 at cap_typ, in F/m2
+CMIM_AREA_CAPACITANCE = 1.5e-15 / 1e-12
+COMPENSATION_FILE = ROOT / "doc" / "biasgen_compensation.txt"
+COMPENSATION_SUPPLY = 1.08
+
 
 NODE_LINE = re.compile(r"^\.ic v\(([\w.#]+)\) = ([-+0-9.eE]+)\s*$")
 
@@ -64,11 +69,18 @@ def pass_device(top):
     return found[0]
 
 
-def opened_netlist(path=SCHEMATIC):
+def compensation_side(total_pf, count):
+    """Return the side in um of each of count equal square cmim devices that give a total in pF, on the 5 nm grid."""
+    area = total_pf * 1e-12 / count / CMIM_AREA_CAPACITANCE
+    return round(math.sqrt(area) * 1e6 / 0.005) * 0.005
+
+
+def opened_netlist(path=SCHEMATIC, compensation_pf=None):
     """Return BIASGEN's schematic for ngspice, opened at VDD as BIASGEN_OPEN with the ports VDDP and Q.
 
     The pass device's drain and each capacitor from its gate to VDD move to VDDP, so that the loop
-    can be closed again through injection sources at VDD.
+    can be closed again through injection sources at VDD. compensation_pf redraws those capacitors
+    as equal squares of that total, for the study that sizes them.
     """
     try:
         subcircuits = netlist.read_hierarchy(path)
@@ -97,6 +109,9 @@ def opened_netlist(path=SCHEMATIC):
             line = " ".join(fields)
         elif inside and fields and fields[0] in capacitors:
             fields[1:3] = ["VDDP" if net == "VDD" else net for net in fields[1:3]]
+            if compensation_pf is not None:
+                side = compensation_side(compensation_pf, len(capacitors))
+                fields[4:6] = [f"w={side:.3f}u", f"l={side:.3f}u"]
             line = " ".join(fields)
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -225,10 +240,11 @@ def read_nodesets(path):
     return nodesets
 
 
-def run_loop(corner, vddx, load, folder, gates=None, stage_gains=False):
+def run_loop(corner, vddx, load, folder, gates=None, stage_gains=False, compensation_pf=None):
     """Run the loop-gain deck in its own folder, settling first, and read its figures, with the extracted gates unless told."""
     folder = Path(folder)
-    cells = {"cells.spice": opened_netlist() + "\n" + (gates if gates is not None else gate_netlists())}
+    opened = opened_netlist(compensation_pf=compensation_pf)
+    cells = {"cells.spice": opened + "\n" + (gates if gates is not None else gate_netlists())}
 
     # Settle by a ramp, then start the figures' run from the settled voltages
     corners.run_deck(loop_deck(corner, vddx, load, stage_gains), folder / "settle", (), files=cells)
@@ -276,11 +292,62 @@ def loop_text(results, commit):
     return "\n".join(lines) + "\n"
 
 
+def compensation_text(results, commit):
+    """Tabulate the least phase margin of each compensation capacitor, with no rail load and with the rated load."""
+    lines = [
+        f"Written by {COMMAND} --compensation at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
+        "",
+        "Least phase margin over every corner of signoff/corners.toml at VDDX 1.08 V, with the compensation",
+        "capacitor redrawn as two equal cmim squares of the total named.",
+        "",
+        f"{'total':>6}  {'no rail load':>20}  {'rated load':>20}",
+        f"{'pF':>6}  {'deg':>8} {'at':>11}  {'deg':>8} {'at':>11}",
+    ]
+    for total in sorted({key[0] for key in results}):
+        cells = []
+        for load in LOADS:
+            chosen = {key[1:]: figures for key, figures in results.items() if key[0] == total and key[3] == load}
+            name, _, _ = worst(chosen)
+            cells.append(f"{chosen[(name, COMPENSATION_SUPPLY, load)].phase_margin:8.1f} {name:>11}")
+        lines.append(f"{total:6g}  " + "  ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def run_all(table, runs, workers):
+    """Run each (compensation, corner, supply, load) on a pool of threads, each waiting on its own ngspice process."""
+    results, failures = {}, []
+    started = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {}
+        for key in runs:
+            total, name, vddx, load = key
+            folder = RUN_ROOT / (f"{name}_{vddx}_{load}" if total is None else f"{total:g}pF_{name}_{vddx}_{load}")
+            futures[pool.submit(run_loop, table[name], vddx, load, folder, compensation_pf=total)] = key
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            try:
+                figures = future.result()
+            except (LoopError, corners.BenchError) as error:
+                failures.append(key)
+                print(f"{key}: failed: {error}", flush=True)
+                continue
+            results[key] = figures
+            total, name, vddx, load = key
+            print(f"{'' if total is None else f'{total:g} pF  '}{name:8} VDDX {vddx:.2f} load {load}  "
+                  f"DC {figures.dc_gain_db:.1f} dB  margin {figures.phase_margin:.1f} deg  "
+                  f"({time.monotonic() - started:.0f} s)", flush=True)
+    if failures:
+        raise LoopError(f"{len(failures)} of {len(runs)} runs failed")
+    return {key: results[key] for key in runs}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--corners", nargs="+", help="corner names (default: every corner of signoff/corners.toml)")
+    parser.add_argument("--compensation", nargs="+", type=float, metavar="PF",
+                        help="study these totals of compensation capacitance instead, into doc/biasgen_compensation.txt")
     parser.add_argument("--commit", default="uncommitted", help="commit to name in the table")
     options = parser.parse_args(arguments)
     if options.workers < 1:
@@ -293,35 +360,23 @@ def main(arguments=None):
         unknown = sorted(set(names) - set(table))
         if unknown:
             raise LoopError(f"unknown corners {', '.join(unknown)}")
-        runs = [(name, vddx, load) for name in names for vddx in SUPPLIES for load in LOADS]
 
-        # Run them on a pool of threads, each waiting on its own ngspice process
-        results, failures = {}, []
-        started = time.monotonic()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
-            futures = {
-                pool.submit(run_loop, table[name], vddx, load, RUN_ROOT / f"{name}_{vddx}_{load}"): (name, vddx, load)
-                for name, vddx, load in runs
-            }
-            for future in concurrent.futures.as_completed(futures):
-                key = futures[future]
-                try:
-                    figures = future.result()
-                except (LoopError, corners.BenchError) as error:
-                    failures.append(key)
-                    print(f"{key}: failed: {error}", flush=True)
-                    continue
-                results[key] = figures
-                print(f"{key[0]:8} VDDX {key[1]:.2f} load {key[2]}  DC {figures.dc_gain_db:.1f} dB  "
-                      f"margin {figures.phase_margin:.1f} deg  ({time.monotonic() - started:.0f} s)", flush=True)
-        if failures:
-            raise LoopError(f"{len(failures)} of {len(runs)} runs failed")
+        # Study the compensation capacitor
+        if options.compensation:
+            runs = [(total, name, COMPENSATION_SUPPLY, load)
+                    for total in options.compensation for name in names for load in LOADS]
+            results = run_all(table, runs, options.workers)
+            text, out = compensation_text(results, options.commit), COMPENSATION_FILE
 
-        # Write the table in the run order
-        text = loop_text({key: results[key] for key in runs}, options.commit)
-        LOOP_FILE.write_text(text)
+        # Take the loop figures of the drawn compensation at every corner, supply and load
+        else:
+            runs = [(None, name, vddx, load) for name in names for vddx in SUPPLIES for load in LOADS]
+            results = run_all(table, runs, options.workers)
+            text, out = loop_text({key[1:]: figures for key, figures in results.items()}, options.commit), LOOP_FILE
+
+        out.write_text(text)
         print(text, end="")
-        print(f"wrote {corners.shown(LOOP_FILE)}")
+        print(f"wrote {corners.shown(out)}")
         return 0
 
     except LoopError as error:

@@ -33,9 +33,8 @@ XDUT vddx 0 iref vdd vgg vbb BIASGEN
 * Load the rails with the rated load, at the input count of the largest static current
 XLOAD vdd 0 vgg vbb vdd 0 0 RATED_LOAD gates={64*load}
 
-* Probe a unit pMOS on the rails, its drain held at VGG
-Bprobe_drain probe_drain 0 V = v(vgg)
-Vprobe probe_drain probe_d 0
+* Probe a unit pMOS on the rails, gate and drain at VSS as the corner study's unit is
+Vprobe probe_d 0 0
 XMPROBE probe_d 0 vdd vdd sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
 
 .control
@@ -45,7 +44,7 @@ set numdgt=10
 * Raise VDDX from a state with every device off, as the regulation deck does, and take the probe's error
 dc Vvddx 0.3 1.32 0.005
 let iref_value = @Iiref[dc]
-let i0_error = -i(Vprobe) / iref_value - 1
+let i0_error = i(Vprobe) / iref_value - 1
 
 * Take the highest VDDX where the error crosses the edge of the 5% band
 let outside = abs(i0_error) gt 0.05

@@ -39,9 +39,8 @@ XDUT vddx 0 iref vdd vgg vbb BIASGEN
 * Load the rails with the rated load, at the input count of the largest static current
 XLOAD vdd 0 vgg vbb vdd 0 0 RATED_LOAD gates={64*load}
 
-* Probe a unit pMOS on the rails, its drain held at VGG as the monitor's is
-Bprobe_drain probe_drain 0 V = v(vgg)
-Vprobe probe_drain probe_d 0
+* Probe a unit pMOS on the rails, gate and drain at VSS as the corner study's unit is
+Vprobe probe_d 0 0
 XMPROBE probe_d 0 vdd vdd sg13_lv_pmos w={unit_pmos_w} l={unit_pmos_l} ng=1 m=1
 
 * Read the targets, their limits and the temperature as node voltages for the control section
@@ -68,7 +67,7 @@ let vdd_error_share = vdd_error / v(limit_vdd)[last]
 let vgg_error_share = vgg_error / v(limit_vgg)[last]
 
 * Take the probe's current against Iref, the 4 kT/q slacks and the current from VDDX
-let i0_error = -i(Vprobe)[last] / @Iiref[dc] - 1
+let i0_error = i(Vprobe)[last] / @Iiref[dc] - 1
 let floor = 4 * 1.380649e-23 * (v(temperature)[last] + 273.15) / 1.602176634e-19
 let vgg_over_floor = v(vgg)[last] - floor
 let headroom_over_floor = v(vdd)[last] - v(vgg)[last] - floor

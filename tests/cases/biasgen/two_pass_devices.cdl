@@ -1,0 +1,7 @@
+* A BIASGEN with two pMOS from VDDX to VDD, so that no single pass device can be opened
+.SUBCKT BIASGEN VDDX VSS IREF VDD VGG VBB
+*.PININFO VDDX:B VSS:B IREF:I VDD:O VGG:O VBB:B
+MPASS VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
+MPASS2 VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
+XCC1 Q VDD cap_cmim w=57.7u l=57.7u
+.ENDS
