@@ -9,7 +9,7 @@ LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 UNIT_CELLS = MAJ3_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows loop views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -41,12 +41,12 @@ lib: cells
 	$(PYTHON) -m censusgate.char --corners $(LIB_CORNERS) --cells $(LIB_CELLS) --out build/lib || exit 1; \
 	echo "time: lib $$(( $$(date +%s) - start )) s"
 
-# Characterise the extended corners tt_m40, tt_150 and ff_150 into build/lib-extended, and check their
-# Liberty with signoff (reported, not part of make)
+# Characterise the extended corners tt_m40, tt_150 and ff_150 into build/lib-extended, check their
+# Liberty with signoff, and run BIASGEN's rows at 150 C (reported, not part of make)
 lib-extended: lib
 	$(PYTHON) -m censusgate.char --corners-file signoff/extended_corners.toml --corners tt_m40 tt_150 ff_150 \
 		--cells $(LIB_CELLS) --out build/lib-extended
-	$(SIGNOFF) run signoff/extended.toml --only liberty,arcs
+	$(SIGNOFF) run signoff/extended.toml --only liberty,arcs,spec
 
 # Characterise the kit's sg13g2_inv_1 at the seven corners into build/lib-kit, write doc/datasheet.rst from
 # lib, build/lib-extended and build/lib-kit, and save the extended and kit Liberty for its test
@@ -74,11 +74,18 @@ sizing: $(VENV_STAMP)
 yardstick:
 	flow/yardstick/run.sh
 
-# Tabulate MAJ3_1's row figures from the last sign-off into doc/maj3_rows.txt, and save the sign-off's
-# values for the test that compares the table with them
+# Tabulate MAJ3_1's and BIASGEN's row figures from the last sign-off and the last make lib-extended into
+# doc/maj3_rows.txt and doc/biasgen_rows.txt, and save both runs' values for the tests that compare them
 rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
 	cp build/signoff/central/spec/values.csv tests/fixtures/rows/values.csv
+	cp build/signoff/extended/spec/values.csv tests/fixtures/rows/extended_values.csv
+
+# Run BIASGEN's loop gain at every corner, VDDX and load, and the study that sized its compensation
+# capacitor, naming the commit in both tables (developers only; about 10 minutes on 4 workers)
+loop: lib
+	$(PYTHON) -m censusgate.biasgen --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m censusgate.biasgen --compensation 1 3 5 --commit $$(git rev-parse --short HEAD)
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells lib

@@ -377,6 +377,13 @@ def main(arguments=None):
         out.write_text(text)
         print(text, end="")
         print(f"wrote {corners.shown(out)}")
+
+        # Hold the drawn compensation to the least phase margin
+        if not options.compensation:
+            key = worst(results)
+            if results[key].phase_margin < PHASE_MARGIN_LEAST:
+                raise LoopError(f"phase margin {results[key].phase_margin:.1f} degrees at {key[1:]}, "
+                                f"below {PHASE_MARGIN_LEAST:.0f}")
         return 0
 
     except LoopError as error:

@@ -113,51 +113,14 @@ def joined_lines(path):
 def read(path, row_cell=True):
     """Read one cell from a CDL file, checked as a row cell unless told it is a block."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such file")
-    cell = None
-    ended = False
-
-    lines = joined_lines(path)
-
-    for number, raw in lines:
-        where = f"{path}:{number}"
-        text = raw.strip()
-        if not text:
-            continue
-
-        # Read pin directions
-        if text.upper().startswith("*.PININFO"):
-            if cell is None:
-                raise NetlistError(f"{where}: PININFO before .SUBCKT")
-            for item in text.split()[1:]:
-                port, _, direction = item.partition(":")
-                if direction not in ("I", "O", "B"):
-                    raise NetlistError(f"{where}: {item!r} is not PORT:I, PORT:O or PORT:B")
-                cell.directions[port] = direction
-            continue
-        if text.startswith("*"):
-            continue
-
-        fields = text.split()
-        keyword = fields[0].upper()
-        if keyword == ".SUBCKT":
-            if cell is not None:
-                raise NetlistError(f"{where}: one .SUBCKT per file")
-            if len(fields) < 2:
-                raise NetlistError(f"{where}: .SUBCKT needs a name")
-            cell = Cell(name=fields[1], ports=fields[2:], directions={}, path=str(path))
-        elif keyword == ".ENDS":
-            if cell is None:
-                raise NetlistError(f"{where}: .ENDS without .SUBCKT")
-            ended = True
-        elif keyword.startswith("M") and cell is not None and not ended:
-            cell.devices.append(parse_device(fields, where))
-        else:
-            raise NetlistError(f"{where}: cannot read {text!r}")
-
-    if cell is None or not ended:
-        raise NetlistError(f"{path}: no complete .SUBCKT")
+    subcircuits = read_hierarchy(path)
+    if len(subcircuits) != 1:
+        raise NetlistError(f"{path}: one .SUBCKT per file")
+    (subcircuit,) = subcircuits.values()
+    if subcircuit.instances or subcircuit.capacitors:
+        raise NetlistError(f"{path}: {subcircuit.name} holds instances or capacitors, which a cell's CDL cannot")
+    cell = Cell(name=subcircuit.name, ports=subcircuit.ports, directions=subcircuit.directions,
+                devices=subcircuit.devices, path=str(path))
     if row_cell:
         check(cell)
     else:
@@ -305,7 +268,7 @@ def read_hierarchy(path):
             raise NetlistError(f"{where}: cannot read {text!r}")
 
     if current is not None:
-        raise NetlistError(f"{path}: {current.name} has no .ENDS")
+        raise NetlistError(f"{path}: no complete .SUBCKT: {current.name} has no .ENDS")
     if not subcircuits:
         raise NetlistError(f"{path}: no .SUBCKT")
 

@@ -15,6 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUES_FILE = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
 LIMITS_FILE = ROOT / "signoff" / "censusgate.limits.toml"
 TABLE_FILE = ROOT / "doc" / "maj3_rows.txt"
+BIASGEN_FILE = ROOT / "doc" / "biasgen_rows.txt"
+EXTENDED_VALUES_FILE = ROOT / "build" / "signoff" / "extended" / "spec" / "values.csv"
+HOT_CORNERS = ("tt_150", "ff_150")
 COMMAND = "python -m censusgate.rows"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -34,6 +37,17 @@ STRETCH_ROWS = (
     ("static_current_150", 1.0, "Iref"), ("margin_10n", 1e3, "mV"), ("vgg_floor_10n", 1e3, "mV"),
     ("headroom_10n", 1e3, "mV"),
 )
+# BIASGEN's rows on each corner, supply and load, with the factor and unit they are shown in
+BIASGEN_ROWS = (
+    ("target_bias_vdd", 1.0, "limit"),
+    ("target_bias_vgg", 1.0, "limit"),
+    ("i0_tracking", 100.0, "%"),
+    ("biasgen_vgg_floor", 1e3, "mV"),
+    ("biasgen_replica_headroom", 1e3, "mV"),
+)
+BIASGEN_SUPPLIES = ("1.08", "1.32")
+BIASGEN_LOADS = ("0", "1")
+LOWEST_SUPPLY_ROW = "biasgen_lowest_vddx"
 LOW_IREF_GROUPS = ("cold", "hot")
 LOW_IREF_FIGURES = ("margin", "vgg_floor", "headroom")
 
@@ -61,11 +75,19 @@ class Limit:
     def holds(self, value):
         return (self.least is None or value >= self.least) and (self.most is None or value <= self.most)
 
+    def slack(self, value):
+        """Return how far a value lies inside the nearer bound, negative outside."""
+        sides = [value - self.least] if self.least is not None else []
+        sides += [self.most - value] if self.most is not None else []
+        if not sides:
+            raise RowsError("a limit with neither bound")
+        return min(sides)
+
     def worst(self, values):
-        """Return the value furthest towards the limit's side: least for a minimum, greatest for a maximum."""
+        """Return the value with the least slack: least for a minimum, greatest for a maximum, nearer a bound for both."""
         if not values:
             raise RowsError("no value to take a worst of")
-        return min(values) if self.most is None else max(values)
+        return min(values, key=self.slack)
 
 
 def read_values(path):
@@ -203,6 +225,107 @@ def lowest_holding(currents, holds):
     return lowest
 
 
+def biasgen_table(values, limits):
+    """Tabulate each BIASGEN row at each corner, supply and load, with the worst and where."""
+    names = [corner.name for corner in CI_CORNERS]
+    lines = [f"{'row':24} {'unit':5} {'VDDX':>5} {'load':>5} " + " ".join(f"{name:>7}" for name in names)
+             + f" {'worst':>7}  at"]
+    for row, factor, unit in BIASGEN_ROWS:
+        found = {}
+        for value in of_row(values, row):
+            corner, settings = parse_at(value.where)
+            if set(settings) != {"vddx", "load"}:
+                raise RowsError(f"row {row}: place {value.where!r} is not a corner, VDDX and load")
+            found[(corner, settings["vddx"], settings["load"])] = value.value
+        for vddx in BIASGEN_SUPPLIES:
+            for load in BIASGEN_LOADS:
+                keys = [(name, vddx, load) for name in names]
+                missing = [key[0] for key in keys if key not in found]
+                if missing:
+                    raise RowsError(f"row {row} has no value at VDDX {vddx} V, load {load}, at {', '.join(missing)}")
+                worst_key = min(keys, key=lambda key: limits[row].slack(found[key]))
+                lines.append(
+                    f"{row:24} {unit:5} {vddx:>5} {'rated' if load == '1' else 'none':>5} "
+                    + " ".join(f"{found[key] * factor:7.2f}" for key in keys)
+                    + f" {found[worst_key] * factor:7.2f}  {worst_key[0]}"
+                )
+    return lines
+
+
+def lowest_supply_lines(values, limits):
+    """Give the lowest VDDX that regulates at each corner, with no rail load and with the rated load."""
+    names = [corner.name for corner in CI_CORNERS]
+    found = {}
+    for value in of_row(values, LOWEST_SUPPLY_ROW):
+        corner, settings = parse_at(value.where)
+        if set(settings) != {"load"}:
+            raise RowsError(f"row {LOWEST_SUPPLY_ROW}: place {value.where!r} is not a corner and load")
+        found[(corner, settings["load"])] = value.value
+    lines = [f"{'load':6} " + " ".join(f"{name:>7}" for name in names) + f" {'worst':>7}  at"]
+    for load in BIASGEN_LOADS:
+        keys = [(name, load) for name in names]
+        missing = [key[0] for key in keys if key not in found]
+        if missing:
+            raise RowsError(f"row {LOWEST_SUPPLY_ROW} has no value with load {load} at {', '.join(missing)}")
+        worst_key = min(keys, key=lambda key: limits[LOWEST_SUPPLY_ROW].slack(found[key]))
+        lines.append(f"{'rated' if load == '1' else 'none':6} " + " ".join(f"{found[key]:7.3f}" for key in keys)
+                     + f" {found[worst_key]:7.3f}  {worst_key[0]}")
+    return lines
+
+
+def hot_lines(values):
+    """List BIASGEN's rows at 150 C, each at every supply and load, from the extended configuration's run."""
+    lines = [f"{'row':24} {'unit':5} {'VDDX':>5} {'load':>5} " + " ".join(f"{name:>7}" for name in HOT_CORNERS)]
+    for row, factor, unit in BIASGEN_ROWS:
+        found = {}
+        for value in of_row(values, f"{row}_150"):
+            corner, settings = parse_at(value.where)
+            found[(corner, settings.get("vddx"), settings.get("load"))] = value.value
+        for vddx in BIASGEN_SUPPLIES:
+            for load in BIASGEN_LOADS:
+                keys = [(name, vddx, load) for name in HOT_CORNERS]
+                missing = [key[0] for key in keys if key not in found]
+                if missing:
+                    raise RowsError(f"row {row}_150 has no value at VDDX {vddx} V, load {load}, at {', '.join(missing)}")
+                lines.append(f"{row:24} {unit:5} {vddx:>5} {'rated' if load == '1' else 'none':>5} "
+                             + " ".join(f"{found[key] * factor:7.2f}" for key in keys))
+    lowest = {}
+    for value in of_row(values, f"{LOWEST_SUPPLY_ROW}_150"):
+        corner, settings = parse_at(value.where)
+        lowest[(corner, settings.get("load"))] = value.value
+    for load in BIASGEN_LOADS:
+        keys = [(name, load) for name in HOT_CORNERS]
+        missing = [key[0] for key in keys if key not in lowest]
+        if missing:
+            raise RowsError(f"row {LOWEST_SUPPLY_ROW}_150 has no value with load {load} at {', '.join(missing)}")
+        lines.append(f"{LOWEST_SUPPLY_ROW:24} {'V':5} {'':>5} {'rated' if load == '1' else 'none':>5} "
+                     + " ".join(f"{lowest[key]:7.3f}" for key in keys))
+    return lines
+
+
+def biasgen_text(values, limits, source, hot=None, hot_source=None):
+    lines = [
+        f"Written by {COMMAND} from {source}, which signoff run signoff/central.toml wrote.",
+        "",
+        "BIASGEN's rows on its schematic, with the rated load's gates extracted (benches/biasgen/regulation.sp).",
+        "target_bias rows: the output less the corner's target, over the corner's limit (at most 1 either way).",
+        "i0_tracking: the unit pMOS probe's current over Iref, less 1, in percent.",
+        "",
+        *biasgen_table(values, limits),
+        "",
+        "Lowest VDDX in V from which up to 1.32 V the probe carries Iref within 5% (benches/biasgen/dropout.sp):",
+        *lowest_supply_lines(values, limits),
+    ]
+    if hot is not None:
+        lines += [
+            "",
+            f"At 150 C, reported and not gating, from {hot_source}, which signoff run signoff/extended.toml wrote,",
+            "each against the corner's own targets in signoff/extended_corners.toml:",
+            *hot_lines(hot),
+        ]
+    return "\n".join(lines) + "\n"
+
+
 def table_text(values, limits, source):
     lines = [
         f"Written by {COMMAND} from {source}, which signoff run signoff/central.toml wrote.",
@@ -229,15 +352,23 @@ def main(arguments=None):
     parser.add_argument("--values", type=Path, default=VALUES_FILE)
     parser.add_argument("--limits", type=Path, default=LIMITS_FILE)
     parser.add_argument("--out", type=Path, default=TABLE_FILE)
+    parser.add_argument("--biasgen-out", type=Path, default=BIASGEN_FILE)
+    parser.add_argument("--extended-values", type=Path, default=EXTENDED_VALUES_FILE)
     options = parser.parse_args(arguments)
     try:
-        text = table_text(read_values(options.values), read_limits(options.limits), shown(options.values))
+        values, limits = read_values(options.values), read_limits(options.limits)
+        hot = read_values(options.extended_values)
+        texts = {
+            options.out: table_text(values, limits, shown(options.values)),
+            options.biasgen_out: biasgen_text(values, limits, shown(options.values), hot, shown(options.extended_values)),
+        }
     except RowsError as error:
         print(f"rows: error: {error}", file=sys.stderr)
         return 1
-    options.out.write_text(text)
-    print(text, end="")
-    print(f"wrote {shown(options.out)}")
+    for path, text in texts.items():
+        path.write_text(text)
+        print(text, end="")
+        print(f"wrote {shown(path)}")
     return 0
 
 

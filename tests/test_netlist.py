@@ -104,7 +104,7 @@ def test_block_capacitors_are_read():
 @pytest.mark.parametrize("case, message", [
     ("block_unknown_subcircuit", "unknown MISSING"),
     ("block_port_count", "has 3 nets"),
-    ("block_no_ends", "has no .ENDS"),
+    ("block_no_ends", "no complete .SUBCKT: TOP has no .ENDS"),
     ("block_capacitor_garbled", "needs w and l"),
     ("missing", "no such file"),
 ])

@@ -116,3 +116,69 @@ def test_static_current_against_hand_calculation(values):
     # Expect the threshold device's 1.5 units with no input high to set the worst static current
     extracted = next(value.value for value in values if value.row == "static_current" and value.where == "tt_27")
     assert extracted == pytest.approx(1.5, rel=0.1)
+
+
+# BIASGEN's rows
+CORNER_STUDY = ROOT / "doc" / "corner_study.txt"
+
+
+@pytest.mark.parametrize("order", [(-0.03, 0.02), (0.02, -0.03)])
+def test_worst_of_a_band_is_the_nearer_a_bound(order):
+    assert rows.Limit(-0.05, 0.05).worst(list(order)) == -0.03
+
+
+@pytest.mark.parametrize("value, holds", [(0.0499, True), (0.0501, False), (-0.0499, True), (-0.0501, False)])
+def test_band_just_either_side(value, holds):
+    assert rows.Limit(-0.05, 0.05).holds(value) == holds
+
+
+def test_biasgen_table_from_saved_values(values, limits):
+    print("rows: tabulating BIASGEN's saved values")
+    text = rows.biasgen_text(values, limits, "saved")
+    assert "i0_tracking              %      1.08 rated" in text
+    assert text.count("\ntarget_bias_vdd ") == 4
+
+
+def test_biasgen_corner_missing_from_a_row(tmp_path, limits):
+    path = copy_with(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("i0_tracking,ss_125 load=1 vddx=1.08,")) + "\n")
+    with pytest.raises(rows.RowsError, match="i0_tracking has no value at VDDX 1.08 V, load 1, at ss_125"):
+        rows.biasgen_text(rows.read_values(path), limits, "changed")
+
+
+def test_biasgen_place_without_its_supply(tmp_path, limits):
+    path = copy_with(tmp_path, lambda text: text.replace("i0_tracking,tt_27 load=0 vddx=1.08,", "i0_tracking,tt_27 load=0,"))
+    with pytest.raises(rows.RowsError, match="is not a corner, VDDX and load"):
+        rows.biasgen_text(rows.read_values(path), limits, "changed")
+
+
+def test_committed_biasgen_table_is_current(values, limits):
+    committed = (ROOT / "doc" / "biasgen_rows.txt").read_text()
+    hot = rows.read_values(VALUES.parent / "extended_values.csv")
+    assert rows.biasgen_text(values, limits, "build/signoff/central/spec/values.csv", hot,
+                             "build/signoff/extended/spec/values.csv") == committed
+
+
+def study_line(corner, fields):
+    """Read a corner's line of the corner study's table whose lines have that many fields."""
+    for line in CORNER_STUDY.read_text().splitlines():
+        if line.split()[:1] == [corner] and len(line.split()) == fields:
+            return line.split()
+    raise AssertionError(f"no line of {fields} fields for {corner} in the corner study")
+
+
+# Compare the probe's current with a hand calculation, once, at tt_27 with no load and VDDX 1.08 V
+def test_i0_tracking_against_hand_calculation(values):
+    where = "tt_27 load=0 vddx=1.08"
+    measured = {value.row: value.value for value in values if value.where == where}
+
+    # Read the VDD step for 10% more current, the VDD limit and the unit's current at the array's VDD
+    vdd_step = float(study_line("tt_27", 10)[7]) * 1e-3
+    vdd_limit = float(study_line("tt_27", 5)[1]) * 1e-3
+    unit_at_array_vdd = float(study_line("tt_27", 8)[5])
+
+    # Move that current by 10% for each step of BIASGEN's VDD error
+    vdd_error = measured["target_bias_vdd"] * vdd_limit
+    hand = unit_at_array_vdd * 1.1 ** (vdd_error / vdd_step) - 1
+    print(f"rows: I0 error {measured['i0_tracking']:.4f} measured, {hand:.4f} by hand")
+    assert measured["i0_tracking"] == pytest.approx(hand, abs=0.003)

@@ -27,7 +27,7 @@ Fvbb VBB VSS Vsense_vbb {gates}
 .ends
 
 * Supply, reference and BIASGEN, with VBB tied to VSS as in the routed block
-* Raise VDDX by a ramp from a quarter of its value, because a plain operating point of this loop
+* Raise VDDX by a ramp from three quarters of its value, because a plain operating point of this loop
 * can fail every gmin and source step and leave ngspice's transient fallback in an unsettled state.
 Vramp ramp 0 1
 Bvddx vddx_source 0 V = {vddx} * v(ramp)
@@ -55,7 +55,7 @@ set num_threads=1
 set numdgt=10
 
 * Raise VDDX to its value and keep the last point
-dc Vramp 0.25 1 0.01
+dc Vramp 0.75 1 0.01
 let last = length(v(vdd)) - 1
 
 * Compare the outputs with the targets and their limits

@@ -1,0 +1,127 @@
+BIASGEN
+=======
+
+BIASGEN is the library's regulated supply and bias generator. It makes VDD for the row rails and VGG for the rows' Metal2 lines, so that a unit pMOS on VDD carries Iref and a unit nMOS on VGG carries the same current. No majority gate runs without it. This page describes the circuit on its schematic, ``blocks/biasgen/BIASGEN.cdl``. BIASGEN is not drawn yet, so every figure here is from the schematic, with the rated load's gates as extracted.
+
+The design
+----------
+
+BIASGEN is the pMOS-regulated supply of Fig. 6 of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.2). A pMOS pass device from VDDX to VDD is driven by a loop that holds a monitor pMOS at Iref. The monitor has its source on VDD and its gate on VSS, as every input pMOS of a gate has when its input is high. VGG is made from a replica of the monitor, so a VDD error moves the input current and the threshold current together, and the ratio r of a gate stays matched.
+
+Ports
+~~~~~
+
+======  =========  ===================================================================
+port    direction  use
+======  =========  ===================================================================
+VDDX    supply     external supply, 1.08 V to 1.32 V
+VSS     supply     ground, the row rails' VSS
+IREF    input      reference current of 100 nA into the block
+VDD     output     regulated supply of the row rails
+VGG     output     gate bias of every threshold device, on each row's VGG line
+VBB     bias       each row's VBB line, decoupled here; tie it to VSS in release 1
+======  =========  ===================================================================
+
+How it regulates
+~~~~~~~~~~~~~~~~
+
+Q is the pass device's gate, the regulating node. Two currents meet there.
+
+1. IREF flows into the diode-connected nMOS array XNREF. The array XNSINK mirrors it and drains Iref from Q.
+2. The monitor XPMON carries I0 from VDD into the diode-connected nMOS array XNMON. XNMIR mirrors I0 into the diode-connected pMOS array XPDIODE on VDDX, and XPSRC mirrors it again into Q.
+
+If I0 falls below Iref, Q falls, the pass device opens further, VDD rises, and I0 rises. The loop therefore settles where I0 equals Iref. With a pMOS pass device the two currents meet at Q in the opposite sense to the nMOS supply of Fig. 5 of the paper, where Iref is injected into Q and I0 drained from it. With that sense around a pMOS pass device, a low I0 would raise Q, close the pass device and lower VDD further. BIASGEN therefore drains Iref from Q and feeds I0 into it, through the extra pMOS mirror.
+
+The replica XPREP is a copy of the monitor, with the same bias, and it feeds the diode-connected nMOS array XNVGG. VGG is that array's gate. XNMON and XNVGG are equal arrays with equal currents, so the monitor's drain sits at VGG, as the replica's does.
+
+The compensation capacitor joins Q to VDD, across the pass device from gate to drain. It sets the loop's dominant pole at Q. It also makes the pass device answer a fast change of rail load at once, because a step on VDD reaches Q through it.
+
+BIASGEN starts without help. With VDD at VSS the monitor carries nothing, so XPSRC feeds Q nothing, XNSINK pulls Q down with Iref, and the pass device opens fully. The start-up row, from a discharged state, is pending as ``censusgate:todo:spec:startup``.
+
+Devices
+~~~~~~~
+
+Every array that sets a unit current is 64 copies of the library's unit, 8 parallel strings of 8 in series (DR15 and DR17 of the Design review page). The array then has the unit's W/L and carries Iref at the unit's bias, while its offset is averaged over 64 units. The pMOS unit is one finger of 0.3 um by 2.295 um, and the nMOS unit two fingers of 0.3 um by 6.36 um, as ``censusgate/units.py`` defines them. Every array's bulk is its string's top source: VDD for the monitor and the replica, VDDX for the pMOS mirror, and VSS for the nMOS arrays.
+
+=====================  ================================  ==================================================================
+device                 size                              bound that sets it
+=====================  ================================  ==================================================================
+XNREF, XNSINK          nMOS array, 8 by 8 units          unit current and 64-unit averaging, as every array
+XPMON, XNMON           pMOS array, nMOS array            the targets of ``signoff/corners.toml`` are solved on these two
+XNMIR, XPDIODE, XPSRC  nMOS array, two pMOS arrays       their mismatch enters I0 directly, as the monitor's does
+XPREP, XNVGG           pMOS array, nMOS array            VGG equals the targets' VGG only if these equal XPMON and XNMON
+MPASS                  pMOS, 2 um by 1 um                at least 11 uA at ss_m40 with VDDX at 1.08 V and Q above 0.3 V,
+                                                         and at most the width that still needs 0.22 V of VSG at 200 nA at
+                                                         ff_125, which XPSRC needs as headroom
+XCC1, XCC2             two cap_cmim of 57.7 um by 57.7   a phase margin of at least 60 degrees at every corner with no rail
+                       um, 10 pF in all                  load; MIM.g allows at most 5625 um2 in one cmim device
+XCVGG                  cap_cmim, 57.7 um by 57.7 um      the VGG kick of the rated load switching together (Specification
+                                                         page, Rated load)
+XCVBB                  cap_cmim, 57.7 um by 57.7 um      the same as VGG, for the isolated p-wells of release 2
+=====================  ================================  ==================================================================
+
+The pass device's width is a compromise. A wider device needs less VSG at the rated load, but at ff_125 with no rail load it then carries the 200 nA of the monitor and the replica at so small a VSG that Q rises to within a few kT/q of VDDX, and XPSRC, whose drain is Q, leaves saturation.
+
+Normal operation
+----------------
+
+The schematic's figures come from signoff's own runs of ``benches/biasgen/regulation.sp`` and ``benches/biasgen/dropout.sp`` at every corner of ``signoff/corners.toml``, at VDDX 1.08 V and 1.32 V, with no rail load and with the rated load. The benches name only BIASGEN, the kit's devices and the row cells, so they will run unchanged on the extracted BIASGEN once it is drawn. Until then signoff judges each row's item ROW/schematic, and the row itself stays pending for the missing layout.
+
+The regulation bench raises VDDX by a ramp from three quarters of its value and keeps the last point. The lowest-supply bench raises it from 0.3 V to 1.32 V in 5 mV steps. A plain operating point of this loop can fail every gmin and source step, and ngspice's transient fallback then leaves an unsettled state. The regulation bench of commit 4db8663, which took a plain operating point, read I0 19% high at fs_125 with the rated load at VDDX 1.08 V that way.
+
+============================  ==================================================================  ==========================
+row                           figure                                                              limit
+============================  ==================================================================  ==========================
+``target_bias_vdd``           VDD less the corner's target, over the corner's ``vdd_limit``       between -1 and 1
+``target_bias_vgg``           VGG less the corner's target, over the corner's ``vgg_limit``       between -1 and 1
+``i0_tracking``               a unit pMOS probe's current on VDD, gate and drain at VSS, over     within 5%
+                              Iref, less 1
+``biasgen_vgg_floor``         VGG less 4 kT/q                                                     at least 0
+``biasgen_replica_headroom``  VDD - VGG less 4 kT/q                                               at least 0
+``biasgen_lowest_vddx``       the lowest VDDX from which up to 1.32 V the probe stays within 5%   at most 1.08 V
+============================  ==================================================================  ==========================
+
+``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row.
+
+.. literalinclude:: biasgen_rows.txt
+   :language: none
+
+The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.7% and 4.5% more than Iref.
+
+The loop
+--------
+
+``python -m censusgate.biasgen`` runs ``benches/biasgen/loop_gain.sp`` at every corner, VDDX and load. It opens BIASGEN's schematic at VDD. The pass device's drain and the compensation capacitor move to a new node VDDP, and the loop is closed again through a voltage source. Middlebrook's voltage and current injections there give the return ratio with both sides' loading. Each run first raises VDDX by a ramp and writes every node's voltage, and the second run starts from those voltages as nodesets. The run behind the table below was at commit a8429ea.
+
+.. literalinclude:: biasgen_loop.txt
+   :language: none
+
+With no rail load the loop gain is 38 to 59 dB and the phase margin 68.5 to 69.8 degrees. With the rated load the gain is 38 to 44 dB and the margin above 91 degrees. The least margin is always the no-load case, so the compensation capacitor is sized there.
+
+Sizing the compensation capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper's 1 pF was the starting value. ``python -m censusgate.biasgen --compensation 1 3 5`` redraws the capacitor as two equal cmim squares of each total and takes the least phase margin over every corner at VDDX 1.08 V. It wrote ``doc/biasgen_compensation.txt``.
+
+.. literalinclude:: biasgen_compensation.txt
+   :language: none
+
+With no rail load, 5 pF leaves 58.5 degrees at tt_m40, short of the 60 degrees that ``biasgen.PHASE_MARGIN_LEAST`` asks. The drawn 10 pF gives 68.5 degrees (the loop table above), which leaves room for the extra poles of the extracted netlist. The compensation capacitor and the decoupling capacitors are cmim devices between Metal5 and TopMetal1, so the drawing can place them over the arrays.
+
+Checks by hand
+--------------
+
+Two figures are compared once with a hand calculation, as tests.
+
+* The loop's DC gain. ``test_loop_gain_against_its_stage_gains`` in ``tests/test_biasgen.py`` runs the loop at tt_27, VDDX 1.08 V, with no rail load. With Q and VDD held in turn, small DC nudges give the sense stage's transconductance from VDD to Q's current, Q's own conductance and the pass stage's voltage gain from Q back to VDD. Their product is the loop's DC gain. The test asks for each stage's sign that makes the feedback negative, and for the product within 15% of the return ratio at 0.1 Hz.
+* I0 tracking. ``test_i0_tracking_against_hand_calculation`` in ``tests/test_rows.py`` takes the unit pMOS's current at the array's target from the corner study and moves it by 10% for every step of VDD+10% that BIASGEN's VDD lies off its target. The hand figure must lie within 0.3% of Iref of the probe's figure at tt_27, VDDX 1.08 V, with no rail load.
+
+Open items
+----------
+
+These stay in ``signoff/pending``.
+
+* BIASGEN's layout, LEF and sign-off, and every row on the extracted netlist (``censusgate:todo:BIASGEN`` and the ``central:spec`` rows of BIASGEN).
+* The start-up and stability rows (``censusgate:todo:spec:startup``, ``censusgate:todo:spec:stability``).
+* The gates' rows with BIASGEN in the bench, and the mismatch samples with BIASGEN's arrays.
+* The seeded fault of a mirror drawn 20% wide (``censusgate:todo:fault:biasgen_mirror``).

@@ -22,6 +22,10 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | MAJ3_1 sizing study | `doc/maj3_sizing.rst`, `doc/maj3_sizing.txt` | `make sizing` |
 | MAJ3_1's area in each drawing built, with the bound on its width | `doc/maj3_area.rst` | hand, from the runs it names |
 | MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
+| BIASGEN's schematic, the regulated supply and bias generator | `blocks/biasgen/BIASGEN.cdl` | hand |
+| BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
+| BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
+| BIASGEN's loop gain and phase margin, and the study that sized its compensation | `doc/biasgen_loop.txt`, `doc/biasgen_compensation.txt` | `make loop` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
 
@@ -35,7 +39,7 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 | TAP | none | ties NWell to VDD and the substrate to VSS |
 | FILL | none | fills one site |
 
-`doc/cells.rst` describes the row template, the PCells and the device sizes, and `doc/specification.rst` the rows the library is held to. MAJ3_1 runs only with VGG from a bias generator, which is not built yet. Its rows run with ideal bias from `signoff/corners.toml`. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
+`doc/cells.rst` describes the row template, the PCells and the device sizes, and `doc/specification.rst` the rows the library is held to. MAJ3_1 runs only with VDD and VGG from BIASGEN, which `doc/biasgen.rst` describes. BIASGEN is designed on its schematic and not drawn yet, and its rows run on the schematic. MAJ3_1's rows run with ideal bias from `signoff/corners.toml`. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
 
 ## Tools you need
 
@@ -73,12 +77,13 @@ These targets serve while you work on the library.
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
 | `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
-| `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended` and checks them with `signoff/extended.toml` |
+| `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended`, checks them with `signoff/extended.toml`, and runs BIASGEN's rows at 150 C |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet` (about 15 s after `make lib-extended`) |
 | `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
-| `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt`, and saves the sign-off's values in `tests/fixtures/rows` for the test that compares the two |
+| `make rows` | tabulates MAJ3_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt` and `doc/biasgen_rows.txt`, and saves both runs' values in `tests/fixtures/rows` for the tests that compare them |
+| `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
 | `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
 | `make pending` | prints the open rows |
 
