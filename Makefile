@@ -4,7 +4,7 @@ VENV = .venv
 VENV_STAMP = $(VENV)/installed
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS = signoff/central.toml
+CONFIGS = signoff/central.toml signoff/biasgen.toml
 LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 UNIT_CELLS = MAJ3_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
@@ -79,6 +79,7 @@ yardstick:
 rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
 	cp build/signoff/central/spec/values.csv tests/fixtures/rows/values.csv
+	cp build/signoff/biasgen/spec/values.csv tests/fixtures/rows/biasgen_values.csv
 	cp build/signoff/extended/spec/values.csv tests/fixtures/rows/extended_values.csv
 
 # Run BIASGEN's loop gain at every corner, VDDX and load, and the study that sized its compensation

@@ -16,6 +16,8 @@ VALUES_FILE = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
 LIMITS_FILE = ROOT / "signoff" / "censusgate.limits.toml"
 TABLE_FILE = ROOT / "doc" / "maj3_rows.txt"
 BIASGEN_FILE = ROOT / "doc" / "biasgen_rows.txt"
+BIASGEN_VALUES_FILE = ROOT / "build" / "signoff" / "biasgen" / "spec" / "values.csv"
+BIASGEN_LIMITS_FILE = ROOT / "signoff" / "biasgen.limits.toml"
 EXTENDED_VALUES_FILE = ROOT / "build" / "signoff" / "extended" / "spec" / "values.csv"
 HOT_CORNERS = ("tt_150", "ff_150")
 COMMAND = "python -m censusgate.rows"
@@ -305,7 +307,7 @@ def hot_lines(values):
 
 def biasgen_text(values, limits, source, hot=None, hot_source=None):
     lines = [
-        f"Written by {COMMAND} from {source}, which signoff run signoff/central.toml wrote.",
+        f"Written by {COMMAND} from {source}, which signoff run signoff/biasgen.toml wrote.",
         "",
         "BIASGEN's rows on its schematic, with the rated load's gates extracted (benches/biasgen/regulation.sp).",
         "target_bias rows: the output less the corner's target, over the corner's limit (at most 1 either way).",
@@ -352,15 +354,19 @@ def main(arguments=None):
     parser.add_argument("--values", type=Path, default=VALUES_FILE)
     parser.add_argument("--limits", type=Path, default=LIMITS_FILE)
     parser.add_argument("--out", type=Path, default=TABLE_FILE)
+    parser.add_argument("--biasgen-values", type=Path, default=BIASGEN_VALUES_FILE)
+    parser.add_argument("--biasgen-limits", type=Path, default=BIASGEN_LIMITS_FILE)
     parser.add_argument("--biasgen-out", type=Path, default=BIASGEN_FILE)
     parser.add_argument("--extended-values", type=Path, default=EXTENDED_VALUES_FILE)
     options = parser.parse_args(arguments)
     try:
         values, limits = read_values(options.values), read_limits(options.limits)
+        biasgen_values, biasgen_limits = read_values(options.biasgen_values), read_limits(options.biasgen_limits)
         hot = read_values(options.extended_values)
         texts = {
             options.out: table_text(values, limits, shown(options.values)),
-            options.biasgen_out: biasgen_text(values, limits, shown(options.values), hot, shown(options.extended_values)),
+            options.biasgen_out: biasgen_text(biasgen_values, biasgen_limits, shown(options.biasgen_values), hot,
+                                              shown(options.extended_values)),
         }
     except RowsError as error:
         print(f"rows: error: {error}", file=sys.stderr)

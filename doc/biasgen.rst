@@ -65,7 +65,9 @@ The pass device's width is a compromise. A wider device needs less VSG at the ra
 Normal operation
 ----------------
 
-The schematic's figures come from signoff's own runs of ``benches/biasgen/regulation.sp`` and ``benches/biasgen/dropout.sp`` at every corner of ``signoff/corners.toml``, at VDDX 1.08 V and 1.32 V, with no rail load and with the rated load. The benches name only BIASGEN, the kit's devices and the row cells, so they will run unchanged on the extracted BIASGEN once it is drawn. Until then signoff judges each row's item ROW/schematic, and the row itself stays pending for the missing layout.
+The schematic's figures come from signoff's own runs of ``benches/biasgen/regulation.sp`` and ``benches/biasgen/dropout.sp`` at every corner of ``signoff/corners.toml``, at VDDX 1.08 V and 1.32 V, with no rail load and with the rated load. ``signoff/biasgen.limits.toml`` holds the rows, and ``signoff/biasgen.toml`` runs them in ``make``. The benches name only BIASGEN, the kit's devices and the row cells, so they will run unchanged on the extracted BIASGEN once it is drawn. Until then signoff judges each row's item ROW/schematic, and the row itself stays pending for the missing layout.
+
+BIASGEN has a configuration of its own while it has no layout. In ``signoff/central.toml`` its missing layout would leave an error in the drc check, and the seeded spacing fault, which must turn a drc item from pass to fail, was then not caught. When BIASGEN is drawn, its cell and rows join ``signoff/central.toml``.
 
 The regulation bench raises VDDX by a ramp from three quarters of its value and keeps the last point. The lowest-supply bench raises it from 0.3 V to 1.32 V in 5 mV steps. A plain operating point of this loop can fail every gmin and source step, and ngspice's transient fallback then leaves an unsettled state. The regulation bench of commit 4db8663, which took a plain operating point, read I0 19% high at fs_125 with the rated load at VDDX 1.08 V that way.
 
@@ -86,7 +88,7 @@ row                           figure                                            
 .. literalinclude:: biasgen_rows.txt
    :language: none
 
-The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.7% and 4.5% more than Iref.
+The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.65% and 4.51% more than Iref. With BIASGEN's own error added, the probe carries 5.27% more than Iref at sf_125 with no rail load at VDDX 1.08 V, past the row's 5%. The miss stays in ``signoff/pending`` as ``biasgen:spec:i0_tracking/schematic``. Closing it needs a monitor whose current per unit matches a lone unit's at the skewed corners, which the strings of 8 do not give.
 
 The loop
 --------

@@ -51,7 +51,7 @@ Targets solved on a single unit would put a perfect BIASGEN more than 5% of curr
 Rows
 ----
 
-Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with the rail load of the largest routed block. Until BIASGEN exists, a gate's rows take their bias from ``signoff/corners.toml``, and the versions of those rows with BIASGEN in the bench stay pending. The state column names the row of ``signoff/censusgate.limits.toml`` that runs now, and the pending key of what is not built.
+Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V and 1.32 V, with no rail load and with BIASGEN's rated load. BIASGEN's own rows are in ``signoff/biasgen.limits.toml``. ``signoff/biasgen.toml`` runs them now on BIASGEN's schematic, and signoff judges each as the item ROW/schematic until BIASGEN is drawn. Until then a gate's rows take their bias from ``signoff/corners.toml``, and the versions of those rows with BIASGEN in the bench stay pending. The state column names the row that runs now, and the pending key of what is not built.
 
 ==============================  ========================================================  ==========================  ==========================================================
 row                             limit                                                     where                       state
@@ -61,19 +61,20 @@ sum-line margin                 the sum-line level on the correct side of the ou
                                 every input count
 sum-line margin under mismatch  every one of 30 fixed-seed samples at least 0 mV,         tt_27 and ss_m40, each      MAJ3_1 with the corners' bias: ``sum_line_mismatch``; with
                                 BIASGEN in the bench                                      majority gate               BIASGEN: ``censusgate:todo:spec:sum_line_mismatch``
-I0 tracking                     current of a probe unit device on the rails within 5% of  every corner, -40 to 125 C  ``censusgate:todo:spec:i0_tracking``
+I0 tracking                     current of a probe unit device on the rails within 5% of  every corner, -40 to 125 C  BIASGEN's schematic: ``i0_tracking``
                                 Iref
 threshold ratio                 r of each majority gate inside its window, with the       every corner, -40 to 125    MAJ3_1 with the corners' bias: ``threshold_ratio_*``; with
                                 4-sigma mismatch spread to spare                          C; the spread at tt_27 and  BIASGEN: ``censusgate:todo:spec:threshold_ratio``
                                                                                           ss_m40
-target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of    every corner                ``censusgate:todo:spec:target_bias``
-                                current allows at that corner (table below)
+target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of    every corner                BIASGEN's schematic: ``target_bias_vdd``,
+                                current allows at that corner (table below)                                           ``target_bias_vgg``
 VGG floor                       VGG at least 4 kT/q                                       every corner, -40 to 125 C  the corners' target: ``vgg_floor``; BIASGEN's:
-                                                                                                                      ``censusgate:todo:spec:vgg_floor``
+                                                                                                                      ``biasgen_vgg_floor`` on its schematic
 replica headroom                VDD - VGG at least 4 kT/q                                 every corner, -40 to 125    the corners' target: ``replica_headroom``; BIASGEN's:
-                                                                                          C, skewed corners included  ``censusgate:todo:spec:replica_headroom``
+                                                                                          C, skewed corners included  ``biasgen_replica_headroom`` on its schematic
 VGG disturbance                 threshold current moves by less than 2% in a block-wide   every gating corner,        ``censusgate:todo:spec:vgg_disturbance``
                                 switching event (table below)                             ss_m40 the hardest
+lowest VDDX                     the probe within 5% of Iref from 1.08 V up to 1.32 V      every corner                BIASGEN's schematic: ``biasgen_lowest_vddx``
 quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps   every corner, -40 to 125 C  ``censusgate:todo:spec:quiet_gates``
                                 in both directions and block-wide switching, the
                                 sum-line margin of quiet majority gates, and of the
@@ -133,7 +134,7 @@ Bias generator
 
 BIASGEN is the regulated supply of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.2), drawn as one block. Its ports are VDDX, VSS, IREF, VDD, VGG and VBB. A pMOS pass device from VDDX to VDD is driven by a loop that holds a monitor pMOS, with its source on VDD and its gate on VSS, at Iref. VGG is made from the monitor's own current. A replica of the pMOS monitor feeds a diode-connected nMOS monitor, whose gate is VGG, so an error in VDD moves the input current and the threshold current together.
 
-Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L, while its offset is averaged over 64 units. It does not carry Iref at the unit's bias, so the targets are solved on the arrays, as the section Target bias describes. VGG and VBB each have a cap_cmim decoupling capacitor sized for the VGG disturbance row. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
+Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L, while its offset is averaged over 64 units. It does not carry Iref at the unit's bias, so the targets are solved on the arrays, as the section Target bias describes. VGG and VBB each have a cap_cmim decoupling capacitor sized for the rated load below. The BIASGEN page gives the circuit, its devices and its figures on the schematic. Its layout is pending as ``censusgate:todo:BIASGEN``.
 
 Seeded faults
 -------------

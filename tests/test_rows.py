@@ -120,6 +120,25 @@ def test_static_current_against_hand_calculation(values):
 
 # BIASGEN's rows
 CORNER_STUDY = ROOT / "doc" / "corner_study.txt"
+BIASGEN_VALUES = VALUES.parent / "biasgen_values.csv"
+BIASGEN_LIMITS = ROOT / "signoff" / "biasgen.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def biasgen_values():
+    return rows.read_values(BIASGEN_VALUES)
+
+
+@pytest.fixture(scope="module")
+def biasgen_limits():
+    return rows.read_limits(BIASGEN_LIMITS)
+
+
+def copy_biasgen_with(tmp_path, change):
+    """Copy BIASGEN's saved values and change their text."""
+    path = tmp_path / "biasgen_values.csv"
+    path.write_text(change(BIASGEN_VALUES.read_text()))
+    return path
 
 
 @pytest.mark.parametrize("order", [(-0.03, 0.02), (0.02, -0.03)])
@@ -132,30 +151,30 @@ def test_band_just_either_side(value, holds):
     assert rows.Limit(-0.05, 0.05).holds(value) == holds
 
 
-def test_biasgen_table_from_saved_values(values, limits):
+def test_biasgen_table_from_saved_values(biasgen_values, biasgen_limits):
     print("rows: tabulating BIASGEN's saved values")
-    text = rows.biasgen_text(values, limits, "saved")
+    text = rows.biasgen_text(biasgen_values, biasgen_limits, "saved")
     assert "i0_tracking              %      1.08 rated" in text
     assert text.count("\ntarget_bias_vdd ") == 4
 
 
-def test_biasgen_corner_missing_from_a_row(tmp_path, limits):
-    path = copy_with(tmp_path, lambda text: "\n".join(
+def test_biasgen_corner_missing_from_a_row(tmp_path, biasgen_limits):
+    path = copy_biasgen_with(tmp_path, lambda text: "\n".join(
         line for line in text.splitlines() if not line.startswith("i0_tracking,ss_125 load=1 vddx=1.08,")) + "\n")
     with pytest.raises(rows.RowsError, match="i0_tracking has no value at VDDX 1.08 V, load 1, at ss_125"):
-        rows.biasgen_text(rows.read_values(path), limits, "changed")
+        rows.biasgen_text(rows.read_values(path), biasgen_limits, "changed")
 
 
-def test_biasgen_place_without_its_supply(tmp_path, limits):
-    path = copy_with(tmp_path, lambda text: text.replace("i0_tracking,tt_27 load=0 vddx=1.08,", "i0_tracking,tt_27 load=0,"))
+def test_biasgen_place_without_its_supply(tmp_path, biasgen_limits):
+    path = copy_biasgen_with(tmp_path, lambda text: text.replace("i0_tracking,tt_27 load=0 vddx=1.08,", "i0_tracking,tt_27 load=0,"))
     with pytest.raises(rows.RowsError, match="is not a corner, VDDX and load"):
-        rows.biasgen_text(rows.read_values(path), limits, "changed")
+        rows.biasgen_text(rows.read_values(path), biasgen_limits, "changed")
 
 
-def test_committed_biasgen_table_is_current(values, limits):
+def test_committed_biasgen_table_is_current(biasgen_values, biasgen_limits):
     committed = (ROOT / "doc" / "biasgen_rows.txt").read_text()
     hot = rows.read_values(VALUES.parent / "extended_values.csv")
-    assert rows.biasgen_text(values, limits, "build/signoff/central/spec/values.csv", hot,
+    assert rows.biasgen_text(biasgen_values, biasgen_limits, "build/signoff/biasgen/spec/values.csv", hot,
                              "build/signoff/extended/spec/values.csv") == committed
 
 
@@ -168,9 +187,9 @@ def study_line(corner, fields):
 
 
 # Compare the probe's current with a hand calculation, once, at tt_27 with no load and VDDX 1.08 V
-def test_i0_tracking_against_hand_calculation(values):
+def test_i0_tracking_against_hand_calculation(biasgen_values):
     where = "tt_27 load=0 vddx=1.08"
-    measured = {value.row: value.value for value in values if value.where == where}
+    measured = {value.row: value.value for value in biasgen_values if value.where == where}
 
     # Read the VDD step for 10% more current, the VDD limit and the unit's current at the array's VDD
     vdd_step = float(study_line("tt_27", 10)[7]) * 1e-3
