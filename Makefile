@@ -9,7 +9,7 @@ LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 UNIT_CELLS = MAJ3_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows biasgen-load views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -74,6 +74,12 @@ yardstick:
 rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
 	cp build/signoff/central/spec/values.csv tests/fixtures/rows/values.csv
+
+# Extract MAJ3_1 and INV_1, and tabulate BIASGEN's rated load and its VGG decoupling at every gating
+# corner into doc/biasgen_load.txt (developers only; about 40 s, 20 s of it on 3 workers)
+biasgen-load: cells
+	$(SIGNOFF) extract signoff/central.toml MAJ3_1 INV_1
+	$(PYTHON) -m censusgate.rated_load
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells lib

@@ -22,6 +22,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | MAJ3_1 sizing study | `doc/maj3_sizing.rst`, `doc/maj3_sizing.txt` | `make sizing` |
 | MAJ3_1's area in each drawing built, with the bound on its width | `doc/maj3_area.rst` | hand, from the runs it names |
 | MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
+| BIASGEN's rated load, its rail current and the VGG decoupling it needs at each gating corner | `doc/biasgen_load.txt` | `make biasgen-load` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
 
@@ -76,6 +77,7 @@ These targets serve while you work on the library.
 | `make corners` | recomputes `signoff/corners.toml` and `signoff/extended_corners.toml` with ngspice; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
+| `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make rows` | tabulates MAJ3_1's specification figures from the last sign-off into `doc/maj3_rows.txt`, and saves the sign-off's values in `tests/fixtures/rows` for the test that compares the two |
 | `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
 | `make pending` | prints the open rows |
