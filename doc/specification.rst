@@ -108,7 +108,107 @@ Bias generator
 
 BIASGEN is the regulated supply of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 3.2), drawn as one block. Its ports are VDDX, VSS, IREF, VDD, VGG and VBB. A pMOS pass device from VDDX to VDD is driven by a loop that holds a monitor pMOS, with its source on VDD and its gate on VSS, at Iref. VGG is made from the monitor's own current. A replica of the pMOS monitor feeds a diode-connected nMOS monitor, whose gate is VGG, so an error in VDD moves the input current and the threshold current together.
 
-Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L and carries Iref at the unit's bias, while its offset is averaged over 64 units. VGG and VBB each have a cap_cmim decoupling capacitor sized for the VGG disturbance row. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
+Each monitor and each mirror is an array of 64 unit devices in common centroid, drawn with the same PCell, W/L and orientation as the gates' devices. The array is 8 parallel strings of 8 units in series. It then has the unit's W/L and carries Iref at the unit's bias, while its offset is averaged over 64 units. VGG and VBB each have a cap_cmim decoupling capacitor. The Rated load section gives the VGG decoupling that the VGG disturbance row needs. BIASGEN is pending as ``censusgate:todo:BIASGEN``.
+
+Rated load
+----------
+
+BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. The rating covers RCA8 (24 MAJ3 gates and 16 inverters) and the CLA8 of release 2. A block with more gates takes a second BIASGEN. BIASGEN's start-up and stability rows run on the rated load, and its VGG decoupling is sized for it.
+
+The load model
+~~~~~~~~~~~~~~
+
+``benches/biasgen/rated_load.lib`` holds the subcircuit RATED_LOAD. It places one MAJ3_1 and its INV_1 on copies of VDD, VGG and VBB, and draws the copy's current on each of those nets 64 times from the real net into VSS. The model is exact while the gates are identical and switch in lockstep. The inputs drive the single copy, so they carry the input current of one gate, not of 64.
+
+=======  =====================================================================================================
+port     use
+=======  =====================================================================================================
+VDD      regulated supply, from which the load draws its rail current
+VSS      ground, to which every current of the load returns
+VGG      threshold bias
+VBB      body bias, which MAJ3_1 and INV_1 reach only through wiring capacitance
+A, B, C  inputs of every gate; with A at VDD and C at VSS, B moves each sum line through its full swing
+gates    parameter, the number of gates, 64 unless you give another
+=======  =====================================================================================================
+
+You can include the file in any deck. ngspice expands the subcircuit only where an instance names it, so a deck that uses neither RATED_LOAD nor MAJ3_1 runs as before. A deck that you run with signoff must also instantiate MAJ3_1 and INV_1 itself, because signoff supplies only the cells that the deck names. ``benches/biasgen/vgg_kick.sp`` parks one of each on VSS for this.
+
+A test compares the model with explicit gates on ideal rails at tt_27, on the schematic cells. It compares the VDD current at each count of inputs high, and the charge pushed into the VGG source over each sum-line edge. The two agree within one part per million, and the test holds them to 1%. It places 8 explicit gates against a model of 8 gates and against the default model of 64, whose figures it divides by 8, because a deck of 64 explicit gates takes 43 s.
+
+Rail current
+~~~~~~~~~~~~
+
+``python -m censusgate.rated_load`` runs the rated load on the extracted MAJ3_1 and INV_1 at each gating corner, with the corner's target VDD and VGG on ideal sources. BIASGEN must supply the VDD current at the worst count of inputs high, given below.
+
+======  ==========================  ================
+corner  worst count of inputs high  VDD current (uA)
+======  ==========================  ================
+tt_27   0                           10.055
+ss_125  0                           10.071
+ff_125  1                           11.507
+tt_m40  0                           10.029
+ss_m40  0                           10.013
+sf_m40  0                           9.850
+fs_m40  0                           10.216
+sf_125  1                           10.136
+fs_125  0                           10.658
+======  ==========================  ================
+
+With none or one of the three inputs high, two or three input devices pull the sum line up against the threshold device, which then carries its full current of 1.5 Iref. With all three high the load draws leakage only.
+
+VGG decoupling
+~~~~~~~~~~~~~~
+
+Every threshold device couples its sum line into VGG, so when the 64 sum lines swing together they kick VGG. The VGG disturbance row allows the kick that moves the threshold current by 2%, the VGG disturbance column of the table in Limits derived from current. The same command sizes the VGG decoupling for that limit at each gating corner in four steps.
+
+1. It holds A at VDD and C at VSS and drives B from VSS to VDD and back, each edge in 0.5 ns. That is a little faster than the fastest output edge of the library, INV_1 falling at ff_125, so B's own coupling arrives at once. The sum line's edge, set by the gate's own currents, takes tens of ns. Both are far shorter than the microseconds in which BIASGEN's VGG diode restores VGG.
+2. It integrates one gate's current into an ideal VGG source over each edge of the sum line, and takes the peak, less the gate current of the final state. A negative charge leaves VGG and pulls it down.
+3. It takes the gate's VGG capacitance at 1 MHz in each of its two states, and uses the smaller.
+4. For the edge with the larger charge q, the decoupling that holds the kick of 64 gates to the limit is 64 (\|q\| / limit - C), beside the gates' own capacitance C. BIASGEN's own capacitance on VGG is not counted, which leaves a little to spare.
+
+======  ===================  ==============================  ===========================  ===============
+corner  sum-line swing (mV)  charge a gate, worse edge (fC)  VGG capacitance a gate (fF)  decoupling (pF)
+======  ===================  ==============================  ===========================  ===============
+tt_27   326.2                -0.656                          38.2                         36.0
+ss_125  306.4                -0.760                          36.8                         31.2
+ff_125  186.9                -0.791                          38.9                         34.6
+tt_m40  364.2                -0.606                          39.7                         40.7
+ss_m40  417.8                -0.611                          38.8                         40.6
+sf_m40  334.4                -0.574                          39.1                         38.2
+fs_m40  390.3                -0.637                          40.3                         43.3
+sf_125  220.5                -0.726                          37.2                         29.8
+fs_125  277.5                -0.803                          38.2                         34.0
+======  ===================  ==============================  ===========================  ===============
+
+A gate pushes 0.57 to 0.80 fC into VGG over an edge, about ten times the 0.07 fC that the plan expected. The threshold device is long (6.36 um) and runs in moderate inversion, so its channel charge changes by much more than its overlap charge as the sum line leaves saturation and falls to a few kT/q. At tt_27 a test integrates the kit model's gate-drain capacitance of the three threshold fingers over the sum line's swing, and adds the extracted wiring from VGG to each net that moves. That gives -0.6561 fC, of which the overlap gives -0.142 fC and the wiring -0.044 fC, against -0.6561 fC simulated. The gate's charge on VGG depends only on its state, so both edges carry the same charge within 0.3%. The falling edge is the worse by that margin at every corner.
+
+The rated load needs 43.3 pF of VGG decoupling at fs_m40, its hardest corner, where the limit is the smallest of the gating corners and the charge the largest of the -40 C corners. The plan expected ss_m40 to be the hardest. At the typical 1.5 fF/um2 of cap_cmim, 43.3 pF takes 170 um by 170 um. The XCVGG drawn in BIASGEN's schematic, 57.7 um by 57.7 um, holds 5.0 pF.
+
+Kick with BIASGEN
+~~~~~~~~~~~~~~~~~
+
+``benches/biasgen/vgg_kick.sp`` runs BIASGEN on the rated load from VDDX = 1.2 V, with Iref = 100 nA from an ideal current source and VBB on VSS. After the operating point all 64 gates switch together once each way. The deck prints the largest deviation of VGG and of VDD after each sum-line edge from their values just before it. ``signoff/biasgen_load.toml`` includes the rated load for it. The table gives the result on BIASGEN's schematic with the drawn 5.0 pF.
+
+======  =============================  =============================  ======================  ============================
+corner  VGG kick, sum lines fall (mV)  VGG kick, sum lines rise (mV)  larger kick over limit  VDD step, fall and rise (mV)
+======  =============================  =============================  ======================  ============================
+tt_27   2.98                           3.16                           2.9                     73.7, 59.5
+ss_125  3.78                           6.65                           4.6                     84.9, 64.4
+ff_125  5.25                           10.55                          7.7                     67.5, 52.5
+tt_m40  2.76                           2.64                           3.1                     70.7, 58.3
+ss_m40  2.75                           2.67                           3.0                     78.1, 63.4
+sf_m40  2.49                           2.78                           3.1                     75.0, 56.3
+fs_m40  2.91                           2.58                           3.3                     69.3, 60.4
+sf_125  3.28                           7.32                           5.1                     77.6, 56.1
+fs_125  4.84                           10.46                          7.4                     76.0, 60.6
+======  =============================  =============================  ======================  ============================
+
+Every gating corner fails the VGG disturbance row, by 2.9 to 7.7 times its limit. VGG moves with the sum lines' charge and also with VDD, which it follows through the replica. Each edge of B couples into VDD through the 64 gates' input pMOS, and VDD, which has no decoupling of its own, moves by 52 to 85 mV. At ff_125 BIASGEN then oscillates after the sum lines rise, with the sum lines flipping, and at fs_125 VGG has not settled 20 us after that edge. At the end of the run VGG lies 8.3 mV (ff_125) and 5.1 mV (fs_125) from where it started. The ideal source that drives B pushes the whole coupling of its edge into VDD. A gate that drives B would also draw B's charge from VDD, and the bench does not model those drivers.
+
+Runs
+~~~~
+
+``python -m censusgate.rated_load`` (``make biasgen-load``) at commit 0c776ec wrote ``doc/biasgen_load.txt``, from which the rail-current and decoupling tables come. ``signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at the same commit, three corners at a time, gave the kick table. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until BIASGEN draws the decoupling and VDD holds under the rated load's edges.
 
 Seeded faults
 -------------
