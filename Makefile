@@ -9,7 +9,7 @@ LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 UNIT_CELLS = MAJ3_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows loop views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended datasheet sizing yardstick rows loop biasgen-load views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -87,6 +87,12 @@ rows: $(VENV_STAMP)
 loop: lib
 	$(PYTHON) -m censusgate.biasgen --commit $$(git rev-parse --short HEAD)
 	$(PYTHON) -m censusgate.biasgen --compensation 1 3 5 --commit $$(git rev-parse --short HEAD)
+
+# Extract MAJ3_1 and INV_1, and tabulate BIASGEN's rated load and its VGG decoupling at every gating
+# corner into doc/biasgen_load.txt (developers only; about 40 s, 20 s of it on 3 workers)
+biasgen-load: cells
+	$(SIGNOFF) extract signoff/central.toml MAJ3_1 INV_1
+	$(PYTHON) -m censusgate.rated_load
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells lib

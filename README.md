@@ -26,6 +26,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
 | BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
 | BIASGEN's loop gain and phase margin, and the study that sized its compensation | `doc/biasgen_loop.txt`, `doc/biasgen_compensation.txt` | `make loop` |
+| BIASGEN's rated load, its rail current and the VGG decoupling it needs at each gating corner | `doc/biasgen_load.txt` | `make biasgen-load` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
 
@@ -84,6 +85,7 @@ These targets serve while you work on the library.
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
 | `make rows` | tabulates MAJ3_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt` and `doc/biasgen_rows.txt`, and saves both runs' values in `tests/fixtures/rows` for the tests that compare them |
 | `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
+| `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
 | `make pending` | prints the open rows |
 
