@@ -13,17 +13,24 @@
 * Keep this copy equal to benches/biasgen/rated_load.lib, which a test checks. signoff supplies
 * only the cells that a deck names, so each deck carries the subcircuit itself.
 .subckt RATED_LOAD VDD VSS VGG VBB A B C gates=64
+
+* Copy the rails and the bias nets, each through an ammeter
 Bvdd vdd_copy VSS V = v(VDD, VSS)
 Bvgg vgg_copy VSS V = v(VGG, VSS)
 Bvbb vbb_copy VSS V = v(VBB, VSS)
 Vsense_vdd vdd_copy vdd_one 0
 Vsense_vgg vgg_copy vgg_one 0
 Vsense_vbb vbb_copy vbb_one 0
+
+* Place one gate and its inverter on the copies
 XG A B C y vdd_one VSS vgg_one vbb_one MAJ3_1
 XI y out vdd_one VSS vgg_one vbb_one INV_1
+
+* Draw the copy's current gates times from each real net into VSS
 Fvdd VDD VSS Vsense_vdd {gates}
 Fvgg VGG VSS Vsense_vgg {gates}
 Fvbb VBB VSS Vsense_vbb {gates}
+
 .ends
 
 * Supply, reference and BIASGEN, with VBB tied to VSS as in the routed block

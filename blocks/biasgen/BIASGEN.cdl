@@ -78,7 +78,12 @@ XPSRC Q KP VDDX VDDX BIASGEN_PARRAY
 XPREP VGG VSS VDD VDD BIASGEN_PARRAY
 XNVGG VGG VGG VSS VSS BIASGEN_NARRAY
 
-* Decouple VGG and VBB to VSS
-XCVGG VGG VSS cap_cmim w=57.7u l=57.7u
+* Decouple VGG for the rated load's kick, 50.1 pF in six cmim devices, and VBB with 5 pF
+XCVGG1 VGG VSS cap_cmim w=74.6u l=74.6u
+XCVGG2 VGG VSS cap_cmim w=74.6u l=74.6u
+XCVGG3 VGG VSS cap_cmim w=74.6u l=74.6u
+XCVGG4 VGG VSS cap_cmim w=74.6u l=74.6u
+XCVGG5 VGG VSS cap_cmim w=74.6u l=74.6u
+XCVGG6 VGG VSS cap_cmim w=74.6u l=74.6u
 XCVBB VBB VSS cap_cmim w=57.7u l=57.7u
 .ENDS
