@@ -25,6 +25,7 @@ BIASGEN_FILE = ROOT / "blocks" / "biasgen" / "BIASGEN.cdl"
 RUN_ROOT = ROOT / "build" / "corners"
 CORNERS_FILE = ROOT / "signoff" / "corners.toml"
 EXTENDED_FILE = ROOT / "signoff" / "extended_corners.toml"
+BIASGEN_CORNERS_FILE = ROOT / "signoff" / "biasgen_corners.toml"
 STUDY_FILE = ROOT / "doc" / "corner_study.txt"
 
 KIT = "ihp-sg13g2"
@@ -557,6 +558,17 @@ def corners_text(biases, corners=CI_CORNERS, libraries=None):
     return "\n".join(lines)
 
 
+def without_liberty(text):
+    """Copy a corners file without its lib lines, for a configuration that checks no Liberty."""
+    kept = [line for line in text.splitlines() if not line.startswith("lib = ")]
+    note = [
+        "# Copied by make corners from signoff/corners.toml without its lib lines, for signoff/biasgen.toml,",
+        "# whose row cells are only the rated load's and whose Liberty signoff/central.toml checks.",
+        "#",
+    ]
+    return "\n".join(note + kept) + "\n"
+
+
 def extended_text(biases):
     """Write the extended corners, with ss_m40 from make lib as the slow corner that signoff asks for."""
     corners = {corner.name: corner for corner in CI_CORNERS + STUDY_CORNERS}
@@ -738,11 +750,14 @@ def main(arguments=None):
                   f"its limits within {LIMIT_REBUILD_TOLERANCE * 1e3:.2f} mV")
             return 0
 
-        # Write the corners file
+        # Write the corners file, and its copy without Liberty beside the central one
         text = render(target_biases(wanted, options.runs / "file", options.workers))
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(f"wrote {shown(out)}")
+        if not options.extended and options.out is None:
+            BIASGEN_CORNERS_FILE.write_text(without_liberty(text))
+            print(f"wrote {shown(BIASGEN_CORNERS_FILE)}")
         return 0
 
     except BenchError as error:

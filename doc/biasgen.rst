@@ -55,12 +55,18 @@ MPASS                  pMOS, 2 um by 1 um                at least 11 uA at ss_m4
                                                          ff_125, which XPSRC needs as headroom
 XCC1, XCC2             two cap_cmim of 57.7 um by 57.7   a phase margin of at least 60 degrees at every corner with no rail
                        um, 10 pF in all                  load; MIM.g allows at most 5625 um2 in one cmim device
-XCVGG                  cap_cmim, 57.7 um by 57.7 um      the VGG kick of the rated load switching together (Specification
-                                                         page, Rated load)
-XCVBB                  cap_cmim, 57.7 um by 57.7 um      the same as VGG, for the isolated p-wells of release 2
+XCVGG1 to XCVGG7       seven cap_cmim of 70 um by 70     the VGG kick of the rated load switching together, at fs_m40 and
+                       um, 51.5 pF in all                the kit's low capacitor corner (Specification page, Rated load)
+XCVBB                  cap_cmim, 57.7 um by 57.7 um      none yet: nothing of release 1 couples into VBB but the rows'
+                                                         Metal2 crossings, and MAJ3B_1 of release 2 will size it
 =====================  ================================  ==================================================================
 
 The pass device's width is a compromise. A wider device needs less VSG at the rated load, but at ff_125 with no rail load it then carries the 200 nA of the monitor and the replica at so small a VSG that Q rises to within a few kT/q of VDDX, and XPSRC, whose drain is Q, leaves saturation.
+
+Rated load
+~~~~~~~~~~
+
+BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. The Specification page's Rated load section gives the rail current this means at every gating corner, the VGG decoupling it needs and how both were found. Its model, ``RATED_LOAD`` in ``benches/biasgen/rated_load.lib``, runs one gate and one inverter and draws 64 times their currents from VDD, VGG and VBB. The benches on this page hold the load's A input at VDD and B and C at VSS, the count of one input high, whose rail current is within 1% of the worst count at every corner.
 
 Normal operation
 ----------------
@@ -124,6 +130,7 @@ Open items
 These stay in ``signoff/pending``.
 
 * BIASGEN's layout, LEF and sign-off, and every row on the extracted netlist (``censusgate:todo:BIASGEN`` and the ``central:spec`` rows of BIASGEN).
-* The start-up and stability rows (``censusgate:todo:spec:startup``, ``censusgate:todo:spec:stability``).
+* The start-up and stability rows (``censusgate:todo:spec:startup``, ``censusgate:todo:spec:stability``). By hand, the replica's Iref charges VGG's 51.5 pF to its ss_m40 target of 351.6 mV in 181 us, past the 100 us that the start-up row allows, so VGG needs a start-up path.
+* VDD under the rated load's edges. The kick bench of the Specification page's Rated load section moved VDD by 52 to 85 mV on the load's edges, and a larger VGG capacitor alone does not hold VGG at the hot corners (``censusgate:todo:spec:vgg_disturbance``).
 * The gates' rows with BIASGEN in the bench, and the mismatch samples with BIASGEN's arrays.
 * The seeded fault of a mirror drawn 20% wide (``censusgate:todo:fault:biasgen_mirror``).

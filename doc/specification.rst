@@ -161,29 +161,10 @@ You can include the file in any deck. ngspice expands the subcircuit only where 
 
 A test compares the model with explicit gates on ideal rails at tt_27, on the schematic cells. It compares the VDD current at each count of inputs high, and the charge pushed into the VGG source over each sum-line edge. The two agree within one part per million, and the test holds them to 1%. It places 8 explicit gates against a model of 8 gates and against the default model of 64, whose figures it divides by 8, because a deck of 64 explicit gates takes 43 s.
 
-Rail current
-~~~~~~~~~~~~
+Rail current and VGG decoupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m censusgate.rated_load`` runs the rated load on the extracted MAJ3_1 and INV_1 at each gating corner, with the corner's target VDD and VGG on ideal sources. BIASGEN must supply the VDD current at the worst count of inputs high, given below.
-
-======  ==========================  ================
-corner  worst count of inputs high  VDD current (uA)
-======  ==========================  ================
-tt_27   0                           10.055
-ss_125  0                           10.071
-ff_125  1                           11.507
-tt_m40  0                           10.029
-ss_m40  0                           10.013
-sf_m40  0                           9.850
-fs_m40  0                           10.216
-sf_125  1                           10.136
-fs_125  0                           10.658
-======  ==========================  ================
-
-With none or one of the three inputs high, two or three input devices pull the sum line up against the threshold device, which then carries its full current of 1.5 Iref. With all three high the load draws leakage only.
-
-VGG decoupling
-~~~~~~~~~~~~~~
+``python -m censusgate.rated_load`` (``make biasgen-load``) runs the rated load on the extracted MAJ3_1 and INV_1 at each gating corner, with the corner's target VDD and VGG on ideal sources, and writes ``doc/biasgen_load.txt``. BIASGEN must supply the VDD current at the worst count of inputs high. With none or one of the three inputs high, two or three input devices pull the sum line up against the threshold device, which then carries its full current of 1.5 Iref. With all three high the load draws leakage only.
 
 Every threshold device couples its sum line into VGG, so when the 64 sum lines swing together they kick VGG. The VGG disturbance row allows the kick that moves the threshold current by 2%, the VGG disturbance column of the table in Limits derived from current. The same command sizes the VGG decoupling for that limit at each gating corner in four steps.
 
@@ -192,28 +173,17 @@ Every threshold device couples its sum line into VGG, so when the 64 sum lines s
 3. It takes the gate's VGG capacitance at 1 MHz in each of its two states, and uses the smaller.
 4. For the edge with the larger charge q, the decoupling that holds the kick of 64 gates to the limit is 64 (\|q\| / limit - C), beside the gates' own capacitance C. BIASGEN's own capacitance on VGG is not counted, which leaves a little to spare.
 
-======  ===================  ==============================  ===========================  ===============
-corner  sum-line swing (mV)  charge a gate, worse edge (fC)  VGG capacitance a gate (fF)  decoupling (pF)
-======  ===================  ==============================  ===========================  ===============
-tt_27   326.2                -0.656                          38.2                         36.0
-ss_125  306.4                -0.760                          36.8                         31.2
-ff_125  186.9                -0.791                          38.9                         34.6
-tt_m40  364.2                -0.606                          39.7                         40.7
-ss_m40  417.8                -0.611                          38.8                         40.6
-sf_m40  334.4                -0.574                          39.1                         38.2
-fs_m40  390.3                -0.637                          40.3                         43.3
-sf_125  220.5                -0.726                          37.2                         29.8
-fs_125  277.5                -0.803                          38.2                         34.0
-======  ===================  ==============================  ===========================  ===============
+.. literalinclude:: biasgen_load.txt
+   :language: none
 
-A gate pushes 0.57 to 0.80 fC into VGG over an edge, about ten times the 0.07 fC that the plan expected. The threshold device is long (6.36 um) and runs in moderate inversion, so its channel charge changes by much more than its overlap charge as the sum line leaves saturation and falls to a few kT/q. At tt_27 a test integrates the kit model's gate-drain capacitance of the three threshold fingers over the sum line's swing, and adds the extracted wiring from VGG to each net that moves. That gives -0.6561 fC, of which the overlap gives -0.142 fC and the wiring -0.044 fC, against -0.6561 fC simulated. The gate's charge on VGG depends only on its state, so both edges carry the same charge within 0.3%. The falling edge is the worse by that margin at every corner.
+A gate pushes 0.6 to 0.8 fC into VGG over an edge, about ten times the 0.07 fC that the plan expected. The threshold device is long (6.36 um) and runs in moderate inversion, so its channel charge changes by much more than its overlap charge as the sum line leaves saturation and falls to a few kT/q. At tt_27 a test integrates the kit model's gate-drain capacitance of the three threshold fingers over the sum line's swing, and adds the extracted wiring from VGG to each net that moves, and finds the simulated charge within 5%. The gate's charge on VGG depends only on its state, so both edges carry the same charge within 0.3%.
 
-The rated load needs 43.3 pF of VGG decoupling at fs_m40, its hardest corner, where the limit is the smallest of the gating corners and the charge the largest of the -40 C corners. The plan expected ss_m40 to be the hardest. At the typical 1.5 fF/um2 of cap_cmim, 43.3 pF takes 170 um by 170 um. The XCVGG drawn in BIASGEN's schematic, 57.7 um by 57.7 um, holds 5.0 pF.
+The rated load needs the most VGG decoupling at fs_m40, where the limit is the smallest of the gating corners and the charge among the largest. The plan expected ss_m40 to be the hardest. BIASGEN draws 51.5 pF on VGG, seven cmim devices of 70 um by 70 um, because MIM.g allows at most 5625 um2 in one device. That holds the fs_m40 figure of the table at the kit's low capacitor corner, which has 0.9 of the typical capacitance per area.
 
 Kick with BIASGEN
 ~~~~~~~~~~~~~~~~~
 
-``benches/biasgen/vgg_kick.sp`` runs BIASGEN on the rated load from VDDX = 1.2 V, with Iref = 100 nA from an ideal current source and VBB on VSS. After the operating point all 64 gates switch together once each way. The deck prints the largest deviation of VGG and of VDD after each sum-line edge from their values just before it. ``signoff/biasgen_load.toml`` includes the rated load for it. The table gives the result on BIASGEN's schematic with the drawn 5.0 pF.
+``benches/biasgen/vgg_kick.sp`` runs BIASGEN on the rated load from VDDX = 1.2 V, with Iref = 100 nA from an ideal current source and VBB on VSS. After the operating point all 64 gates switch together once each way. The deck prints the largest deviation of VGG and of VDD after each sum-line edge from their values just before it. ``signoff/biasgen_load.toml`` includes the rated load for it. The table gives the result on BIASGEN's schematic with the 5.0 pF drawn at commit 0c776ec.
 
 ======  =============================  =============================  ======================  ============================
 corner  VGG kick, sum lines fall (mV)  VGG kick, sum lines rise (mV)  larger kick over limit  VDD step, fall and rise (mV)
@@ -234,7 +204,7 @@ Every gating corner fails the VGG disturbance row, by 2.9 to 7.7 times its limit
 Runs
 ~~~~
 
-``python -m censusgate.rated_load`` (``make biasgen-load``) at commit 0c776ec wrote ``doc/biasgen_load.txt``, from which the rail-current and decoupling tables come. ``signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at the same commit, three corners at a time, gave the kick table. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until BIASGEN draws the decoupling and VDD holds under the rated load's edges.
+``python -m censusgate.rated_load`` (``make biasgen-load``) wrote ``doc/biasgen_load.txt`` on the targets solved on BIASGEN's arrays, at the commit that draws the 51.5 pF. ``signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at commit 0c776ec, three corners at a time, gave the kick table, on the targets solved on single units and with the 5.0 pF drawn then. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until VDD holds under the rated load's edges.
 
 Seeded faults
 -------------

@@ -376,3 +376,10 @@ def test_benches_refuse_an_unknown_process(fill):
     assert fill("tt")
     with pytest.raises(corners.BenchError, match="unknown process 'nokit'"):
         fill("nokit")
+
+
+def test_biasgen_corners_are_the_corners_without_liberty():
+    committed = corners.BIASGEN_CORNERS_FILE.read_text()
+    assert committed == corners.without_liberty(corners.CORNERS_FILE.read_text())
+    assert "lib = " not in committed
+    assert corners.read_corners(corners.BIASGEN_CORNERS_FILE).keys() == corners.read_corners(corners.CORNERS_FILE).keys()

@@ -97,7 +97,7 @@ def test_block_hierarchy_flattens_to_every_device():
 
 def test_block_capacitors_are_read():
     capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
-    assert set(capacitors) == {"XCC1", "XCC2", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 7)}
+    assert set(capacitors) == {"XCC1", "XCC2", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 8)}
     assert (capacitors["XCC1"].plus, capacitors["XCC1"].minus) == ("Q", "VDD")
 
 

@@ -78,12 +78,13 @@ XPSRC Q KP VDDX VDDX BIASGEN_PARRAY
 XPREP VGG VSS VDD VDD BIASGEN_PARRAY
 XNVGG VGG VGG VSS VSS BIASGEN_NARRAY
 
-* Decouple VGG for the rated load's kick, 50.1 pF in six cmim devices, and VBB with 5 pF
-XCVGG1 VGG VSS cap_cmim w=74.6u l=74.6u
-XCVGG2 VGG VSS cap_cmim w=74.6u l=74.6u
-XCVGG3 VGG VSS cap_cmim w=74.6u l=74.6u
-XCVGG4 VGG VSS cap_cmim w=74.6u l=74.6u
-XCVGG5 VGG VSS cap_cmim w=74.6u l=74.6u
-XCVGG6 VGG VSS cap_cmim w=74.6u l=74.6u
+* Decouple VGG for the rated load's kick, 51.5 pF in seven cmim devices, and VBB with 5 pF
+XCVGG1 VGG VSS cap_cmim w=70u l=70u
+XCVGG2 VGG VSS cap_cmim w=70u l=70u
+XCVGG3 VGG VSS cap_cmim w=70u l=70u
+XCVGG4 VGG VSS cap_cmim w=70u l=70u
+XCVGG5 VGG VSS cap_cmim w=70u l=70u
+XCVGG6 VGG VSS cap_cmim w=70u l=70u
+XCVGG7 VGG VSS cap_cmim w=70u l=70u
 XCVBB VBB VSS cap_cmim w=57.7u l=57.7u
 .ENDS
