@@ -50,9 +50,9 @@ XNREF, XNSINK          nMOS array, 8 by 8 units          unit current and 64-uni
 XPMON, XNMON           pMOS array, nMOS array            the targets of ``signoff/corners.toml`` are solved on these two
 XNMIR, XPDIODE, XPSRC  nMOS array, two pMOS arrays       their mismatch enters I0 directly, as the monitor's does
 XPREP, XNVGG           pMOS array, nMOS array            VGG equals the targets' VGG only if these equal XPMON and XNMON
-MPASS                  pMOS, 2 um by 1 um                at least 11 uA at ss_m40 with VDDX at 1.08 V and Q above 0.3 V,
-                                                         and at most the width that still needs 0.22 V of VSG at 200 nA at
-                                                         ff_125, which XPSRC needs as headroom
+MPASS                  pMOS, 2 um by 1 um                wide enough for the rated load at VDDX 1.08 V at every corner (the
+                                                         lowest-VDDX row), and narrow enough that its VSG at 200 nA leaves
+                                                         XPSRC its headroom at ff_125 (the I0 tracking row there)
 XCC1, XCC2             two cap_cmim of 57.7 um by 57.7   a phase margin of at least 60 degrees at every corner with no rail
                        um, 10 pF in all                  load; MIM.g allows at most 5625 um2 in one cmim device
 XCVGG1 to XCVGG7       seven cap_cmim of 70 um by 70     the VGG kick of the rated load switching together, at fs_m40 and
@@ -99,22 +99,22 @@ The probe is a single unit, while the targets are solved on the arrays, so I0 tr
 The loop
 --------
 
-``python -m censusgate.biasgen`` runs ``benches/biasgen/loop_gain.sp`` at every corner, VDDX and load. It opens BIASGEN's schematic at VDD. The pass device's drain and the compensation capacitor move to a new node VDDP, and the loop is closed again through a voltage source. Middlebrook's voltage and current injections there give the return ratio with both sides' loading. Each run first raises VDDX by a ramp and writes every node's voltage, and the second run starts from those voltages as nodesets. The run behind the table below was at commit a8429ea.
+``python -m censusgate.biasgen`` runs ``benches/biasgen/loop_gain.sp`` at every corner, VDDX and load. It opens BIASGEN's schematic at VDD. The pass device's drain and the compensation capacitor move to a new node VDDP, and the loop is closed again through a voltage source. Middlebrook's voltage and current injections there give the return ratio with both sides' loading. Each run first raises VDDX by a ramp and writes every node's voltage, and the second run starts from those voltages as nodesets. The run behind the table below was at commit 6f86529.
 
 .. literalinclude:: biasgen_loop.txt
    :language: none
 
-With no rail load the loop gain is 38 to 59 dB and the phase margin 68.5 to 69.8 degrees. With the rated load the gain is 38 to 44 dB and the margin above 91 degrees. The least margin is always the no-load case, so the compensation capacitor is sized there.
+With no rail load the loop gain is 38 to 59 dB and the phase margin 68.5 to 69.8 degrees. With the rated load the gain is 38 to 44 dB and the margin 104.7 to 110.5 degrees. With the 10 pF drawn, the least margin is always the no-load case. With less compensation the rated load is the worse case at the hot corners, as the study below shows.
 
 Sizing the compensation capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The paper's 1 pF was the starting value. ``python -m censusgate.biasgen --compensation 1 3 5`` redraws the capacitor as two equal cmim squares of each total and takes the least phase margin over every corner at VDDX 1.08 V. It wrote ``doc/biasgen_compensation.txt``.
+The paper's 1 pF was the starting value. ``python -m censusgate.biasgen --compensation 1 3 5`` redraws the capacitor as two equal cmim squares of each total and takes the least phase margin over every corner at VDDX 1.08 V. It wrote ``doc/biasgen_compensation.txt`` at commit 6f86529.
 
 .. literalinclude:: biasgen_compensation.txt
    :language: none
 
-With no rail load, 5 pF leaves 58.5 degrees at tt_m40, short of the 60 degrees that ``biasgen.PHASE_MARGIN_LEAST`` asks. The drawn 10 pF gives 68.5 degrees (the loop table above), which leaves room for the extra poles of the extracted netlist. The compensation capacitor and the decoupling capacitors are cmim devices between Metal5 and TopMetal1, so the drawing can place them over the arrays.
+With no rail load, 5 pF leaves 58.5 degrees at fs_m40, short of the 60 degrees that ``biasgen.PHASE_MARGIN_LEAST`` asks. The drawn 10 pF gives 68.5 degrees (the loop table above), which leaves room for the extra poles of the extracted netlist. The compensation capacitor and the decoupling capacitors are cmim devices between Metal5 and TopMetal1, so the drawing can place them over the arrays.
 
 Checks by hand
 --------------

@@ -199,12 +199,12 @@ sf_125  3.28                           7.32                           5.1       
 fs_125  4.84                           10.46                          7.4                     76.0, 60.6
 ======  =============================  =============================  ======================  ============================
 
-Every gating corner fails the VGG disturbance row, by 2.9 to 7.7 times its limit. VGG moves with the sum lines' charge and also with VDD, which it follows through the replica. Each edge of B couples into VDD through the 64 gates' input pMOS, and VDD, which has no decoupling of its own, moves by 52 to 85 mV. At ff_125 BIASGEN then oscillates after the sum lines rise, with the sum lines flipping, and at fs_125 VGG has not settled 20 us after that edge. At the end of the run VGG lies 8.3 mV (ff_125) and 5.1 mV (fs_125) from where it started. The ideal source that drives B pushes the whole coupling of its edge into VDD. A gate that drives B would also draw B's charge from VDD, and the bench does not model those drivers.
+Every gating corner fails the VGG disturbance row, by 2.9 to 7.7 times its limit. A run of the same bench with the 51.5 pF drawn now, at commit c120a7b, finished at eight corners (ss_m40 did not finish, and ss_125 started 89 mV off its VGG target). VGG still moved by 2.7 to 11.3 mV, and VDD by 55 to 90 mV. VGG moves with the sum lines' charge and also with VDD, which it follows through the replica. Each edge of B couples into VDD through the 64 gates' input pMOS, and VDD, which has no decoupling of its own, moves by 52 to 85 mV. At ff_125 BIASGEN then oscillates after the sum lines rise, with the sum lines flipping, and at fs_125 VGG has not settled 20 us after that edge. At the end of the run VGG lies 8.3 mV (ff_125) and 5.1 mV (fs_125) from where it started. The ideal source that drives B pushes the whole coupling of its edge into VDD. A gate that drives B would also draw B's charge from VDD, and the bench does not model those drivers.
 
 Runs
 ~~~~
 
-``python -m censusgate.rated_load`` (``make biasgen-load``) wrote ``doc/biasgen_load.txt`` on the targets solved on BIASGEN's arrays, at the commit that draws the 51.5 pF. ``signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at commit 0c776ec, three corners at a time, gave the kick table, on the targets solved on single units and with the 5.0 pF drawn then. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until VDD holds under the rated load's edges.
+``python -m censusgate.rated_load`` (``make biasgen-load``) wrote ``doc/biasgen_load.txt`` on the targets solved on BIASGEN's arrays, at commit c120a7b. ``signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at commit 0c776ec, three corners at a time, gave the kick table, on the targets solved on single units and with the 5.0 pF drawn then. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until VDD holds under the rated load's edges.
 
 Seeded faults
 -------------
