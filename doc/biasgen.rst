@@ -89,7 +89,7 @@ row                           figure                                            
 ``biasgen_lowest_vddx``       the lowest VDDX from which up to 1.32 V the probe stays within 5%   at most 1.08 V
 ============================  ==================================================================  ==========================
 
-``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row.
+``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. In the run behind it, three regulation runs with the rated load (fs_125 at VDDX 1.08 V, and ss_125 at both) reached the first point of their ramp only by ngspice's transient fallback, which signoff notes. Newton then carried each ramp to its last point. At fs_125 that point lies within 0.1% of Iref of the same bench ramped from a quarter of VDDX, as it was at commit 8ae9ff8.
 
 .. literalinclude:: biasgen_rows.txt
    :language: none

@@ -192,7 +192,7 @@ def test_i0_tracking_against_hand_calculation(biasgen_values):
     measured = {value.row: value.value for value in biasgen_values if value.where == where}
 
     # Read the VDD step for 10% more current, the VDD limit and the unit's current at the array's VDD
-    vdd_step = float(study_line("tt_27", 10)[7]) * 1e-3
+    vdd_step = float(study_line("tt_27", 9)[7]) * 1e-3
     vdd_limit = float(study_line("tt_27", 5)[1]) * 1e-3
     unit_at_array_vdd = float(study_line("tt_27", 8)[5])
 
