@@ -86,7 +86,8 @@ row                           figure                                            
                               Iref, less 1
 ``biasgen_vgg_floor``         VGG less 4 kT/q                                                     at least 0
 ``biasgen_replica_headroom``  VDD - VGG less 4 kT/q                                               at least 0
-``biasgen_lowest_vddx``       the lowest VDDX from which up to 1.32 V the probe stays within 5%   at most 1.08 V
+``biasgen_lowest_vddx``       the lowest VDDX from which up to 1.32 V the probe stays within 5%,  at most 1.08 V
+                              or 9.99 V where it lies outside already at 1.32 V
 ============================  ==================================================================  ==========================
 
 ``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. In the run behind it, three regulation runs with the rated load (fs_125 at VDDX 1.08 V, and ss_125 at both) reached the first point of their ramp only by ngspice's transient fallback, which signoff notes. Newton then carried each ramp to its last point. At fs_125 that point lies within 0.1% of Iref of the same bench ramped from a quarter of VDDX, as it was at commit 8ae9ff8.
@@ -94,7 +95,7 @@ row                           figure                                            
 .. literalinclude:: biasgen_rows.txt
    :language: none
 
-The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.65% and 4.51% more than Iref. With BIASGEN's own error added, the probe carries 5.27% more than Iref at sf_125 with no rail load at VDDX 1.08 V, past the row's 5%. The miss stays in ``signoff/pending`` as ``biasgen:spec:i0_tracking/schematic``. Closing it needs a monitor whose current per unit matches a lone unit's at the skewed corners, which the strings of 8 do not give.
+The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.65% and 4.51% more than Iref. With BIASGEN's own error added, the probe carries 5.27% more than Iref at sf_125 with no rail load at VDDX 1.08 V, past the row's 5%. The miss stays in ``signoff/pending`` as ``biasgen:spec:i0_tracking/schematic``, and the lowest-VDDX row misses there with it, as ``biasgen:spec:biasgen_lowest_vddx/schematic``. Closing it needs a monitor whose current per unit matches a lone unit's at the skewed corners, which the strings of 8 do not give.
 
 The loop
 --------

@@ -54,10 +54,14 @@ let iref_value = @Iiref[dc]
 let i0_error = i(Vprobe) / iref_value - 1
 
 * Take the highest VDDX where the error crosses the edge of the 5% band
+* Report 9.99 V instead where the error lies outside the band already at 1.32 V, because the last
+* crossing then marks where the error entered the band from below, not where it left it.
 let outside = abs(i0_error) gt 0.05
-meas dc vddx_lowest find v(vddx) when outside = 0.5 cross=last
+meas dc band_edge find v(vddx) when outside = 0.5 cross=last
 let error_at_top = i0_error[length(i0_error) - 1]
-print error_at_top
+let outside_at_top = outside[length(outside) - 1]
+let vddx_lowest = band_edge * (1 - outside_at_top) + 9.99 * outside_at_top
+print vddx_lowest error_at_top
 .endc
 
 .end
