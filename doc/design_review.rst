@@ -309,8 +309,8 @@ The VGG decoupling needs about 77 fF for each gate that switches with the others
 
 * Severity: serious.
 * Fix: the bias generator has a rated load in the specification, 64 majority gates with their inverters, which covers RCA8 and must cover CLA8, and its decoupling is sized for it. The VGG disturbance and quiet-gates rows run once the routed block exists, with the bias generator supplying it.
-* Covered by: the bias generator's start-up and stability rows on the rated load, then the VGG disturbance and quiet-gates rows on the routed block. None of them exists yet.
-* Pending: ``censusgate:todo:review4:rated_load``.
+* Covered by: the Rated load section of the Specification page states the load, its rail current at every gating corner and the VGG decoupling it needs, from ``python -m censusgate.rated_load`` (``doc/biasgen_load.txt``). A gate's kick measured 0.6 to 0.8 fC, not 0.07 fC, and the hardest corner is fs_m40, which needs 45.4 pF, so BIASGEN's schematic draws 51.5 pF. ``tests/test_rated_load.py`` compares the load model with explicit gates and the kick with the model's gate-drain capacitance. The start-up and stability rows on the rated load, and the VGG disturbance and quiet-gates rows on the routed block, do not exist yet.
+* Pending: ``censusgate:todo:review4:rated_load``, ``censusgate:todo:spec:vgg_disturbance``.
 
 The plan's own check
 --------------------

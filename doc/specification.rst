@@ -251,25 +251,24 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The table below gives the steps built so far, measured on a fresh clone with an empty HOME, on 8 cores and under ``taskset -c 0,1``. The first row is ``make pytest``, which makes ``.venv`` and runs pytest, measured twice on 8 cores and twice on 2 cores at the commit that runs pytest on one worker a core (85a75d5). The row gives the slower run of each pair. The other rows come from ``.ci/run``, once on 8 cores at the commit that rebuilt the views of the stacked MAJ3_1 (6f0df1c) and once on 2 cores two commits later (e63ba92), which changed only the solver's code layout. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
+The table below gives the steps built so far, each from ``.ci/run`` on a fresh clone with an empty HOME: on 8 cores at commit 4bde3d9, and under ``taskset -c 0,1`` at commit 83104bd. Between the two commits, BIASGEN's lowest-supply bench took the place of its regulation bench as the stand-in for its function, and that bench reports 9.99 V where the probe is out of its band at 1.32 V. The ``.venv and pytest`` row is the whole ``make test`` less the steps that print their own times. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole. Other work ran on the same machine during the 8-core run.
 
-===============================================  =======  =======  ===========================================
-step                                             8 cores  2 cores  budget line
-===============================================  =======  =======  ===========================================
-.venv and pytest                                 85 s     97 s     install and pytest, 2 and 3 min
-cells and LEF                                    9 s      9 s      cells, LEF, corners file check, 1 and 2 min
-extract and characterise four Liberty corners    76 s     161 s    2 and 8 min
-signoff: drawn checks and logic at nine corners  35 s     138 s    1 and 4 min
-signoff: arcs at four corners                    26 s     99 s     2 and 8 min
-signoff: spec rows at nine corners               65 s     266 s    2 and 8 min
-signoff: faults                                  40 s     45 s     1 and 4 min
-signoff, whole                                   106 s    312 s
-whole                                            332 s    636 s    14 and 45 min
-===============================================  =======  =======  ===========================================
+==================================================  =======  =======  ===========================================
+step                                                8 cores  2 cores  budget line
+==================================================  =======  =======  ===========================================
+.venv and pytest                                    68 s     123 s    install and pytest, 2 and 3 min
+cells and LEF                                       8 s      7 s      cells, LEF, corners file check, 1 and 2 min
+extract and characterise four Liberty corners       76 s     124 s    2 and 8 min
+central: drawn checks and logic at nine corners     42 s     91 s     1 and 4 min
+central: arcs at four corners                       39 s     68 s     2 and 8 min
+central: spec rows at nine corners                  69 s     175 s    2 and 8 min, with BIASGEN's rows
+central: faults                                     33 s     41 s     1 and 4 min
+central, whole                                      104 s    217 s
+biasgen: BIASGEN's rows on its schematic, whole     173 s    588 s    2 and 8 min, with central's spec rows
+whole                                               433 s    1063 s   14 and 45 min
+==================================================  =======  =======  ===========================================
 
-The install and pytest step keeps its line on both, with 35 s to spare on 8 cores and 83 s on 2 cores in the slower runs. The faster runs took 67 s on 8 cores and 91 s on 2 cores, and pytest alone took 38 s to 67 s in the four runs. pytest runs on one worker for each core the process may use, and pip installs the Python packages without compiling them, which ``compileall`` then does on every core. Other work ran ngspice on the same machine during these runs. The machine's 1-minute load average, read before and after each run, lay between 3.1 and 7.7 around the runs on 8 cores and between 4.5 and 7.7 around those on 2 cores.
-
-The whole run was measured with the earlier first step, which also installed the Debian packages. It kept 91% of the hour spare on 8 cores and 82% on 2 cores. The routed block, BIASGEN and its rows are not built, so their lines are not measured, and the measured times of the whole budget stay pending as ``censusgate:todo:ci_times``.
+The whole run leaves 88% of the hour spare on 8 cores and 70% on 2 cores, more than the 20% that each release keeps. The spec-rows line does not hold. With BIASGEN's rows on its schematic, central's spec rows and ``signoff/biasgen.toml`` take 242 s on 8 cores against 2 minutes and 763 s on 2 cores against 8 minutes. In ``signoff/biasgen.toml`` the stand-in for BIASGEN's function runs its bench a second time beside the spec rows, and the cold corners' runs take a minute each, because a plain operating point of the arrays at -40 C needs over a thousand Newton iterations. The method must change before another cell is added, and ``censusgate:todo:ci_times`` says so.
 
 Review cases
 ------------
