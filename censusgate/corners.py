@@ -261,13 +261,14 @@ def run_deck(deck, folder, names, files=None):
     return read_values(folder, names)
 
 
-def fill(template, values):
-    """Fill each placeholder of a bench template, which must occur exactly once."""
+def fill(template, values, repeats=False):
+    """Fill each placeholder of a bench template, which must occur exactly once, or at least once with repeats."""
     text = Path(template).read_text()
     for name, value in values.items():
         placeholder = f"@{name}@"
-        if text.count(placeholder) != 1:
-            raise BenchError(f"{template}: {placeholder} must occur once")
+        count = text.count(placeholder)
+        if count == 0 or (count > 1 and not repeats):
+            raise BenchError(f"{template}: {placeholder} must occur {'at least ' if repeats else ''}once")
         text = text.replace(placeholder, str(value))
     leftover = PLACEHOLDER.search(text)
     if leftover:

@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -46,7 +45,6 @@ FIGURES = (
     "charge_fall_high", "charge_fall_low", "charge_rise_high", "charge_rise_low",
     "sum_end_fall", "sum_end_rise",
 )
-PLACEHOLDER = re.compile(r"@\w+@")
 
 
 @dataclass(frozen=True)
@@ -118,26 +116,12 @@ def worst_corner(loads):
     return max(loads, key=lambda load: load.decoupling)
 
 
-def fill(template, values):
-    """Fill every placeholder of a bench template, each of which must occur at least once."""
-    text = Path(template).read_text()
-    for name, value in values.items():
-        placeholder = f"@{name}@"
-        if placeholder not in text:
-            raise BenchError(f"{template}: {placeholder} does not occur")
-        text = text.replace(placeholder, str(value))
-    leftover = PLACEHOLDER.search(text)
-    if leftover:
-        raise BenchError(f"{template}: unknown placeholder {leftover[0]}")
-    return text
-
-
 def figures_deck(entry, maj3, inverter):
     """Fill in the figures bench for one corner of the corners file."""
     for path in (maj3, inverter):
         if not Path(path).is_file():
             raise BenchError(f"{path}: missing; run signoff extract signoff/central.toml MAJ3_1 INV_1")
-    return fill(TEMPLATE, {
+    return corners.fill(TEMPLATE, repeats=True, values={
         "process": entry["process"],
         "temperature": entry["temp"],
         "maj3": Path(maj3).resolve(),

@@ -90,7 +90,7 @@ row                           figure                                            
                               or 9.99 V where it lies outside already at 1.32 V
 ============================  ==================================================================  ==========================
 
-``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. In the run behind it, three regulation runs with the rated load (fs_125 at VDDX 1.08 V, and ss_125 at both) reached the first point of their ramp only by ngspice's transient fallback, which signoff notes. Newton then carried each ramp to its last point. At fs_125 that point lies within 0.1% of Iref of the same bench ramped from a quarter of VDDX, as it was at commit 8ae9ff8.
+``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. The table below came from ``signoff run signoff/biasgen.toml`` and ``make lib-extended`` on the sources of commit 83104bd. In the run behind it, three regulation runs with the rated load (fs_125 at VDDX 1.08 V, and ss_125 at both) reached the first point of their ramp only by ngspice's transient fallback, which signoff notes. Newton then carried each ramp to its last point. At fs_125 that point lies within 0.1% of Iref of the same bench ramped from a quarter of VDDX, as it was at commit 8ae9ff8.
 
 .. literalinclude:: biasgen_rows.txt
    :language: none

@@ -270,6 +270,14 @@ def test_fill_refuses_a_doubtful_template(tmp_path, text, problem):
         corners.fill(template, {"process": "tt", "temperature": 27})
 
 
+def test_fill_with_repeats_takes_a_placeholder_twice_and_refuses_a_missing_one(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("* deck @process@ @process@ @temperature@\n")
+    assert corners.fill(template, {"process": "tt", "temperature": 27}, repeats=True) == "* deck tt tt 27\n"
+    with pytest.raises(corners.BenchError, match="@seed@ must occur at least once"):
+        corners.fill(template, {"process": "tt", "temperature": 27, "seed": 1}, repeats=True)
+
+
 # Arrays of the bench held to BIASGEN's schematic
 ARRAY_BENCH_CHANGES = {
     "own subcircuit": (".include biasgen.sp", ".include biasgen.sp\n.subckt BIASGEN_PARRAY D G S B\n.ends",

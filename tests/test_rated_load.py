@@ -48,7 +48,7 @@ def test_model_matches_explicit_gates(tmp_path):
         f"Xinverter{index} y{index} out{index} vdd_explicit 0 vgg_explicit 0 INV_1"
         for index in range(EXPLICIT_GATES)
     )
-    deck = rated_load.fill(CASES / "explicit.sp", {
+    deck = corners.fill(CASES / "explicit.sp", repeats=True, values={
         "cells": cells, "rated_load": rated_load.LIBRARY, "explicit_gates": gates, "count": EXPLICIT_GATES,
     })
     names = [f"{side}_{count}" for side in ("explicit", "model", "rated") for count in rated_load.INPUT_COUNTS]
@@ -158,39 +158,32 @@ def test_decoupling_just_past_limit():
     assert rated_load.kick(corner.worse_charge, needed, corner.capacitance) == pytest.approx(corner.kick_limit)
 
 
-# Compare the charge per gate with the capacitances of the extracted netlist and of the kit's model
+# Compare the charge per gate with the kit model's capacitance, on the schematic cells
+# Run the schematic, because extraction output is never committed and pytest runs before the build.
 def test_charge_against_hand_calculation(tmp_path):
     started = time.monotonic()
-    measured = rated_load.measure_corner(TT_27, tmp_path, CASES / "MAJ3_1.spice", CASES / "INV_1.spice")
+    cells = {}
+    for cell in ("MAJ3_1", "INV_1"):
+        cells[cell] = tmp_path / f"{cell}.spice"
+        cells[cell].write_text(netlist.ngspice_text(ROOT / "cells" / f"{cell}.cdl"))
+    measured = rated_load.measure_corner(TT_27, tmp_path / "load", cells["MAJ3_1"], cells["INV_1"])
     swing = measured.sum_high - measured.sum_low
-    vdd = TT_27["vdd"]
 
     # Integrate one threshold finger's gate-drain capacitance over the swing, at the corner's VGG
-    deck = rated_load.fill(CASES / "threshold_charge.sp", {
+    deck = corners.fill(CASES / "threshold_charge.sp", repeats=True, values={
         "process": "tt", "temperature": 27, "vgg": TT_27["params"]["vgg"],
         "low": f"{measured.sum_low:.6f}", "high": f"{measured.sum_high:.6f}",
     })
     finger = corners.run_deck(deck, tmp_path / "finger", ("finger_charge", "overlap_charge"))
-    fingers = sum(1 for line in (CASES / "MAJ3_1.spice").read_text().splitlines()
-                  if line.startswith("X") and " VGG " in f" {line} " and "sg13_lv_nmos" in line)
 
-    # Add the extracted wiring from VGG to each net that moves as the sum line falls
-    moves = {("MAJ3_1", "sum"): -swing, ("MAJ3_1", "Y"): vdd, ("MAJ3_1", "B"): vdd,
-             ("INV_1", "A"): vdd, ("INV_1", "Y"): -vdd}
-    wiring = 0.0
-    for cell in ("MAJ3_1", "INV_1"):
-        for line in (CASES / f"{cell}.spice").read_text().splitlines():
-            fields = line.split()
-            if not line.startswith("C") or "VGG" not in fields[1:3]:
-                continue
-            other = fields[2] if fields[1] == "VGG" else fields[1]
-            wiring += float(fields[3]) * moves.get((cell, other), 0.0)
+    # Count the fingers of the devices whose gate is on VGG
+    fingers = sum(device.fingers for device in netlist.read(ROOT / "cells" / "MAJ3_1.cdl").devices
+                  if device.gate == "VGG")
 
     # Expect the falling edge to push out the charge that the rising edge brings back
-    hand = wiring - fingers * finger["finger_charge"]
-    overlap_only = wiring - fingers * finger["overlap_charge"]
-    print(f"{fingers} threshold fingers, swing {swing * 1e3:.1f} mV, wiring {wiring * 1e15:+.4f} fC, "
-          f"device {-fingers * finger['finger_charge'] * 1e15:+.4f} fC")
+    hand = -fingers * finger["finger_charge"]
+    overlap_only = -fingers * finger["overlap_charge"]
+    print(f"{fingers} threshold fingers, swing {swing * 1e3:.1f} mV")
     print(f"hand {hand * 1e15:+.4f} fC, overlap alone {overlap_only * 1e15:+.4f} fC, "
           f"simulated {measured.charge_fall * 1e15:+.4f} fC fall, {measured.charge_rise * 1e15:+.4f} fC rise "
           f"({time.monotonic() - started:.1f} s)")
