@@ -514,3 +514,207 @@ def test_maj3_1_delay_against_hand_calculation(tmp_path, tt_27):
     for edge, swing in swings.items():
         hand = extra * swing / (IREF / 2)
         assert delays["loaded"][edge] - delays["drawn"][edge] == pytest.approx(hand, rel=0.2), edge
+
+
+# Arcs of either sense
+
+def adder(verilog_folder=ROOT / "cells", netlist=CASES / "FA_1.spice"):
+    """Gather FA_1 from a model and the hand-flattened netlist, with an area of no meaning here."""
+    directions, functions = cells.read_verilog(Path(verilog_folder) / "FA_1.v")
+    return cells.gathered_cell("FA_1", netlist, directions, functions, 1.0)
+
+
+def two_input_cell(expression):
+    """Make a cell of inputs A and B and output Y from an expression, with no netlist behind it."""
+    return cells.Cell("GATE", ("A", "B", "Y"), ("A", "B"), ("Y",), (("Y", cells.parse_expression(expression)),), 1.0,
+                      None)
+
+
+@pytest.mark.parametrize("expression, wanted", [
+    ("A ^ B", [("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+               ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")]),
+    ("~(A ^ B)", [("A", "negative_unate", "!B"), ("A", "positive_unate", "B"),
+                  ("B", "negative_unate", "!A"), ("B", "positive_unate", "A")]),
+])
+def test_a_difference_splits_into_its_two_senses(expression, wanted):
+    assert [(arc.related, arc.sense, arc.when) for arc in two_input_cell(expression).arcs] == wanted
+
+
+def test_a_sum_splits_into_its_two_senses_and_its_carry_keeps_one():
+    found = [(arc.related, arc.output, arc.sense, arc.when) for arc in adder().arcs]
+    assert found == [
+        ("A", "S", "positive_unate", "(!B & !CI) | (B & CI)"),
+        ("A", "S", "negative_unate", "(!B & CI) | (B & !CI)"),
+        ("B", "S", "positive_unate", "(!A & !CI) | (A & CI)"),
+        ("B", "S", "negative_unate", "(!A & CI) | (A & !CI)"),
+        ("CI", "S", "positive_unate", "(!A & !B) | (A & B)"),
+        ("CI", "S", "negative_unate", "(!A & B) | (A & !B)"),
+        ("A", "CO", "positive_unate", "(!B & CI) | (B & !CI)"),
+        ("B", "CO", "positive_unate", "(!A & CI) | (A & !CI)"),
+        ("CI", "CO", "positive_unate", "(!A & B) | (A & !B)"),
+    ]
+
+
+def test_each_when_holds_exactly_the_side_states_of_its_sense():
+    cell = adder()
+    for arc in cell.arcs:
+        others = [pin for pin in cell.inputs if pin != arc.related]
+        when = cells.parse_expression(arc.when.replace("!", "~"))
+        for state in cell.states():
+            side = {pin: state[pin] for pin in others}
+            moves = [cell.level(arc.output, side | {arc.related: level}) for level in (0, 1)]
+            this_sense = moves == ([0, 1] if arc.positive else [1, 0])
+            assert cells.evaluate(when, side) == int(this_sense), (arc.related, arc.output, arc.when, side)
+            assert (tuple(side.items()) in arc.sides) == this_sense
+
+
+def test_the_probe_takes_each_inputs_first_arc_of_the_sum():
+    arcs = cells.probed_arcs(adder())
+    assert [(pin, arc.output, arc.sense, arc.sides[0]) for pin, arc in arcs.items()] == [
+        ("A", "S", "positive_unate", (("B", 0), ("CI", 0))),
+        ("B", "S", "positive_unate", (("A", 0), ("CI", 0))),
+        ("CI", "S", "positive_unate", (("A", 0), ("B", 0))),
+    ]
+
+
+@pytest.mark.parametrize("folder, problem", [
+    ("fa_1_garbled", "cannot read '^'"),
+    ("fa_1_no_carry", "no assign for output CO"),
+])
+def test_a_garbled_or_incomplete_adder_model_fails(folder, problem):
+    with pytest.raises(BenchError, match=re.escape(problem)):
+        adder(verilog_folder=CASES / folder)
+
+
+def test_a_sum_of_a_stranger_pin_fails():
+    cell = adder(verilog_folder=CASES / "fa_1_stranger")
+    with pytest.raises(BenchError, match="C is no input"):
+        cell.arcs
+
+
+def test_an_adder_netlist_without_a_port_fails():
+    with pytest.raises(BenchError, match=r"netlist ports A B S CO VDD VSS VGG VBB and model pins .* disagree \(CI\)"):
+        adder(netlist=CASES / "fa_1_no_ci" / "FA_1.spice")
+
+
+@pytest.mark.parametrize("sense", [0, 1])
+@pytest.mark.parametrize("order", [(4e-8, 5e-8), (5e-8, 4e-8)])
+def test_each_sense_takes_its_slowest_side_state(tt_27, sense, order):
+    cell = adder()
+    arc = cell.arcs_of("A", "S")[sense]
+    sides = [[transient(delay, transition=delay / 2, energy=delay * 1e-7)] for delay in order]
+    tables = benches.arc_tables(cell, arc, [1e-9], [1e-15], sides, tt_27)
+    assert tables.delay["rise"] == tables.delay["fall"] == ((5e-8,),)
+    assert tables.transition["rise"] == tables.transition["fall"] == ((2.5e-8,),)
+
+    # Average the energy over the side states, and leave the load's C V2 out of the rise only
+    assert tables.energy["fall"][0][0] == pytest.approx(4.5e-15)
+    assert tables.energy["rise"][0][0] == pytest.approx(4.5e-15 - 1e-15 * tt_27.vdd ** 2)
+
+
+def test_a_side_state_of_the_sum_without_its_points_fails(tt_27):
+    cell = adder()
+    arc = cell.arcs_of("B", "S")[1]
+    with pytest.raises(BenchError, match="FA_1 B: expected 2 points in every side state"):
+        benches.arc_tables(cell, arc, [1e-9], [1e-15, 2e-15], [[transient(4e-8)] * 2, [transient(5e-8)]], tt_27)
+
+
+def test_the_arc_bench_leaves_the_other_output_unloaded(tt_27):
+    cell = adder()
+    arc = cell.arcs_of("A", "S")[1]
+    deck = benches.arc_deck(cell, tt_27, arc, dict(arc.sides[0]), [benches.Point(1e-9, 1e-15)], 1e-6)
+    assert "Xcell input side_b side_ci output other_co vdd 0 vgg vbb FA_1" in deck
+    assert "Vside_ci side_ci 0 0.4481" in deck and "Vside_b side_b 0 0" in deck
+    assert "other_co 0" not in deck
+
+
+def test_leakage_bench_of_the_adder_holds_eight_states(tt_27):
+    deck = benches.leakage_deck(adder(), tt_27)
+    assert deck.count(" FA_1\n") == 8
+    assert "* State 5: A=1 B=0 CI=1" in deck
+    assert benches.leakage_names(adder())[:3] == ["power_0", "level_0_s", "level_0_co"]
+
+
+def adder_result(tt_27):
+    """Give every arc of FA_1 synthetic tables, each arc's delay its place among the arcs in ns."""
+    cell = adder()
+    tables = []
+    for index, arc in enumerate(cell.arcs, start=1):
+        sides = [[transient(index * 1e-9)] for _ in arc.sides]
+        tables.append((arc, benches.arc_tables(cell, arc, [1e-9], [1e-15], sides, tt_27)))
+    return liberty.CellResult(cell, tuple(1e-11 * (index + 1) for index in range(8)), tuple(tables))
+
+
+def groups_of(text, kind):
+    """Split a pin's text into its groups of one kind, each up to its closing brace at the group's indent."""
+    return [part.split("\n      }")[0] for part in text.split(f"      {kind} () {{")[1:]]
+
+
+def test_liberty_gives_each_sense_its_own_timing_and_energy(tt_27):
+    text = liberty.library_text(tt_27, [adder_result(tt_27)], "python -m censusgate.char")
+    timings = groups_of(pin_text(text, "FA_1", "S"), "timing")
+    assert len(timings) == 6
+    assert ('related_pin : "A";\n        when : "(!B & CI) | (B & !CI)";\n        timing_sense : negative_unate;'
+            in timings[1])
+    assert 'values ( \\\n            "2" \\\n          );' in timings[1]
+    powers = groups_of(pin_text(text, "FA_1", "S"), "internal_power")
+    assert [re.search(r'when : "([^"]*)"', power)[1] for power in powers] == [
+        "(!B & !CI) | (B & CI)", "(!B & CI) | (B & !CI)", "(!A & !CI) | (A & CI)", "(!A & CI) | (A & !CI)",
+        "(!A & !B) | (A & B)", "(!A & B) | (A & !B)",
+    ]
+
+    # Give the carry, of one sense in each input, its energy without a when, as MAJ3_1 has it
+    carry = pin_text(text, "FA_1", "CO")
+    assert len(groups_of(carry, "timing")) == 3
+    assert all("when" not in power for power in groups_of(carry, "internal_power"))
+    assert text.count("leakage_power () {") == 8
+    assert "cell_leakage_power : 45;" in text
+
+
+def test_verilog_times_each_sense_under_its_when(tt_27):
+    result = adder_result(tt_27)
+    source = (ROOT / "cells" / "FA_1.v").read_text()
+    text = verilog.model_text(result.cell, source, result.tables, "python -m censusgate.char", "lib/tt_27/x.lib")
+    assert ("        if ((!B & !CI) | (B & CI)) (A => S) = (1.0000, 1.0000);\n"
+            "        if ((!B & CI) | (B & !CI)) (A => S) = (2.0000, 2.0000);\n") in text
+    assert "        (A => CO) = (7.0000, 7.0000);\n" in text
+    assert text.count("if (") == 6
+
+
+def test_an_arc_of_one_sense_is_written_as_before(tt_27):
+    """MAJ3_1's arcs have a when but one sense, so its energy names no when and its specify path no condition."""
+    result = result_with_slews(tt_27, "MAJ3_1", [1e-9])
+    text = liberty.library_text(tt_27, [result], "python -m censusgate.char")
+    output = pin_text(text, "MAJ3_1", "Y")
+    assert [power.split("\n")[:3] for power in groups_of(output, "internal_power")] == [
+        ["", f'        related_pin : "{pin}";', "        related_pg_pin : VDD;"] for pin in "ABC"
+    ]
+    assert [timing.split("\n")[1:4] for timing in groups_of(output, "timing")][0] == [
+        '        related_pin : "A";', '        when : "(!B & C) | (B & !C)";', "        timing_sense : positive_unate;"
+    ]
+    source = (ROOT / "cells" / "MAJ3_1.v").read_text()
+    model = verilog.model_text(result.cell, source, result.tables, "python -m censusgate.char", "lib/tt_27/x.lib")
+    assert re.findall(r"^        (.*) = ", model, re.M) == ["(A => Y)", "(B => Y)", "(C => Y)"]
+
+
+# Arcs of either sense in ngspice
+
+def test_adder_sum_of_either_sense_in_ngspice(tmp_path, tt_27):
+    """Run A to S in one side state of each sense on the hand-flattened FA_1: S follows A, then opposes it."""
+    cell = adder()
+    point = benches.Point(2e-9, 4e-15)
+    for arc in cell.arcs_of("A", "S"):
+        side = dict(arc.sides[0])
+        print(f"char: FA_1 A to S, {arc.sense}, with {command.side_name(side)}", flush=True)
+        found, = benches.run_arc(cell, tt_27, arc, side, [point], 4e-6, tmp_path / arc.sense)
+        for edge in benches.EDGES:
+            assert 10e-9 < found.delay[edge] < 1e-6, (arc.sense, edge)
+            assert found.transition[edge] > 0
+        assert found.charge["rise"] > 0 > found.charge["fall"]
+
+
+def test_adder_leakage_in_ngspice(tmp_path, tt_27):
+    print("char: FA_1 static power in its eight input states", flush=True)
+    powers = benches.run_leakage(adder(), tt_27, tmp_path / "leakage")
+    assert len(powers) == 8
+    assert all(power > 0 for power in powers)

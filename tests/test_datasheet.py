@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from censusgate import corners
-from censusgate.char import benches, cells, datasheet, liberty
+from censusgate.char import benches, cells, datasheet, liberty, worst
 from censusgate.char.datasheet import EXTENDED_SET, KIT_SET, LIBRARY_SET, LibertyError, Table
 from censusgate.corners import BenchError
 
@@ -324,3 +324,66 @@ def test_delay_that_reaches_zero_is_refused():
     print("datasheet: a delay of zero at one corner fails")
     with pytest.raises(LibertyError, match="reach zero or change sign"):
         datasheet.spread_row("INV_1", "A to Y rise delay", [("tt_27", 1.0), ("ff_125", 0.0)])
+
+
+# Arcs of either sense
+
+def adder_liberty(tmp_path, change=None):
+    """Write tt_27's Liberty of FA_1, from the hand-flattened netlist and synthetic tables, and read it back.
+
+    Each arc's delay is its place among the arcs in ns, at every point of a grid of two slews and two loads.
+    """
+    bias = benches.corner_bias(corners.read_corners(corners.CORNERS_FILE)["tt_27"])
+    directions, functions = cells.read_verilog(ROOT / "cells" / "FA_1.v")
+    cell = cells.gathered_cell("FA_1", ROOT / "tests" / "cases" / "char" / "FA_1.spice", directions, functions, 1.0)
+    tables = []
+    for index, arc in enumerate(cell.arcs, start=1):
+        found = benches.Transient(benches.Point(1e-9, 1e-15), {"rise": index * 1e-9, "fall": index * 1e-9},
+                                  {"rise": 1e-9, "fall": 1e-9}, {"rise": 2e-15, "fall": 1e-15},
+                                  {"rise": 4e-15, "fall": -4e-15})
+        tables.append((arc, benches.arc_tables(cell, arc, [1e-9, 2e-9], [1e-15, 2e-15], [[found] * 4] * len(arc.sides),
+                                               bias)))
+    text = liberty.library_text(bias, [liberty.CellResult(cell, (1e-11,) * 8, tuple(tables))], "test")
+    path = tmp_path / "censusgate_tt_27.lib"
+    path.write_text(change(text) if change else text)
+    return datasheet.read_liberty(path, "tt_27").cells["FA_1"]
+
+
+def test_arcs_of_either_sense_are_named_by_their_when(tmp_path):
+    print("datasheet: FA_1's arcs from synthetic Liberty")
+    cell = adder_liberty(tmp_path)
+    assert [arc.name for arc in cell.arcs] == [
+        "A to S when (!B & !CI) | (B & CI)", "A to S when (!B & CI) | (B & !CI)",
+        "B to S when (!A & !CI) | (A & CI)", "B to S when (!A & CI) | (A & !CI)",
+        "CI to S when (!A & !B) | (A & B)", "CI to S when (!A & B) | (A & !B)",
+        "A to CO", "B to CO", "CI to CO",
+    ]
+
+    # Pair each energy with the timing of its own when
+    figures = datasheet.cell_figures(cell, (1.5, 1.5), 0.4481)
+    assert figures.delay["A to S when (!B & CI) | (B & !CI)", "fall"] == pytest.approx(2.0)
+    assert figures.delay["CI to CO", "rise"] == pytest.approx(9.0)
+    rows = datasheet.timing_rows([("tt_27", figures)])
+    assert [row[1] for row in rows][:3] == ["A to CO", "A to S when (!B & !CI) | (B & CI)",
+                                            "A to S when (!B & CI) | (B & !CI)"]
+
+
+NEGATIVE_A = 'related_pin : "A";\n        when : "(!B & CI) | (B & !CI)";'
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace(f"{NEGATIVE_A}\n        related_pg_pin", 'related_pin : "A";\n        related_pg_pin', 1),
+     "FA_1/S internal_power from A has no when, and 2 timing groups match it"),
+    (lambda text: text.replace(f"{NEGATIVE_A}\n        timing_sense",
+                               'related_pin : "A";\n        when : "(!B & !CI) | (B & CI)";\n        timing_sense', 1),
+     "FA_1/S timing from A when (!B & !CI) | (B & CI) twice"),
+    (lambda text: without_group(text, f"{NEGATIVE_A}\n        timing_sense", "timing ()"),
+     "FA_1/S from A when (!B & CI) | (B & !CI) has no cell_rise, cell_fall, rise_transition, fall_transition"),
+    (lambda text: without_group(text, f"{NEGATIVE_A}\n        related_pg_pin", "internal_power ()"),
+     "FA_1/S from A when (!B & CI) | (B & !CI) has no rise_power, fall_power"),
+])
+def test_a_garbled_or_missing_arc_of_either_sense_fails(tmp_path, change, problem):
+    print(f"datasheet: FA_1's Liberty with {problem}")
+    with pytest.raises(LibertyError, match=re.escape(problem)):
+        adder_liberty(tmp_path, change)
+

@@ -96,13 +96,16 @@ class Characteriser:
         return jobs
 
     def table_jobs(self, bias, cell):
-        """List the table jobs of a cell at a corner, one for each arc and side state, once its grid is chosen."""
+        """List the table jobs of a cell at a corner, one for each arc and side state, once its grid is chosen.
+
+        Name each run folder by input, output and side state, since a cell of two outputs runs both from one state.
+        """
         chosen = self.grids[cell.name]
         jobs = []
         for arc in cell.arcs:
             for side in arc.sides:
                 levels = dict(side)
-                folder = self.folder(bias, cell, f"table_{arc.related}_{side_name(levels)}")
+                folder = self.folder(bias, cell, f"table_{arc.related}_{arc.output}_{side_name(levels)}")
                 arguments = (cell, bias, arc, levels, chosen.points(), chosen.settle, folder)
                 jobs.append((("table", bias, cell, arc, side), shown(folder), benches.run_arc, arguments))
         return jobs

@@ -104,6 +104,11 @@ def arc_deck(cell, bias, arc, side, points, settle):
     nodes = {arc.related: "input", arc.output: "output"}
     nodes.update({port: port.lower() for port in SUPPLIES if port != "VSS"} | {"VSS": "0"})
     sources = []
+
+    # Leave the cell's other outputs unloaded, as signoff's arcs check tries them before it fails a table
+    for pin in cell.outputs:
+        if pin != arc.output:
+            nodes[pin] = f"other_{pin.lower()}"
     for pin, level in side.items():
         nodes[pin] = f"side_{pin.lower()}"
         sources.append(f"Vside_{pin.lower()} side_{pin.lower()} 0 {number(bias.vdd * level)}")

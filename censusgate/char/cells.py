@@ -1,5 +1,6 @@
 """Cells to characterise."""
 
+import collections
 import itertools
 import re
 from dataclasses import dataclass
@@ -36,7 +37,10 @@ TOKEN = re.compile(r"1'b[01]|\w+|[~&|^()]|\S")
 
 @dataclass(frozen=True)
 class Arc:
-    """One input to one output, with every side state that lets the input move the output, as (pin, level) pairs."""
+    """One input to one output in one sense, with every side state in which the input moves the output that way.
+
+    sides holds each side state as (pin, level) pairs.
+    """
     related: str
     output: str
     positive: bool
@@ -60,7 +64,7 @@ class Cell:
 
     @property
     def arcs(self):
-        return tuple(arc for output in self.outputs for related in self.inputs for arc in [self.arc(related, output)] if arc)
+        return tuple(arc for output in self.outputs for related in self.inputs for arc in self.arcs_of(related, output))
 
     def function(self, output):
         return dict(self.functions)[output]
@@ -73,21 +77,27 @@ class Cell:
         """List every input vector as a dictionary of levels."""
         return [dict(zip(self.inputs, vector)) for vector in itertools.product((0, 1), repeat=len(self.inputs))]
 
-    def arc(self, related, output):
-        """Find the side states in which the related input moves the output, or None."""
+    def arcs_of(self, related, output):
+        """Find the side states in which the related input moves the output, one arc for each sense.
+
+        An output that is not unate in the input, as a sum in each of its inputs, gets two arcs, each with the side
+        states of its own sense under its when, in the order in which the side states first show each sense.
+        """
         others = [pin for pin in self.inputs if pin != related]
-        sides, senses = [], set()
+        senses = {}
         for vector in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, vector))
             low, high = (self.level(output, side | {related: level}) for level in (0, 1))
             if low != high:
-                sides.append(tuple(side.items()))
-                senses.add(high == 1)
-        if not sides:
-            return None
-        if len(senses) != 1:
-            raise BenchError(f"{self.name}: {output} is not unate in {related}")
-        return Arc(related, output, senses.pop(), tuple(sides), when_text(others, sides))
+                senses.setdefault(high == 1, []).append(tuple(side.items()))
+        return tuple(Arc(related, output, positive, tuple(sides), when_text(others, sides))
+                     for positive, sides in senses.items())
+
+
+def split_pairs(arcs):
+    """List the (input, output) pairs that have an arc of each sense, which Liberty and Verilog tell apart by state."""
+    counts = collections.Counter((arc.related, arc.output) for arc in arcs)
+    return {pair for pair, count in counts.items() if count > 1}
 
 
 def when_text(others, sides):

@@ -1,6 +1,7 @@
 """Datasheet of the row cells."""
 
 import argparse
+import collections
 import math
 import re
 import subprocess
@@ -68,13 +69,17 @@ class Table:
 
 @dataclass(frozen=True)
 class ArcData:
+    """One timing group with its energy; split marks an input and output that have an arc of each sense."""
     related: str
     output: str
+    when: str
     tables: dict
+    split: bool = False
 
     @property
     def name(self):
-        return f"{self.related} to {self.output}"
+        """Name the arc by its input and output, and by its when where the pair has an arc of each sense."""
+        return f"{self.related} to {self.output}" + (f" when {self.when}" if self.split else "")
 
 
 @dataclass(frozen=True)
@@ -157,26 +162,51 @@ def read_table(template, body, templates, where):
 
 
 def read_arcs(cell, cell_body, templates, where):
-    """Read each arc's delay, transition and energy tables, one timing and one internal_power group per arc."""
-    found = {}
-    for pin, pin_body in groups(cell_body, "pin"):
-        for group in ("timing", "internal_power"):
-            for _, body in groups(pin_body, group):
-                related = required(body, "related_pin", f"{where}: {cell}/{pin} {group}")
-                tables = found.setdefault((related, pin), {})
-                for kind in TABLE_KINDS:
-                    for template, table_body in groups(body, kind):
-                        place = f"{where}: {cell}/{pin} from {related} {kind}"
-                        if kind in tables:
-                            raise LibertyError(f"{place} twice")
-                        tables[kind] = read_table(template, table_body, templates, place)
+    """Read each arc's delay, transition and energy tables, from its timing group and its internal_power group.
 
-    # Refuse an arc that lacks a table
-    for (related, pin), tables in found.items():
+    A pair of input and output has one timing group, or one for each sense under its own when. An internal_power
+    group names the when of its timing group, or no when where the pair has one timing group.
+    """
+    timings, powers = {}, []
+    for pin, pin_body in groups(cell_body, "pin"):
+        for _, body in groups(pin_body, "timing"):
+            related = required(body, "related_pin", f"{where}: {cell}/{pin} timing")
+            key = (related, pin, attribute(top_level(body), "when") or "1")
+            if key in timings:
+                raise LibertyError(f"{where}: {cell}/{pin} timing from {related} when {key[2]} twice")
+            timings[key] = body
+        for _, body in groups(pin_body, "internal_power"):
+            related = required(body, "related_pin", f"{where}: {cell}/{pin} internal_power")
+            powers.append((related, pin, attribute(top_level(body), "when"), body))
+
+    # Give each internal_power group to its timing group, or to an arc of its own that then lacks its delays
+    bodies = {key: [body] for key, body in timings.items()}
+    for related, pin, when, body in powers:
+        matching = [key for key in timings if key[:2] == (related, pin) and when in (None, key[2])]
+        if len(matching) > 1:
+            raise LibertyError(f"{where}: {cell}/{pin} internal_power from {related} has no when, "
+                               f"and {len(matching)} timing groups match it")
+        bodies.setdefault(matching[0] if matching else (related, pin, when or "1"), []).append(body)
+
+    # Read the tables, and refuse an arc that lacks one
+    pairs = collections.Counter((related, pin) for related, pin, _ in bodies)
+    arcs = []
+    for (related, pin, when), found in bodies.items():
+        split = pairs[related, pin] > 1
+        source = related + (f" when {when}" if split else "")
+        tables = {}
+        for body in found:
+            for kind in TABLE_KINDS:
+                for template, table_body in groups(body, kind):
+                    place = f"{where}: {cell}/{pin} from {source} {kind}"
+                    if kind in tables:
+                        raise LibertyError(f"{place} twice")
+                    tables[kind] = read_table(template, table_body, templates, place)
         missing = [kind for kind in TABLE_KINDS if kind not in tables]
         if missing:
-            raise LibertyError(f"{where}: {cell}/{pin} from {related} has no {', '.join(missing)}")
-    return tuple(ArcData(related, pin, tables) for (related, pin), tables in found.items())
+            raise LibertyError(f"{where}: {cell}/{pin} from {source} has no {', '.join(missing)}")
+        arcs.append(ArcData(related, pin, when, tables, split))
+    return tuple(arcs)
 
 
 def read_cell(cell, body, templates, where):
@@ -736,17 +766,29 @@ def worst_section(libraries):
         "the worst corner is the one where that delay is largest. It reads the same seven files as this page.",
         "",
     ]
+    return lines + table(["cell", "arc", "output edge", "worst corner", "temperature (C)"], worst_rows(picked))
 
-    # List the arcs cell by cell, rise before fall
+
+def worst_rows(picked):
+    """List each arc's worst corner cell by cell, rise before fall.
+
+    Name an arc by its when where its input and output have an arc of each sense.
+    """
     def order(arc):
-        return LOGIC_CELLS.index(arc.cell), arc.related, arc.output, EDGES.index(arc.edge.removeprefix("cell_"))
+        edge = EDGES.index(arc.edge.removeprefix("cell_"))
+        return LOGIC_CELLS.index(arc.cell), arc.related, arc.output, arc.when, edge
 
+    whens = collections.defaultdict(set)
+    for arc in picked:
+        whens[arc.cell, arc.related, arc.output].add(arc.when)
     rows = []
     for arc in sorted(picked, key=order):
         corner, _ = picked[arc]
-        rows.append([arc.cell, f"{arc.related} to {arc.output}", arc.edge.removeprefix("cell_"), corner.name,
-                     f"{corner.temperature:g}"])
-    return lines + table(["cell", "arc", "output edge", "worst corner", "temperature (C)"], rows)
+        name = f"{arc.related} to {arc.output}"
+        if len(whens[arc.cell, arc.related, arc.output]) > 1:
+            name += f" when {arc.when}"
+        rows.append([arc.cell, name, arc.edge.removeprefix("cell_"), corner.name, f"{corner.temperature:g}"])
+    return rows
 
 
 def kit_section(figures, kit_figures):

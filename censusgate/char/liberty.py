@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass
 
 from censusgate.char.benches import MIDDLE, SLEW_LOWER, SLEW_UPPER
-from censusgate.char.cells import liberty_text
+from censusgate.char.cells import liberty_text, split_pairs
 
 LIBRARY = "censusgate"
 NANOSECOND = 1e-9
@@ -143,8 +143,13 @@ def cell_group(result, slowest):
                 lines += table_group(f"cell_{edge}", delay, arc_tables.delay[edge], NANOSECOND, "        ")
                 lines += table_group(f"{edge}_transition", delay, arc_tables.transition[edge], NANOSECOND, "        ")
             lines.append("      }")
+
+        # Give the energy of an arc of either sense under that arc's when, as its timing has it
+        split = split_pairs(arc for arc, _ in arcs)
         for arc, arc_tables in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            if (arc.related, arc.output) in split:
+                lines.append(f'        when : "{arc.when}";')
             lines.append("        related_pg_pin : VDD;")
             for edge in ("rise", "fall"):
                 lines += table_group(f"{edge}_power", energy, arc_tables.energy[edge], FEMTOJOULE, "        ")

@@ -2,6 +2,7 @@
 
 import re
 
+from censusgate.char.cells import split_pairs
 from censusgate.corners import BenchError
 
 SPECIFY_PLACE = re.compile(r"^endmodule\b", re.MULTILINE)
@@ -20,9 +21,16 @@ def model_text(cell, source, tables, command, liberty_path):
     lines = source.splitlines()
     body = "\n".join(lines[1:] if lines and lines[0].startswith("//") else lines).strip("\n")
     specify = []
+    split = split_pairs(arc for arc, _ in tables)
     for arc, arc_tables in tables:
         rise, fall = (specify_delay(arc_tables.delay[edge]) * 1e9 for edge in ("rise", "fall"))
-        specify.append(f"        ({arc.related} => {arc.output}) = ({rise:.4f}, {fall:.4f});")
+        path = f"({arc.related} => {arc.output}) = ({rise:.4f}, {fall:.4f});"
+
+        # Give an arc of either sense as a state-dependent path under its when, whose ! & | Verilog reads as
+        # Liberty does on single bits
+        if (arc.related, arc.output) in split:
+            path = f"if ({arc.when}) {path}"
+        specify.append(f"        {path}")
     if specify:
         block = "    specify\n" + "\n".join(specify) + "\n    endspecify\n"
         if len(SPECIFY_PLACE.findall(body)) != 1:
