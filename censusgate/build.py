@@ -2,14 +2,15 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from censusgate import draw, lef, netlist, pcells, rules as kit_rules, solver
+from censusgate import compose, draw, lef, netlist, pcells, rules as kit_rules, solver
 
 COMMAND = "make cells (python -m censusgate.build)"
 
 # Row cells of the library, with the drawing of those that have no devices
-CELLS = ["INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "TAP", "FILL"]
+CELLS = ["INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "FA_1", "TAP", "FILL"]
 FIXED = {"TAP": (draw.draw_tap_cell, 2), "FILL": (draw.draw_fill_cell, 1)}
 
 # Give the tap, the filler and the tie cells the LEF classes of their kind, which OpenROAD reads as each
@@ -17,22 +18,29 @@ FIXED = {"TAP": (draw.draw_tap_cell, 2), "FILL": (draw.draw_fill_cell, 1)}
 CLASSES = {"TAP": "CORE WELLTAP", "FILL": "CORE SPACER", "TIEHI": "CORE TIEHIGH", "TIELO": "CORE TIELOW"}
 
 
-def build_cell(name, rules, cells_folder, out, conflict_limit=solver.CONFLICT_LIMIT):
-    """Solve, draw and abstract one cell."""
-    cell = netlist.read(Path(cells_folder) / f"{name}.cdl")
+def build_cell(name, rules, cells_folder, out, conflict_limit=solver.CONFLICT_LIMIT, blocks=None):
+    """Solve, draw and abstract one cell, keeping the solved cells that composed cells place as blocks."""
+    path = Path(cells_folder) / f"{name}.cdl"
+    composed = netlist.instance_cells(path)
+    cell = netlist.read_composition(path, cells_folder) if composed else netlist.read(path)
     if cell.name != name:
         raise netlist.NetlistError(f"{cell.path}: holds {cell.name}, not {name}")
 
-    # Draw a fixed cell or solve a cell with devices
-    if name in FIXED:
+    # Draw a fixed cell, compose a cell of solved blocks or solve a cell with devices
+    if composed:
+        solution, solved = compose.solve(cell, rules, conflict_limit, blocks)
+        canvas = compose.draw_composed(cell, solution, solved, rules)
+        metal3 = sum(layer == "Metal3" for layer, *_ in solution.wires.values())
+        status = f"{solution.status}, {solution.sites} sites, {metal3} of {len(solution.wires)} wires on Metal3"
+    elif name in FIXED:
         if cell.devices:
             raise netlist.NetlistError(f"{cell.path}: {name} is drawn without devices")
         function, sites = FIXED[name]
         canvas = function(name, sites, rules)
         status = "fixed"
     else:
-        placement = solver.solve(cell, rules, conflict_limit)
-        canvas = draw.draw_cell(cell, placement, rules)
+        block = compose.solved_block(cell, rules, conflict_limit, {} if blocks is None else blocks)
+        placement, canvas = block.placement, block.canvas
         status = f"{placement.status}, {placement.sites} sites"
 
     # Write GDS and LEF
@@ -59,13 +67,15 @@ def main(argv=None):
     site.parent.mkdir(parents=True, exist_ok=True)
     site.write_text(lef.site_lef(COMMAND))
 
+    blocks = {}
     for name in args.cells:
         try:
-            status = build_cell(name, rules, args.cells_folder, args.out)
+            start = time.monotonic()
+            status = build_cell(name, rules, args.cells_folder, args.out, blocks=blocks)
         except (netlist.NetlistError, solver.SolveError, pcells.DeviceError, lef.AbstractError) as error:
             print(f"cells: {name} failed: {error}", file=sys.stderr)
             return 1
-        print(f"cells: {name} {status}")
+        print(f"cells: {name} {status}, {time.monotonic() - start:.1f} s")
     return 0
 
 

@@ -8,7 +8,7 @@ from censusgate import template as row
 # their well bias pins VPB and VNB, so that place-and-route tools join them as supplies
 USES = {"VDD": "POWER", "VSS": "GROUND", "VGG": "POWER", "VBB": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
 
 
 class AbstractError(Exception):

@@ -128,6 +128,63 @@ def read(path, row_cell=True):
     return cell
 
 
+@dataclass
+class Composition:
+    """A row cell made of instances of other row cells, each drawn as that cell's solved layout."""
+
+    name: str
+    ports: list
+    directions: dict
+    instances: list
+    cells: dict
+    path: str = ""
+
+    def signal_ports(self):
+        return [port for port in self.ports if port not in SUPPLIES | BIAS_NETS]
+
+    def connections(self, instance):
+        """Return an instance's nets by its cell's ports."""
+        return dict(zip(self.cells[instance.subcircuit].ports, instance.nets))
+
+
+def instance_cells(path):
+    """Return the cells that a CDL file's instance lines name, capacitors aside."""
+    if not Path(path).is_file():
+        raise NetlistError(f"{path}: no such file")
+    names = set()
+    for _, raw in joined_lines(path):
+        fields = raw.split()
+        if fields and fields[0].upper().startswith("X") and not (len(fields) > 3 and fields[3] in CAPACITOR_MODELS):
+            names.add(fields[-1])
+    return names
+
+
+def read_composition(path, cells_folder):
+    """Read a cell made of instances of other row cells, each read from its own CDL in the cells folder."""
+    path = Path(path)
+    cells = {name: read(Path(cells_folder) / f"{name}.cdl") for name in sorted(instance_cells(path))}
+    subcircuits = read_hierarchy(path, outside={name: cell.ports for name, cell in cells.items()})
+    if len(subcircuits) != 1:
+        raise NetlistError(f"{path}: one .SUBCKT per file")
+    (top,) = subcircuits.values()
+    if top.devices or top.capacitors or not top.instances:
+        raise NetlistError(f"{path}: {top.name} must hold instances of row cells and nothing else")
+    composition = Composition(name=top.name, ports=top.ports, directions=top.directions, instances=top.instances,
+                              cells=cells, path=str(path))
+    check_ports(composition)
+
+    # Share the rails and bias lines, which every block draws in the same place
+    missing = (SUPPLIES | BIAS_NETS) - set(top.ports)
+    if missing:
+        raise NetlistError(f"{path}: every row cell has VDD, VSS, VGG and VBB; {sorted(missing)} missing")
+    for instance in top.instances:
+        for port, net in composition.connections(instance).items():
+            if port in SUPPLIES | BIAS_NETS and net != port:
+                raise NetlistError(f"{path}: {instance.name} puts its {port} on {net}, and a block's {port} "
+                                   f"runs on the row's own {port}")
+    return composition
+
+
 def read_ports(path):
     """Read a block's CDL for its ports and their directions."""
     return read(path, row_cell=False)
@@ -211,8 +268,12 @@ def parse_capacitor(fields, where):
                      width=parse_length(params["w"], where), length=parse_length(params["l"], where))
 
 
-def read_hierarchy(path):
-    """Read a block's CDL of several subcircuits into a table by name, in file order."""
+def read_hierarchy(path, outside=None):
+    """Read a block's CDL of several subcircuits into a table by name, in file order.
+
+    outside gives the ports of subcircuits that other files define, which instances may name too.
+    """
+    outside = outside or {}
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
@@ -276,11 +337,12 @@ def read_hierarchy(path):
     for subcircuit in subcircuits.values():
         for instance in subcircuit.instances:
             target = subcircuits.get(instance.subcircuit)
-            if target is None:
+            ports = target.ports if target is not None else outside.get(instance.subcircuit)
+            if ports is None:
                 raise NetlistError(f"{path}: {subcircuit.name}.{instance.name} names unknown {instance.subcircuit}")
-            if len(target.ports) != len(instance.nets):
+            if len(ports) != len(instance.nets):
                 raise NetlistError(f"{path}: {subcircuit.name}.{instance.name} has {len(instance.nets)} nets, "
-                                   f"{target.name} has {len(target.ports)} ports")
+                                   f"{instance.subcircuit} has {len(ports)} ports")
     return subcircuits
 
 

@@ -17,7 +17,8 @@ ROW_CELLS = sorted(path for path in CELLS.glob("*.cdl") if path.stem != "PCELL_S
 
 @pytest.mark.parametrize("path", ROW_CELLS, ids=lambda path: path.stem)
 def test_reads_every_library_cell(path):
-    cell = netlist.read(path)
+    print(f"netlist: reading {path.name}")
+    cell = netlist.read_composition(path, CELLS) if netlist.instance_cells(path) else netlist.read(path)
     assert cell.name == path.stem
     assert {"VDD", "VSS", "VGG", "VBB"} <= set(cell.ports)
     assert set(cell.directions) == set(cell.ports)
