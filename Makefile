@@ -7,6 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml signoff/biasgen.toml
 LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
 UNIT_CELLS = MAJ3_1
+YARDSTICK_CELLS = MAJ3_1 FA_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
 .PHONY: all cells corners lib lib-extended datasheet sizing slew-study yardstick rows loop biasgen-load views pictures signoff pending test pytest clean
@@ -75,9 +76,9 @@ sizing: $(VENV_STAMP)
 slew-study: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.char.slew_study --commit $$(git rev-parse --short HEAD)
 
-# Map a three-input majority onto the kit's cells, for MAJ3_1's yardstick area
+# Map MAJ3_1's and FA_1's Verilog models onto the kit's cells, for their yardstick areas
 yardstick:
-	flow/yardstick/run.sh
+	flow/yardstick/run.sh $(YARDSTICK_CELLS)
 
 # Tabulate MAJ3_1's and BIASGEN's row figures from the last sign-off and the last make lib-extended into
 # doc/maj3_rows.txt and doc/biasgen_rows.txt, and save both runs' values for the tests that compare them
