@@ -134,7 +134,17 @@ The input units and the threshold device's fingers are copies of the library's u
 
 The threshold device is drawn as the nMOS unit is, its three fingers stacked across the row under one straight poly, each on its own strip of Activ. Its gate joins VGG through its net's wire, a Via1 and a Metal2 drop to the VGG line. The pMOS row of the three input units and the inverter's pMOS sets the cell's width of 21 sites, 10.08 um. The cell takes 59.27 um2 (the figure MAJ3_1.area_um2 of ``signoff run signoff/central.toml``), against 8.39 um2 of gate area in its devices (MAJ3_1 sizing page). The MAJ3_1 area page gives each drawing the library has built and the bound that sets its width.
 
-The kit's own cells give a three-input majority in 23.59 um2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), and ABC chooses two sg13g2_nand2_1 and one sg13g2_o21ai_1. MAJ3_1 is 2.51 times larger. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
+The kit's own cells give a three-input majority and a full adder in the areas of the table below, from ``make yardstick`` at commit a4ac5b2. ``make yardstick`` (``flow/yardstick/run.sh``) maps MAJ3_1's Verilog model, Y = AB + BC + AC, and FA_1's, S = A xor B xor CI and CO = AB + B CI + A CI, onto the kit's typical Liberty with Yosys (``synth``, then ``abc -liberty``), in one run for each cell. The kit has no full-adder cell, so ABC builds the full adder from smaller gates. The yardstick's tests prove each mapped netlist equal to its cell's model on the functions of the Liberty.
+
+======  ==========  ==========================================================================
+cell    area (um2)  kit cells that ABC chose
+======  ==========  ==========================================================================
+MAJ3_1  23.59       two sg13g2_nand2_1 and one sg13g2_o21ai_1
+FA_1    48.95       one each of sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1 and sg13g2_nand3_1,
+                    and two sg13g2_nor2_1
+======  ==========  ==========================================================================
+
+MAJ3_1 is 2.51 times larger than the kit's majority. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
 
 signoff's logic check runs MAJ3_1 after extraction at the nine corners of ``signoff/corners.toml`` with the corners' VDD and VGG. At the corners without Liberty, ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on half of Iref, and it states the output swing as within 10 mV of each rail. The Liberty of ``make lib`` gives its delays at the four Liberty corners.
 

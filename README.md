@@ -90,7 +90,7 @@ These targets serve while you work on the library.
 | `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
 | `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make slew-study` | draws, extracts and probes the inverter and majority candidates of the inverter slew study into `doc/inverter_slew.txt` |
-| `make yardstick` | maps a three-input majority onto the kit's cells with Yosys and prints its area |
+| `make yardstick` | maps MAJ3_1's and FA_1's Verilog models onto the kit's cells with Yosys and ABC, one run for each cell, and prints each cell's mapped area and the kit cells that ABC chose (Row cells page, section MAJ3_1) |
 | `make pending` | prints the open rows, and checks that every pending key the docs name stands in `signoff/pending` |
 
 ## Using the cells
