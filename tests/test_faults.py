@@ -83,3 +83,22 @@ def test_vgg_cut_patch_removes_only_the_drop_via(clean_majority, tmp_path):
     assert clean_vias.count() - planted_vias.count() == 1
     assert (planted_vias - clean_vias).is_empty()
     assert (shapes(planted, "Metal2") ^ shapes(clean_majority, "Metal2")).is_empty()
+
+
+def test_carry_wire_patch_removes_only_the_carry_wire(tmp_path):
+    clean = build_copy(tmp_path / "clean", cell="FA_1")
+    planted = build_copy(tmp_path / "planted", ROOT / "tests" / "faults" / "fa1_carry_wire.patch", "FA_1")
+
+    # Expect the two Via1 on the carry's pins gone, and only Metal2 taken away
+    clean_vias, planted_vias = shapes(clean, "Via1"), shapes(planted, "Via1")
+    assert clean_vias.count() - planted_vias.count() == 2
+    assert (planted_vias - clean_vias).is_empty()
+    removed = shapes(clean, "Metal2") - shapes(planted, "Metal2")
+    assert removed.count() == 1
+    assert (shapes(planted, "Metal2") - shapes(clean, "Metal2")).is_empty()
+
+    # Expect the removed Metal2 to hold both removed vias, and nothing else to change
+    print(f"faults: removed Metal2 {removed.bbox()}")
+    assert ((clean_vias - planted_vias) - removed).is_empty()
+    for layer in ("Metal1", "Metal3", "Via2"):
+        assert (shapes(clean, layer) ^ shapes(planted, layer)).is_empty()
