@@ -5,7 +5,7 @@ VENV_STAMP = $(VENV)/installed
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml signoff/biasgen.toml
-LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
+LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 FA_1 TAP FILL
 UNIT_CELLS = MAJ3_1
 YARDSTICK_CELLS = MAJ3_1 FA_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
@@ -35,7 +35,7 @@ cells: $(VENV_STAMP)
 
 # Extract the row cells, check the extracted unit devices of the cells that have them, and characterise
 # the cells into build/lib, one Liberty file per corner, with the Verilog models' specify delays from tt_27
-# in build/verilog (about 70 s on 4 workers)
+# in build/verilog (about 16 minutes on 3 workers, 14 of them for FA_1)
 lib: cells
 	@start=$$(date +%s); $(SIGNOFF) extract signoff/central.toml $(LIB_CELLS) || exit 1; \
 	$(PYTHON) -m censusgate.unit_check $(UNIT_CELLS) || exit 1; \

@@ -133,15 +133,15 @@ def test_command_refuses_to_run_without_a_set(tmp_path, monkeypatch, capsys):
 # Garble figures of the tt_27 Liberty in lib/, which python -m censusgate.char wrote on the array targets of
 # signoff/corners.toml (python -m censusgate.corners, benches/corners/array_bias.sp)
 @pytest.mark.parametrize("change, problem", [
-    (lambda text: text.replace('"1.1294, ', '"1.1x294, ', 1), "'1.1x294' is not a number"),
-    (lambda text: text.replace('"1.1294, ', '"', 1), "values are not 6 rows of 6"),
+    (lambda text: text.replace('"2.291, ', '"2.2x91, ', 1), "'2.2x91' is not a number"),
+    (lambda text: text.replace('"2.291, ', '"', 1), "values are not 6 rows of 6"),
     (lambda text: text.replace("nom_voltage : 0.4481;", "", 1), "no nom_voltage"),
     (lambda text: text.replace("voltage_map (VDD, 0.4481);", "", 1), "no voltage_map of VDD"),
     (lambda text: text.replace("voltage_map (VDD, 0.4481);", "voltage_map (VDD, 0.4x481);", 1),
      "voltage_map of VDD: '0.4x481' is not a number"),
     (lambda text: text.replace("voltage_map (VDD, 0.4481);", "voltage_map (VDD, 0.4482);", 1),
      "voltage_map of VDD 0.4482 differs from nom_voltage 0.4481"),
-    (lambda text: text.replace("rise_capacitance : 6.60611;", "", 1), "cell INV_1 pin A: no rise_capacitance"),
+    (lambda text: text.replace("rise_capacitance : 6.60647;", "", 1), "cell INV_1 pin A: no rise_capacitance"),
     (lambda text: text.replace("fall_capacitance : 4.30808;", "fall_capacitance : 4.3y0808;", 1),
      "cell MAJ3_1 pin C fall_capacitance: '4.3y0808' is not a number"),
     (lambda text: text.replace("rise_capacitance : 3.51564;", "rise_capacitance : 0;", 1),
@@ -259,7 +259,7 @@ def test_transition_at_the_table_point_is_the_middle_entry():
         middle = table.values[len(table.slews) // 2][len(table.loads) // 2]
         assert found.transition["A to Y", edge] == pytest.approx(middle)
     row = datasheet.timing_rows([("tt_27", found)])[0]
-    assert row[:6] == ["tt_27", "A to Y", "6.87", "1.94", "6.71", "2.86"]
+    assert row[:6] == ["tt_27", "A to Y", "14.4", "4.68", "12.5", "6.15"]
 
 
 # The page
@@ -269,13 +269,29 @@ def committed_page():
 
 
 def test_every_logic_cell_has_its_timing_and_static_rows():
-    print("datasheet: INV_1 in the delay and static tables")
+    print("datasheet: each logic cell in the delay and static tables")
     text = committed_page()
     timing = text[text.index("Delay, transition and energy"):text.index("Static power and current")]
-    assert [name for name in datasheet.LOGIC_CELLS if f".. table:: {name}\n" in timing] == ["INV_1", "INV_2", "MAJ3_1"]
+    tables = [name for name in datasheet.LOGIC_CELLS if f".. table:: {name}\n" in timing]
+    assert tables == ["INV_1", "INV_2", "MAJ3_1", "FA_1"]
     static = text[text.index("Static power and current"):text.index("Spread from")]
     for name in datasheet.LOGIC_CELLS:
         assert len(re.findall(rf"^{name} ", static, re.M)) == len(datasheet.CORNERS)
+
+
+def test_the_sums_arcs_are_named_by_their_when_on_the_page():
+    print("datasheet: FA_1's arcs in the delay table and the worst corners")
+    text = committed_page()
+    start = text.index(".. table:: FA_1\n", text.index("Delay, transition and energy"))
+    timing = text[start:text.index("Static power and current")]
+    arcs = sorted(set(re.findall(r"^   \S+ +(\w+ to \w+(?: when [^|]+\| \([^)]+\))?)  ", timing, re.M)))
+    assert arcs == [
+        "A to CO", "A to S when (!B & !CI) | (B & CI)", "A to S when (!B & CI) | (B & !CI)",
+        "B to CO", "B to S when (!A & !CI) | (A & CI)", "B to S when (!A & CI) | (A & !CI)",
+        "CI to CO", "CI to S when (!A & !B) | (A & B)", "CI to S when (!A & B) | (A & !B)",
+    ]
+    worst = text[text.index("Worst corner of each arc"):]
+    assert len(re.findall(r"^FA_1 +A to S when ", worst, re.M)) == 4
 
 
 def test_page_names_its_command_and_commit():
@@ -387,3 +403,32 @@ def test_a_garbled_or_missing_arc_of_either_sense_fails(tmp_path, change, proble
     with pytest.raises(LibertyError, match=re.escape(problem)):
         adder_liberty(tmp_path, change)
 
+
+
+def test_worst_corner_rows_name_the_when_of_either_sense():
+    print("datasheet: worst corners of FA_1's arcs")
+    cold, hot = (worst.Corner(name, temperature, {}) for name, temperature in (("ss_m40", -40.0), ("ss_125", 125.0)))
+    picked = {
+        worst.Arc("FA_1", "S", "A", "cell_fall", "(!B & CI) | (B & !CI)"): (hot, 2.0),
+        worst.Arc("FA_1", "CO", "A", "cell_rise", "(!B & CI) | (B & !CI)"): (cold, 3.0),
+        worst.Arc("FA_1", "S", "A", "cell_rise", "(!B & !CI) | (B & CI)"): (cold, 1.0),
+        worst.Arc("MAJ3_1", "Y", "A", "cell_rise", "(!B & C) | (B & !C)"): (hot, 4.0),
+    }
+    assert datasheet.worst_rows(picked) == [
+        ["MAJ3_1", "A to Y", "rise", "ss_125", "125"],
+        ["FA_1", "A to CO", "rise", "ss_m40", "-40"],
+        ["FA_1", "A to S when (!B & !CI) | (B & CI)", "rise", "ss_m40", "-40"],
+        ["FA_1", "A to S when (!B & CI) | (B & !CI)", "fall", "ss_125", "125"],
+    ]
+
+
+def test_kit_inverter_and_its_partner_are_read_at_the_kit_point():
+    print("datasheet: INV_1 beside the kit's inverter at the kit's table point")
+    kit = datasheet.read_liberty(KIT_SET.path(FIXTURES / "lib-kit", "tt_27"), "tt_27").cells[datasheet.KIT_CELL]
+    slew, load = datasheet.table_point(kit)
+    assert f"That is an input slew of {slew:g} ns and a load of {load:g} fF." in committed_page()
+
+    # Refuse a point before the start of INV_1's slews, as the kit's first entry is
+    library = datasheet.read_liberty(LIBRARY_SET.path(ROOT / "lib", "tt_27"), "tt_27")
+    with pytest.raises(LibertyError, match="input slew .* lies outside the table"):
+        datasheet.cell_figures(library.cells["INV_1"], (kit.arcs[0].tables["cell_rise"].slews[0], load), library.vdd)

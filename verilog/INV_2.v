@@ -1,5 +1,5 @@
 // INV_2 function, with specify delays from build/lib/tt_27/censusgate_tt_27.lib
-// Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL --out build/lib from cells/INV_2.v; do not edit
+// Written by python -m censusgate.char --corners tt_27 ss_125 ff_125 ss_m40 --cells INV_1 INV_2 TIEHI TIELO MAJ3_1 FA_1 TAP FILL --out build/lib from cells/INV_2.v; do not edit
 `timescale 1ns/1ps
 
 module INV_2 (
@@ -8,6 +8,6 @@ module INV_2 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (6.9353, 6.8096);
+        (A => Y) = (14.5850, 12.7149);
     endspecify
 endmodule

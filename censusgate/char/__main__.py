@@ -18,7 +18,7 @@ KIT_OUT_FOLDER = ROOT / "build" / "lib-kit"
 MODEL_FOLDER = ROOT / "build" / "verilog"
 COMMAND = "python -m censusgate.char"
 
-CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "TAP", "FILL")
+CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "FA_1", "TAP", "FILL")
 CORNERS = ("tt_27", "ss_125", "ff_125", "ss_m40")
 WORKERS = 4
 

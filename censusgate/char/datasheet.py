@@ -20,7 +20,7 @@ COMMAND = "python -m censusgate.char.datasheet"
 # List the corners from cold to hot, which is the order of the page's tables
 CORNERS = ("tt_m40", "ss_m40", "tt_27", "ss_125", "ff_125", "tt_150", "ff_150")
 
-LOGIC_CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1")
+LOGIC_CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "FA_1")
 AREA_CELLS = ("TAP", "FILL")
 KIT_CELL = "sg13g2_inv_1"
 KIT_PARTNER = "INV_1"
@@ -672,7 +672,10 @@ def timing_section(figures):
         "where the supplies take back more charge during the edge than they give, as when an inverter's rising "
         "input turns its pMOS off and pushes charge through its gate capacitance into VDD. Each MAJ3_1 arc has "
         "two side states under its ``when``, and the table gives the slower delay and the slower transition of "
-        "the two and their mean energy.",
+        "the two and their mean energy. FA_1's carry CO has such an arc from each input. Its sum S follows an "
+        "input in two side states and opposes it in the other two, so each input has two arcs to S, one for each "
+        "sense. Each of these is named by its ``when``, which holds its two side states, and the table gives it "
+        "by the same rule.",
         "",
     ]
     for cell in LOGIC_CELLS:
@@ -791,8 +794,10 @@ def worst_rows(picked):
     return rows
 
 
-def kit_section(figures, kit_figures):
+def kit_section(partner_figures, kit_figures, point):
+    """Set the kit's inverter beside its partner, both read at the kit inverter's table point, by corner."""
     title = f"{KIT_PARTNER} beside the kit's inverter"
+    slew, load = point
     lines = [
         title,
         "-" * len(title),
@@ -800,9 +805,11 @@ def kit_section(figures, kit_figures):
         f"The kit's ``{KIT_CELL}`` went through the same characteriser at the same seven corners, with the same "
         f"VDD, as {KIT_PARTNER}, on its netlist from ``signoff extract signoff/central.toml {KIT_CELL}``. Its "
         "ports, function and area come from the kit's own Verilog and LEF. It has no VGG or VBB, and its "
-        "Liberty is named ``kit_CORNER.lib``, so that no flow takes it for a library cell. It is read at "
-        f"{KIT_PARTNER}'s table point, and its tables below have the layout of {KIT_PARTNER}'s above, so that you "
-        "can set them side by side.",
+        "Liberty is named ``kit_CORNER.lib``, so that no flow takes it for a library cell. Its tables below have "
+        f"the layout of {KIT_PARTNER}'s above. {KIT_PARTNER}'s tables reach the library's slowest slew, far past "
+        f"the end of the kit inverter's, so both cells are read here at the kit inverter's own table point, the "
+        f"middle entry of each axis of its {POINT_CORNER} table. That is an input slew of {slew:g} ns and a load "
+        f"of {load:g} fF.",
         "",
     ]
     kit_rows = [(corner, kit_figures[corner]) for corner in CORNERS]
@@ -813,7 +820,8 @@ def kit_section(figures, kit_figures):
 
     # Give each ratio, with a whole cycle's energy, since a single edge's energy may be negative or near zero
     lines += [
-        f"Each ratio below is {KIT_PARTNER}'s figure over the kit's. The energy's ratio compares a whole cycle, "
+        f"Each ratio below is {KIT_PARTNER}'s figure over the kit's at that point. The energy's ratio compares a "
+        "whole cycle, "
         "a rise and a fall. The static currents have the ratios of the static powers, since both cells run on "
         "the same VDD.",
         "",
@@ -838,7 +846,7 @@ def kit_section(figures, kit_figures):
         for corner in CORNERS:
             row = [corner]
             for name, value in series.items():
-                ours, theirs = value(figures[corner, KIT_PARTNER]), value(kit_figures[corner])
+                ours, theirs = value(partner_figures[corner]), value(kit_figures[corner])
                 row.append(figure(ratio(ours, theirs, f"{corner} {name}")))
             rows.append(row)
         lines += table(["corner"] + list(series), rows, title)
@@ -874,13 +882,17 @@ def page_text(found, commit):
         if library.thresholds != every[0].thresholds:
             raise LibertyError(f"{library.path}: thresholds differ from those of {every[0].path}")
 
-    # Read every table at each cell's point, and the kit's inverter at its partner's
+    # Read every table at each cell's point
     reference = libraries[POINT_CORNER].cells
     points = {cell: table_point(reference[cell]) for cell in LOGIC_CELLS if reference[cell].arcs}
     figures = {(corner, cell): cell_figures(libraries[corner].cells[cell], points.get(cell), libraries[corner].vdd)
                for corner in CORNERS for cell in LOGIC_CELLS}
-    kit_figures = {corner: cell_figures(kit[corner].cells[KIT_CELL], points[KIT_PARTNER], kit[corner].vdd)
-                   for corner in CORNERS}
+
+    # Read the kit's inverter and its partner at the kit inverter's point, which lies inside both cells' tables
+    kit_point = table_point(kit[POINT_CORNER].cells[KIT_CELL])
+    kit_figures = {corner: cell_figures(kit[corner].cells[KIT_CELL], kit_point, kit[corner].vdd) for corner in CORNERS}
+    partner_figures = {corner: cell_figures(libraries[corner].cells[KIT_PARTNER], kit_point, libraries[corner].vdd)
+                       for corner in CORNERS}
 
     # Write the sections, the results first and the runs last
     lines = intro_section(found, commit, every[0].thresholds)
@@ -892,7 +904,7 @@ def page_text(found, commit):
     lines += static_section(figures)
     lines += spread_section(figures, libraries)
     lines += worst_section(libraries)
-    lines += kit_section(figures, kit_figures)
+    lines += kit_section(partner_figures, kit_figures, kit_point)
     lines += runs_section(list(found.items()))
     return "\n".join(lines).rstrip("\n") + "\n"
 

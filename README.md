@@ -80,9 +80,9 @@ These targets serve while you work on the library.
 |---|---|
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
-| `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 70 s on 4 workers) |
+| `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 16 minutes on 3 workers, 14 of them for FA_1) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended`, checks them with `signoff/extended.toml`, and runs BIASGEN's rows at 150 C |
-| `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet`, after `make lib-extended` (about 6.6 minutes from a fresh clone, `.venv`, `make cells`, `make lib` and `make lib-extended` included, under `taskset -c 5,6,7` on 3 of the machine's 8 cores while other work held the load average between 7 and 12, at commit fa0a068) |
+| `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet`, after `make lib-extended` (about 26 minutes on 3 workers after `make cells`, `make lib` and `make lib-extended` included, 25 of them in the characteriser, most of that for FA_1) |
 | `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
@@ -122,7 +122,7 @@ No transistor of a release-1 cell uses VBB, and the Liberty gives it as 0 V. Tie
 
 The cells have no well or substrate ties of their own. Place TAP cells along each row so that no transistor lies more than 20 um from a TAP, as the kit's latch-up rules LU.a and LU.b ask. The LEF gives TAP the class CORE WELLTAP, FILL CORE SPACER, TIEHI CORE TIEHIGH and TIELO CORE TIELOW.
 
-Each Liberty file holds its corner's VDD, temperature and bias, with each supply pin's voltage in `voltage_map`. Delays are timed from 50% of the input to 50% of the output, and slews from 20% to 80%, in ns, fF, pW and fJ. Each cell's tables span loads up to eight copies of its own input, and slews up to the slowest that any cell of the library gives into its own heaviest table load at any corner, so that a cell driven by another is timed inside its table. The slews never go past the slew at which the cell's own delay into the lightest load halves at some corner, so every entry is positive. MAJ3_1's rising-input delay falls towards zero at slow slews, since its input pMOS turns off close to VSS. Each MAJ3_1 arc holds under `when` the side inputs that let it switch (for A: B and C unequal), with the delay of the slower of the two. The inverters keep their switching threshold near half of VDD at every corner, so their tables reach the library's slowest slew, and every slew that a table of the library gives lies inside the inverters' tables (the section Inverter slew study of the cells page). MAJ3_1's own tables end at a slower slew than the slowest that MAJ3_1 gives into its heaviest load, so a MAJ3_1 that drives another through a heavy load is timed by extrapolation, which OpenSTA reports as a max slew violation at the driven input (pending row `censusgate:todo:majority_slew_range`).
+Each Liberty file holds its corner's VDD, temperature and bias, with each supply pin's voltage in `voltage_map`. Delays are timed from 50% of the input to 50% of the output, and slews from 20% to 80%, in ns, fF, pW and fJ. Each cell's tables span loads up to eight copies of its own input, and slews up to the slowest that any cell of the library gives into its own heaviest table load at any corner, so that a cell driven by another is timed inside its table. The slews never go past the slew at which the cell's own delay into the lightest load halves at some corner, so every entry is positive. MAJ3_1's rising-input delay falls towards zero at slow slews, since its input pMOS turns off close to VSS. Each MAJ3_1 arc holds under `when` the side inputs that let it switch (for A: B and C unequal), with the delay of the slower of the two. FA_1's carry CO has such an arc from each input. Its sum S is unate in no input, so each input has two arcs to S, one for each sense. Each holds under `when` the two side states of its sense (for S following A: B and CI equal), with the delay of the slower of the two, and its energy and its path in the Verilog model's `specify` block name the same condition. The inverters keep their switching threshold near half of VDD at every corner, so their tables reach the library's slowest slew, and every slew that a table of the library gives lies inside the inverters' tables (the section Inverter slew study of the cells page). MAJ3_1's and FA_1's own tables end at 29.08 and 29.44 ns, where their delays halve, while MAJ3_1 gives slews up to 36 ns and FA_1's sum up to 95 ns into their heaviest loads. A majority gate or full adder that another drives through a heavy load is therefore timed by extrapolation, which OpenSTA reports as a max slew violation at the driven input (pending row `censusgate:todo:majority_slew_range`).
 
 Each input's `max_transition` is the last slew of its own tables. Each output's `max_transition`, and the library's `default_max_transition`, is the slowest slew that any table of the library accepts, and each output's `max_capacitance` is its heaviest table load. OpenSTA therefore reports a slew past the end of a table in `report_check_types -max_slew` instead of extrapolating without a word.
 
