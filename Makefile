@@ -6,7 +6,7 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS = signoff/central.toml signoff/biasgen.toml
 LIB_CELLS = INV_1 INV_2 TIEHI TIELO MAJ3_1 TAP FILL
-UNIT_CELLS = MAJ3_1
+UNIT_CELLS = MAJ3_1 FA_1
 YARDSTICK_CELLS = MAJ3_1 FA_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 

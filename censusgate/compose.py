@@ -100,6 +100,19 @@ class Metrics:
         self.via2_reach = half(rules.Vn_a) + max(rules.Mn_c1, rules.Vn_c1)
         self.space = rules.Mn_b
         self.least_length = -(-rules.Mn_d // self.stub_width)
+        self.check()
+
+    def check(self):
+        """Stop where stubs and vias on neighbouring Metal2 columns would break their spaces.
+
+        The model keeps every stub on its own column and checks nothing between neighbouring columns.
+        """
+        rules = self.rules
+        for name, width, space in (("Metal2 stubs", self.stub_width, rules.Mn_b), ("Via1", rules.V1_a, rules.V1_b),
+                                   ("Via2", rules.Vn_a, rules.Vn_b)):
+            if row.METAL2_PITCH - width < space:
+                raise solver.SolveError(f"{name} of {width} nm on neighbouring columns {row.METAL2_PITCH} nm apart "
+                                        f"come closer than their space of {space} nm")
 
     def wire_reach(self, layer):
         """Return how far a wire runs past the centre of its outermost stub."""
@@ -165,7 +178,8 @@ class CompositionModel:
             raise solver.SolveError(f"{composition.name}: no block holds port {sorted(unheld)}")
         for net in self.lone:
             if net not in composition.ports:
-                raise solver.SolveError(f"{composition.name}: net {net} reaches only {self.pins[net][0]}")
+                name, port = self.pins[net][0]
+                raise solver.SolveError(f"{composition.name}: net {net} reaches only {name}'s {port}")
         for net in self.pins:
             for name, port in self.pins[net]:
                 if port not in self.block(name).pins:

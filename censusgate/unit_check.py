@@ -193,10 +193,36 @@ def check_group(cell_name, group, fingers):
     return line, problems
 
 
+def flattened(composition):
+    """Return a composed cell's devices with the nets that the extraction names, an inner net x1/n as x1_n."""
+    devices = []
+    for instance in composition.instances:
+        cell = composition.cells[instance.subcircuit]
+        outer = composition.connections(instance)
+
+        def net(name):
+            return outer.get(name, f"{instance.name}_{name}")
+
+        for device in cell.devices:
+            devices.append(netlist.Device(
+                name=f"{instance.name}.{device.name}", kind=device.kind, drain=net(device.drain), gate=net(device.gate),
+                source=net(device.source), bulk=net(device.bulk), width=device.width, length=device.length,
+                fingers=device.fingers))
+    return netlist.Cell(name=composition.name, ports=composition.ports, directions=composition.directions,
+                        devices=devices, path=composition.path)
+
+
+def read_schematic(path, schematic_folder):
+    """Read a cell's CDL, flattening a cell composed of other cells."""
+    if netlist.instance_cells(path):
+        return flattened(netlist.read_composition(path, schematic_folder))
+    return netlist.read(path)
+
+
 def check_cell(cell_name, schematic_folder=SCHEMATIC_FOLDER, extracted_folder=EXTRACTED_FOLDER, report=print):
     """Check one cell's extracted unit devices against its CDL, and return the problems found."""
     try:
-        cell = netlist.read(Path(schematic_folder) / f"{cell_name}.cdl")
+        cell = read_schematic(Path(schematic_folder) / f"{cell_name}.cdl", schematic_folder)
     except netlist.NetlistError as error:
         raise UnitCheckError(str(error)) from None
     groups = unit_groups(cell)

@@ -17,8 +17,8 @@ MAJ3_1   A, B, C, Y          21      Y = at least two of A, B and C, a threshold
                                      VGG
 TAP      none                2       a substrate tap under VSS and a well tap under VDD      built
 FILL     none                1       rails, bias lines, NWell and pSD only                   built
-FA_1     A, B, CI, S, CO             full adder of three MAJ3 gates and two inverters        not drawn yet,
-                                                                                             ``censusgate:todo:FA_1``
+FA_1     A, B, CI, S, CO     75      S = A xor B xor CI, CO = at least two of A, B and CI,   built
+                                     of three MAJ3_1 and two INV_1
 BIASGEN  VDDX, VSS, IREF,    block   regulated VDD and the VGG bias for the rows, described  schematic only,
          VDD, VGG, VBB               on the BIASGEN page                                     ``censusgate:todo:BIASGEN``
 =======  ==================  ======  ======================================================  =================================
@@ -147,6 +147,38 @@ FA_1    48.95       one each of sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1 and
 MAJ3_1 is 2.51 times larger than the kit's majority. In return it draws at most 1.68 Iref at any input count and corner (MAJ3_1 sizing page), and it decides on a ratio of currents, which the specification's rows hold over corners and mismatch.
 
 signoff's logic check runs MAJ3_1 after extraction at the nine corners of ``signoff/corners.toml`` with the corners' VDD and VGG. At the corners without Liberty, ``signoff/central.toml`` gives it 2 us for each input vector, because its sum line moves on half of Iref, and it states the output swing as within 10 mV of each rail. The Liberty of ``make lib`` gives its delays at the four Liberty corners.
+
+FA_1
+----
+
+FA_1 is the full adder of the paper on threshold-logic gates of subthreshold MOSFET circuits (section 4). Three majority gates and two inverters compute it, as ``cells/FA_1.cdl`` gives.
+
+========  ======  ========================  ==========================
+instance  cell    inputs                    output
+========  ======  ========================  ==========================
+XCARRY    MAJ3_1  A, B, CI                  CARRY, the carry
+XNOT      INV_1   CARRY                     NOT_CARRY
+XINNER    MAJ3_1  A, B, NOT_CARRY           INNER
+XSUM      MAJ3_1  NOT_CARRY, CI, INNER      S
+XOUT      INV_1   NOT_CARRY                 CO
+========  ======  ========================  ==========================
+
+The first majority gate drives only the inverter of NOT_CARRY. CO leaves the cell through its own inverter, so the inner gates see only their own loads. S passes three majority gates and an inverter, so FA_1 is about three majority gates slower than MAJ3_1 on S.
+
+The cell takes 75 sites, 36.00 um by 5.88 um, or 211.68 um2, which is 4.32 times the kit's full adder of the yardstick above. FA_1's gates are copies of MAJ3_1 and INV_1, so its static current is about three times MAJ3_1's.
+
+How FA_1 is drawn
+~~~~~~~~~~~~~~~~~
+
+A flat solve of FA_1's 22 devices reached no status in 580 s (Design review page, DR19). ``make cells`` therefore composes FA_1 from solved blocks, in ``censusgate/compose.py``.
+
+1. The composer solves MAJ3_1 and INV_1 as it does for those cells and places their layouts unchanged, side by side in one row, each either way round. The blocks abut as any two row cells do, so signoff's abutment check covers their junctions.
+2. A second CP-SAT model orders the five blocks and assigns the six nets between them. These are A, B and CI, which each reach two gates, and CARRY, NOT_CARRY and INNER.
+3. Each net gets one horizontal wire on a track, on Metal2 or Metal3. Each of its pins gets a vertical Metal2 stub on the pin's own landing column, with a Via1 on the pin and, for a Metal3 wire, a Via2 at the wire.
+4. The model keeps each stub clear of other nets' Metal2 wires and wires of one track and layer apart. It keeps every wire and stub clear of VGG, VBB, the blocks' own Metal2 and the landings of S and CO, where the router lands. Every wire ends at least half a Metal2 space inside the cell, so that an abutting cell keeps the space.
+5. The objective is the number of Metal3 wires first, then the length of wire. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts, and any status but OPTIMAL stops the build.
+
+The blocks' VGG drops stand in the way of Metal2 wires on the lower tracks, and with every wire held on Metal2 the model has no solution. NOT_CARRY, which reaches four pins, therefore runs on Metal3, and the other five nets on Metal2. The LEF gives the Metal2 and Metal3 of A, B and CI as part of their pins, and the rest as OBS. In a routed block, FA_1 therefore takes one Metal3 track from the router over most of its width.
 
 Layouts
 -------

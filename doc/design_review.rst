@@ -72,7 +72,7 @@ Findings
      - An inverter fed from CO gives NOT CO at the output.
      - minor
      - The second inverter is driven by NOT C and gives CO.
-     - signoff's logic check of FA_1 at every corner, once FA_1 exists: ``censusgate:todo:FA_1``.
+     - signoff's logic check of FA_1 after extraction at the nine corners of ``signoff/corners.toml``, where CO follows the carry of A, B and CI.
    * - DR11, rising-input delays of the majority gates can approach zero
      - The inputs switch close to VSS, so at slow slews a delay from the 50% point can turn negative, which a Verilog specify delay cannot be.
      - minor
@@ -142,7 +142,7 @@ Findings
      - The solver reached no status on FA_1's 22 devices in 580 s, twice, while MAJ3_1 alone solves in 2 s.
      - serious
      - FA_1 places solved MAJ3_1 and inverter layouts as fixed blocks, and the solver orders them and wires them.
-     - ``censusgate:todo:review4:fa1_blocks``, with the cell as ``censusgate:todo:FA_1``.
+     - FA_1's composition in ``make cells`` (section FA_1 of the Row cells page), its solve time on 8 cores and under ``taskset -c 0,1`` in the CI budget of the Specification page, ``tests/test_compose.py``, and signoff's drawn checks of FA_1.
    * - DR20, BIASGEN's transients overran the spec-rows line
      - A surrogate start-up took 8 s (38 s with sections), so 48 start-ups need about 1,250 CPU seconds against about 500 left on 2 cores.
      - serious

@@ -62,3 +62,20 @@ def test_command_exit_status(capsys):
     assert unit_check.main(["--extracted", str(CASES / "wide_finger"), "MAJ3_1"]) == 1
     errors = capsys.readouterr().err
     assert "unit_check: error: MAJ3_1 MPA: finger X6 is 305 nm wide" in errors
+
+
+def test_composed_cell_checks_each_block_on_its_own_nets():
+    lines = []
+    extracted = Path(__file__).parent / "fixtures" / "unit_check"
+    assert unit_check.check_cell("FA_1", CELLS, extracted, report=lines.append) == []
+
+    # Expect four unit groups in each of the three majority gates, on their own sum lines
+    assert len(lines) == 12
+    assert all(line.endswith(": ok") for line in lines)
+    assert any("FA_1 XINNER.MNT: nMOS unit on gate VGG between VSS and XINNER_SUM, fingers 3" in line for line in lines)
+    assert any("FA_1 XSUM.MPA: pMOS unit on gate NOT_CARRY between VDD and XSUM_SUM" in line for line in lines)
+
+
+def test_composed_cell_names_the_block_of_a_long_finger():
+    assert check("fa1_long_finger", cell="FA_1") == [
+        "FA_1 XINNER.MNT: finger X3 is 6365 nm long, not the nMOS unit's 6360 nm"]

@@ -38,10 +38,11 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 | TIEHI | Y | Y = 1 |
 | TIELO | Y | Y = 0 |
 | MAJ3_1 | A, B, C, Y | Y = at least two of A, B and C |
+| FA_1 | A, B, CI, S, CO | full adder, S = A xor B xor CI, CO = at least two of A, B and CI |
 | TAP | none | ties NWell to VDD and the substrate to VSS |
 | FILL | none | fills one site |
 
-FA_1, the full adder of release 1, is not drawn yet (`censusgate:todo:FA_1`).
+FA_1 is composed of three MAJ3_1 and two INV_1 layouts, and its LEF gives Metal2 and Metal3 inside the cell (Row cells page, section FA_1).
 
 `doc/cells.rst` describes the cells of this release, what to do with VBB, the row template, the PCells and the device sizes, and `doc/specification.rst` the rows the library is held to. MAJ3_1 runs only with VDD and VGG from BIASGEN, which `doc/biasgen.rst` describes. BIASGEN is designed on its schematic and not drawn yet (`censusgate:todo:BIASGEN`), and its rows run on the schematic. MAJ3_1's rows run with ideal bias from `signoff/corners.toml`. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
 
