@@ -80,8 +80,9 @@ slew-study: $(VENV_STAMP)
 yardstick:
 	flow/yardstick/run.sh $(YARDSTICK_CELLS)
 
-# Tabulate MAJ3_1's and BIASGEN's row figures from the last sign-off and the last make lib-extended into
-# doc/maj3_rows.txt and doc/biasgen_rows.txt, and save both runs' values for the tests that compare them
+# Tabulate MAJ3_1's, FA_1's and BIASGEN's row figures from the last sign-off and the last make lib-extended
+# into doc/maj3_rows.txt, doc/fa1_rows.txt and doc/biasgen_rows.txt, and save the runs' values for the tests
+# that compare them
 rows: $(VENV_STAMP)
 	$(PYTHON) -m censusgate.rows
 	cp build/signoff/central/spec/values.csv tests/fixtures/rows/values.csv

@@ -1,4 +1,4 @@
-"""MAJ3_1 row figures."""
+"""MAJ3_1 and FA_1 row figures."""
 
 import argparse
 import csv
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUES_FILE = ROOT / "build" / "signoff" / "central" / "spec" / "values.csv"
 LIMITS_FILE = ROOT / "signoff" / "censusgate.limits.toml"
 TABLE_FILE = ROOT / "doc" / "maj3_rows.txt"
+FA1_FILE = ROOT / "doc" / "fa1_rows.txt"
 BIASGEN_FILE = ROOT / "doc" / "biasgen_rows.txt"
 BIASGEN_VALUES_FILE = ROOT / "build" / "signoff" / "biasgen" / "spec" / "values.csv"
 BIASGEN_LIMITS_FILE = ROOT / "signoff" / "biasgen.limits.toml"
@@ -31,6 +32,13 @@ CORNER_ROWS = (
     ("vgg_floor", 1e3, "mV"),
     ("replica_headroom", 1e3, "mV"),
     ("static_current", 1.0, "Iref"),
+)
+# FA_1's rows, each with MAJ3_1's row of the same figure, the factor and unit they are shown in, and the
+# greatest difference from MAJ3_1's figure that the adder may show, in that unit
+FA1_ROWS = (
+    ("fa1_sum_line_margin", "sum_line_margin", 1e3, "mV", 1.0),
+    ("fa1_threshold_ratio_one_high", "threshold_ratio_one_high", 1.0, "", 0.01),
+    ("fa1_threshold_ratio_two_high", "threshold_ratio_two_high", 1.0, "", 0.01),
 )
 SAMPLE_ROWS = ("sum_line_mismatch",)
 SPREAD_ROWS = ("threshold_ratio_one_high_spread", "threshold_ratio_two_high_spread")
@@ -132,19 +140,65 @@ def of_row(values, row):
     return found
 
 
-def corner_table(values, limits):
+def at_corners(values, row):
+    """Give a row's value at each corner, refusing a row that lacks a corner."""
+    names = [corner.name for corner in CI_CORNERS]
+    by_corner = {value.where: value.value for value in of_row(values, row)}
+    missing = [name for name in names if name not in by_corner]
+    if missing:
+        raise RowsError(f"row {row} has no value at {', '.join(missing)}")
+    return by_corner
+
+
+def corner_table(values, limits, corner_rows=CORNER_ROWS):
     """Tabulate each corner row at each corner, with its worst and where."""
     names = [corner.name for corner in CI_CORNERS]
-    lines = [f"{'row':26} {'unit':5} " + " ".join(f"{name:>8}" for name in names) + f" {'worst':>8}  at"]
-    for row, factor, unit in CORNER_ROWS:
-        by_corner = {value.where: value.value for value in of_row(values, row)}
-        missing = [name for name in names if name not in by_corner]
-        if missing:
-            raise RowsError(f"row {row} has no value at {', '.join(missing)}")
+    width = max(26, *(len(row) for row, _, _ in corner_rows))
+    lines = [f"{'row':{width}} {'unit':5} " + " ".join(f"{name:>8}" for name in names) + f" {'worst':>8}  at"]
+    for row, factor, unit in corner_rows:
+        by_corner = at_corners(values, row)
         worst = limits[row].worst(list(by_corner.values()))
         where = next(name for name in names if by_corner[name] == worst)
-        lines.append(f"{row:26} {unit:5} " + " ".join(f"{by_corner[name] * factor:8.2f}" for name in names)
+        lines.append(f"{row:{width}} {unit:5} " + " ".join(f"{by_corner[name] * factor:8.2f}" for name in names)
                      + f" {worst * factor:8.2f}  {where}")
+    return lines
+
+
+def differences(values, adder_row, majority_row, factor):
+    """Give FA_1's row less MAJ3_1's at each corner, in the unit the rows are shown in."""
+    adder, majority = at_corners(values, adder_row), at_corners(values, majority_row)
+    return {corner.name: (adder[corner.name] - majority[corner.name]) * factor for corner in CI_CORNERS}
+
+
+def greatest_difference(by_corner):
+    """Return the corner whose difference is greatest either way, and that difference."""
+    if not by_corner:
+        raise RowsError("no difference to take a greatest of")
+    corner = max(by_corner, key=lambda name: abs(by_corner[name]))
+    return corner, by_corner[corner]
+
+
+def disagreements(values):
+    """List each FA_1 row whose difference from MAJ3_1's passes its allowance at some corner."""
+    found = []
+    for row, majority_row, factor, _, allowed in FA1_ROWS:
+        corner, difference = greatest_difference(differences(values, row, majority_row, factor))
+        if abs(difference) > allowed:
+            found.append(f"{row} differs from {majority_row} by {difference:+.4f} at {corner}, "
+                         f"more than the {allowed:g} allowed")
+    return found
+
+
+def difference_table(values):
+    """Tabulate FA_1's rows less MAJ3_1's at each corner, with the greatest either way and the allowance."""
+    names = [corner.name for corner in CI_CORNERS]
+    lines = [f"{'row':28} {'unit':5} " + " ".join(f"{name:>8}" for name in names)
+             + f" {'greatest':>8}  {'at':7} {'allowed':>7}"]
+    for row, majority_row, factor, unit, allowed in FA1_ROWS:
+        by_corner = differences(values, row, majority_row, factor)
+        corner, greatest = greatest_difference(by_corner)
+        lines.append(f"{row:28} {unit:5} " + " ".join(f"{by_corner[name]:+8.4f}" for name in names)
+                     + f" {greatest:+8.4f}  {corner:7} {allowed:7.3f}")
     return lines
 
 
@@ -349,11 +403,30 @@ def table_text(values, limits, source):
     return "\n".join(lines) + "\n"
 
 
+def fa1_text(values, limits, source):
+    lines = [
+        f"Written by {COMMAND} from {source}, which signoff run signoff/central.toml wrote.",
+        "",
+        "FA_1 rows on the extracted cell with the corners' ideal bias (benches/fa1/fa1_dc.sp), each the least",
+        "over the adder's three majority gates. The threshold current is read from a MAJ3_1 beside the adder.",
+        "threshold_ratio rows: natural log of the threshold-current factor at which a decision turns.",
+        "",
+        *corner_table(values, limits, [(row, factor, unit) for row, _, factor, unit, _ in FA1_ROWS]),
+        "",
+        "FA_1's rows less MAJ3_1's rows of the same figure, from the same run:",
+        *difference_table(values),
+    ]
+    found = disagreements(values)
+    lines += ["", *found] if found else ["", "Every difference lies within its allowance."]
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--values", type=Path, default=VALUES_FILE)
     parser.add_argument("--limits", type=Path, default=LIMITS_FILE)
     parser.add_argument("--out", type=Path, default=TABLE_FILE)
+    parser.add_argument("--fa1-out", type=Path, default=FA1_FILE)
     parser.add_argument("--biasgen-values", type=Path, default=BIASGEN_VALUES_FILE)
     parser.add_argument("--biasgen-limits", type=Path, default=BIASGEN_LIMITS_FILE)
     parser.add_argument("--biasgen-out", type=Path, default=BIASGEN_FILE)
@@ -365,6 +438,7 @@ def main(arguments=None):
         hot = read_values(options.extended_values)
         texts = {
             options.out: table_text(values, limits, shown(options.values)),
+            options.fa1_out: fa1_text(values, limits, shown(options.values)),
             options.biasgen_out: biasgen_text(biasgen_values, biasgen_limits, shown(options.biasgen_values), hot,
                                               shown(options.extended_values)),
         }

@@ -56,16 +56,16 @@ Every row that involves BIASGEN runs with BIASGEN in the bench, at VDDX 1.08 V a
 ==============================  ========================================================  ==========================  ==========================================================
 row                             limit                                                     where                       state
 ==============================  ========================================================  ==========================  ==========================================================
-sum-line margin                 the sum-line level on the correct side of the output      every corner, -40 to 125 C  MAJ3_1 with the corners' bias: ``sum_line_margin``; with
-                                inverter's switching threshold by at least 60 mV, for                                 BIASGEN: ``censusgate:todo:spec:sum_line_margin``
-                                every input count
+sum-line margin                 the sum-line level on the correct side of the output      every corner, -40 to 125 C  MAJ3_1 with the corners' bias: ``sum_line_margin``; FA_1's
+                                inverter's switching threshold by at least 60 mV, for                                 gates: ``fa1_sum_line_margin``; with BIASGEN:
+                                every input count                                                                     ``censusgate:todo:spec:sum_line_margin``
 sum-line margin under mismatch  every one of 30 fixed-seed samples at least 0 mV,         tt_27 and ss_m40, each      MAJ3_1 with the corners' bias: ``sum_line_mismatch``; with
                                 BIASGEN in the bench                                      majority gate               BIASGEN: ``censusgate:todo:spec:sum_line_mismatch``
 I0 tracking                     current of a probe unit device on the rails within 5% of  every corner, -40 to 125 C  BIASGEN's schematic: ``i0_tracking``
                                 Iref
-threshold ratio                 r of each majority gate inside its window, with the       every corner, -40 to 125    MAJ3_1 with the corners' bias: ``threshold_ratio_*``; with
-                                4-sigma mismatch spread to spare                          C; the spread at tt_27 and  BIASGEN: ``censusgate:todo:spec:threshold_ratio``
-                                                                                          ss_m40
+threshold ratio                 r of each majority gate inside its window, with the       every corner, -40 to 125    MAJ3_1 with the corners' bias: ``threshold_ratio_*``;
+                                4-sigma mismatch spread to spare                          C; the spread at tt_27 and  FA_1's gates: ``fa1_threshold_ratio_*``; with BIASGEN:
+                                                                                          ss_m40                      ``censusgate:todo:spec:threshold_ratio``
 target bias                     BIASGEN's VDD and VGG within the millivolts that 5% of    every corner                BIASGEN's schematic: ``target_bias_vdd``,
                                 current allows at that corner (table below)                                           ``target_bias_vgg``
 VGG floor                       VGG at least 4 kT/q                                       every corner, -40 to 125 C  the corners' target: ``vgg_floor``; BIASGEN's:
@@ -101,11 +101,43 @@ MAJ3_1 figures
 
 ``benches/maj3/maj3_dc.sp`` gives MAJ3_1's rows on the netlist that signoff extracts, with the corners' ideal bias. It holds one gate at each input count for the sum-line levels and the static current. A further gate sweeps its VGG with one and with two inputs high, which finds the output inverter's threshold and the VGG at which each decision turns. Swept again with no input high, the same gate's supply current is its threshold device's current, so the bench converts each turning VGG into a factor of threshold current. The natural log of that factor is the threshold-ratio figure, because r lies inside its window exactly while both logs are positive.
 
-``python -m censusgate.rows`` writes every row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew. There it stands 2.38 mV above the row's 60 mV bound on the stacked drawing. The VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
+``python -m censusgate.rows`` writes every MAJ3_1 row's figure at each corner into ``doc/maj3_rows.txt``, from the values of ``signoff run signoff/central.toml``. Every gating row holds at every corner. The least margin lies at ff_125, where the MAJ3_1 sizing page sets the inverter's skew. There it stands 2.38 mV above the row's 60 mV bound on the stacked drawing. The VGG floor and the replica headroom are tightest at ff_125 and sf_125, where that page sets the unit lengths. The stretch rows report the 150 C corners and lower reference currents with the bias solved in the bench. There VGG falls below its floor at ff 150 C, and at 10 nA already at 85 C. The same file gives the lowest reference current of the grid that keeps every row at each corner, which is none of the grid at ff_125, sf_125 and fs_125, because 100 nA is the least that holds the VGG floor there.
 
 The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
 
 .. include:: maj3_rows.txt
+   :literal:
+
+FA_1 figures
+------------
+
+FA_1's three majority gates are placed copies of MAJ3_1's drawing, so each is held to MAJ3_1's sum-line margin and threshold-ratio limits. ``benches/fa1/fa1_dc.sp`` gives FA_1's rows on the netlist that signoff extracts, with the corners' ideal bias, and each row takes the least over the three gates.
+
+One adder steps through the eight input vectors at the corner's VGG. For each vector the bench derives each gate's expected output from the adder's logic, and takes the distance of the gate's sum line from its own inverter's threshold on the correct side. The margin is the least of these 24 distances. The threshold of each gate's inverter is the sum-line voltage at which that gate's output crosses half of VDD in the VGG sweep below, as in MAJ3_1's bench.
+
+Four more adders sweep their VGG together. Each decision is read from a vector in which the gates that feed the gate under test stay far from their own turning points. Near the two-high turning point, where the threshold current is about one unit, a gate with no input or one input high gives 0 and a gate with three gives 1. Near the one-high turning point, at about two units, a gate with no input high gives 0 and a gate with two or three gives 1. This gives the vectors of the table.
+
+======  ==========================  ============================
+gate    one input high: A, B, CI    two inputs high: A, B, CI
+======  ==========================  ============================
+XCARRY  1, 0, 0                     1, 1, 0
+XINNER  1, 0, 1                     1, 0, 0
+XSUM    1, 1, 0                     0, 0, 1
+======  ==========================  ============================
+
+On its way up to its one-high turning point, an inner gate passes the two-high turning point of the gate that feeds it. Both are copies of one drawing and turn at almost the same VGG, so the inner gate can rise and fall back there. The bench therefore takes each one-high decision at the output's last rise in the sweep, and each two-high decision at its first.
+
+The bench checks the choice of vectors on every run. It prints ``input_error``, the greatest distance of the inner gates' driven inputs from their rails, over the eight vectors and at every turning point. On the run below it was at most 5.86 mV, at ff_125, inside the output swing that signoff's logic check allows MAJ3_1.
+
+The threshold current cannot be read from FA_1 itself. Its supply current mixes five blocks, and the extracted netlist lets no device be probed. The bench reads it instead from the supply current of a MAJ3_1 beside the adders, with no input high, whose threshold device is drawn as each of FA_1's gates' is. Only the ratio of that current at two VGG enters a figure, so the reference gate's own threshold offset cancels to first order.
+
+FA_1's gates run no mismatch samples.
+
+``python -m censusgate.rows`` writes FA_1's figures at each corner into ``doc/fa1_rows.txt``, with each row less MAJ3_1's row of the same figure from the same run. The inner gates see inputs close to the rails, so the two benches should agree closely, and they do. ``tests/test_rows.py`` holds each difference to the allowed column, three to four times the greatest difference of the run. A factor of 2 or a swapped sense in either bench moves a margin by more than 30 mV and a ratio by more than 0.13, far outside it. ``tests/test_fa1_bench.py`` runs the bench on the schematic at tt_27 with one gate's threshold device made stronger and another's weaker, in both places, and finds each least at the gate that sets it. It also finds a negative margin when XSUM takes CARRY in place of NOT CARRY, and a failed run when a gate never turns.
+
+The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
+
+.. include:: fa1_rows.txt
    :literal:
 
 Limits derived from current

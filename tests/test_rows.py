@@ -1,5 +1,6 @@
 # MAJ3_1 row figures
 
+import dataclasses
 import shutil
 from pathlib import Path
 
@@ -116,6 +117,81 @@ def test_static_current_against_hand_calculation(values):
     # Expect the threshold device's 1.5 units with no input high to set the worst static current
     extracted = next(value.value for value in values if value.row == "static_current" and value.where == "tt_27")
     assert extracted == pytest.approx(1.5, rel=0.1)
+
+
+# FA_1's rows against MAJ3_1's
+def fa1_changed(values, change):
+    """Change the value of every FA_1 row, given the row, the place and MAJ3_1's value of the same figure."""
+    majority = {(value.row, value.where): value.value for value in values}
+    names = {row: majority_row for row, majority_row, *_ in rows.FA1_ROWS}
+    return [dataclasses.replace(value, value=change(value.row, value.where, majority[(names[value.row], value.where)]))
+            if value.row in names else value for value in values]
+
+
+def test_fa1_table_from_saved_values(values, limits):
+    print("rows: tabulating FA_1's saved values")
+    text = rows.fa1_text(values, limits, "saved")
+    assert "fa1_sum_line_margin          mV" in text
+    assert text.endswith("Every difference lies within its allowance.\n")
+
+
+def test_committed_fa1_table_is_current(values, limits):
+    committed = (ROOT / "doc" / "fa1_rows.txt").read_text()
+    assert committed == rows.fa1_text(values, limits, "build/signoff/central/spec/values.csv")
+
+
+# Compare FA_1's figures with MAJ3_1's at each corner, a second simulation of the same gate
+def test_fa1_agrees_with_majority(values):
+    for row, majority_row, factor, unit, allowed in rows.FA1_ROWS:
+        corner, difference = rows.greatest_difference(rows.differences(values, row, majority_row, factor))
+        print(f"rows: {row} less {majority_row}: greatest {difference:+.4f} {unit} at {corner}, allowed {allowed:g}")
+    assert rows.disagreements(values) == []
+
+
+# Catch a factor of 2 either way and a swapped sense in each FA_1 row
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_fa1_factor_or_sense_disagrees(values, scale):
+    changed = fa1_changed(values, lambda row, where, majority: majority * scale)
+    found = rows.disagreements(changed)
+    print(f"rows: FA_1 rows at {scale:g} of MAJ3_1's: {len(found)} disagreements")
+    assert [line.split()[0] for line in found] == [row for row, *_ in rows.FA1_ROWS]
+
+
+@pytest.mark.parametrize("row", [row for row, *_ in rows.FA1_ROWS])
+@pytest.mark.parametrize("share, agrees", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_fa1_difference_just_either_side(values, row, share, agrees):
+    _, _, factor, _, allowed = next(entry for entry in rows.FA1_ROWS if entry[0] == row)
+
+    # Move one row at one corner by a share of its allowance, and hold every other at MAJ3_1's value
+    def change(changed_row, where, majority):
+        moved = changed_row == row and where == "ss_m40"
+        return majority + share * allowed / factor if moved else majority
+
+    assert (rows.disagreements(fa1_changed(values, change)) == []) == agrees
+
+
+@pytest.mark.parametrize("order", [(("tt_27", 0.2), ("ss_125", -0.5)), (("ss_125", -0.5), ("tt_27", 0.2))])
+def test_greatest_difference_either_order(order):
+    assert rows.greatest_difference(dict(order)) == ("ss_125", -0.5)
+
+
+def test_greatest_difference_of_nothing():
+    with pytest.raises(rows.RowsError, match="no difference"):
+        rows.greatest_difference({})
+
+
+def test_fa1_corner_missing_from_a_row(tmp_path, limits):
+    path = copy_with(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("fa1_threshold_ratio_two_high,ss_m40,")) + "\n")
+    with pytest.raises(rows.RowsError, match="fa1_threshold_ratio_two_high has no value at ss_m40"):
+        rows.fa1_text(rows.read_values(path), limits, "changed")
+
+
+def test_majority_corner_missing_from_a_compared_row(tmp_path):
+    path = copy_with(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("sum_line_margin,fs_125,")) + "\n")
+    with pytest.raises(rows.RowsError, match="sum_line_margin has no value at fs_125"):
+        rows.disagreements(rows.read_values(path))
 
 
 # BIASGEN's rows

@@ -7,15 +7,13 @@
 Vvdd vdd 0 {vdd}
 Vvgg vgg 0 {vgg}
 
-* Hold one adder at each input vector, named by its bits A, B and CI
-XV0 0 0 0 s0 co0 vdd 0 vgg 0 FA_1
-XV1 0 0 vdd s1 co1 vdd 0 vgg 0 FA_1
-XV2 0 vdd 0 s2 co2 vdd 0 vgg 0 FA_1
-XV3 0 vdd vdd s3 co3 vdd 0 vgg 0 FA_1
-XV4 vdd 0 0 s4 co4 vdd 0 vgg 0 FA_1
-XV5 vdd 0 vdd s5 co5 vdd 0 vgg 0 FA_1
-XV6 vdd vdd 0 s6 co6 vdd 0 vgg 0 FA_1
-XV7 vdd vdd vdd s7 co7 vdd 0 vgg 0 FA_1
+* Step one adder through the eight input vectors, numbered by their bits A, B and CI
+* Add 0.1 inside each floor, so that a step that lands a hair below a whole number still counts.
+Vnumber vector_number 0 0
+Ba a 0 V = floor(v(vector_number) / 4 + 0.1) * v(vdd)
+Bb b 0 V = (floor(v(vector_number) / 2 + 0.1) - 2 * floor(v(vector_number) / 4 + 0.1)) * v(vdd)
+Bci ci 0 V = (floor(v(vector_number) + 0.1) - 2 * floor(v(vector_number) / 2 + 0.1)) * v(vdd)
+XVECTORS a b ci s co vdd 0 vgg 0 FA_1
 
 * Sweep VGG of four more adders, whose vectors give each gate one and two inputs high
 * With two high (threshold current near one unit), a gate with 0 or 1 input high gives 0 and one with 3
@@ -32,10 +30,10 @@ XW101 vdd 0 vdd s_w101 co_w101 vdd 0 vgg_sweep 0 FA_1
 XW110 vdd vdd 0 s_w110 co_w110 vdd 0 vgg_sweep 0 FA_1
 XW001 0 0 vdd s_w001 co_w001 vdd 0 vgg_sweep 0 FA_1
 
-* Read the threshold current from a MAJ3_1 beside the adders, with no input high on its own ammeter
+* Read the threshold current from a MAJ3_1 beside the adders, with no input high, on its own ammeter
 * FA_1's supply current mixes five blocks, and the extracted netlist lets no device be probed, so this
 * gate stands in. Its threshold device is drawn as each of FA_1's gates' is, and only ratios of its
-* current at two VGG are used, in which its own offset cancels.
+* current at two VGG are used, in which its own threshold offset cancels to first order.
 Vreference_supply vdd vdd_reference 0
 XREFERENCE 0 0 0 y_reference vdd_reference 0 vgg_sweep 0 MAJ3_1
 
@@ -51,11 +49,10 @@ let half_value = v(vdd) / 2
 set vdd_value = "$&vdd_value"
 set vgg_value = "$&vgg_value"
 set half_value = "$&half_value"
-set operating_plot = "$curplot"
 
 * Sweep VGG; a gate's output rises where its sum line crosses its inverter's threshold
-* Sweep only 60 mV either side of the corner's VGG, a third of the whole range, because every decision
-* turned within 30 mV of it at every corner. A decision outside fails its measure and voids the run.
+* Sweep only 60 mV either side of the corner's VGG, to keep the run short, since every decision turned
+* within 30 mV of it at every corner. A decision outside fails its measure and voids the run.
 * Start on a multiple of the step, so that the points are those of MAJ3_1's bench.
 let sweep_start = floor((vgg_value - 0.06) / 0.0005) * 0.0005
 let sweep_stop = vgg_value + 0.06
@@ -134,42 +131,36 @@ let turning_input_error = vecmax(abs(input_distances))
 set turning_input_error = "$&turning_input_error"
 print carry_one inner_one sum_one carry_two inner_two sum_two decision_one decision_two
 
-* Go back to the operating point for the eight vectors
-setplot $operating_plot
-compose a_bits values 0 0 0 0 1 1 1 1
-compose b_bits values 0 0 1 1 0 0 1 1
-compose ci_bits values 0 1 0 1 0 1 0 1
-let carry_distances = vector(8)
-let inner_distances = vector(8)
-let sum_distances = vector(8)
-let input_distances = vector(17)
-let input_distances[16] = $turning_input_error
+* Step through the eight vectors at the corner's VGG
+dc Vnumber 0 7 1
 
-* Judge each gate against its expected output, from the adder's logic
+* Give each gate's expected output, from the adder's logic and the inputs applied
+let a_high = v(a) / $vdd_value
+let b_high = v(b) / $vdd_value
+let ci_high = v(ci) / $vdd_value
+let carry_high = (a_high + b_high + ci_high) gt 1.5
+let not_carry_high = 1 - carry_high
+let inner_high = (a_high + b_high + not_carry_high) gt 1.5
+let sum_high = (not_carry_high + ci_high + inner_high) gt 1.5
+
+* Judge each gate's sum line against its threshold
 * A gate whose output should be high needs its sum line below its threshold, and one that should be
 * low needs it above.
-foreach index 0 1 2 3 4 5 6 7
-  let carry_high = (a_bits[$index] + b_bits[$index] + ci_bits[$index]) ge 2
-  let not_carry_high = 1 - carry_high
-  let inner_high = (a_bits[$index] + b_bits[$index] + not_carry_high) ge 2
-  let sum_high = (not_carry_high + ci_bits[$index] + inner_high) ge 2
-  let carry_distances[$index] = (1 - 2 * carry_high) * (v(xv{$index}.xcarry.sum) - $carry_threshold)
-  let inner_distances[$index] = (1 - 2 * inner_high) * (v(xv{$index}.xinner.sum) - $inner_threshold)
-  let sum_distances[$index] = (1 - 2 * sum_high) * (v(xv{$index}.xsum.sum) - $sum_threshold)
-  let input_distances[2 * $index] = v(xv{$index}.not_carry) - not_carry_high * $vdd_value
-  let input_distances[2 * $index + 1] = v(xv{$index}.inner) - inner_high * $vdd_value
-end
-
-* Give the least margin of each gate and of the adder, and the driven inputs' greatest rail distance
-let carry_margin = vecmin(carry_distances)
-let inner_margin = vecmin(inner_distances)
-let sum_margin = vecmin(sum_distances)
+let carry_margin = vecmin((1 - 2 * carry_high) * (v(xvectors.xcarry.sum) - $carry_threshold))
+let inner_margin = vecmin((1 - 2 * inner_high) * (v(xvectors.xinner.sum) - $inner_threshold))
+let sum_margin = vecmin((1 - 2 * sum_high) * (v(xvectors.xsum.sum) - $sum_threshold))
 let margins = vector(3)
 let margins[0] = carry_margin
 let margins[1] = inner_margin
 let margins[2] = sum_margin
 let margin = vecmin(margins)
-let input_error = vecmax(abs(input_distances))
+
+* Take the driven inputs' greatest distance from their rails, over the vectors and the turning points
+let input_errors = vector(3)
+let input_errors[0] = vecmax(abs(v(xvectors.not_carry) - not_carry_high * $vdd_value))
+let input_errors[1] = vecmax(abs(v(xvectors.inner) - inner_high * $vdd_value))
+let input_errors[2] = $turning_input_error
+let input_error = vecmax(input_errors)
 print carry_margin inner_margin sum_margin margin input_error
 .endc
 

@@ -23,6 +23,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | the inverter slew study, which chose the inverters' pMOS | `doc/inverter_slew.txt` | `make slew-study` |
 | MAJ3_1's area in each drawing built, with the bound on its width | `doc/maj3_area.rst` | hand, from the runs it names |
 | MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
+| FA_1's specification figures at each corner, against MAJ3_1's | `doc/fa1_rows.txt` | `make rows`, after `make` |
 | BIASGEN's schematic, the regulated supply and bias generator | `blocks/biasgen/BIASGEN.cdl` | hand |
 | BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
 | BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
@@ -86,7 +87,7 @@ These targets serve while you work on the library.
 | `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
-| `make rows` | tabulates MAJ3_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt` and `doc/biasgen_rows.txt`, and saves both runs' values in `tests/fixtures/rows` for the tests that compare them |
+| `make rows` | tabulates MAJ3_1's, FA_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt`, `doc/fa1_rows.txt` and `doc/biasgen_rows.txt`, and saves the runs' values in `tests/fixtures/rows` for the tests that compare them |
 | `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
 | `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make slew-study` | draws, extracts and probes the inverter and majority candidates of the inverter slew study into `doc/inverter_slew.txt` |
