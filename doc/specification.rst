@@ -127,13 +127,13 @@ XSUM    1, 1, 0                     0, 0, 1
 
 On its way up to its one-high turning point, an inner gate passes the two-high turning point of the gate that feeds it. Both are copies of one drawing and turn at almost the same VGG, so the inner gate can rise and fall back there. The bench therefore takes each one-high decision at the output's last rise in the sweep, and each two-high decision at its first.
 
-The bench checks the choice of vectors on every run. It prints ``input_error``, the greatest distance of the inner gates' driven inputs from their rails, over the eight vectors and at every turning point. On the run below it was at most 5.86 mV, at ff_125, inside the output swing that signoff's logic check allows MAJ3_1.
+The bench checks the choice of vectors on every run. It prints ``input_error``, the greatest distance of the inner gates' driven inputs from their rails, over the eight vectors and at every turning point. On the run below it was at most 5.86 mV, at ff_125, inside the 10 mV from each rail that ``signoff/central.toml`` states as MAJ3_1's output swing.
 
 The threshold current cannot be read from FA_1 itself. Its supply current mixes five blocks, and the extracted netlist lets no device be probed. The bench reads it instead from the supply current of a MAJ3_1 beside the adders, with no input high, whose threshold device is drawn as each of FA_1's gates' is. Only the ratio of that current at two VGG enters a figure, so the reference gate's own threshold offset cancels to first order.
 
 FA_1's gates run no mismatch samples.
 
-``python -m censusgate.rows`` writes FA_1's figures at each corner into ``doc/fa1_rows.txt``, with each row less MAJ3_1's row of the same figure from the same run. The inner gates see inputs close to the rails, so the two benches should agree closely, and they do. ``tests/test_rows.py`` holds each difference to the allowed column, three to four times the greatest difference of the run. A factor of 2 or a swapped sense in either bench moves a margin by more than 30 mV and a ratio by more than 0.13, far outside it. ``tests/test_fa1_bench.py`` runs the bench on the schematic at tt_27 with one gate's threshold device made stronger and another's weaker, in both places, and finds each least at the gate that sets it. It also finds a negative margin when XSUM takes CARRY in place of NOT CARRY, and a failed run when a gate never turns.
+``python -m censusgate.rows`` writes FA_1's figures at each corner into ``doc/fa1_rows.txt``, with each row less MAJ3_1's row of the same figure from the same run. Because the inner gates see their inputs within millivolts of the rails, FA_1's figures agree closely with MAJ3_1's. ``tests/test_rows.py`` holds each difference to the allowed column, three to four times the greatest difference of the run. A factor of 2 or a swapped sense in either bench moves a margin by more than 30 mV and a ratio by more than 0.13, far outside it. ``tests/test_fa1_bench.py`` runs the bench on the schematic at tt_27 with one gate's threshold device made stronger and another's weaker, in both places, and finds each least at the gate that sets it. It also finds a negative margin when XSUM takes CARRY in place of NOT CARRY, and a failed run when a gate never turns.
 
 The file reads as follows, from the run of ``signoff run signoff/central.toml`` that this page describes.
 
