@@ -131,7 +131,7 @@ The bench checks the choice of vectors on every run. It prints ``input_error``, 
 
 The threshold current cannot be read from FA_1 itself. Its supply current mixes five blocks, and the extracted netlist lets no device be probed. The bench reads it instead from the supply current of a MAJ3_1 beside the adders, with no input high, whose threshold device is drawn as each of FA_1's gates' is. Only the ratio of that current at two VGG enters a figure, so the reference gate's own threshold offset cancels to first order.
 
-FA_1's gates run no mismatch samples.
+FA_1's gates run no mismatch samples yet. One extracted sample takes 3 to 5 s of one core, so the 60 samples of MAJ3_1's mismatch rows would add 100 to 150 s on 2 cores to a spec-rows step that is already over its line (pending row ``censusgate:todo:fa1_mismatch``).
 
 ``python -m censusgate.rows`` writes FA_1's figures at each corner into ``doc/fa1_rows.txt``, with each row less MAJ3_1's row of the same figure from the same run. Because the inner gates see their inputs within millivolts of the rails, FA_1's figures agree closely with MAJ3_1's. ``tests/test_rows.py`` holds each difference to the allowed column, three to four times the greatest difference of the run. A factor of 2 or a swapped sense in either bench moves a margin by more than 30 mV and a ratio by more than 0.13, far outside it. ``tests/test_fa1_bench.py`` runs the bench on the schematic at tt_27 with one gate's threshold device made stronger and another's weaker, in both places, and finds each least at the gate that sets it. It also finds a negative margin when XSUM takes CARRY in place of NOT CARRY, and a failed run when a gate never turns.
 
