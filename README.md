@@ -23,6 +23,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | the inverter slew study, which chose the inverters' pMOS | `doc/inverter_slew.txt` | `make slew-study` |
 | MAJ3_1's area in each drawing built, with the bound on its width | `doc/maj3_area.rst` | hand, from the runs it names |
 | MAJ3_1's specification figures at each corner | `doc/maj3_rows.txt` | `make rows`, after `make` |
+| FA_1's specification figures at each corner, against MAJ3_1's | `doc/fa1_rows.txt` | `make rows`, after `make` |
 | BIASGEN's schematic, the regulated supply and bias generator | `blocks/biasgen/BIASGEN.cdl` | hand |
 | BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
 | BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
@@ -38,10 +39,11 @@ Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS
 | TIEHI | Y | Y = 1 |
 | TIELO | Y | Y = 0 |
 | MAJ3_1 | A, B, C, Y | Y = at least two of A, B and C |
+| FA_1 | A, B, CI, S, CO | full adder, S = A xor B xor CI, CO = at least two of A, B and CI |
 | TAP | none | ties NWell to VDD and the substrate to VSS |
 | FILL | none | fills one site |
 
-FA_1, the full adder of release 1, is not drawn yet (`censusgate:todo:FA_1`).
+FA_1 is composed of three MAJ3_1 and two INV_1 layouts, and its LEF gives Metal2 and Metal3 inside the cell (Row cells page, section FA_1).
 
 `doc/cells.rst` describes the cells of this release, what to do with VBB, the row template, the PCells and the device sizes, and `doc/specification.rst` the rows the library is held to. MAJ3_1 runs only with VDD and VGG from BIASGEN, which `doc/biasgen.rst` describes. BIASGEN is designed on its schematic and not drawn yet (`censusgate:todo:BIASGEN`), and its rows run on the schematic. MAJ3_1's rows run with ideal bias from `signoff/corners.toml`. `signoff/pending` lists every cell, view, specification row and fault that is not built or not met yet.
 
@@ -80,13 +82,13 @@ These targets serve while you work on the library.
 |---|---|
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
-| `make lib` | extracts the row cells, checks MAJ3_1's extracted unit devices against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 16 minutes on 3 workers, 14 of them for FA_1) |
+| `make lib` | extracts the row cells, checks the extracted unit devices of MAJ3_1 and FA_1 against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (about 16 minutes on 3 workers, 14 of them for FA_1) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended`, checks them with `signoff/extended.toml`, and runs BIASGEN's rows at 150 C |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet`, after `make lib-extended` (about 26 minutes on 3 workers after `make cells`, `make lib` and `make lib-extended` included, 25 of them in the characteriser, most of that for FA_1) |
 | `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
-| `make rows` | tabulates MAJ3_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt` and `doc/biasgen_rows.txt`, and saves both runs' values in `tests/fixtures/rows` for the tests that compare them |
+| `make rows` | tabulates MAJ3_1's, FA_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt`, `doc/fa1_rows.txt` and `doc/biasgen_rows.txt`, and saves the runs' values in `tests/fixtures/rows` for the tests that compare them |
 | `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
 | `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make slew-study` | draws, extracts and probes the inverter and majority candidates of the inverter slew study into `doc/inverter_slew.txt` |
