@@ -141,14 +141,15 @@ def test_inverters_take_every_slew_of_the_library(path, cell):
     assert all(limit >= slowest for limit in input_limits(body, cell).values())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss censusgate:todo:majority_slew_range: MAJ3_1's tables end "
-                                        "where its delay halves, before its own slowest output slew")
+@pytest.mark.xfail(strict=True, reason="listed miss censusgate:todo:majority_slew_range: MAJ3_1's and FA_1's "
+                                        "tables end where their delays halve, before the library's slowest slew")
+@pytest.mark.parametrize("cell", ["MAJ3_1", "FA_1"])
 @pytest.mark.parametrize("path", LIBERTY_FILES, ids=[path.parent.name for path in LIBERTY_FILES])
-def test_majority_gate_takes_every_slew_of_the_library(path):
+def test_majority_gate_takes_every_slew_of_the_library(path, cell):
     _, body = library_group(path)
     slowest = slowest_transition(body)
-    print(f"views: {path.parent.name} slowest table slew {slowest} ns, MAJ3_1 inputs {input_limits(body, 'MAJ3_1')}")
-    assert all(limit >= slowest for limit in input_limits(body, "MAJ3_1").values())
+    print(f"views: {path.parent.name} slowest table slew {slowest} ns, {cell} inputs {input_limits(body, cell)}")
+    assert all(limit >= slowest for limit in input_limits(body, cell).values())
 
 
 @pytest.mark.parametrize("order", [0, 1])
