@@ -163,9 +163,9 @@ XSUM      MAJ3_1  NOT_CARRY, CI, INNER      S
 XOUT      INV_1   NOT_CARRY                 CO
 ========  ======  ========================  ==========================
 
-The first majority gate drives only the inverter of NOT_CARRY. CO leaves the cell through its own inverter, so the inner gates see only their own loads. S passes three majority gates and an inverter, so FA_1 is about three majority gates slower than MAJ3_1 on S.
+The first majority gate drives only the inverter of NOT_CARRY. CO leaves the cell through its own inverter, so the inner gates see only their own loads. An input that reaches S through the carry passes three majority gates and an inverter, and at tt_27 such an arc takes about three times as long as MAJ3_1's arcs (Datasheet page). CO passes one majority gate and two inverters and takes a little longer than MAJ3_1.
 
-The cell takes 75 sites, 36.00 um by 5.88 um, or 211.68 um2, which is 4.32 times the kit's full adder of the yardstick above. FA_1's gates are copies of MAJ3_1 and INV_1, so its static current is about three times MAJ3_1's.
+The cell takes 75 sites, 36.00 um by 5.88 um, or 211.68 um2, which is 4.32 times the kit's full adder of the yardstick above. Its three majority gates draw three times MAJ3_1's static current.
 
 How FA_1 is drawn
 ~~~~~~~~~~~~~~~~~
@@ -178,12 +178,17 @@ A flat solve of FA_1's 22 devices reached no status in 580 s (Design review page
 4. The model keeps each stub clear of other nets' Metal2 wires and wires of one track and layer apart. It keeps every wire and stub clear of VGG, VBB, the blocks' own Metal2 and the landings of S and CO, where the router lands. Every wire ends at least half a Metal2 space inside the cell, so that an abutting cell keeps the space.
 5. The objective is the number of Metal3 wires first, then the length of wire. The solver runs with one worker, seed 1 and a limit of 200,000 conflicts, and any status but OPTIMAL stops the build.
 
+This is FA_1 as ``make cells`` draws it, with its two inverters at the left and S at the right.
+
+.. image:: pictures/FA_1.png
+   :alt: Layout of FA_1
+
 The blocks' VGG drops stand in the way of Metal2 wires on the lower tracks, and with every wire held on Metal2 the model has no solution. NOT_CARRY, which reaches four pins, therefore runs on Metal3, and the other five nets on Metal2. The LEF gives the Metal2 and Metal3 of A, B and CI as part of their pins, and the rest as OBS. In a routed block, FA_1 therefore takes one Metal3 track from the router over most of its width.
 
 Layouts
 -------
 
-``make pictures`` draws each row cell's layout into ``doc/pictures`` with the kit's layer properties, except Metal2, which it draws in violet so that the VGG and VBB lines show on white. Each picture names the cell above it and has a 1 um scale bar below it. The signal pins are labelled where they lie, and the rails and bias lines to the right of the cell. The pictures were rendered from the cells that ``make cells`` drew at commit 1db3b69. This is MAJ3_1, with the pMOS row and its NWell at the top.
+``make pictures`` draws each row cell's layout into ``doc/pictures`` with the kit's layer properties, except Metal2, which it draws in violet so that the VGG and VBB lines show on white. Each picture names the cell above it and has a 1 um scale bar below it. The signal pins are labelled where they lie, and the rails and bias lines to the right of the cell. The pictures were rendered from the cells that ``make cells`` drew at commit 1db3b69, and FA_1's at commit a01f71f. This is MAJ3_1, with the pMOS row and its NWell at the top.
 
 .. image:: pictures/MAJ3_1.png
    :alt: Layout of MAJ3_1

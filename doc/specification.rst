@@ -253,12 +253,15 @@ threshold device too wide      each finger of MAJ3_1's threshold device 5 nm    
                                width more than 1% off
 VGG connection cut             the Via1 from the threshold device's gate wire to   lvs                built as ``vgg_cut``, ``tests/faults/vgg_cut.patch``
                                its Metal2 drop to the VGG line left out
+FA_1 carry wire missing        the wire from the first majority gate's output to   lvs                built as ``fa1_carry_wire``,
+                               the inverter of NOT CARRY left out, with its stubs                     ``tests/faults/fa1_carry_wire.patch``
+                               and vias
 MAJ3B_1 body-bias pin swapped  the VBB and A labels exchanged                      lvs                ``censusgate:todo:fault:vbb_label_swap``
 BIASGEN mirror off             one mirror array drawn with 20% more width, on      spec: target bias  ``censusgate:todo:fault:biasgen_mirror``
                                grid
 =============================  ==================================================  =================  =====================================================
 
-Each built fault is a ``[[fault]]`` entry of ``signoff/central.toml``, whose faults check rebuilds the patched copy with ``make cells`` and runs the check in the must-fail column, which must fail. ``tests/test_faults.py`` builds each patched copy and finds the change in the drawn cell: the Metal1 space broken in INV_1, only the threshold device widened in MAJ3_1, and only the drop's Via1 missing.
+Each built fault is a ``[[fault]]`` entry of ``signoff/central.toml``, whose faults check rebuilds the patched copy with ``make cells`` and runs the check in the must-fail column, which must fail. ``tests/test_faults.py`` builds each patched copy and finds the change in the drawn cell: the Metal1 space broken in INV_1, only the threshold device widened in MAJ3_1, only the drop's Via1 missing, and in FA_1 only the carry's Metal2 and its two Via1 missing.
 
 The mirror fault is 20% wide so that it fails whatever BIASGEN's own offset is. A mirror 5% wide would move I0 by exactly the row's limit, and the sign of the regulator's own offset would then decide the outcome.
 
