@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import sys
 import time
 from pathlib import Path
@@ -20,7 +21,8 @@ COMMAND = "python -m censusgate.char"
 
 CELLS = ("INV_1", "INV_2", "TIEHI", "TIELO", "MAJ3_1", "FA_1", "TAP", "FILL")
 CORNERS = ("tt_27", "ss_125", "ff_125", "ss_m40")
-WORKERS = 4
+# Run one ngspice process on each core that the run may use
+WORKERS = len(os.sched_getaffinity(0))
 
 # Take the Verilog models' specify delays from this corner, as the architecture asks
 SPECIFY_CORNER = "tt_27"
@@ -218,7 +220,8 @@ def main(arguments=None):
                              "into Liberty named kit_CORNER.lib, with no Verilog models")
     parser.add_argument("--models", type=Path, default=MODEL_FOLDER,
                         help="folder of the Verilog models with specify delays (default build/verilog)")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice processes at once (default 4)")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="ngspice processes at once (default one for each core the run may use)")
     options = parser.parse_args(arguments)
     command = recorded_command(sys.argv[1:] if arguments is None else arguments)
 
