@@ -323,30 +323,32 @@ class CompositionModel:
                                                               self.upper[other]] + literals)
 
                         # Pass obstacles only beside them
+                        stub_reach = half(metrics.stub_width)
                         for obstacle in self.obstacles:
-                            owner, left, right, low, high, layers = obstacle
+                            _, _, _, low, high, layers = obstacle
                             if "Metal2" in layers and metrics.near(vertical, (low, high)):
-                                model.AddBoolOr(chosen + self.beside(column, half(metrics.stub_width), obstacle))
+                                model.AddBoolOr(chosen + self.beside(column, column, stub_reach, obstacle))
 
-    def beside(self, column, reach, obstacle):
-        """Return literals, one of which keeps a shape of half width reach at a column clear of an obstacle."""
+    def beside(self, first, last, reach, obstacle):
+        """Return literals, one of which keeps a span of columns clear of an obstacle.
+
+        The span runs from column first to column last and reaches reach past the centres of both.
+        """
         model, space = self.model, self.metrics.space
-        owner, left, right, low, high, _ = obstacle
-        sites = self.block(owner).sites
+        owner, left, right, _, _, _ = obstacle
+        width = self.block(owner).sites * row.SITE_WIDTH
         literals = []
         for mirrored in (False, True):
-            near, far = (sites * row.SITE_WIDTH - right, sites * row.SITE_WIDTH - left) if mirrored else (left, right)
+            near, far = (width - right, width - left) if mirrored else (left, right)
             last_before = math.floor((near - space - reach - row.METAL2_OFFSET) / row.METAL2_PITCH)
             first_after = math.ceil((far + space + reach - row.METAL2_OFFSET) / row.METAL2_PITCH)
             turned = self.mirror[owner] if mirrored else self.mirror[owner].Not()
-            for before in (True, False):
-                literal = model.NewBoolVar("")
-                if before:
-                    model.Add(column <= self.offset[owner] + last_before).OnlyEnforceIf(literal)
-                else:
-                    model.Add(column >= self.offset[owner] + first_after).OnlyEnforceIf(literal)
-                model.AddImplication(literal, turned)
-                literals.append(literal)
+            before, after = model.NewBoolVar(""), model.NewBoolVar("")
+            model.Add(last <= self.offset[owner] + last_before).OnlyEnforceIf(before)
+            model.Add(first >= self.offset[owner] + first_after).OnlyEnforceIf(after)
+            model.AddImplication(before, turned)
+            model.AddImplication(after, turned)
+            literals += [before, after]
         return literals
 
     def clear_wires(self):
@@ -357,25 +359,10 @@ class CompositionModel:
                 for layer in LAYERS:
                     chosen = [self.on_track[(net, track)].Not(), self.layer_literal(net, layer).Not()]
                     for obstacle in self.obstacles:
-                        owner, left, right, low, high, layers = obstacle
-                        if layer not in layers or not metrics.near(metrics.wire_span(track, layer), (low, high)):
-                            continue
-                        literals = []
-                        sites = self.block(owner).sites
-                        reach = metrics.wire_reach(layer)
-                        for mirrored in (False, True):
-                            near = sites * row.SITE_WIDTH - right if mirrored else left
-                            far = sites * row.SITE_WIDTH - left if mirrored else right
-                            last_before = math.floor((near - metrics.space - reach - row.METAL2_OFFSET) / row.METAL2_PITCH)
-                            first_after = math.ceil((far + metrics.space + reach - row.METAL2_OFFSET) / row.METAL2_PITCH)
-                            turned = self.mirror[owner] if mirrored else self.mirror[owner].Not()
-                            before, after = model.NewBoolVar(""), model.NewBoolVar("")
-                            model.Add(self.right[net] <= self.offset[owner] + last_before).OnlyEnforceIf(before)
-                            model.Add(self.left[net] >= self.offset[owner] + first_after).OnlyEnforceIf(after)
-                            model.AddImplication(before, turned)
-                            model.AddImplication(after, turned)
-                            literals += [before, after]
-                        model.AddBoolOr(chosen + literals)
+                        _, _, _, low, high, layers = obstacle
+                        if layer in layers and metrics.near(metrics.wire_span(track, layer), (low, high)):
+                            model.AddBoolOr(chosen + self.beside(self.left[net], self.right[net],
+                                                                 metrics.wire_reach(layer), obstacle))
 
     def minimise(self):
         """Minimise Metal3 wires, then the length of wire."""
@@ -407,7 +394,8 @@ class CompositionModel:
         composed = Composed(name=self.composition.name, sites=self.total, width=self.total * row.SITE_WIDTH,
                             status=engine.StatusName(status))
         for name in self.instances:
-            composed.blocks[name] = (engine.Value(self.offset[name]) * row.SITE_WIDTH, bool(engine.Value(self.mirror[name])))
+            x = engine.Value(self.offset[name]) * row.SITE_WIDTH
+            composed.blocks[name] = (x, bool(engine.Value(self.mirror[name])))
         for net in self.routed:
             layer = "Metal3" if engine.Value(self.upper[net]) else "Metal2"
             track = engine.Value(self.wire_track[net])
