@@ -271,7 +271,30 @@ biasgen: BIASGEN's rows on its schematic, whole     173 s    588 s    2 and 8 mi
 whole                                               433 s    1063 s   14 and 45 min
 ==================================================  =======  =======  ===========================================
 
-The whole run leaves 88% of the hour spare on 8 cores and 70% on 2 cores, more than the 20% that each release keeps. The spec-rows line does not hold. With BIASGEN's rows on its schematic, central's spec rows and ``signoff/biasgen.toml`` take 242 s on 8 cores against 2 minutes and 763 s on 2 cores against 8 minutes. In ``signoff/biasgen.toml`` the stand-in for BIASGEN's function runs its bench a second time beside the spec rows, and the cold corners' runs take a minute each, because a plain operating point of the arrays at -40 C needs over a thousand Newton iterations. The method must change before another cell is added, and ``censusgate:todo:ci_times`` says so.
+The whole run leaves 88% of the hour spare on 8 cores and 70% on 2 cores, more than the 20% that each release keeps. The spec-rows line does not hold. With BIASGEN's rows on its schematic, central's spec rows and ``signoff/biasgen.toml`` take 242 s on 8 cores against 2 minutes and 763 s on 2 cores against 8 minutes.
+
+Spec rows and BIASGEN's runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Most of the spec-rows step goes to the 54 runs of BIASGEN's regulation and lowest-supply benches. At commit af5280d each of the six runs at ss_m40 took about a minute, because ngspice's default pivot threshold of 1e-13 rejected pivots of the arrays there, and the Sparse solver then reordered the matrix into 50 times the fill-in. Every run takes its first operating point by gmin stepping, which took about 1,070 of the 1,220 Newton iterations of the regulation bench at ss_m40 with no rail load and VDDX 1.08 V, because plain Newton iteration from zero does not converge on the arrays' strings. A few runs with the rated load fall back to ngspice's transient operating point at points of their sweep, and these are the slowest. signoff makes each run of a bench once and shares it between its checks, so the lowest-supply bench, which stands in for BIASGEN's function, costs no run of its own.
+
+Since commit 00ba63e both benches set the pivot threshold to 1e-20, as the BIASGEN page says in its section Normal operation. No figure of BIASGEN's rows moved by more than 0.2 uV, or by more than 2e-6 of Iref in the i0_tracking row, and ``tests/test_same_figures.py`` holds every figure within 0.1% or 0.1 mV of the run at af5280d. A nodeset of VDD, VGG and the loop's inner nodes at the corner's targets left the regulation bench's iterations as they were, since the strings' inner nodes still start from zero.
+
+The table below gives the step's runs under ``taskset -c 6,7`` at both commits, with other work on the machine. A CPU time is ngspice's user and system time, measured with the two commits' decks of each run side by side, one on each core. The signoff runs of ``signoff/biasgen.toml`` were made one after the other.
+
+===================================================  =======  =======
+run under taskset -c 6,7                             af5280d  00ba63e
+===================================================  =======  =======
+regulation bench, 36 runs, CPU time added up         635 s    424 s
+lowest-supply bench, 18 runs, CPU time added up      252 s    192 s
+the six runs at ss_m40 among them                    350 s    56 s
+slowest run, CPU time                                81 s     73 s
+signoff run signoff/biasgen.toml                     540 s    372 s
+signoff run signoff/central.toml --only spec         165 s    159 s
+the spec-rows step, both runs above                  705 s    531 s
+===================================================  =======  =======
+
+The spec-rows line still does not hold on 2 cores, at 531 s against 8 minutes. The 8-core line was not measured at either commit. The runs with the rated load at 125 C take their transient fallback at different points under each solver setting, so the slowest run moved from ss_125 at VDDX 1.32 V to ss_125 at VDDX 1.08 V, and signoff now notes a transient fallback of the lowest-supply bench too, at fs_m40 with the rated load, whose figures did not move. The method must change further before another cell is added, and ``censusgate:todo:ci_times`` says so.
 
 Review cases
 ------------
