@@ -77,7 +77,7 @@ BIASGEN has a configuration of its own while it has no layout. In ``signoff/cent
 
 The regulation bench raises VDDX by a ramp from three quarters of its value and keeps the last point. The lowest-supply bench raises it from 0.3 V to 1.32 V in 5 mV steps. A plain operating point of this loop can fail every gmin and source step, and ngspice's transient fallback then leaves an unsettled state. The regulation bench of commit 4db8663, which took a plain operating point, read I0 19% high at fs_125 with the rated load at VDDX 1.08 V that way.
 
-Both benches set ngspice's pivot threshold ``pivtol`` to 1e-20. At ss_m40 the default of 1e-13 rejects pivots of the arrays, and the Sparse solver then reorders the matrix into 50 times the fill-in, so a run took about a minute. The threshold bounds no error, since every point still converges to ngspice's default tolerances. The CI budget section of the Specification page gives the times before and after the change.
+Both benches set ngspice's pivot threshold ``pivtol`` to 1e-20. At ss_m40 the default of 1e-13 rejects pivots of the arrays, and the Sparse solver then reorders the matrix into 50 times the fill-in, so a run there took about a minute. The threshold bounds no error, since every point still converges to ngspice's default tolerances. The CI budget section of the Specification page gives the times before and after the change.
 
 ============================  ==================================================================  ==========================
 row                           figure                                                              limit

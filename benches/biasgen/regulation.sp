@@ -10,8 +10,8 @@
 .param unit_pmos_w=0.3u unit_pmos_l=2.295u
 
 * Accept pivots down to 1e-20, because at ss_m40 ngspice's default of 1e-13 rejects pivots of the arrays,
-* and Sparse then reorders the matrix into fifty times the fill-in. The pivot threshold
-* bounds no error: each point still converges to ngspice's default reltol, vntol and abstol.
+* and Sparse then reorders the matrix into fifty times the fill-in. The threshold bounds no error, since
+* each point still converges to ngspice's default reltol, vntol and abstol.
 .options pivtol=1e-20
 
 * Rated load: 64 MAJ3_1, each driving one INV_1, in lockstep
