@@ -289,24 +289,33 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The table below gives the steps built so far, each from ``.ci/run`` on a fresh clone with an empty HOME: on 8 cores at commit 4bde3d9, and under ``taskset -c 0,1`` at commit 83104bd. Between the two commits, BIASGEN's lowest-supply bench took the place of its regulation bench as the stand-in for its function, and that bench reports 9.99 V where the probe is out of its band at 1.32 V. The ``.venv and pytest`` row is the whole ``make test`` less the steps that print their own times. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole. Other work ran on the same machine during the 8-core run.
+The table below gives the steps built so far, each from ``.ci/run`` on a fresh clone with an empty HOME, with FA_1 in the library: on 8 cores at commit 2e3fd3a, and under ``taskset -c 0,1`` at commit 433d7e2. Between the two commits the characteriser went from four ngspice processes to one for each core the run may use, so the 8-core run characterised on four of its cores. The ``.venv and pytest`` row is the whole ``make test`` less the steps that print their own times. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole. Other work ran on the same machine during both runs, on other cores.
 
 ==================================================  =======  =======  ===========================================
 step                                                8 cores  2 cores  budget line
 ==================================================  =======  =======  ===========================================
-.venv and pytest                                    68 s     123 s    install and pytest, 2 and 3 min
-cells and LEF                                       8 s      7 s      cells, LEF, corners file check, 1 and 2 min
-extract and characterise four Liberty corners       76 s     124 s    2 and 8 min
-central: drawn checks and logic at nine corners     42 s     91 s     1 and 4 min
-central: arcs at four corners                       39 s     68 s     2 and 8 min
-central: spec rows at nine corners                  69 s     175 s    2 and 8 min, with BIASGEN's rows
-central: faults                                     33 s     41 s     1 and 4 min
-central, whole                                      104 s    217 s
-biasgen: BIASGEN's rows on its schematic, whole     173 s    588 s    2 and 8 min, with central's spec rows
-whole                                               433 s    1063 s   14 and 45 min
+.venv and pytest                                    86 s     158 s    install and pytest, 2 and 3 min
+cells and LEF                                       10 s     12 s     cells, LEF, corners file check, 1 and 2 min
+FA_1's composition, within cells and LEF            6.0 s    6.5 s
+extract and characterise four Liberty corners       679 s    1352 s   2 and 8 min
+central: drawn checks and logic at nine corners     114 s    277 s    1 and 4 min
+central: arcs at four corners                       95 s     203 s    2 and 8 min
+central: spec rows at nine corners                  125 s    353 s    2 and 8 min, with BIASGEN's rows
+central: faults                                     45 s     72 s     1 and 4 min
+central, whole                                      172 s    427 s
+biasgen: BIASGEN's rows on its schematic, whole     183 s    566 s    2 and 8 min, with central's spec rows
+whole                                               1135 s   2520 s   14 and 45 min
 ==================================================  =======  =======  ===========================================
 
-The whole run leaves 88% of the hour spare on 8 cores and 70% on 2 cores, more than the 20% that each release keeps. The spec-rows line does not hold. With BIASGEN's rows on its schematic, central's spec rows and ``signoff/biasgen.toml`` take 242 s on 8 cores against 2 minutes and 763 s on 2 cores against 8 minutes.
+The whole run leaves 68% of the hour spare on 8 cores and 30% on 2 cores, more than the 20% that each release keeps. Before FA_1, at commits 4bde3d9 and 83104bd, it took 433 s and 1063 s. FA_1's composition takes 6 s, well inside the cells line, where a flat solve reached no status in 580 s (Design review page, DR19).
+
+Three lines do not hold, and ``censusgate:todo:ci_times`` lists them.
+
+* Characterisation takes 679 s on 8 cores against 2 minutes and 1352 s on 2 cores against 8 minutes, against 76 s and 124 s before FA_1. One table point of FA_1 takes about 1.3 s against 0.3 s for MAJ3_1, since its netlist is five gates and its sum settles after three gate delays. FA_1 runs 18 transients for each corner, one for each arc and side state, and the six of CO repeat the input edges and side states of six of S's.
+* The drawn checks and logic take 114 s and 277 s against 1 and 4 minutes, since FA_1's logic check gives each vector 6 us at the five corners without Liberty.
+* The spec-rows step, central's spec rows and ``signoff/biasgen.toml`` together, takes 308 s on 8 cores against 2 minutes and 919 s on 2 cores against 8 minutes in these runs, made before BIASGEN's benches took the pivot threshold below.
+
+A step that measures over its line changes its method before another corner or cell is added. For characterisation, the next method is to time S and CO from one transient wherever they share an input edge and side state.
 
 Spec rows and BIASGEN's runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
