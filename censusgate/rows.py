@@ -75,6 +75,7 @@ class Value:
     row: str
     where: str
     value: float
+    unit: str = ""
 
 
 @dataclass(frozen=True)
@@ -119,7 +120,7 @@ def read_values(path):
             raise RowsError(f"{path}:{number}: unparsed value {fields[2]!r}") from None
         if not math.isfinite(value):
             raise RowsError(f"{path}:{number}: value {fields[2]!r} is not finite")
-        values.append(Value(fields[0], fields[1], value))
+        values.append(Value(fields[0], fields[1], value, fields[3]))
     return values
 
 

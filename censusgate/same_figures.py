@@ -1,13 +1,12 @@
 # Spec figures of two runs
 
 import argparse
-import csv
 import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from censusgate.rows import HEADER
+from censusgate import rows
 
 COMMAND = "python -m censusgate.same_figures"
 
@@ -50,29 +49,17 @@ class Figure:
 
 def read(path):
     """Return {(row, where): (value, unit)} of a values file that signoff wrote, refusing anything garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise FiguresError(f"{path}: missing")
-    with path.open(newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != HEADER:
-        raise FiguresError(f"{path}: header {lines[0] if lines else None} is not {HEADER}")
+    try:
+        values = rows.read_values(path)
+    except rows.RowsError as error:
+        raise FiguresError(str(error)) from None
     found = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise FiguresError(f"{path}:{number}: {len(fields)} fields, expected {len(HEADER)}")
-        row, where, text, unit = fields[:4]
-        try:
-            value = float(text)
-        except ValueError:
-            raise FiguresError(f"{path}:{number}: unparsed value {text!r}") from None
-        if not math.isfinite(value):
-            raise FiguresError(f"{path}:{number}: value {text!r} is not finite")
-        if unit not in FLOORS:
-            raise FiguresError(f"{path}:{number}: unit {unit!r} has no floor; known units are {sorted(FLOORS)}")
-        if (row, where) in found:
-            raise FiguresError(f"{path}:{number}: {row} at {where} is given twice")
-        found[(row, where)] = (value, unit)
+    for number, value in enumerate(values, start=2):
+        if value.unit not in FLOORS:
+            raise FiguresError(f"{path}:{number}: unit {value.unit!r} has no floor; known units are {sorted(FLOORS)}")
+        if (value.row, value.where) in found:
+            raise FiguresError(f"{path}:{number}: {value.row} at {value.where} is given twice")
+        found[(value.row, value.where)] = (value.value, value.unit)
     if not found:
         raise FiguresError(f"{path}: no figure")
     return found
