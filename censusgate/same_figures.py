@@ -1,7 +1,6 @@
 # Spec figures of two runs
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
