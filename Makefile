@@ -35,7 +35,7 @@ cells: $(VENV_STAMP)
 
 # Extract the row cells, check the extracted unit devices of the cells that have them, and characterise
 # the cells into build/lib, one Liberty file per corner, with the Verilog models' specify delays from tt_27
-# in build/verilog (11 minutes on 8 cores and 23 minutes on 2, most of it for FA_1)
+# in build/verilog (7 minutes on 8 cores and 23 minutes on 2, most of it for FA_1)
 lib: cells
 	@start=$$(date +%s); $(SIGNOFF) extract signoff/central.toml $(LIB_CELLS) || exit 1; \
 	$(PYTHON) -m censusgate.unit_check $(UNIT_CELLS) || exit 1; \

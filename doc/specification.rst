@@ -289,31 +289,31 @@ signoff: faults                     1 min       4 min       each fault rebuilds 
 whole                               14 min      45 min
 ==================================  ==========  ==========  ========================================================
 
-The table below gives the steps built so far, each from ``.ci/run`` on a fresh clone with an empty HOME, with FA_1 in the library: on 8 cores at commit 2e3fd3a, and under ``taskset -c 0,1`` at commit 433d7e2. Between the two commits the characteriser went from four ngspice processes to one for each core the run may use, so the 8-core run characterised on four of its cores. The ``.venv and pytest`` row is the whole ``make test`` less the steps that print their own times. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole. Other work ran on the same machine during both runs, on other cores.
+The table below gives the steps built so far, each from ``.ci/run`` on a fresh clone with an empty HOME, with FA_1 in the library: on 8 cores at commit 4c0ea4b, with nothing else running, and under ``taskset -c 0,1`` at commit 433d7e2, with other work on other cores. BIASGEN's benches took the pivot threshold below between the two commits, so the 2-core run has the slower BIASGEN runs. The ``.venv and pytest`` row is the whole ``make test`` less the steps that print their own times. signoff runs its checks side by side, so its checks' times overlap and add up to more than its whole.
 
 ==================================================  =======  =======  ===========================================
 step                                                8 cores  2 cores  budget line
 ==================================================  =======  =======  ===========================================
-.venv and pytest                                    86 s     158 s    install and pytest, 2 and 3 min
-cells and LEF                                       10 s     12 s     cells, LEF, corners file check, 1 and 2 min
-FA_1's composition, within cells and LEF            6.0 s    6.5 s
-extract and characterise four Liberty corners       679 s    1352 s   2 and 8 min
-central: drawn checks and logic at nine corners     114 s    277 s    1 and 4 min
-central: arcs at four corners                       95 s     203 s    2 and 8 min
-central: spec rows at nine corners                  125 s    353 s    2 and 8 min, with BIASGEN's rows
-central: faults                                     45 s     72 s     1 and 4 min
-central, whole                                      172 s    427 s
-biasgen: BIASGEN's rows on its schematic, whole     183 s    566 s    2 and 8 min, with central's spec rows
-whole                                               1135 s   2520 s   14 and 45 min
+.venv and pytest                                    100 s    158 s    install and pytest, 2 and 3 min
+cells and LEF                                       13 s     12 s     cells, LEF, corners file check, 1 and 2 min
+FA_1's composition, within cells and LEF            6.8 s    6.5 s
+extract and characterise four Liberty corners       416 s    1352 s   2 and 8 min
+central: drawn checks and logic at nine corners     67 s     277 s    1 and 4 min
+central: arcs at four corners                       67 s     203 s    2 and 8 min
+central: spec rows at nine corners                  92 s     353 s    2 and 8 min, with BIASGEN's rows
+central: faults                                     41 s     72 s     1 and 4 min
+central, whole                                      135 s    427 s
+biasgen: BIASGEN's rows on its schematic, whole     113 s    566 s    2 and 8 min, with central's spec rows
+whole                                               781 s    2520 s   14 and 45 min
 ==================================================  =======  =======  ===========================================
 
-The whole run leaves 68% of the hour spare on 8 cores and 30% on 2 cores, more than the 20% that each release keeps. Before FA_1, at commits 4bde3d9 and 83104bd, it took 433 s and 1063 s. FA_1's composition takes 6 s, well inside the cells line, where a flat solve reached no status in 580 s (Design review page, DR19).
+The whole run leaves 78% of the hour spare on 8 cores and 30% on 2 cores, more than the 20% that each release keeps. Before FA_1, at commits 4bde3d9 and 83104bd, it took 433 s and 1063 s. FA_1's composition takes under 7 s, well inside the cells line, where a flat solve reached no status in 580 s (Design review page, DR19).
 
 Three lines do not hold, and ``censusgate:todo:ci_times`` lists them.
 
-* Characterisation takes 679 s on 8 cores against 2 minutes and 1352 s on 2 cores against 8 minutes, against 76 s and 124 s before FA_1. One table point of FA_1 takes about 1.3 s against 0.3 s for MAJ3_1, since its netlist is five gates and its sum settles after three gate delays. FA_1 runs 18 transients for each corner, one for each arc and side state, and the six of CO repeat the input edges and side states of six of S's.
-* The drawn checks and logic take 114 s and 277 s against 1 and 4 minutes, since FA_1's logic check gives each vector 6 us at the five corners without Liberty.
-* The spec-rows step, central's spec rows and ``signoff/biasgen.toml`` together, takes 308 s on 8 cores against 2 minutes and 919 s on 2 cores against 8 minutes in these runs, made before BIASGEN's benches took the pivot threshold below.
+* Characterisation takes 416 s on 8 cores against 2 minutes and 1352 s on 2 cores against 8 minutes, against 76 s and 124 s before FA_1. One table point of FA_1 takes about 1.3 s against 0.3 s for MAJ3_1, since its netlist is five gates and its sum settles after three gate delays. FA_1 runs 18 transients for each corner, one for each arc and side state, and the six of CO repeat the input edges and side states of six of S's.
+* The drawn checks and logic take 67 s and 277 s against 1 and 4 minutes, since FA_1's logic check gives each vector 6 us at the five corners without Liberty.
+* The spec-rows step, central's spec rows and ``signoff/biasgen.toml`` together, takes 205 s on 8 cores against 2 minutes. On 2 cores it took 919 s against 8 minutes before the pivot threshold, and 531 s after it in the runs of the next section.
 
 A step that measures over its line changes its method before another corner or cell is added. For characterisation, the next method is to time S and CO from one transient wherever they share an input edge and side state.
 
@@ -338,7 +338,7 @@ signoff run signoff/central.toml --only spec         165 s    159 s
 the spec-rows step, both runs above                  705 s    531 s
 ===================================================  =======  =======
 
-The spec-rows line still does not hold on 2 cores, at 531 s against 8 minutes. The 8-core line was not measured at either commit. The runs with the rated load at 125 C take their transient fallback at different points under each solver setting, so the slowest run moved from ss_125 at VDDX 1.32 V to ss_125 at VDDX 1.08 V, and signoff now notes a transient fallback of the lowest-supply bench too, at fs_m40 with the rated load, whose figures did not move. The method must change further before another cell is added, and ``censusgate:todo:ci_times`` says so.
+The spec-rows line still does not hold on 2 cores, at 531 s against 8 minutes. The 8-core line was not measured at either commit, and the table above gives it at 4c0ea4b. The runs with the rated load at 125 C take their transient fallback at different points under each solver setting, so the slowest run moved from ss_125 at VDDX 1.32 V to ss_125 at VDDX 1.08 V, and signoff now notes a transient fallback of the lowest-supply bench too, at fs_m40 with the rated load, whose figures did not move. The method must change further before another cell is added, and ``censusgate:todo:ci_times`` says so.
 
 Review cases
 ------------

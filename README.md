@@ -82,7 +82,7 @@ These targets serve while you work on the library.
 |---|---|
 | `make cells` | draws every row cell and the PCell sample block into `build/gds` and `build/lef` |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the row-fit report into `doc/`, for a commit |
-| `make lib` | extracts the row cells, checks the extracted unit devices of MAJ3_1 and FA_1 against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (11 minutes on 8 cores and 23 minutes on 2, most of it for FA_1, by the CI budget section of the Specification page) |
+| `make lib` | extracts the row cells, checks the extracted unit devices of MAJ3_1 and FA_1 against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (7 minutes on 8 cores and 23 minutes on 2, most of it for FA_1, by the CI budget section of the Specification page) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended`, checks them with `signoff/extended.toml`, and runs BIASGEN's rows at 150 C |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet`, after `make lib-extended` (about 26 minutes on 3 workers, `make lib` and `make lib-extended` included, as the sum of its steps run one by one at commit 5406bd2, 25 of them in the characteriser, most of that for FA_1) |
 | `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
