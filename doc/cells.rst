@@ -165,7 +165,7 @@ XOUT      INV_1   NOT_CARRY                 CO
 
 The first majority gate drives only the inverter of NOT_CARRY. CO leaves the cell through its own inverter, so the inner gates see only their own loads. An input that reaches S through the carry passes three majority gates and an inverter, and at tt_27 such an arc takes about three times as long as MAJ3_1's arcs (Datasheet page). CO passes one majority gate and two inverters and takes a little longer than MAJ3_1.
 
-The cell takes 75 sites, 36.00 um by 5.88 um, or 211.68 um2, which is 4.32 times the kit's full adder of the yardstick above. Its three majority gates draw three times MAJ3_1's static current.
+The cell takes 75 sites, 36.00 um by 5.88 um, or 211.68 um2 (the figure FA_1.area_um2 of ``signoff run signoff/central.toml`` in ``.ci/run`` at commit 52f17fc), which is 4.32 times the kit's full adder of the yardstick above. Its three majority gates draw three times MAJ3_1's static current.
 
 How FA_1 is drawn
 ~~~~~~~~~~~~~~~~~
