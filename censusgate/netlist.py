@@ -155,7 +155,7 @@ def instance_cells(path):
     for _, raw in joined_lines(path):
         fields = raw.split()
         if fields and fields[0].upper().startswith("X") and not (len(fields) > 3 and fields[3] in CAPACITOR_MODELS):
-            names.add(fields[-1])
+            names.add(fields[-2] if "=" in fields[-1] else fields[-1])
     return names
 
 
@@ -167,7 +167,7 @@ def read_composition(path, cells_folder):
     if len(subcircuits) != 1:
         raise NetlistError(f"{path}: one .SUBCKT per file")
     (top,) = subcircuits.values()
-    if top.devices or top.capacitors or not top.instances:
+    if top.devices or top.capacitors or top.resistors or not top.instances:
         raise NetlistError(f"{path}: {top.name} must hold instances of row cells and nothing else")
     composition = Composition(name=top.name, ports=top.ports, directions=top.directions, instances=top.instances,
                               cells=cells, path=str(path))
@@ -233,6 +233,7 @@ class Instance:
     name: str
     nets: list
     subcircuit: str
+    multiplier: int = 1
 
 
 @dataclass
@@ -252,9 +253,46 @@ class Subcircuit:
     devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
 
 
 CAPACITOR_MODELS = {"cap_cmim"}
+RESISTOR_MODELS = {"rhigh"}
+
+
+@dataclass
+class Resistor:
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    width: int
+    length: int
+
+
+def parse_resistor(fields, where):
+    """Read one resistor line: name, two nets, bulk, model, w and l."""
+    if len(fields) < 5 or fields[4] not in RESISTOR_MODELS:
+        raise NetlistError(f"{where}: a resistor line is name, two nets, bulk, {sorted(RESISTOR_MODELS)}, w and l")
+    params = dict(item.split("=", 1) for item in fields[5:] if "=" in item)
+    if set(params) != {"w", "l"} or len(fields) != 7:
+        raise NetlistError(f"{where}: a resistor needs w and l and nothing else")
+    return Resistor(name=fields[0], plus=fields[1], minus=fields[2], bulk=fields[3],
+                    width=parse_length(params["w"], where), length=parse_length(params["l"], where))
+
+
+def parse_instance(fields, where):
+    """Read one instance line: name, nets, subcircuit and at most a whole multiplier m."""
+    multiplier = 1
+    if "=" in fields[-1]:
+        key, _, value = fields[-1].partition("=")
+        if key.lower() != "m" or not value.isdigit() or int(value) < 1:
+            raise NetlistError(f"{where}: an instance takes no parameter but a whole multiplier m, not {fields[-1]!r}")
+        multiplier = int(value)
+        fields = fields[:-1]
+    if len(fields) < 2 or "=" in fields[-1]:
+        raise NetlistError(f"{where}: an instance line is name, nets, subcircuit and at most m")
+    return Instance(name=fields[0], nets=fields[1:-1], subcircuit=fields[-1], multiplier=multiplier)
 
 
 def parse_capacitor(fields, where):
@@ -323,8 +361,10 @@ def read_hierarchy(path, outside=None):
             current.devices.append(parse_device(fields, where))
         elif keyword.startswith("X") and len(fields) > 3 and fields[3] in CAPACITOR_MODELS:
             current.capacitors.append(parse_capacitor(fields, where))
-        elif keyword.startswith("X") and len(fields) >= 2 and "=" not in fields[-1]:
-            current.instances.append(Instance(name=fields[0], nets=fields[1:-1], subcircuit=fields[-1]))
+        elif keyword.startswith("X") and len(fields) > 4 and fields[4] in RESISTOR_MODELS:
+            current.resistors.append(parse_resistor(fields, where))
+        elif keyword.startswith("X") and len(fields) >= 2:
+            current.instances.append(parse_instance(fields, where))
         else:
             raise NetlistError(f"{where}: cannot read {text!r}")
 
@@ -362,8 +402,14 @@ def flat_devices(subcircuits, top):
                 name=prefix + device.name, kind=device.kind, drain=net(device.drain), gate=net(device.gate),
                 source=net(device.source), bulk=net(device.bulk), width=device.width, length=device.length,
                 fingers=device.fingers)))
+        # Expand a multiplied instance into its copies, named INSTANCE[1] and on
         for instance in subcircuit.instances:
-            walk(instance.subcircuit, f"{prefix}{instance.name}.", [net(item) for item in instance.nets])
+            nets = [net(item) for item in instance.nets]
+            if instance.multiplier == 1:
+                walk(instance.subcircuit, f"{prefix}{instance.name}.", nets)
+                continue
+            for copy in range(1, instance.multiplier + 1):
+                walk(instance.subcircuit, f"{prefix}{instance.name}[{copy}].", nets)
 
     walk(top, "", subcircuits[top].ports)
     return devices

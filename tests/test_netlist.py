@@ -86,21 +86,35 @@ def test_block_hierarchy_flattens_to_every_device():
     subcircuits = netlist.read_hierarchy(BIASGEN)
     devices = dict(netlist.flat_devices(subcircuits, "BIASGEN"))
 
-    # Count the pass device and nine arrays of 64 units
-    assert len(devices) == 1 + 9 * 64
+    # Count the pass device, the inner loop's three devices and nine arrays of 64 units
+    assert len(devices) == 4 + 9 * 64
     assert devices["MPASS"].gate == "Q"
+    assert (devices["MCG"].drain, devices["MCG"].gate, devices["MCG"].source) == ("Q", "R", "VDD")
 
-    # Resolve a string's inner net and its ends to the top
-    last = devices["XNVGG.XS8.MN8"]
-    assert (last.drain, last.gate, last.source, last.bulk) == ("VGG", "VGG", "XNVGG.XS8.N7", "VSS")
-    first = devices["XPMON.XS1.MP1"]
+    # Resolve a string's inner net and its ends to the top, each copy of a multiplied string on its own nets
+    last = devices["XNVGG.XS[8].MN8"]
+    assert (last.drain, last.gate, last.source, last.bulk) == ("VGG", "VGG", "XNVGG.XS[8].N7", "VSS")
+    first = devices["XPMON.XS[1].MP1"]
     assert (first.source, first.gate, first.bulk) == ("VDD", "VSS", "VDD")
 
 
 def test_block_capacitors_are_read():
     capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
-    assert set(capacitors) == {"XCC1", "XCC2", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 8)}
-    assert (capacitors["XCC1"].plus, capacitors["XCC1"].minus) == ("Q", "VDD")
+    assert set(capacitors) == ({"XCR1", "XCR2", "XCZ", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 8)}
+                               | {f"XCV{index}" for index in range(1, 7)})
+    assert (capacitors["XCZ"].plus, capacitors["XCZ"].minus) == ("QZ", "VDDX")
+
+
+def test_block_resistor_is_read():
+    (resistor,) = netlist.read_hierarchy(BIASGEN)["BIASGEN"].resistors
+    assert (resistor.name, resistor.plus, resistor.minus, resistor.bulk) == ("XRZ", "Q", "QZ", "VSS")
+    assert (resistor.width, resistor.length) == (500, 80000)
+
+
+def test_instance_multiplier_is_read():
+    arrays = netlist.read_hierarchy(BIASGEN)
+    (strings,) = arrays["BIASGEN_PARRAY"].instances
+    assert (strings.subcircuit, strings.multiplier) == ("BIASGEN_PSTRING", 8)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -108,6 +122,9 @@ def test_block_capacitors_are_read():
     ("block_port_count", "has 3 nets"),
     ("block_no_ends", "no complete .SUBCKT: TOP has no .ENDS"),
     ("block_capacitor_garbled", "needs w and l"),
+    ("block_multiplier_garbled", "no parameter but a whole multiplier m"),
+    ("block_multiplier_zero", "no parameter but a whole multiplier m"),
+    ("block_resistor_garbled", "a resistor needs w and l"),
     ("missing", "no such file"),
 ])
 def test_block_refuses_a_broken_file(case, message):
@@ -118,5 +135,6 @@ def test_block_refuses_a_broken_file(case, message):
 def test_ngspice_text_makes_kit_devices_instances():
     text = netlist.ngspice_text(BIASGEN)
     assert "\nXMPASS VDD Q VDDX VDDX sg13_lv_pmos" in text
-    assert "\nXCC1 Q VDD cap_cmim" in text
+    assert "\nXCZ QZ VDDX cap_cmim" in text
+    assert "\nXS D G S B BIASGEN_PSTRING m=8" in text
     assert not re.search(r"^M", text, re.M)

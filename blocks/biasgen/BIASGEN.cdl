@@ -1,8 +1,9 @@
 * BIASGEN: regulated supply and bias generator
 * The pMOS-regulated supply of the paper on threshold-logic gates of subthreshold MOSFET
-* circuits (section 3.2, Fig. 6). The loop sets VDD so that the monitor carries Iref, and a
-* replica of the monitor makes VGG in a diode-connected nMOS array. doc/biasgen.rst gives
-* each device's size and the bound that sets it.
+* circuits (section 3.2, Fig. 6), with an inner loop that moves the pass device's gate as
+* fast as the rated load steps. The outer loop sets the inner loop's reference R so that the
+* monitor carries Iref, and a replica of the monitor makes VGG in a diode-connected nMOS
+* array. doc/biasgen.rst gives each device's size and the bound that sets it.
 
 * Eight pMOS units in series, the library's pMOS unit
 .SUBCKT BIASGEN_PSTRING D G S B
@@ -29,50 +30,56 @@ MN8 D G N7 B sg13_lv_nmos w=0.6u l=6.36u ng=2
 .ENDS
 
 * Eight pMOS strings in parallel: the unit's W/L, averaged over 64 units
+* Write the eight equal strings as one instance with m=8, which ngspice simulates about four times faster
+* than eight instances and with the same currents.
 .SUBCKT BIASGEN_PARRAY D G S B
-XS1 D G S B BIASGEN_PSTRING
-XS2 D G S B BIASGEN_PSTRING
-XS3 D G S B BIASGEN_PSTRING
-XS4 D G S B BIASGEN_PSTRING
-XS5 D G S B BIASGEN_PSTRING
-XS6 D G S B BIASGEN_PSTRING
-XS7 D G S B BIASGEN_PSTRING
-XS8 D G S B BIASGEN_PSTRING
+XS D G S B BIASGEN_PSTRING m=8
 .ENDS
 
 * Eight nMOS strings in parallel
 .SUBCKT BIASGEN_NARRAY D G S B
-XS1 D G S B BIASGEN_NSTRING
-XS2 D G S B BIASGEN_NSTRING
-XS3 D G S B BIASGEN_NSTRING
-XS4 D G S B BIASGEN_NSTRING
-XS5 D G S B BIASGEN_NSTRING
-XS6 D G S B BIASGEN_NSTRING
-XS7 D G S B BIASGEN_NSTRING
-XS8 D G S B BIASGEN_NSTRING
+XS D G S B BIASGEN_NSTRING m=8
 .ENDS
 
 .SUBCKT BIASGEN VDDX VSS IREF VDD VGG VBB
 *.PININFO VDDX:B VSS:B IREF:I VDD:O VGG:O VBB:B
 
-* Pass device from VDDX to VDD, with the compensation capacitor from gate to drain
-* The 10 pF is two cmim devices in parallel, because MIM.g allows at most 5625 um2 a device.
-MPASS VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
-XCC1 Q VDD cap_cmim w=57.7u l=57.7u
-XCC2 Q VDD cap_cmim w=57.7u l=57.7u
-
-* Drain Iref from the regulating node: IREF into a diode array, mirrored onto Q
+* Outer loop: source Iref into the reference node R through a pMOS mirror from VDDX
 XNREF IREF IREF VSS VSS BIASGEN_NARRAY
-XNSINK Q IREF VSS VSS BIASGEN_NARRAY
+XNSINK KP IREF VSS VSS BIASGEN_NARRAY
+XPDIODE KP KP VDDX VDDX BIASGEN_PARRAY
+XPSRC R KP VDDX VDDX BIASGEN_PARRAY
 
-* Monitor on VDD, gate on VSS, into a diode array
+* Outer loop: monitor on VDD, gate on VSS, into a diode array mirrored onto R
 XPMON MON VSS VDD VDD BIASGEN_PARRAY
 XNMON MON MON VSS VSS BIASGEN_NARRAY
+XNMIR R MON VSS VSS BIASGEN_NARRAY
 
-* Feed I0 back into Q through an nMOS mirror and a pMOS mirror from VDDX
-XNMIR KP MON VSS VSS BIASGEN_NARRAY
-XPDIODE KP KP VDDX VDDX BIASGEN_PARRAY
-XPSRC Q KP VDDX VDDX BIASGEN_PARRAY
+* Integrate the difference of Iref and I0 on R, 10 pF in two cmim devices
+XCR1 R VSS cap_cmim w=57.7u l=57.7u
+XCR2 R VSS cap_cmim w=57.7u l=57.7u
+
+* Inner loop: an nMOS common gate from VDD to Q, its gate on R, so that VDD sits one VGS below R
+MCG Q R VDD VSS sg13_lv_nmos w=8u l=2u ng=2
+
+* Pull Q up with about 10 Iref from VDDX, mirrored from XPDIODE
+MPULL Q KP VDDX VDDX sg13_lv_pmos w=3u l=2.295u ng=10
+
+* Pass device from VDDX to VDD, with Q's zero: 260 kOhm in rhigh and 1.8 pF to VDDX
+MPASS VDD Q VDDX VDDX sg13_lv_pmos w=20u l=0.5u ng=4
+XRZ Q QZ VSS rhigh w=0.5u l=80u
+XCZ QZ VDDX cap_cmim w=34.6u l=34.6u
+
+* Bleed about 15 Iref from VDD, mirrored from XNREF, so that the pass device carries current with no rail load
+MBLEED VDD IREF VSS VSS sg13_lv_nmos w=9u l=6.36u ng=30
+
+* Decouple VDD with 44 pF in six cmim devices, because MIM.g allows at most 5625 um2 a device
+XCV1 VDD VSS cap_cmim w=70u l=70u
+XCV2 VDD VSS cap_cmim w=70u l=70u
+XCV3 VDD VSS cap_cmim w=70u l=70u
+XCV4 VDD VSS cap_cmim w=70u l=70u
+XCV5 VDD VSS cap_cmim w=70u l=70u
+XCV6 VDD VSS cap_cmim w=70u l=70u
 
 * Replica of the monitor into the VGG diode array
 XPREP VGG VSS VDD VDD BIASGEN_PARRAY
