@@ -81,6 +81,9 @@ HEADER = f"""\
 # vgg: the nMOS array's Vgs, at Iref less the pMOS array's gate current.
 # vdd_limit, vgg_limit: the target-bias row's limits, the smaller step of vdd and of vgg, up or down,
 #   that moves the arrays' current by 5%.
+# kick_limit: the VGG disturbance row's limit, the smaller step of vgg that moves the nMOS array's current by 2%.
+# rise_limit: the quiet-gates row's limit on a low output's rise, the fall of vdd that costs the pMOS array
+#   10% of its current, as a driven input's rise costs its input pMOS.
 # lib: the Liberty file that make lib writes at the corners that have one (python -m censusgate.char).
 """
 
@@ -548,7 +551,8 @@ def corners_text(biases, corners=CI_CORNERS, libraries=None):
             f"vdd = {bias.vdd:.4f}",
             f"temp = {corner.temperature}",
             f"params = {{vgg = {bias.vgg:.4f}, vbb = 0.0, "
-            f"vdd_limit = {limits.target_vdd:.5f}, vgg_limit = {limits.target_vgg:.5f}}}",
+            f"vdd_limit = {limits.target_vdd:.5f}, vgg_limit = {limits.target_vgg:.5f}, "
+            f"kick_limit = {limits.vgg_kick:.5f}, rise_limit = {limits.low_output_rise:.5f}}}",
         ]
         if corner.name in libraries:
             lines.append(f'lib = ["{libraries[corner.name]}/{corner.name}/*.lib"]')
@@ -605,7 +609,7 @@ def compare_corners(committed_path, rebuilt_path):
         pairs = [("vdd", old.get("vdd"), new["vdd"], REBUILD_TOLERANCE)]
         pairs += [(key, old_params.get(key), new["params"][key], REBUILD_TOLERANCE) for key in ("vgg", "vbb")]
         pairs += [(key, old_params.get(key), new["params"][key], LIMIT_REBUILD_TOLERANCE)
-                  for key in ("vdd_limit", "vgg_limit")]
+                  for key in ("vdd_limit", "vgg_limit", "kick_limit", "rise_limit")]
 
         # Allow 1 nV of binary rounding, so that two values written just the tolerance apart do not count as more
         for key, old_value, new_value, tolerance in pairs:

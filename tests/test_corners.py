@@ -13,11 +13,12 @@ CASES = Path(__file__).parent / "cases" / "corners"
 IREF = 100e-9
 
 
-def write_corners(path, vdd, vdd_limit=0.00353):
-    """Write a one-corner file with the given VDD and VDD limit, unrounded."""
+def write_corners(path, vdd, vdd_limit=0.00353, kick_limit=0.00109):
+    """Write a one-corner file with the given VDD, VDD limit and VGG kick limit, unrounded."""
     path.write_text(
         f'[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\n'
-        f'params = {{vgg = 0.264, vbb = 0.0, vdd_limit = {vdd_limit}, vgg_limit = 0.00271}}\n'
+        f'params = {{vgg = 0.264, vbb = 0.0, vdd_limit = {vdd_limit}, vgg_limit = 0.00271, '
+        f'kick_limit = {kick_limit}, rise_limit = 0.00745}}\n'
     )
     return path
 
@@ -231,9 +232,19 @@ def test_extended_corners_take_ss_m40_from_make_lib():
 
 
 def test_corners_file_writes_the_target_bias_limits():
-    bias = bias_with(vdd_up5=3.54812e-3, vdd_down5=3.66176e-3, vgg_up5=2.80600e-3, vgg_down5=2.70904e-3)
+    bias = bias_with(vdd_up5=3.54812e-3, vdd_down5=3.66176e-3, vgg_up5=2.80600e-3, vgg_down5=2.70904e-3,
+                     vgg_up2=1.09100e-3, vgg_down2=1.10200e-3, vdd_down10=7.45300e-3)
     text = corners.corners_text({corner.name: bias for corner in corners.CI_CORNERS})
-    assert text.count("params = {vgg = 0.2640, vbb = 0.0, vdd_limit = 0.00355, vgg_limit = 0.00271}") == 9
+    assert text.count("params = {vgg = 0.2640, vbb = 0.0, vdd_limit = 0.00355, vgg_limit = 0.00271, "
+                      "kick_limit = 0.00109, rise_limit = 0.00745}") == 9
+
+
+@pytest.mark.parametrize("rebuilt_kick, differs", [(0.001105, False), (0.001075, False), (0.001115, True), (0.001065, True)])
+def test_kick_limit_rebuild_tolerance_either_side(tmp_path, rebuilt_kick, differs):
+    committed = write_corners(tmp_path / "committed.toml", 0.4684, kick_limit=0.00109)
+    rebuilt = write_corners(tmp_path / "rebuilt.toml", 0.4684, kick_limit=rebuilt_kick)
+    assert bool(corners.compare_corners(committed, rebuilt)) == differs
+    assert bool(corners.compare_corners(rebuilt, committed)) == differs
 
 
 @pytest.mark.parametrize("rebuilt_limit, differs", [(0.003545, False), (0.003515, False), (0.003555, True), (0.003505, True)])
@@ -251,6 +262,7 @@ def test_compare_refuses_a_committed_file_without_limits(tmp_path):
     rebuilt = write_corners(tmp_path / "rebuilt.toml", 0.4684)
     assert corners.compare_corners(committed, rebuilt) == [
         "tt_27: vdd_limit missing in the committed file", "tt_27: vgg_limit missing in the committed file",
+        "tt_27: kick_limit missing in the committed file", "tt_27: rise_limit missing in the committed file",
     ]
 
 
