@@ -25,16 +25,22 @@ COMMAND = "python -m censusgate.biasgen"
 
 SUPPLIES = (1.08, 1.32)
 LOADS = (0, 1)
-LOOP_VALUES = ("vdd_closed", "q_closed", "loop_real")
-STAGE_VALUES = ("sense_conductance", "q_conductance", "pass_gain")
+LOOPS = ("vdd", "r")
+LOOP_NAMES = {"vdd": "VDD", "r": "R"}
+CLOSED_VALUES = ("vdd_closed", "q_closed", "r_closed")
+STAGE_VALUES = ("inner_real", "sense_conductance", "q_conductance", "pass_transconductance", "vdd_resistance")
 
-# Hold the least phase margin of every corner, supply and load to this
+# Hold the least phase margin of each loop over every corner, supply and load to this
 PHASE_MARGIN_LEAST = 60.0
 
-# Size the compensation study's capacitors by the kit's cmim area capacitance, 1.5 fF/um2 at cap_typ, in F/m2
+# Size the decoupling study's capacitors by the kit's cmim area capacitance, 1.5 fF/um2 at cap_typ, in F/m2
 CMIM_AREA_CAPACITANCE = 1.5e-15 / 1e-12
-COMPENSATION_FILE = ROOT / "doc" / "biasgen_compensation.txt"
-COMPENSATION_SUPPLY = 1.08
+
+# Draw at most 5625 um2 a cmim device, as MIM.g allows
+CMIM_AREA_MOST = 5625.0
+DECOUPLING_DEVICES = 6
+DECOUPLING_FILE = ROOT / "doc" / "biasgen_compensation.txt"
+DECOUPLING_SUPPLY = 1.08
 
 
 NODE_LINE = re.compile(r"^\.ic v\(([\w.#]+)\) = ([-+0-9.eE]+)\s*$")
@@ -46,19 +52,33 @@ class LoopError(RuntimeError):
 
 @dataclass(frozen=True)
 class LoopFigures:
-    """One run's loop figures: the AC return ratio, and its stage gains from DC nudges where asked."""
+    """One return ratio's figures from its AC response."""
     dc_gain_db: float
     unity_hz: float
     phase_margin: float
     margin_hz: float
+
+
+@dataclass(frozen=True)
+class RunFigures:
+    """One run's return ratios at VDD and at R, and the inner loop's stage gains where asked."""
+    vdd: LoopFigures
+    r: LoopFigures
     stages: dict | None = None
+
+    def loop(self, name):
+        """Return the figures of the loop opened at VDD or at R, by its name in LOOPS."""
+        return {"vdd": self.vdd, "r": self.r}[name]
 
     @property
     def hand_gain(self):
-        """Multiply the stage gains: VDD to Q's current, Q's own resistance, and Q back to VDD."""
+        """Multiply the inner loop's stage gains: VDD to Q's current, Q's own resistance, Q to the pass device's
+        current, and VDD's resistance with that current held."""
         if self.stages is None:
             raise LoopError("this run took no stage gains")
-        return self.stages["sense_conductance"] / self.stages["q_conductance"] * self.stages["pass_gain"]
+        stages = self.stages
+        return (stages["sense_conductance"] / stages["q_conductance"] * stages["pass_transconductance"]
+                * stages["vdd_resistance"])
 
 
 def pass_device(top):
@@ -69,18 +89,42 @@ def pass_device(top):
     return found[0]
 
 
-def compensation_side(total_pf, count):
+def common_gate(top, gate):
+    """Find the inner loop's common gate: the one nMOS from the pass device's gate to VDD, its gate on R."""
+    found = [device for device in top.devices if device.kind == "n" and device.drain == gate and device.source == "VDD"]
+    if len(found) != 1:
+        raise LoopError(f"{top.name}: {len(found)} nMOS from {gate} to VDD, expected one common gate")
+    device = found[0]
+
+    # Refuse a gate net without the outer loop's integrating capacitor
+    if not any({item.plus, item.minus} == {device.gate, "VSS"} for item in top.capacitors):
+        raise LoopError(f"{top.name}: no capacitor from {device.gate}, the gate of {device.name}, to VSS")
+    return device
+
+
+def cmim_side(total_pf, count):
     """Return the side in um of each of count equal square cmim devices that give a total in pF, on the 5 nm grid."""
     area = total_pf * 1e-12 / count / CMIM_AREA_CAPACITANCE
     return round(math.sqrt(area) * 1e6 / 0.005) * 0.005
 
 
-def opened_netlist(path=SCHEMATIC, compensation_pf=None):
-    """Return BIASGEN's schematic for ngspice, opened at VDD as BIASGEN_OPEN with the ports VDDP and Q.
+def decoupling_count(total_pf):
+    """Return how many equal cmim squares draw a total in pF: six, or more where MIM.g's area per device needs."""
+    if not (math.isfinite(total_pf) and total_pf > 0):
+        raise LoopError(f"decoupling of {total_pf!r} pF: not a positive number")
+    count = DECOUPLING_DEVICES
+    while cmim_side(total_pf, count) ** 2 > CMIM_AREA_MOST:
+        count += 1
+    return count
 
-    The pass device's drain and each capacitor from its gate to VDD move to VDDP, so that the loop
-    can be closed again through injection sources at VDD. compensation_pf redraws those capacitors
-    as equal squares of that total, for the study that sizes them.
+
+def opened_netlist(path=SCHEMATIC, decoupling_pf=None):
+    """Return BIASGEN's schematic for ngspice, opened at VDD and at R as BIASGEN_OPEN.
+
+    BIASGEN_OPEN adds the ports VDDP, Q, R and RG, with Q and R named as in the schematic. The pass
+    device's drain moves to VDDP and the common gate's gate to RG, so that a deck can close both loops
+    again through injection sources. Everything else stays where it was. decoupling_pf redraws the
+    capacitors from VDD to VSS as equal squares of that total, for the study that sizes them.
     """
     try:
         subcircuits = netlist.read_hierarchy(path)
@@ -89,30 +133,40 @@ def opened_netlist(path=SCHEMATIC, compensation_pf=None):
     if "BIASGEN" not in subcircuits:
         raise LoopError(f"{path}: no BIASGEN subcircuit")
     top = subcircuits["BIASGEN"]
-    device = pass_device(top)
-    capacitors = {item.name for item in top.capacitors if {item.plus, item.minus} == {device.gate, "VDD"}}
-    if not capacitors:
-        raise LoopError(f"{path}: no compensation capacitor from {device.gate} to VDD")
+    passing = pass_device(top)
+    common = common_gate(top, passing.gate)
 
-    # Rename the top, move the pass device's drain and the capacitors' VDD ends
+    # Draw the decoupling capacitors anew, when asked
+    decoupling = [item.name for item in top.capacitors if {item.plus, item.minus} == {"VDD", "VSS"}]
+    redrawn = []
+    if decoupling_pf is not None:
+        if not decoupling:
+            raise LoopError(f"{path}: no decoupling capacitor from VDD to VSS")
+        count = decoupling_count(decoupling_pf)
+        side = cmim_side(decoupling_pf, count)
+        prefix = decoupling[0].rstrip("0123456789")
+        redrawn = [f"{prefix}{number} VDD VSS cap_cmim w={side:.3f}u l={side:.3f}u" for number in range(1, count + 1)]
+
+    # Rename the top, move the pass device's drain and the common gate's gate, and place the redrawn capacitors
     lines = []
     inside = False
     for line in netlist.ngspice_text(path).splitlines():
         fields = line.split()
         if fields[:2] == [".SUBCKT", "BIASGEN"]:
             inside = True
-            line = " ".join([".SUBCKT", "BIASGEN_OPEN"] + fields[2:] + ["VDDP", device.gate])
+            line = " ".join([".SUBCKT", "BIASGEN_OPEN"] + fields[2:] + ["VDDP", passing.gate, common.gate, "RG"])
         elif inside and fields[:1] == [".ENDS"]:
             inside = False
-        elif inside and fields and fields[0] == "X" + device.name:
+        elif inside and fields and fields[0] == "X" + passing.name:
             fields[1] = "VDDP"
             line = " ".join(fields)
-        elif inside and fields and fields[0] in capacitors:
-            fields[1:3] = ["VDDP" if net == "VDD" else net for net in fields[1:3]]
-            if compensation_pf is not None:
-                side = compensation_side(compensation_pf, len(capacitors))
-                fields[4:6] = [f"w={side:.3f}u", f"l={side:.3f}u"]
+        elif inside and fields and fields[0] == "X" + common.name:
+            fields[2] = "RG"
             line = " ".join(fields)
+        elif inside and redrawn and fields and fields[0] in decoupling:
+            if fields[0] == decoupling[0]:
+                lines.extend(redrawn)
+            continue
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -202,24 +256,36 @@ def margins(rows):
 
 def read_loop(folder, stage_gains=False):
     """Read one loop-gain run folder into its figures."""
+    names = CLOSED_VALUES + tuple(f"loop_{loop}_real" for loop in LOOPS) + (STAGE_VALUES if stage_gains else ())
     try:
-        values = corners.read_values(folder, LOOP_VALUES + (STAGE_VALUES if stage_gains else ()))
+        values = corners.read_values(folder, names)
     except corners.BenchError as error:
         raise LoopError(str(error)) from None
-    rows = read_response(Path(folder) / "loop.txt")
-    unity, margin, where = margins(rows)
 
     # Refuse an operating point that ngspice reached only by its transient fallback, which may be unsettled
     log = (Path(folder) / "ngspice.out").read_text(errors="replace")
     if "Transient op" in log:
         raise LoopError(f"{folder}: the operating point needed ngspice's transient fallback")
 
-    # Refuse a loop whose DC return ratio is not positive, which a swapped sense would give
-    if values["loop_real"] <= 0:
-        raise LoopError(f"{folder}: the return ratio at {rows[0][0]:g} Hz is {values['loop_real']:.4g}, "
-                        f"so the loop feeds back positively")
-    stages = {name: values[name] for name in STAGE_VALUES} if stage_gains else None
-    return LoopFigures(dc_gain_db=rows[0][1], unity_hz=unity, phase_margin=margin, margin_hz=where, stages=stages)
+    # Read each return ratio, refusing one whose real part at the lowest frequency is not positive
+    figures = {}
+    for loop in LOOPS:
+        rows = read_response(Path(folder) / f"loop_{loop}.txt")
+        unity, margin, where = margins(rows)
+        real = values[f"loop_{loop}_real"]
+        if real <= 0:
+            raise LoopError(f"{folder}: the return ratio at {LOOP_NAMES[loop]} is {real:.4g} at {rows[0][0]:g} Hz, "
+                            f"so the loop feeds back positively")
+        figures[loop] = LoopFigures(dc_gain_db=rows[0][1], unity_hz=unity, phase_margin=margin, margin_hz=where)
+
+    # Refuse an inner loop that feeds back positively with R held
+    stages = None
+    if stage_gains:
+        stages = {name: values[name] for name in STAGE_VALUES}
+        if stages["inner_real"] <= 0:
+            raise LoopError(f"{folder}: the inner loop's return ratio with R held is {stages['inner_real']:.4g}, "
+                            f"so it feeds back positively")
+    return RunFigures(vdd=figures["vdd"], r=figures["r"], stages=stages)
 
 
 def read_nodesets(path):
@@ -240,10 +306,10 @@ def read_nodesets(path):
     return nodesets
 
 
-def run_loop(corner, vddx, load, folder, gates=None, stage_gains=False, compensation_pf=None):
+def run_loop(corner, vddx, load, folder, gates=None, stage_gains=False, decoupling_pf=None):
     """Run the loop-gain deck in its own folder, settling first, and read its figures, with the extracted gates unless told."""
     folder = Path(folder)
-    opened = opened_netlist(compensation_pf=compensation_pf)
+    opened = opened_netlist(decoupling_pf=decoupling_pf)
     cells = {"cells.spice": opened + "\n" + (gates if gates is not None else gate_netlists())}
 
     # Settle by a ramp, then start the figures' run from the settled voltages
@@ -261,60 +327,93 @@ def read_corners_file(path=corners.CORNERS_FILE):
         raise LoopError(f"{path}: unreadable: {error!r}") from None
 
 
-def worst(results):
-    """Return the key of the least phase margin among results by (corner, supply, load)."""
+def worst(results, loop):
+    """Return the key of the least phase margin of one loop, "vdd" or "r", among results by their keys."""
     if not results:
         raise LoopError("no result to take a worst of")
-    return min(results, key=lambda key: results[key].phase_margin)
+    return min(results, key=lambda key: results[key].loop(loop).phase_margin)
+
+
+def least_margin_misses(results):
+    """List each loop whose least phase margin over results lies below PHASE_MARGIN_LEAST, with where it lies."""
+    misses = []
+    for loop in LOOPS:
+        key = worst(results, loop)
+        margin = results[key].loop(loop).phase_margin
+        if margin < PHASE_MARGIN_LEAST:
+            name, vddx, load = key
+            misses.append(f"phase margin at {LOOP_NAMES[loop]} {margin:.1f} degrees at {name}, VDDX {vddx:.2f} V, "
+                          f"{load_name(load)}, below {PHASE_MARGIN_LEAST:.0f}")
+    return misses
+
+
+def load_name(load):
+    """Name a load as the tables do."""
+    return "rated load" if load else "no rail load"
 
 
 def loop_text(results, commit):
-    """Tabulate every run's loop figures and name the least phase margin."""
+    """Tabulate both return ratios of every run, one block of rows each, and name each least phase margin."""
     lines = [
         f"Written by {COMMAND} at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
         "",
-        "Return ratio of BIASGEN's loop, opened at VDD, by Middlebrook's voltage and current injections.",
+        "Return ratios of BIASGEN's loops by Middlebrook's voltage and current injections. At VDD the",
+        "pass device's drain is opened, which gives the loop of both loops. At R the common gate's gate",
+        "is opened, which gives the outer loop with the inner loop closed.",
         "DC gain: at 0.1 Hz. Unity: the first 0 dB crossing.",
         "Phase margin: 180 degrees plus the phase, the least over every 0 dB crossing, and where it lies.",
-        "",
-        f"{'corner':8} {'VDDX':>5} {'load':>5}  {'DC gain':>8}  {'unity':>9}  {'margin':>7} {'at':>9}",
-        f"{'':8} {'V':>5} {'':>5}  {'dB':>8}  {'kHz':>9}  {'deg':>7} {'kHz':>9}",
     ]
-    for (name, vddx, load), figures in results.items():
-        lines.append(
-            f"{name:8} {vddx:5.2f} {'rated' if load else 'none':>5}  {figures.dc_gain_db:8.1f}  "
-            f"{figures.unity_hz / 1e3:9.1f}  "
-            f"{figures.phase_margin:7.1f} {figures.margin_hz / 1e3:9.1f}"
-        )
-    name, vddx, load = worst(results)
-    lines += ["", f"Least phase margin: {results[(name, vddx, load)].phase_margin:.1f} degrees at {name}, "
-              f"VDDX {vddx:.2f} V, {'rated load' if load else 'no rail load'} (at least {PHASE_MARGIN_LEAST:.0f})."]
+    for loop in LOOPS:
+        lines += [
+            "",
+            f"Opened at {LOOP_NAMES[loop]}",
+            "",
+            f"{'corner':8} {'VDDX':>5} {'load':>5}  {'DC gain':>8}  {'unity':>9}  {'margin':>7} {'at':>9}",
+            f"{'':8} {'V':>5} {'':>5}  {'dB':>8}  {'kHz':>9}  {'deg':>7} {'kHz':>9}",
+        ]
+        for (name, vddx, load), run in results.items():
+            figures = run.loop(loop)
+            lines.append(
+                f"{name:8} {vddx:5.2f} {'rated' if load else 'none':>5}  {figures.dc_gain_db:8.1f}  "
+                f"{figures.unity_hz / 1e3:9.1f}  {figures.phase_margin:7.1f} {figures.margin_hz / 1e3:9.1f}"
+            )
+    lines.append("")
+    for loop in LOOPS:
+        name, vddx, load = worst(results, loop)
+        lines.append(f"Least phase margin at {LOOP_NAMES[loop]}: {results[(name, vddx, load)].loop(loop).phase_margin:.1f} "
+                     f"degrees at {name}, VDDX {vddx:.2f} V, {load_name(load)} (at least {PHASE_MARGIN_LEAST:.0f}).")
     return "\n".join(lines) + "\n"
 
 
-def compensation_text(results, commit):
-    """Tabulate the least phase margin of each compensation capacitor, with no rail load and with the rated load."""
+def decoupling_text(results, commit):
+    """Tabulate the least phase margin of both loops for each total of VDD's decoupling, with no rail load and the rated load."""
     lines = [
-        f"Written by {COMMAND} --compensation at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
+        f"Written by {COMMAND} --decoupling at commit {commit}, on BIASGEN's schematic with the rated load's gates extracted.",
         "",
-        "Least phase margin over every corner of signoff/corners.toml at VDDX 1.08 V, with the compensation",
-        "capacitor redrawn as two equal cmim squares of the total named.",
+        "Least phase margin over every corner of signoff/corners.toml at VDDX 1.08 V, with VDD's decoupling",
+        f"redrawn as equal cmim squares of the total named, {DECOUPLING_DEVICES} devices or more where MIM.g's "
+        f"{CMIM_AREA_MOST:.0f} um2 a device",
+        "needs. VDD: the return ratio at VDD. R: the return ratio at R.",
         "",
-        f"{'total':>6}  {'no rail load':>20}  {'rated load':>20}",
-        f"{'pF':>6}  {'deg':>8} {'at':>11}  {'deg':>8} {'at':>11}",
+        f"{'total':>6} {'devices':>7} {'side':>7}  {'no rail load':^35}  {'rated load':^35}",
+        f"{'':>6} {'':>7} {'':>7}  {'VDD':^17} {'R':^17}  {'VDD':^17} {'R':^17}",
+        f"{'pF':>6} {'':>7} {'um':>7}  " + "  ".join([f"{'deg':>6} {'at':>10} {'deg':>6} {'at':>10}"] * 2),
     ]
     for total in sorted({key[0] for key in results}):
+        count = decoupling_count(total)
         cells = []
         for load in LOADS:
-            chosen = {key[1:]: figures for key, figures in results.items() if key[0] == total and key[3] == load}
-            name, _, _ = worst(chosen)
-            cells.append(f"{chosen[(name, COMPENSATION_SUPPLY, load)].phase_margin:8.1f} {name:>11}")
-        lines.append(f"{total:6g}  " + "  ".join(cells))
+            chosen = {key[1:]: run for key, run in results.items() if key[0] == total and key[3] == load}
+            for loop in LOOPS:
+                name, vddx, _ = worst(chosen, loop)
+                cells.append(f"{chosen[(name, vddx, load)].loop(loop).phase_margin:6.1f} {name:>10}")
+        lines.append(f"{total:6g} {count:7d} {cmim_side(total, count):7.3f}  "
+                     f"{cells[0]} {cells[1]}  {cells[2]} {cells[3]}")
     return "\n".join(lines) + "\n"
 
 
 def run_all(table, runs, workers):
-    """Run each (compensation, corner, supply, load) on a pool of threads, each waiting on its own ngspice process."""
+    """Run each (decoupling, corner, supply, load) on a pool of threads, each waiting on its own ngspice process."""
     results, failures = {}, []
     started = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -322,19 +421,20 @@ def run_all(table, runs, workers):
         for key in runs:
             total, name, vddx, load = key
             folder = RUN_ROOT / (f"{name}_{vddx}_{load}" if total is None else f"{total:g}pF_{name}_{vddx}_{load}")
-            futures[pool.submit(run_loop, table[name], vddx, load, folder, compensation_pf=total)] = key
+            futures[pool.submit(run_loop, table[name], vddx, load, folder, decoupling_pf=total)] = key
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:
-                figures = future.result()
+                run = future.result()
             except (LoopError, corners.BenchError) as error:
                 failures.append(key)
                 print(f"{key}: failed: {error}", flush=True)
                 continue
-            results[key] = figures
+            results[key] = run
             total, name, vddx, load = key
             print(f"{'' if total is None else f'{total:g} pF  '}{name:8} VDDX {vddx:.2f} load {load}  "
-                  f"DC {figures.dc_gain_db:.1f} dB  margin {figures.phase_margin:.1f} deg  "
+                  f"VDD: DC {run.vdd.dc_gain_db:.1f} dB margin {run.vdd.phase_margin:.1f} deg  "
+                  f"R: DC {run.r.dc_gain_db:.1f} dB margin {run.r.phase_margin:.1f} deg  "
                   f"({time.monotonic() - started:.0f} s)", flush=True)
     if failures:
         raise LoopError(f"{len(failures)} of {len(runs)} runs failed")
@@ -346,8 +446,8 @@ def main(arguments=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--corners", nargs="+", help="corner names (default: every corner of signoff/corners.toml)")
-    parser.add_argument("--compensation", nargs="+", type=float, metavar="PF",
-                        help="study these totals of compensation capacitance instead, into doc/biasgen_compensation.txt")
+    parser.add_argument("--decoupling", nargs="+", type=float, metavar="PF",
+                        help="study these totals of VDD's decoupling instead, into doc/biasgen_compensation.txt")
     parser.add_argument("--commit", default="uncommitted", help="commit to name in the table")
     options = parser.parse_args(arguments)
     if options.workers < 1:
@@ -364,29 +464,30 @@ def main(arguments=None):
         if unknown:
             raise LoopError(f"unknown corners {', '.join(unknown)}")
 
-        # Study the compensation capacitor
-        if options.compensation:
-            runs = [(total, name, COMPENSATION_SUPPLY, load)
-                    for total in options.compensation for name in names for load in LOADS]
+        # Study VDD's decoupling, refusing a total that cannot be drawn before any run
+        if options.decoupling:
+            for total in options.decoupling:
+                decoupling_count(total)
+            runs = [(total, name, DECOUPLING_SUPPLY, load)
+                    for total in options.decoupling for name in names for load in LOADS]
             results = run_all(table, runs, options.workers)
-            text, out = compensation_text(results, options.commit), COMPENSATION_FILE
+            text, out = decoupling_text(results, options.commit), DECOUPLING_FILE
 
-        # Take the loop figures of the drawn compensation at every corner, supply and load
+        # Take both loops' figures of the drawn schematic at every corner, supply and load
         else:
             runs = [(None, name, vddx, load) for name in names for vddx in SUPPLIES for load in LOADS]
-            results = run_all(table, runs, options.workers)
-            text, out = loop_text({key[1:]: figures for key, figures in results.items()}, options.commit), LOOP_FILE
+            results = {key[1:]: run for key, run in run_all(table, runs, options.workers).items()}
+            text, out = loop_text(results, options.commit), LOOP_FILE
 
         out.write_text(text)
         print(text, end="")
         print(f"wrote {corners.shown(out)}")
 
-        # Hold the drawn compensation to the least phase margin
-        if not options.compensation:
-            key = worst(results)
-            if results[key].phase_margin < PHASE_MARGIN_LEAST:
-                raise LoopError(f"phase margin {results[key].phase_margin:.1f} degrees at {key[1:]}, "
-                                f"below {PHASE_MARGIN_LEAST:.0f}")
+        # Hold the drawn schematic's loops to the least phase margin
+        if not options.decoupling:
+            misses = least_margin_misses(results)
+            if misses:
+                raise LoopError("; ".join(misses))
         return 0
 
     except LoopError as error:

@@ -3,5 +3,6 @@
 *.PININFO VDDX:B VSS:B IREF:I VDD:O VGG:O VBB:B
 MPASS VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
 MPASS2 VDD Q VDDX VDDX sg13_lv_pmos w=2u l=1u
-XCC1 Q VDD cap_cmim w=57.7u l=57.7u
+MCG Q R VDD VSS sg13_lv_nmos w=8u l=2u ng=2
+XCR R VSS cap_cmim w=57.7u l=57.7u
 .ENDS
