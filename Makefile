@@ -89,11 +89,11 @@ rows: $(VENV_STAMP)
 	cp build/signoff/biasgen/spec/values.csv tests/fixtures/rows/biasgen_values.csv
 	cp build/signoff/extended/spec/values.csv tests/fixtures/rows/extended_values.csv
 
-# Run BIASGEN's loop gain at every corner, VDDX and load, and the study that sized its compensation
-# capacitor, naming the commit in both tables (developers only; about 10 minutes on 4 workers)
+# Run both of BIASGEN's return ratios, at VDD and at R, at every corner, VDDX and load, and the study of
+# VDD's decoupling, naming the commit in both tables (developers only)
 loop: lib
 	$(PYTHON) -m censusgate.biasgen --commit $$(git rev-parse --short HEAD)
-	$(PYTHON) -m censusgate.biasgen --compensation 1 3 5 --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m censusgate.biasgen --decoupling 30 44 60 --commit $$(git rev-parse --short HEAD)
 
 # Extract MAJ3_1 and INV_1, and tabulate BIASGEN's rated load and its VGG decoupling at every gating
 # corner into doc/biasgen_load.txt (developers only; about 40 s, 20 s of it on 3 workers)

@@ -27,7 +27,7 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | BIASGEN's schematic, the regulated supply and bias generator | `blocks/biasgen/BIASGEN.cdl` | hand |
 | BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
 | BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
-| BIASGEN's loop gain and phase margin, and the study that sized its compensation | `doc/biasgen_loop.txt`, `doc/biasgen_compensation.txt` | `make loop` |
+| BIASGEN's return ratios at VDD and at R with their phase margins, and the study of VDD's decoupling | `doc/biasgen_loop.txt`, `doc/biasgen_compensation.txt` | `make loop` |
 | BIASGEN's rated load, its rail current and the VGG decoupling it needs at each gating corner | `doc/biasgen_load.txt` | `make biasgen-load` |
 
 Release 1 has these row cells so far. Every row cell also has the ports VDD, VSS, VGG and VBB.
