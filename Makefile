@@ -90,7 +90,7 @@ rows: $(VENV_STAMP)
 	cp build/signoff/extended/spec/values.csv tests/fixtures/rows/extended_values.csv
 
 # Run both of BIASGEN's return ratios, at VDD and at R, at every corner, VDDX and load, and the study of
-# VDD's decoupling, naming the commit in both tables (developers only)
+# VDD's decoupling, naming the commit in both tables (developers only; about a minute on 3 workers)
 loop: lib
 	$(PYTHON) -m censusgate.biasgen --commit $$(git rev-parse --short HEAD)
 	$(PYTHON) -m censusgate.biasgen --decoupling 30 44 60 --commit $$(git rev-parse --short HEAD)

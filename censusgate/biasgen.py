@@ -379,6 +379,10 @@ def loop_text(results, commit):
             )
     lines.append("")
     for loop in LOOPS:
+        below = sum(run.loop(loop).phase_margin < PHASE_MARGIN_LEAST for run in results.values())
+        if below:
+            lines.append(f"Below {PHASE_MARGIN_LEAST:.0f} degrees at {LOOP_NAMES[loop]}: {below} of {len(results)} runs.")
+    for loop in LOOPS:
         name, vddx, load = worst(results, loop)
         lines.append(f"Least phase margin at {LOOP_NAMES[loop]}: {results[(name, vddx, load)].loop(loop).phase_margin:.1f} "
                      f"degrees at {name}, VDDX {vddx:.2f} V, {load_name(load)} (at least {PHASE_MARGIN_LEAST:.0f}).")
@@ -395,8 +399,8 @@ def decoupling_text(results, commit):
         f"{CMIM_AREA_MOST:.0f} um2 a device",
         "needs. VDD: the return ratio at VDD. R: the return ratio at R.",
         "",
-        f"{'total':>6} {'devices':>7} {'side':>7}  {'no rail load':^35}  {'rated load':^35}",
-        f"{'':>6} {'':>7} {'':>7}  {'VDD':^17} {'R':^17}  {'VDD':^17} {'R':^17}",
+        f"{'total':>6} {'devices':>7} {'side':>7}  {'no rail load':35}  rated load",
+        f"{'':24}{'VDD':>6} {'':10} {'R':>6} {'':10}  {'VDD':>6} {'':10} {'R':>6}",
         f"{'pF':>6} {'':>7} {'um':>7}  " + "  ".join([f"{'deg':>6} {'at':>10} {'deg':>6} {'at':>10}"] * 2),
     ]
     for total in sorted({key[0] for key in results}):

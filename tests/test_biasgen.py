@@ -177,9 +177,10 @@ def test_hand_gain_needs_the_stage_gains(tmp_path):
 
 
 @pytest.mark.parametrize("loop, name", [("vdd", "VDD"), ("r", "R")])
-def test_run_folder_refuses_a_positive_feedback_loop(tmp_path, loop, name):
-    folder = loop_folder(tmp_path / "run", **{f"{loop}_real": -300.0})
-    with pytest.raises(LoopError, match=f"return ratio at {name} is -300 .* feeds back positively"):
+@pytest.mark.parametrize("real", [-300.0, 0.0])
+def test_run_folder_refuses_a_positive_feedback_loop(tmp_path, loop, name, real):
+    folder = loop_folder(tmp_path / "run", **{f"{loop}_real": real})
+    with pytest.raises(LoopError, match=f"return ratio at {name} is {real:g} .* feeds back positively"):
         biasgen.read_loop(folder)
 
 
@@ -245,6 +246,17 @@ def test_loop_table_gives_both_loops_of_each_run():
     assert text.count("tt_27     1.08  none      50.0       10.0     68.7      10.0") == 1
     assert text.count("tt_27     1.08  none      50.0       10.0     78.9      10.0") == 1
     assert text.index("Opened at VDD") < text.index("68.7") < text.index("Opened at R") < text.index("78.9")
+
+
+# Count the runs under the least phase margin in the table, at it and just under it
+@pytest.mark.parametrize("vdd, r, lines", [
+    (60.0, 60.0, []),
+    (59.9, 60.0, ["Below 60 degrees at VDD: 1 of 2 runs."]),
+    (60.0, 59.9, ["Below 60 degrees at R: 1 of 2 runs."]),
+])
+def test_loop_table_counts_the_runs_below_the_least_margin(vdd, r, lines):
+    text = biasgen.loop_text(runs({("tt_27", 1.08, 0): (75.0, 78.0), ("fs_m40", 1.32, 1): (vdd, r)}), "abc1234")
+    assert [line for line in text.splitlines() if line.startswith("Below")] == lines
 
 
 def test_worst_refuses_no_results():
@@ -351,3 +363,4 @@ def test_decoupling_table_takes_each_total_s_least_margins(order):
     text = biasgen.decoupling_text(dict(list(results.items())[::order]), "abc1234")
     assert "Written by python -m censusgate.biasgen --decoupling at commit abc1234" in text
     assert "    44       6  69.920    61.0      tt_27   77.5     ss_m40    79.0     ff_125   78.0      tt_27" in text
+    assert all(line == line.rstrip() for line in text.splitlines())
