@@ -1,13 +1,30 @@
 """Tests of BIASGEN's driven load."""
 
+import re
+import shutil
+import time
 from pathlib import Path
 
 import pytest
 
-from censusgate import corners, driven_load
+from censusgate import biasgen, corners, driven_load, netlist
 from censusgate.corners import BenchError
+from censusgate.driven_load import Comparison
 
 CASES = Path(__file__).parent / "cases" / "driven_load"
+EXPLICIT_GATES = 8
+
+
+def copy_case(case, folder):
+    """Copy a saved run into a fresh folder."""
+    shutil.copytree(CASES / case, folder)
+    return folder
+
+
+def replace_value(folder, name, text):
+    """Replace one printed value in a run folder's ngspice.out."""
+    output = folder / "ngspice.out"
+    output.write_text(re.sub(rf"^{name} = \S+", f"{name} = {text}", output.read_text(), flags=re.M))
 
 
 # Check the copy in the signoff bench
@@ -34,3 +51,105 @@ def test_copy_check_refuses_a_bad_copy(case, message):
 def test_copy_check_refuses_a_missing_library():
     with pytest.raises(BenchError, match="missing"):
         driven_load.check_copy(driven_load.STEPS, library=CASES / "missing.lib")
+
+
+@pytest.mark.parametrize("start, high, low, excursion", [
+    (0.4478, 0.4480, 0.4465, -1.3e-3), (0.4478, 0.4492, 0.4470, 1.4e-3),
+])
+def test_greatest_excursion_either_way(start, high, low, excursion):
+    assert driven_load.greatest_excursion(start, high, low) == pytest.approx(excursion)
+
+
+def comparison(vdd=0.0, vgg=0.0, model=-1.0e-3, explicit=-1.0e-3):
+    """Make a comparison with round figures."""
+    return Comparison(vdd_difference=vdd, vgg_difference=vgg, model_excursion=model, explicit_excursion=explicit)
+
+
+@pytest.mark.parametrize("figures, missed", [
+    ({"vdd": 0.0999e-3}, None), ({"vdd": 0.1001e-3}, "VDD differs"),
+    ({"vgg": 9.99e-6}, None), ({"vgg": 10.01e-6}, "VGG differs"),
+    ({"model": -1.0499e-3}, None), ({"model": -1.0501e-3}, "greatest excursion"),
+    ({"model": -0.9501e-3}, None), ({"model": -0.9499e-3}, "greatest excursion"),
+])
+def test_comparison_limits_either_side(figures, missed):
+    misses = driven_load.comparison_misses(comparison(**figures))
+    assert (misses == []) if missed is None else (len(misses) == 1 and missed in misses[0])
+
+
+def test_comparison_reads_a_saved_run():
+    read = driven_load.read_comparison(CASES / "comparison")
+    assert read.vdd_difference < 1e-7
+    assert read.model_excursion < 0 and read.explicit_excursion < 0
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("vgg_difference", "9.7e-0x", "vgg_difference: unparsed value"),
+    ("vdd_low_explicit", None, "missing value vdd_low_explicit"),
+])
+def test_comparison_refuses_a_garbled_run(tmp_path, name, text, message):
+    folder = copy_case("comparison", tmp_path / "run")
+    if text is None:
+        output = folder / "ngspice.out"
+        output.write_text(re.sub(rf"^{name} = .*\n", "", output.read_text(), flags=re.M))
+    else:
+        replace_value(folder, name, text)
+    with pytest.raises(BenchError, match=message):
+        driven_load.read_comparison(folder)
+
+
+def test_comparison_refuses_a_run_without_a_step(tmp_path):
+    folder = copy_case("comparison", tmp_path / "run")
+    start = re.search(r"^vdd_start_explicit = (\S+)", (folder / "ngspice.out").read_text(), re.M)[1]
+    for name in ("vdd_high_explicit", "vdd_low_explicit"):
+        replace_value(folder, name, start)
+    with pytest.raises(BenchError, match="did not move"):
+        driven_load.read_comparison(folder)
+
+
+def test_comparison_refuses_a_missing_run(tmp_path):
+    with pytest.raises(BenchError, match="ngspice.out: missing"):
+        driven_load.read_comparison(tmp_path)
+
+
+def explicit_gates(count):
+    """Write count explicit copies of three INV_1 drivers, a MAJ3_1 and its INV_1 on the explicit side's nets."""
+    rails = "vdd_explicit 0 vgg_explicit 0"
+    lines = []
+    for index in range(count):
+        lines += [
+            f"Xdriver_a{index} da_explicit a{index} {rails} INV_1",
+            f"Xdriver_b{index} db_explicit b{index} {rails} INV_1",
+            f"Xdriver_c{index} dc_explicit c{index} {rails} INV_1",
+            f"Xgate{index} a{index} b{index} c{index} y{index} {rails} MAJ3_1",
+            f"Xinverter{index} y{index} out{index} {rails} INV_1",
+        ]
+    return "\n".join(lines)
+
+
+# Compare the model of 8 gates with 8 explicit copies on BIASGEN's schematic, and show that a model of
+# 4 or 16 gates misses every limit; only the test's gates parameter changes, never the model
+@pytest.mark.parametrize("gates", [EXPLICIT_GATES, EXPLICIT_GATES // 2, EXPLICIT_GATES * 2])
+def test_model_against_explicit_gates(tmp_path, gates):
+    started = time.monotonic()
+
+    # Fill in the deck, with BIASGEN's and the gates' schematics beside it
+    deck = corners.fill(CASES / "model.sp", repeats=True, values={
+        "driven_load": driven_load.LIBRARY, "gates": gates, "explicit": explicit_gates(EXPLICIT_GATES),
+    })
+    cells = netlist.ngspice_text(biasgen.SCHEMATIC) + biasgen.gate_schematics()
+
+    # Run both sides and compare them
+    print(f"running DRIVEN_LOAD gates={gates} against {EXPLICIT_GATES} explicit gates", flush=True)
+    corners.run_deck(deck, tmp_path / "run", (), files={"cells.sp": cells})
+    read = driven_load.read_comparison(tmp_path / "run")
+    misses = driven_load.comparison_misses(read)
+    print(f"gates={gates}: VDD differs by at most {read.vdd_difference * 1e6:.3f} uV, VGG by "
+          f"{read.vgg_difference * 1e6:.3f} uV; VDD's greatest excursion {read.model_excursion * 1e3:+.4f} mV "
+          f"against {read.explicit_excursion * 1e3:+.4f} mV, {read.excursion_share:.2%} apart "
+          f"({time.monotonic() - started:.1f} s)")
+    for miss in misses:
+        print(f"  misses: {miss}")
+    if gates == EXPLICIT_GATES:
+        assert misses == []
+    else:
+        assert len(misses) == 3
