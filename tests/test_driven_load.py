@@ -9,10 +9,17 @@ import pytest
 
 from censusgate import biasgen, corners, driven_load, netlist
 from censusgate.corners import BenchError
-from censusgate.driven_load import Comparison
+from censusgate.driven_load import Comparison, Slope
 
 CASES = Path(__file__).parent / "cases" / "driven_load"
 EXPLICIT_GATES = 8
+RATED_GATES = 64
+
+# Take VDD's first slope from 2.004 us to 2.009 us. By 2.004 us the drivers' 1 ns edge has passed and the
+# driven input B sits within 0.01 mV of VSS, and up to 2.009 us BIASGEN's Q stays within 0.6 mV of where it
+# sat before the step, so the pass device has not yet answered; a run of slope.sp with B and Q measured gave both.
+WINDOW = (2.004e-6, 2.009e-6)
+STOP_SECONDS = 2.02e-6
 
 
 def copy_case(case, folder):
@@ -153,3 +160,110 @@ def test_model_against_explicit_gates(tmp_path, gates):
         assert misses == []
     else:
         assert len(misses) == 3
+
+
+def test_decoupling_of_the_schematic():
+    area, edge = driven_load.vdd_decoupling()
+    assert area == pytest.approx(6 * 70 * 70 * 1.5e-15)
+    assert edge == pytest.approx(6 * 4 * 70 * 40e-18)
+
+
+@pytest.mark.parametrize("case, message", [("no_decoupling", "no cmim from VDD to VSS"), ("missing", "no such file")])
+def test_decoupling_refuses_a_schematic_without_it(case, message):
+    with pytest.raises(BenchError, match=message):
+        driven_load.vdd_decoupling(CASES / f"{case}.cdl")
+
+
+@pytest.mark.parametrize("case, message", [("no_top", "no BIASGEN subcircuit"), ("missing", "no such file")])
+def test_bare_schematic_refuses_a_schematic_without_biasgen(case, message):
+    with pytest.raises(BenchError, match=message):
+        driven_load.bare_schematic(CASES / f"{case}.cdl")
+
+
+def test_bare_schematic_drops_only_vdd_s_cmim():
+    text = driven_load.bare_schematic()
+    bare = text.split(".SUBCKT BIASGEN_BARE", 1)[1].split(".ENDS", 1)[0]
+    names = {line.split()[0] for line in bare.splitlines()[1:] if line.strip() and not line.startswith("*")}
+    assert not names & {f"XCV{index}" for index in range(1, 7)}
+    assert {"XMPASS", "XCZ", "XCR1", "XCVGG1", "XCVBB", "XPMON"} <= names
+    assert text.count(".SUBCKT BIASGEN ") == 1
+
+
+def slope(simulated=-100.0e3, hand_current=4.4e-6, supply=0.0):
+    """Make a slope check whose hand slope is hand_current over 44 pF, with a simulated slope in V/s."""
+    return Slope(window=1e-9, vdd_start=0.0, vdd_end=simulated * 1e-9, load_before=1e-7, load_window=1e-7 + hand_current,
+                 load_settled=1e-7, supply_excursion=supply, decoupling=44e-12, rest=0.0)
+
+
+@pytest.mark.parametrize("simulated, missed", [
+    (-109.9e3, None), (-110.1e3, "VDD's slope"), (-90.1e3, None), (-89.9e3, "VDD's slope"),
+])
+def test_slope_tolerance_either_side(simulated, missed):
+    check = slope(simulated=simulated)
+    assert check.hand == pytest.approx(-100e3)
+    misses = driven_load.slope_misses(check)
+    assert (misses == []) if missed is None else (len(misses) == 1 and missed in misses[0])
+
+
+@pytest.mark.parametrize("supply, missed", [(0.2199e-6, None), (0.2201e-6, True), (-0.2199e-6, None), (-0.2201e-6, True)])
+def test_loop_share_either_side(supply, missed):
+    misses = driven_load.slope_misses(slope(supply=supply))
+    assert (misses == []) if missed is None else (len(misses) == 1 and "VDDX current" in misses[0])
+
+
+def test_slope_reads_a_saved_run():
+    read = driven_load.read_slope(CASES / "slope", WINDOW[1] - WINDOW[0], RATED_GATES, 44e-12, 0.2e-12)
+    assert read.step_current > 0 and read.simulated < 0
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("load_window", "1.7e-07x", "load_window: unparsed value"),
+    ("supply_low", "nan", "supply_low: not a finite number"),
+])
+def test_slope_refuses_a_garbled_run(tmp_path, name, text, message):
+    folder = copy_case("slope", tmp_path / "run")
+    replace_value(folder, name, text)
+    with pytest.raises(BenchError, match=message):
+        driven_load.read_slope(folder, WINDOW[1] - WINDOW[0], RATED_GATES, 44e-12, 0.2e-12)
+
+
+def test_slope_refuses_a_load_that_did_not_step(tmp_path):
+    folder = copy_case("slope", tmp_path / "run")
+    before = re.search(r"^load_before = (\S+)", (folder / "ngspice.out").read_text(), re.M)[1]
+    replace_value(folder, "load_window", before)
+    with pytest.raises(BenchError, match="did not step"):
+        driven_load.read_slope(folder, WINDOW[1] - WINDOW[0], RATED_GATES, 44e-12, 0.2e-12)
+
+
+# Check VDD's first slope after the rated load's step against the step's current over VDD's capacitance
+def test_first_slope_against_hand(tmp_path):
+    started = time.monotonic()
+
+    # Fill in the deck, with BIASGEN's schematic, its bare copy and the gates' schematics beside it
+    area, edge = driven_load.vdd_decoupling()
+    deck = corners.fill(CASES / "slope.sp", repeats=True, values={
+        "driven_load": driven_load.LIBRARY, "gates": RATED_GATES, "stop": STOP_SECONDS,
+        "window_start": WINDOW[0], "window_end": WINDOW[1],
+    })
+    cells = driven_load.bare_schematic() + biasgen.gate_schematics()
+
+    # Take the rest of VDD's capacitance on BIASGEN without its cmim devices
+    print("running BIASGEN without VDD's cmim devices at 1 GHz", flush=True)
+    rest = corners.run_deck((CASES / "bare.sp").read_text(), tmp_path / "bare", ("bare_capacitance",),
+                            files={"cells.sp": cells})["bare_capacitance"]
+
+    # Run the step
+    print(f"running the rated load's step on BIASGEN, window {WINDOW[0] * 1e6:.3f} us to {WINDOW[1] * 1e6:.3f} us "
+          f"({time.monotonic() - started:.1f} s)", flush=True)
+    corners.run_deck(deck, tmp_path / "run", (), files={"cells.sp": cells})
+    read = driven_load.read_slope(tmp_path / "run", WINDOW[1] - WINDOW[0], RATED_GATES, area + edge, rest)
+
+    # Report the hand figure's parts and hold the slope to it
+    print(f"load current {read.load_before * 1e6:.3f} uA before the step, {read.load_window * 1e6:.3f} uA over "
+          f"the window, {read.load_settled * 1e6:.3f} uA settled after it")
+    print(f"VDD capacitance {area * 1e12:.3f} pF of cmim area, {edge * 1e12:.4f} pF of cmim edge, "
+          f"{read.rest * 1e12:.3f} pF of BIASGEN's other devices: {read.capacitance * 1e12:.3f} pF")
+    print(f"hand {read.hand * 1e-3:.2f} mV/us, simulated {read.simulated * 1e-3:.2f} mV/us, "
+          f"{read.simulated / read.hand - 1:+.1%}; VDDX current moved by {read.loop_share:.1%} of the step "
+          f"({time.monotonic() - started:.1f} s)")
+    assert driven_load.slope_misses(read) == []
