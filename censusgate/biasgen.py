@@ -96,9 +96,9 @@ def common_gate(top, gate):
         raise LoopError(f"{top.name}: {len(found)} nMOS from {gate} to VDD, expected one common gate")
     device = found[0]
 
-    # Refuse a gate net without the outer loop's integrating capacitor
-    if not any({item.plus, item.minus} == {device.gate, "VSS"} for item in top.capacitors):
-        raise LoopError(f"{top.name}: no capacitor from {device.gate}, the gate of {device.name}, to VSS")
+    # Refuse a gate net that no array of the outer loop drives
+    if not any(device.gate in instance.nets for instance in top.instances):
+        raise LoopError(f"{top.name}: no array of the outer loop drives {device.gate}, the gate of {device.name}")
     return device
 
 

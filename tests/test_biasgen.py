@@ -34,8 +34,7 @@ def test_opened_schematic_moves_only_the_pass_drain_and_the_common_gate_s_gate()
     # Keep the outer loop's source, mirror and capacitors on R
     assert lines["XPSRC"][1] == "R"
     assert lines["XNMIR"][1] == "R"
-    for name in ("XCR1", "XCR2"):
-        assert lines[name][1:3] == ["R", "VSS"], name
+    assert lines["XCR1"][1:3] == ["R", "VSS"]
 
     # Keep the monitor, the replica, the bleed and the decoupling on VDD
     assert lines["XPMON"][1:5] == ["MON", "VSS", "VDD", "VDD"]
@@ -57,7 +56,7 @@ def test_opened_schematic_leaves_every_other_line_alone():
     ("no_pass_device", "0 pMOS from VDDX to VDD"),
     ("two_common_gates", "2 nMOS from Q to VDD"),
     ("no_common_gate", "0 nMOS from Q to VDD"),
-    ("no_integrator", "no capacitor from R, the gate of MCG, to VSS"),
+    ("undriven_reference", "no array of the outer loop drives R, the gate of MCG"),
     ("no_top", "no BIASGEN subcircuit"),
     ("garbled", "not a length"),
     ("missing", "no such file"),

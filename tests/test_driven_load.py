@@ -164,7 +164,7 @@ def test_model_against_explicit_gates(tmp_path, gates):
 
 def test_decoupling_of_the_schematic():
     area, edge = driven_load.vdd_decoupling()
-    assert area == pytest.approx(6 * 70 * 70 * 1.5e-15)
+    assert area == pytest.approx(7 * 70 * 70 * 1.5e-15)
     assert edge == pytest.approx(6 * 4 * 70 * 40e-18)
 
 
@@ -184,7 +184,7 @@ def test_bare_schematic_drops_only_vdd_s_cmim():
     text = driven_load.bare_schematic()
     bare = text.split(".SUBCKT BIASGEN_BARE", 1)[1].split(".ENDS", 1)[0]
     names = {line.split()[0] for line in bare.splitlines()[1:] if line.strip() and not line.startswith("*")}
-    assert not names & {f"XCV{index}" for index in range(1, 7)}
+    assert not names & {f"XCV{index}" for index in range(1, 8)}
     assert {"XMPASS", "XCZ", "XCR1", "XCVGG1", "XCVBB", "XPMON"} <= names
     assert text.count(".SUBCKT BIASGEN ") == 1
 

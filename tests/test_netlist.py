@@ -100,15 +100,15 @@ def test_block_hierarchy_flattens_to_every_device():
 
 def test_block_capacitors_are_read():
     capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
-    assert set(capacitors) == ({"XCR1", "XCR2", "XCZ", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 8)}
-                               | {f"XCV{index}" for index in range(1, 7)})
+    assert set(capacitors) == ({"XCR1", "XCZ", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 16)}
+                               | {f"XCV{index}" for index in range(1, 8)})
     assert (capacitors["XCZ"].plus, capacitors["XCZ"].minus) == ("QZ", "VDDX")
 
 
 def test_block_resistor_is_read():
     (resistor,) = netlist.read_hierarchy(BIASGEN)["BIASGEN"].resistors
     assert (resistor.name, resistor.plus, resistor.minus, resistor.bulk) == ("XRZ", "Q", "QZ", "VSS")
-    assert (resistor.width, resistor.length) == (500, 80000)
+    assert (resistor.width, resistor.length) == (500, 62000)
 
 
 def test_instance_multiplier_is_read():

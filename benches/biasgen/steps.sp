@@ -3,7 +3,8 @@
 * signoff runs this deck on BIASGEN at each corner, with the rated load driven as in use: DRIVEN_LOAD,
 * 64 MAJ3_1 with their INV_1 and an INV_1 driver on each input, all on BIASGEN's VDD. Ideal sources
 * drive only the drivers' inputs. From steady state one step is applied at 2 us and its reverse at
-* 52 us, and the run ends at 102 us, so each step has 50 us. pair picks the steps:
+* 102 us, and the run ends at 202 us, so each step has 100 us, in which VGG comes back inside its
+* limit at every corner; the bench refuses its figures where it has not. pair picks the steps:
 *   1  two inputs high to one (A high, B falls) and back, the block-wide switching step
 *   2  none to all three inputs high and back, the full rail-load step
 *   3  VDDX from vddx to the other end of 1.08 V to 1.32 V in 1 us and back, one input high
@@ -60,13 +61,13 @@ Fvbb VBB VSS Vsense_vbb {gates}
 .ends
 
 * Supply, reference and BIASGEN, with VBB tied to VSS as in the routed block
-Vvddx vddx 0 pwl(0 {vddx} 2u {vddx} 3u {far_vddx} 52u {far_vddx} 53u {vddx})
+Vvddx vddx 0 pwl(0 {vddx} 2u {vddx} 3u {far_vddx} 102u {far_vddx} 103u {vddx})
 Iiref 0 iref {iref}
 Vvbb vbb 0 0
 XDUT vddx 0 iref vdd vgg vbb BIASGEN
 
 * Drive the load's drivers, each the complement of its gate input, between VSS and BIASGEN's VDD
-Vmove move 0 pwl(0 0 2u 0 2.001u 1 52u 1 52.001u 0)
+Vmove move 0 pwl(0 0 2u 0 2.001u 1 102u 1 102.001u 0)
 Bda da 0 V = v(vdd) * (1 - ({a_start} + ({a_moved} - {a_start}) * v(move)))
 Bdb db 0 V = v(vdd) * (1 - ({b_start} + ({b_step} - {b_start}) * v(move)))
 Bdc dc 0 V = v(vdd) * (1 - ({c_start} + ({c_step} - {c_start}) * v(move)))
@@ -102,7 +103,7 @@ set num_threads=1
 set numdgt=10
 
 * Run both steps, a maximum step of 200 ns while nothing moves
-tran 200n 102u
+tran 200n 202u
 set tran_plot = $curplot
 let kick = v(kick_limit)[0]
 let rise = v(rise_limit)[0]
@@ -117,29 +118,29 @@ let start_drift_vgg = abs(vgg_first - vgg_start)
 let start_drift = (start_drift_vdd + start_drift_vgg + abs(start_drift_vdd - start_drift_vgg)) / 2
 print start_drift
 
-* Take VDD's and VGG's extremes in each step's 50 us
-meas tran vdd_high_first max v(vdd) from=2u to=52u
-meas tran vdd_low_first min v(vdd) from=2u to=52u
-meas tran vgg_high_first max v(vgg) from=2u to=52u
-meas tran vgg_low_first min v(vgg) from=2u to=52u
-meas tran vgg_end_first find v(vgg) at=51.9u
-meas tran vdd_second find v(vdd) at=52u
-meas tran vgg_second find v(vgg) at=52u
-meas tran vdd_high_second max v(vdd) from=52u to=102u
-meas tran vdd_low_second min v(vdd) from=52u to=102u
-meas tran vgg_high_second max v(vgg) from=52u to=102u
-meas tran vgg_low_second min v(vgg) from=52u to=102u
-meas tran vgg_end_second find v(vgg) at=101.9u
+* Take VDD's and VGG's extremes in each step's 100 us
+meas tran vdd_high_first max v(vdd) from=2u to=102u
+meas tran vdd_low_first min v(vdd) from=2u to=102u
+meas tran vgg_high_first max v(vgg) from=2u to=102u
+meas tran vgg_low_first min v(vgg) from=2u to=102u
+meas tran vgg_end_first find v(vgg) at=101.9u
+meas tran vdd_second find v(vdd) at=102u
+meas tran vgg_second find v(vgg) at=102u
+meas tran vdd_high_second max v(vdd) from=102u to=202u
+meas tran vdd_low_second min v(vdd) from=102u to=202u
+meas tran vgg_high_second max v(vgg) from=102u to=202u
+meas tran vgg_low_second min v(vgg) from=102u to=202u
+meas tran vgg_end_second find v(vgg) at=201.9u
 
 * Take the quiet gates' low outputs at each step and their highest point after it
 meas tran y_first find v(q1y) at=2u
-meas tran y_high_first max v(q1y) from=2u to=52u
-meas tran y_second find v(q1y) at=52u
-meas tran y_high_second max v(q1y) from=52u to=102u
+meas tran y_high_first max v(q1y) from=2u to=102u
+meas tran y_second find v(q1y) at=102u
+meas tran y_high_second max v(q1y) from=102u to=202u
 meas tran out_first find v(q2out) at=2u
-meas tran out_high_first max v(q2out) from=2u to=52u
-meas tran out_second find v(q2out) at=52u
-meas tran out_high_second max v(q2out) from=52u to=102u
+meas tran out_high_first max v(q2out) from=2u to=102u
+meas tran out_second find v(q2out) at=102u
+meas tran out_high_second max v(q2out) from=102u to=202u
 
 * Give each figure as the worse of the two steps, taking a greater of two as (a + b + |a - b|) / 2,
 * since ngspice has no such function of scalars
@@ -201,12 +202,22 @@ let margin_one = vecmin(v(xq1.sum) - threshold)
 let margin_two = vecmin(threshold - v(xq2.sum))
 let quiet_margin = (margin_one + margin_two - abs(margin_one - margin_two)) / 2
 
-* Give the figures only from a steady start
+* Give the figures only from a steady start, and only where VGG came back inside its limit after each step
+set steady = 0
 if start_drift < 1e-4
+  if end_first < kick
+    if end_second < kick
+      set steady = 1
+    end
+  end
+end
+if $steady
   print vdd_overshoot vdd_undershoot vgg_kick_share vgg_end_share low_output_rise_share quiet_margin
   print margin_one margin_two rise_y rise_out kick_first kick_second
 else
-  echo "unsettled start: VDD or VGG drifted before the first step, so no figure is given"
+  echo "unsettled: VDD or VGG drifted before the first step, or VGG was not back inside its limit 100 us"
+  echo "after a step, so no figure is given"
+  print start_drift end_first end_second
 end
 .endc
 

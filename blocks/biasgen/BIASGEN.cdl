@@ -44,20 +44,31 @@ XS D G S B BIASGEN_NSTRING m=8
 .SUBCKT BIASGEN VDDX VSS IREF VDD VGG VBB
 *.PININFO VDDX:B VSS:B IREF:I VDD:O VGG:O VBB:B
 
-* Outer loop: source Iref into the reference node R through a pMOS mirror from VDDX
+* Outer loop: drain Iref from the error node E
 XNREF IREF IREF VSS VSS BIASGEN_NARRAY
-XNSINK KP IREF VSS VSS BIASGEN_NARRAY
-XPDIODE KP KP VDDX VDDX BIASGEN_PARRAY
-XPSRC R KP VDDX VDDX BIASGEN_PARRAY
+XNSINK E IREF VSS VSS BIASGEN_NARRAY
 
-* Outer loop: monitor on VDD, gate on VSS, into a diode array mirrored onto R
+* Outer loop: monitor on VDD, gate on VSS, its current I0 fed into E through an nMOS and a pMOS mirror
 XPMON MON VSS VDD VDD BIASGEN_PARRAY
 XNMON MON MON VSS VSS BIASGEN_NARRAY
-XNMIR R MON VSS VSS BIASGEN_NARRAY
+XNMIR KP MON VSS VSS BIASGEN_NARRAY
+XPDIODE KP KP VDDX VDDX BIASGEN_PARRAY
+XPSRC E KP VDDX VDDX BIASGEN_PARRAY
 
-* Integrate the difference of Iref and I0 on R, 10 pF in two cmim devices
+* Integrate the difference of I0 and Iref on E, 20 pF to VDDX in four cmim devices
+XCE1 E VDDX cap_cmim w=57.7u l=57.7u
+XCE2 E VDDX cap_cmim w=57.7u l=57.7u
+XCE3 E VDDX cap_cmim w=57.7u l=57.7u
+XCE4 E VDDX cap_cmim w=57.7u l=57.7u
+
+* Turn E into the reference R: a pMOS array from VDDX into a replica of the monitor over a replica of the
+* common gate, so that R sits one monitor VSG and one common-gate VGS above VSS when E carries Iref
+XPE R E VDDX VDDX BIASGEN_PARRAY
+XPRR R1 R1 R R BIASGEN_PARRAY
+MRN R1 R1 VSS VSS sg13_lv_nmos w=0.8u l=2u
+
+* Hold R for the inner loop's frequencies, 5 pF
 XCR1 R VSS cap_cmim w=57.7u l=57.7u
-XCR2 R VSS cap_cmim w=57.7u l=57.7u
 
 * Inner loop: an nMOS common gate from VDD to Q, its gate on R, so that VDD sits one VGS below R
 MCG Q R VDD VSS sg13_lv_nmos w=8u l=2u ng=2
@@ -65,27 +76,29 @@ MCG Q R VDD VSS sg13_lv_nmos w=8u l=2u ng=2
 * Pull Q up with about 10 Iref from VDDX, mirrored from XPDIODE
 MPULL Q KP VDDX VDDX sg13_lv_pmos w=3u l=2.295u ng=10
 
-* Pass device from VDDX to VDD, with Q's zero: 260 kOhm in rhigh and 1.8 pF to VDDX
+* Pass device from VDDX to VDD, with Q's zero: 200 kOhm in rhigh and 2.3 pF to VDDX
 MPASS VDD Q VDDX VDDX sg13_lv_pmos w=20u l=0.5u ng=4
-XRZ Q QZ VSS rhigh w=0.5u l=80u
-XCZ QZ VDDX cap_cmim w=34.6u l=34.6u
+XRZ Q QZ VSS rhigh w=0.5u l=62u
+XCZ QZ VDDX cap_cmim w=39.2u l=39.2u
 
-* Bleed about 15 Iref from VDD, mirrored from XNREF, so that the pass device carries current with no rail load
-MBLEED VDD IREF VSS VSS sg13_lv_nmos w=9u l=6.36u ng=30
+* Bleed about 30 Iref from VDD, mirrored from XNREF, so that the pass device carries current with no rail load
+MBLEED VDD IREF VSS VSS sg13_lv_nmos w=18u l=6.36u ng=60
 
-* Decouple VDD with 44 pF in six cmim devices, because MIM.g allows at most 5625 um2 a device
+* Decouple VDD with 51.5 pF in seven cmim devices, because MIM.g allows at most 5625 um2 a device
 XCV1 VDD VSS cap_cmim w=70u l=70u
 XCV2 VDD VSS cap_cmim w=70u l=70u
 XCV3 VDD VSS cap_cmim w=70u l=70u
 XCV4 VDD VSS cap_cmim w=70u l=70u
 XCV5 VDD VSS cap_cmim w=70u l=70u
 XCV6 VDD VSS cap_cmim w=70u l=70u
+XCV7 VDD VSS cap_cmim w=70u l=70u
 
 * Replica of the monitor into the VGG diode array
 XPREP VGG VSS VDD VDD BIASGEN_PARRAY
 XNVGG VGG VGG VSS VSS BIASGEN_NARRAY
 
-* Decouple VGG for the rated load's kick, 51.5 pF in seven cmim devices, and VBB with 5 pF
+* Decouple VGG for the rated load's kick from none to three inputs high, 110 pF in fifteen cmim devices,
+* and VBB with 5 pF
 XCVGG1 VGG VSS cap_cmim w=70u l=70u
 XCVGG2 VGG VSS cap_cmim w=70u l=70u
 XCVGG3 VGG VSS cap_cmim w=70u l=70u
@@ -93,5 +106,13 @@ XCVGG4 VGG VSS cap_cmim w=70u l=70u
 XCVGG5 VGG VSS cap_cmim w=70u l=70u
 XCVGG6 VGG VSS cap_cmim w=70u l=70u
 XCVGG7 VGG VSS cap_cmim w=70u l=70u
+XCVGG8 VGG VSS cap_cmim w=70u l=70u
+XCVGG9 VGG VSS cap_cmim w=70u l=70u
+XCVGG10 VGG VSS cap_cmim w=70u l=70u
+XCVGG11 VGG VSS cap_cmim w=70u l=70u
+XCVGG12 VGG VSS cap_cmim w=70u l=70u
+XCVGG13 VGG VSS cap_cmim w=70u l=70u
+XCVGG14 VGG VSS cap_cmim w=70u l=70u
+XCVGG15 VGG VSS cap_cmim w=70u l=70u
 XCVBB VBB VSS cap_cmim w=57.7u l=57.7u
 .ENDS
