@@ -10,7 +10,7 @@ UNIT_CELLS = MAJ3_1 FA_1
 YARDSTICK_CELLS = MAJ3_1 FA_1
 LIB_CORNERS = tt_27 ss_125 ff_125 ss_m40
 
-.PHONY: all cells corners lib lib-extended datasheet sizing slew-study yardstick rows loop biasgen-load views pictures signoff pending test pytest clean
+.PHONY: all cells corners lib lib-extended datasheet sizing slew-study yardstick rows loop biasgen-load steps-before views pictures signoff pending test pytest clean
 
 # Build and sign off the library
 all: cells signoff
@@ -93,13 +93,25 @@ rows: $(VENV_STAMP)
 # VDD's decoupling, naming the commit in both tables (developers only; about a minute on 3 workers)
 loop: lib
 	$(PYTHON) -m censusgate.biasgen --commit $$(git rev-parse --short HEAD)
-	$(PYTHON) -m censusgate.biasgen --decoupling 30 44 60 --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m censusgate.biasgen --decoupling 37 51.5 66 --commit $$(git rev-parse --short HEAD)
 
 # Extract MAJ3_1 and INV_1, and tabulate BIASGEN's rated load and its VGG decoupling at every gating
 # corner into doc/biasgen_load.txt (developers only; about 40 s, 20 s of it on 3 workers)
 biasgen-load: cells
 	$(SIGNOFF) extract signoff/central.toml MAJ3_1 INV_1
 	$(PYTHON) -m censusgate.rated_load
+
+# Run the step bench on the single-loop BIASGEN of commit 6607361 and tabulate it into
+# doc/biasgen_steps_before.txt, saving its values for the test that compares them (developers only)
+# Write that schematic's eight strings of each array as one instance with m=8, as BIASGEN.cdl does now,
+# which gives the same circuit and runs about four times faster.
+steps-before: cells
+	mkdir -p build/before
+	git show 6607361:blocks/biasgen/BIASGEN.cdl | sed -E '/^XS[2-8] /d; s/^XS1 (.*)$$/XS \1 m=8/' > build/before/BIASGEN.cdl
+	sed 's#blocks/biasgen/BIASGEN.cdl#build/before/BIASGEN.cdl#; s#^name = "biasgen"#name = "biasgen_before"#' \
+		signoff/biasgen.toml > build/before/biasgen_before.toml
+	$(SIGNOFF) sim build/before/biasgen_before.toml biasgen_steps
+	$(PYTHON) -m censusgate.rows --before build/signoff/biasgen_before.sim.biasgen_steps/spec/biasgen_steps
 
 # Copy freshly built views and the row-fit report over the committed ones
 views: cells lib

@@ -55,6 +55,17 @@ BIASGEN_ROWS = (
     ("biasgen_vgg_floor", 1e3, "mV"),
     ("biasgen_replica_headroom", 1e3, "mV"),
 )
+# BIASGEN's step rows on each corner, supply and pair of steps, with the factor and unit they are shown in
+STEP_ROWS = (
+    ("biasgen_stability_overshoot", 100.0, "%"),
+    ("biasgen_stability_undershoot", 100.0, "%"),
+    ("biasgen_quiet_margin", 1e3, "mV"),
+    ("biasgen_quiet_low_output_rise", 1.0, "limit"),
+    ("biasgen_vgg_disturbance", 1.0, "limit"),
+)
+STEP_PAIRS = (("1", "2 to 1 high"), ("2", "0 to 3 high"), ("3", "VDDX move"))
+BEFORE_FILE = ROOT / "doc" / "biasgen_steps_before.txt"
+BEFORE_VALUES_FILE = ROOT / "tests" / "fixtures" / "rows" / "biasgen_steps_before_values.csv"
 BIASGEN_SUPPLIES = ("1.08", "1.32")
 BIASGEN_LOADS = ("0", "1")
 LOWEST_SUPPLY_ROW = "biasgen_lowest_vddx"
@@ -122,6 +133,56 @@ def read_values(path):
             raise RowsError(f"{path}:{number}: value {fields[2]!r} is not finite")
         values.append(Value(fields[0], fields[1], value, fields[3]))
     return values
+
+
+STEP_FIGURES = {
+    "vdd_overshoot": "biasgen_stability_overshoot",
+    "vdd_undershoot": "biasgen_stability_undershoot",
+    "quiet_margin": "biasgen_quiet_margin",
+    "low_output_rise_share": "biasgen_quiet_low_output_rise",
+    "vgg_kick_share": "biasgen_vgg_disturbance",
+}
+STEP_RUN = re.compile(r"^(\w+?)_pair_(\d)_vddx_([\d.]+)$")
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+
+
+def read_step_runs(folder):
+    """Read the step figures that each run of benches/biasgen/steps.sp printed, one run folder each.
+
+    A run that printed none of them, as one that ngspice stopped does, gives no value; one that printed
+    some of them only is refused.
+    """
+    folder = Path(folder)
+    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        raise RowsError(f"{folder}: no run folders")
+    values = []
+    for run in runs:
+        match = STEP_RUN.match(run.name)
+        if not match:
+            raise RowsError(f"{run}: not a folder of corner, pair and VDDX")
+        log = run / "run.log"
+        if not log.is_file():
+            raise RowsError(f"{log}: missing")
+        printed = {}
+        for line in log.read_text(errors="replace").splitlines():
+            found = FIGURE_LINE.match(line)
+            if found and found[1] in STEP_FIGURES:
+                printed[found[1]] = float(found[2])
+        if printed and set(printed) != set(STEP_FIGURES):
+            raise RowsError(f"{log}: printed {sorted(printed)}, not all of {sorted(STEP_FIGURES)}")
+        where = f"{match[1]} pair={match[2]} vddx={match[3]}"
+        values += [Value(STEP_FIGURES[name], where, value, "") for name, value in printed.items()]
+    return values
+
+
+def write_values(values, path):
+    """Write values in signoff's values format, for a test that tabulates them again."""
+    with Path(path).open("w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(HEADER)
+        for value in values:
+            writer.writerow([value.row, value.where, repr(value.value), value.unit, "schematic"])
 
 
 def read_limits(path):
@@ -309,6 +370,63 @@ def biasgen_table(values, limits):
     return lines
 
 
+def steps_table(values, limits, allow_missing=False):
+    """Tabulate each step row at each corner, supply and pair of steps, with the worst and where.
+
+    With allow_missing, a run that gave no value shows as n/a, for the earlier circuit's record.
+    """
+    names = [corner.name for corner in CI_CORNERS]
+    lines = [f"{'row':30} {'unit':5} {'VDDX':>5} {'steps':11} " + " ".join(f"{name:>7}" for name in names)
+             + f" {'worst':>7}  at"]
+    for row, factor, unit in STEP_ROWS:
+        found = {}
+        for value in of_row(values, row):
+            corner, settings = parse_at(value.where)
+            if set(settings) != {"vddx", "pair"}:
+                raise RowsError(f"row {row}: place {value.where!r} is not a corner, VDDX and pair of steps")
+            found[(corner, settings["vddx"], settings["pair"])] = value.value
+        for vddx in BIASGEN_SUPPLIES:
+            for pair, label in STEP_PAIRS:
+                keys = [(name, vddx, pair) for name in names]
+                missing = [key[0] for key in keys if key not in found]
+                if missing and not allow_missing:
+                    raise RowsError(f"row {row} has no value at VDDX {vddx} V, pair {pair}, at {', '.join(missing)}")
+                present = [key for key in keys if key in found]
+                if not present:
+                    raise RowsError(f"row {row} has no value at all at VDDX {vddx} V, pair {pair}")
+                worst_key = min(present, key=lambda key: limits[row].slack(found[key]))
+                lines.append(
+                    f"{row:30} {unit:5} {vddx:>5} {label:11} "
+                    + " ".join(f"{found[key] * factor:7.2f}" if key in found else f"{'n/a':>7}" for key in keys)
+                    + f" {found[worst_key] * factor:7.2f}  {worst_key[0]}"
+                )
+    return lines
+
+
+STEPS_LEGEND = (
+    "Steps (benches/biasgen/steps.sp): each from steady state and back again 100 us later, on the rated load",
+    "driven through INV_1 drivers, at each corner and VDDX; the VDDX move goes to the other end of 1.08 V",
+    "to 1.32 V in 1 us. Each figure is the worse of the step and its reverse.",
+    "Overshoot and undershoot: VDD's excursion over its value before the step (at most 10%).",
+    "Quiet margin: the least sum-line margin of a quiet MAJ3_1 with one and with two inputs high (above 0).",
+    "Low-output rise and VGG disturbance: over the corner's rise_limit and kick_limit (at most 1).",
+)
+
+
+def steps_before_text(values, limits, source):
+    """Tabulate the step rows of BIASGEN's earlier single-loop circuit, the cases the redesign must pass."""
+    lines = [
+        f"Written by {COMMAND} --before from {source}, which signoff sim wrote on the single-loop",
+        "schematic of commit 6607361 (blocks/biasgen/BIASGEN.cdl there), with the rated load's gates extracted.",
+        "",
+        *STEPS_LEGEND,
+        "n/a: ngspice stopped that run with a timestep too small, so it gave no figure.",
+        "",
+        *steps_table(values, limits, allow_missing=True),
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def lowest_supply_lines(values, limits):
     """Give the lowest VDDX that regulates at each corner, with no rail load and with the rated load."""
     names = [corner.name for corner in CI_CORNERS]
@@ -372,6 +490,10 @@ def biasgen_text(values, limits, source, hot=None, hot_source=None):
         "",
         "Lowest VDDX in V from which up to 1.32 V the probe carries Iref within 5% (benches/biasgen/dropout.sp):",
         *lowest_supply_lines(values, limits),
+        "",
+        *STEPS_LEGEND,
+        "",
+        *steps_table(values, limits),
     ]
     if hot is not None:
         lines += [
@@ -432,7 +554,26 @@ def main(arguments=None):
     parser.add_argument("--biasgen-limits", type=Path, default=BIASGEN_LIMITS_FILE)
     parser.add_argument("--biasgen-out", type=Path, default=BIASGEN_FILE)
     parser.add_argument("--extended-values", type=Path, default=EXTENDED_VALUES_FILE)
+    parser.add_argument("--before", type=Path, metavar="FOLDER",
+                        help="tabulate only the step rows of the earlier circuit's runs, one folder each under FOLDER, "
+                             "into doc/biasgen_steps_before.txt")
     options = parser.parse_args(arguments)
+
+    # Tabulate the earlier circuit's steps alone
+    if options.before:
+        try:
+            values = read_step_runs(options.before)
+            text = steps_before_text(values, read_limits(options.biasgen_limits), shown(options.before))
+        except RowsError as error:
+            print(f"rows: error: {error}", file=sys.stderr)
+            return 1
+        BEFORE_FILE.write_text(text)
+        write_values(values, BEFORE_VALUES_FILE)
+        print(f"wrote {shown(BEFORE_VALUES_FILE)}")
+        print(text, end="")
+        print(f"wrote {shown(BEFORE_FILE)}")
+        return 0
+
     try:
         values, limits = read_values(options.values), read_limits(options.limits)
         biasgen_values, biasgen_limits = read_values(options.biasgen_values), read_limits(options.biasgen_limits)

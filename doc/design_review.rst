@@ -37,7 +37,7 @@ Findings
      - VGG 10 mV high at tt 27 C, which a 10 mV row allowed, gives 34% more threshold current, r = 0.744, and MAJ3 decides one input high as 1.
      - serious
      - VGG is made from the monitor's own current through a replica, bias is stated in current (I0 within 5%), and every millivolt limit is derived from it per corner.
-     - ``i0_tracking``, ``target_bias_vdd`` and ``target_bias_vgg`` on BIASGEN's schematic, whose I0 misses at sf_125 (``biasgen:spec:i0_tracking/schematic``). On the drawing: ``biasgen:spec:i0_tracking``, ``biasgen:spec:target_bias_vdd``, ``biasgen:spec:target_bias_vgg``. With BIASGEN in the gates' bench: ``censusgate:todo:spec:threshold_ratio``.
+     - ``i0_tracking``, ``target_bias_vdd`` and ``target_bias_vgg`` on BIASGEN's schematic, which all hold at every corner. On the drawing: ``biasgen:spec:i0_tracking``, ``biasgen:spec:target_bias_vdd``, ``biasgen:spec:target_bias_vgg``. With BIASGEN in the gates' bench: ``censusgate:todo:spec:threshold_ratio``.
    * - DR4, corner values copied from BIASGEN make the regulation row unable to fail
      - ``make corners`` wrote BIASGEN's outputs as each corner's targets, so the row compared BIASGEN with itself and read 0 mV whatever it did.
      - serious
@@ -112,7 +112,7 @@ Findings
      - A low output that rises to 150 mV passes a VDD/2 test, yet 57 mV halves the current of the input it drives, and a driven MAJ3 with one input high flips.
      - serious
      - The row judges the sum-line margins of quiet and driven gates, and limits a low output's rise to the step that costs a driven input 10% of its current.
-     - The limit per corner, from ``tests/test_corners.py::test_low_output_rise_is_the_step_for_ten_percent_less``. The row: ``censusgate:todo:review3:quiet_gates_margin``.
+     - The limit per corner, from ``tests/test_corners.py::test_low_output_rise_is_the_step_for_ten_percent_less``. The rows ``biasgen_quiet_margin`` and ``biasgen_quiet_low_output_rise`` on BIASGEN's schematic, and on the extracted block ``censusgate:todo:spec:quiet_gates``.
    * - DR14, the target-bias limit came from the weak-inversion slope
      - The plan's 1.6 mV for 5% at tt_27 fails a regulator that I0 tracking passes, and a mirror fault 5% wide sits exactly on the limit.
      - serious
@@ -127,7 +127,7 @@ Findings
      - A kick of 0.95 mV passes at tt_27 (1.7% of threshold current), while the same block kicks 2.4% at ss_m40, where the row never ran.
      - moderate
      - The limit is 2% of threshold current, derived per corner, at every gating corner.
-     - The limits in the Specification page's section Limits derived from current. The row: ``censusgate:todo:review3:vgg_disturbance``.
+     - The limits in the Specification page's section Limits derived from current. The row ``biasgen_vgg_disturbance`` on BIASGEN's schematic at every gating corner, and on the extracted block ``censusgate:todo:spec:vgg_disturbance``.
    * - DR17, series sections and rescaled units do not carry the unit's current
      - Two 3.18 um nMOS sections carry 0.66 to 0.87 of the 6.36 um unit's current, which moves r up to 1.51, outside MAJ3_1's window.
      - serious
@@ -151,8 +151,8 @@ Findings
    * - DR21, BIASGEN's load-dependent rows came before the load existed
      - VGG decoupling sized for the release-1 block fails RCA8 and CLA8 in release 2, or BIASGEN is redrawn after sign-off.
      - serious
-     - BIASGEN has a rated load of 64 MAJ3_1 with their INV_1, and its VGG decoupling is sized for it, 45.6 pF at fs_m40, of which 51.5 pF is drawn.
-     - ``python -m censusgate.rated_load`` (Specification page, section Rated load) and ``tests/test_rated_load.py::test_model_matches_explicit_gates``. The start-up and stability rows on the rated load: ``censusgate:todo:review4:rated_load``.
+     - BIASGEN has a rated load of 64 MAJ3_1 with their INV_1, and its VGG decoupling is sized for it: 45.6 pF at fs_m40 for one input's edge, and 110 pF drawn for the step from none to three inputs high.
+     - ``python -m censusgate.rated_load`` (Specification page, section Rated load) and ``tests/test_rated_load.py::test_model_matches_explicit_gates``. The stability rows on the rated load: ``biasgen_stability_overshoot`` and ``biasgen_stability_undershoot`` on BIASGEN's schematic. The start-up row on the rated load: ``censusgate:todo:review4:rated_load``.
    * - DR22, the targets were solved on a single unit, but the monitors are 8-by-8 arrays
      - At the single unit's VGG the 8-by-8 nMOS diode array carries 0.935 of Iref at ss_m40, so a perfect BIASGEN would miss the 5% target-bias limit there.
      - serious
@@ -161,15 +161,15 @@ Findings
    * - DR23, the rated load's own switching moves VDD 30 to 40 mV for about 20 us
      - At tt_27 and VDDX 1.08 V, 64 gates going from two inputs high to one pull VDD from 447.6 to 416.8 mV for about 17 us, and a quiet MAJ3 gives a wrong 1 for about 10 us.
      - serious
-     - A path that moves Q as fast as the load steps, with a phase margin of at least 60 degrees, settled on the schematic before drawing, and benches driven through INV_1 from steady state.
-     - ``censusgate:todo:review5:rated_load_steps``.
+     - BIASGEN has an inner loop: an nMOS common gate from VDD drives the pass device's gate Q, and the outer loop sets its gate. VDD has 51.5 pF of decoupling and VGG 110 pF. The step bench drives the rated load through INV_1 from steady state.
+     - The rows ``biasgen_stability_overshoot``, ``biasgen_stability_undershoot``, ``biasgen_quiet_margin``, ``biasgen_quiet_low_output_rise`` and ``biasgen_vgg_disturbance`` on BIASGEN's schematic, pair 1 of ``benches/biasgen/steps.sp`` (BIASGEN page, Load steps). ``python -m censusgate.biasgen`` holds both return ratios to 60 degrees. ``tests/test_driven_load.py::test_model_against_explicit_gates`` holds the driven load's model to eight explicit gates, and ``::test_first_slope_against_hand`` VDD's first slope to the step's current over its capacitance.
    * - DR24, a full rail-load step and a fast VDDX fall are slew-limited at Q
      - From no input high to three, VDD overshoots 52% against the stability row's 10%, and VDDX falling 0.24 V in 1 us gives a wrong 1 for 22 us.
      - serious
-     - The same Q path, sized for the largest step, and the zero-to-three, three-to-zero and VDDX steps in the stability and quiet-gates benches.
-     - ``censusgate:todo:review5:q_slew``.
+     - The same inner loop, whose common gate pulls Q down with a current that grows exponentially with VDD's fall, and the zero-to-three, three-to-zero and VDDX steps in the step bench.
+     - The same five rows on BIASGEN's schematic, pairs 2 and 3 of ``benches/biasgen/steps.sp``. The single-loop circuit's figures on the same bench are in ``doc/biasgen_steps_before.txt``, held by ``tests/test_rows.py::test_committed_steps_before_table_is_current``.
    * - DR25, the monitor's drain bias, not its strings, causes the I0 miss
      - At sf_125 a lone unit carries 0.990 of the array's current with its drain at VGG and 1.048 at VSS, where the probe has it, and lone units in the strings made the miss worse.
      - serious
      - The monitor's drain is held at the probe's drain voltage, the targets are solved there, and the 5% row stands.
-     - ``censusgate:todo:review5:monitor_drain_bias``, with the schematic's miss as ``biasgen:spec:i0_tracking/schematic``.
+     - ``censusgate:todo:review5:monitor_drain_bias``. On the two-loop schematic the ``i0_tracking`` row holds at every corner, because the outer loop now compares I0 with Iref at a node beside VDDX, but the monitor's drain is not yet held at the probe's.

@@ -46,7 +46,7 @@ fs_125  1.0068                        0.9905
 
 Targets solved on a single unit would put a perfect BIASGEN more than 5% of current off at ss_m40, outside the target-bias row. Solved on the arrays, the target-bias row measures the errors of BIASGEN's loop and mirrors alone. The gates' rows with BIASGEN in the bench carry the difference between a unit and its array.
 
-``make corners`` also writes the target-bias row's limits into each corner's params as ``vdd_limit`` and ``vgg_limit``, in volts to 0.01 mV. They are the target VDD and target VGG columns of the table in the section Limits derived from current. The target-bias bench, once BIASGEN is built, reads them as ``{vdd_limit}`` and ``{vgg_limit}``. ``python -m censusgate.corners --check`` rebuilds the file and compares each target within 0.2 mV and each limit within 0.02 mV.
+``make corners`` also writes the target-bias row's limits into each corner's params as ``vdd_limit`` and ``vgg_limit``, and the VGG disturbance and quiet-gates rows' limits as ``kick_limit`` and ``rise_limit``, in volts to 0.01 mV. They are the four columns of the table in the section Limits derived from current. The target-bias bench, once BIASGEN is built, reads them as ``{vdd_limit}`` and ``{vgg_limit}``. ``python -m censusgate.corners --check`` rebuilds the file and compares each target within 0.2 mV and each of the four limits within 0.02 mV.
 
 Rows
 ----
@@ -72,12 +72,12 @@ VGG floor                       VGG at least 4 kT/q                             
                                                                                                                       ``biasgen_vgg_floor`` on its schematic
 replica headroom                VDD - VGG at least 4 kT/q                                 every corner, -40 to 125    the corners' target: ``replica_headroom``; BIASGEN's:
                                                                                           C, skewed corners included  ``biasgen_replica_headroom`` on its schematic
-VGG disturbance                 threshold current moves by less than 2% in a block-wide   every gating corner,        ``censusgate:todo:spec:vgg_disturbance``
-                                switching event (table below)                             ss_m40 the hardest
+VGG disturbance                 threshold current moves by less than 2% in a block-wide   every gating corner,        BIASGEN's schematic: ``biasgen_vgg_disturbance``; on the
+                                switching event (table below)                             ss_m40 the hardest          extracted block: ``censusgate:todo:spec:vgg_disturbance``
 lowest VDDX                     the probe within 5% of Iref from 1.08 V up to 1.32 V      every corner                BIASGEN's schematic: ``biasgen_lowest_vddx``
-quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps   every corner, -40 to 125 C  ``censusgate:todo:spec:quiet_gates``
-                                in both directions and block-wide switching, the
-                                sum-line margin of quiet majority gates, and of the
+quiet gates under supply steps  with BIASGEN supplying a block, through rail-load steps   every corner, -40 to 125 C  BIASGEN's schematic: ``biasgen_quiet_margin``,
+                                in both directions and block-wide switching, the                                      ``biasgen_quiet_low_output_rise``; on the extracted block:
+                                sum-line margin of quiet majority gates, and of the                                   ``censusgate:todo:spec:quiet_gates``
                                 gates they drive with one and with two inputs high,
                                 stays above 0 mV, and a low output rises by less than
                                 the voltage that costs a driven input 10% of its current
@@ -85,7 +85,8 @@ quiet gates under supply steps  with BIASGEN supplying a block, through rail-loa
 start-up                        from a fully discharged state, VDD and VGG within the 5%  every corner                ``censusgate:todo:spec:startup``
                                 current limit of the ``signoff/corners.toml`` targets by
                                 100 us after the VDDX ramp ends, and staying there
-stability                       overshoot of VDD after a step of rail load at most 10%    every corner                ``censusgate:todo:spec:stability``
+stability                       overshoot and undershoot of VDD after the steps at most   every corner                BIASGEN's schematic: ``biasgen_stability_overshoot``,
+                                10%                                                                                   ``biasgen_stability_undershoot``
 static current                  MAJ3_1 supply current at its worst input count at most    every corner                ``static_current``
                                 3.5 Iref
 150 C data                      every row above, reported and not gating                  tt_150, ff_150              MAJ3_1: ``margin_150``, ``vgg_floor_150``; the rest:
@@ -210,7 +211,7 @@ Every threshold device couples its sum line into VGG, so when the 64 sum lines s
 
 A gate pushes 0.6 to 0.8 fC into VGG over an edge, about ten times the 0.07 fC that the plan expected. The threshold device is long (6.36 um) and runs in moderate inversion, so its channel charge changes by much more than its overlap charge as the sum line leaves saturation and falls to a few kT/q. At tt_27 a test runs the load on the schematic cells and integrates the kit model's gate-drain capacitance of the three threshold fingers over the sum line's swing. The hand figure must lie within 5% of the simulated charge, and it lay within 0.2% when the test was written. The extracted cells add their wiring from VGG, which the table above includes. The gate's charge on VGG depends only on its state, so both edges carry the same charge within 0.3%.
 
-The rated load needs the most VGG decoupling at fs_m40, where the limit is the smallest of the gating corners and the charge among the largest. The plan expected ss_m40 to be the hardest. BIASGEN draws 51.5 pF on VGG, seven cmim devices of 70 um by 70 um, because MIM.g allows at most 5625 um2 in one device. That holds the fs_m40 figure of the table at the kit's low capacitor corner, which has 0.9 of the typical capacitance per area.
+The rated load needs the most VGG decoupling at fs_m40, where the limit is the smallest of the gating corners and the charge among the largest. The plan expected ss_m40 to be the hardest. The table sizes the decoupling for one input's edge between one and two inputs high. The step bench of the BIASGEN page also switches all three inputs, from none high to all three, and that swing kicks VGG about 2.3 times as hard. BIASGEN therefore draws 110 pF on VGG, fifteen cmim devices of 70 um by 70 um, because MIM.g allows at most 5625 um2 in one device. On the step bench that leaves the VGG disturbance row 0.88 of its limit at fs_m40, its worst corner, and so holds it at the kit's low capacitor corner, which has 0.9 of the typical capacitance per area.
 
 Kick with BIASGEN
 ~~~~~~~~~~~~~~~~~
@@ -236,7 +237,7 @@ Every gating corner fails the VGG disturbance row. The larger kick is the one af
 Runs
 ~~~~
 
-``python -m censusgate.rated_load`` (``make biasgen-load``) wrote ``doc/biasgen_load.txt`` on the targets solved on BIASGEN's arrays, with INV_1's short pMOS fingers, at commit 1db3b69. ``taskset -c 0-5 signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at commit 97b55eb, six corners at a time, gave the kick table in 12 minutes, on the targets solved on BIASGEN's arrays and with the 51.5 pF drawn. With ``--schematic`` the rated load's MAJ3_1 and INV_1 are their schematics too, INV_1 with its short pMOS fingers. The VGG disturbance row stays pending as ``censusgate:todo:spec:vgg_disturbance`` until VDD holds under the rated load's edges.
+``python -m censusgate.rated_load`` (``make biasgen-load``) wrote ``doc/biasgen_load.txt`` on the targets solved on BIASGEN's arrays, with INV_1's short pMOS fingers, at commit 1db3b69. ``taskset -c 0-5 signoff sim signoff/biasgen_load.toml vgg_kick --schematic`` at commit 97b55eb, six corners at a time, gave the kick table in 12 minutes, on the targets solved on BIASGEN's arrays and with the 51.5 pF drawn. With ``--schematic`` the rated load's MAJ3_1 and INV_1 are their schematics too, INV_1 with its short pMOS fingers. That bench drove B from an ideal source and BIASGEN had a single loop. The VGG disturbance row now runs on the step bench of the BIASGEN page, section Load steps, with the load driven through INV_1.
 
 Seeded faults
 -------------

@@ -254,6 +254,85 @@ def test_committed_biasgen_table_is_current(biasgen_values, biasgen_limits):
                              "build/signoff/extended/spec/values.csv") == committed
 
 
+def test_steps_table_from_saved_values(biasgen_values, biasgen_limits):
+    print("rows: tabulating BIASGEN's saved step values")
+    lines = rows.steps_table(biasgen_values, biasgen_limits)
+    assert sum(line.startswith("biasgen_vgg_disturbance ") for line in lines) == 6
+    assert any(line.startswith("biasgen_quiet_margin") and "0 to 3 high" in line for line in lines)
+
+
+def test_steps_corner_missing_from_a_row(tmp_path, biasgen_limits):
+    path = copy_biasgen_with(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines()
+        if not line.startswith("biasgen_vgg_disturbance,ss_125 pair=2 vddx=1.08,")) + "\n")
+    with pytest.raises(rows.RowsError, match="biasgen_vgg_disturbance has no value at VDDX 1.08 V, pair 2, at ss_125"):
+        rows.steps_table(rows.read_values(path), biasgen_limits)
+
+
+def test_steps_place_without_its_pair(tmp_path, biasgen_limits):
+    path = copy_biasgen_with(tmp_path, lambda text: text.replace(
+        "biasgen_quiet_margin,tt_27 pair=1 vddx=1.08,", "biasgen_quiet_margin,tt_27 vddx=1.08,"))
+    with pytest.raises(rows.RowsError, match="is not a corner, VDDX and pair of steps"):
+        rows.steps_table(rows.read_values(path), biasgen_limits)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.4, 1.7, "ss_125"), (1.7, 0.4, "tt_27")])
+def test_steps_worst_in_both_orders(tmp_path, biasgen_limits, first, second, worst):
+    def change(text):
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("biasgen_vgg_disturbance,") and "pair=1 vddx=1.08," in line:
+                value = {"tt_27": first, "ss_125": second}.get(line.split(",")[1].split()[0], 0.1)
+                fields = line.split(",")
+                fields[2] = str(value)
+                line = ",".join(fields)
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+    path = copy_biasgen_with(tmp_path, change)
+    (line,) = [item for item in rows.steps_table(rows.read_values(path), biasgen_limits)
+               if item.startswith("biasgen_vgg_disturbance") and " 1.08 2 to 1 high" in item]
+    assert line.split()[-2:] == ["1.70", worst]
+
+
+STEP_CASES = Path(__file__).parent / "cases" / "rows"
+
+
+def test_step_runs_read_each_figure_and_skip_a_stopped_run():
+    values = rows.read_step_runs(STEP_CASES / "steps_runs")
+    assert {value.where for value in values} == {"tt_27 pair=1 vddx=1.08"}
+    found = {value.row: value.value for value in values}
+    assert found["biasgen_vgg_disturbance"] == pytest.approx(0.67578)
+    assert found["biasgen_quiet_margin"] == pytest.approx(0.133)
+    assert len(found) == 5
+
+
+@pytest.mark.parametrize("case, message", [
+    ("steps_partial", "not all of"),
+    ("steps_misnamed", "not a folder of corner, pair and VDDX"),
+    ("steps_no_log", "run.log: missing"),
+    ("missing", "no run folders"),
+])
+def test_step_runs_refuse_a_broken_folder(case, message):
+    with pytest.raises(rows.RowsError, match=message):
+        rows.read_step_runs(STEP_CASES / case)
+
+
+def test_before_table_marks_a_run_without_figures(biasgen_limits):
+    values = rows.read_values(VALUES.parent / "biasgen_steps_before_values.csv")
+    values = [value for value in values if value.where != "tt_27 pair=1 vddx=1.08"]
+    lines = rows.steps_table(values, biasgen_limits, allow_missing=True)
+    assert any(line.startswith("biasgen_vgg_disturbance") and " 1.08 2 to 1 high      n/a" in line for line in lines)
+    with pytest.raises(rows.RowsError, match="has no value at VDDX 1.08 V, pair 1, at tt_27"):
+        rows.steps_table(values, biasgen_limits)
+
+
+def test_committed_steps_before_table_is_current(biasgen_limits):
+    before = rows.read_values(VALUES.parent / "biasgen_steps_before_values.csv")
+    committed = (ROOT / "doc" / "biasgen_steps_before.txt").read_text()
+    source = "build/signoff/biasgen_before.sim.biasgen_steps/spec/biasgen_steps"
+    assert rows.steps_before_text(before, biasgen_limits, source) == committed
+
+
 def study_line(corner, fields):
     """Read a corner's line of the corner study's table whose lines have that many fields."""
     for line in CORNER_STUDY.read_text().splitlines():

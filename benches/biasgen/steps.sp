@@ -3,8 +3,7 @@
 * signoff runs this deck on BIASGEN at each corner, with the rated load driven as in use: DRIVEN_LOAD,
 * 64 MAJ3_1 with their INV_1 and an INV_1 driver on each input, all on BIASGEN's VDD. Ideal sources
 * drive only the drivers' inputs. From steady state one step is applied at 2 us and its reverse at
-* 102 us, and the run ends at 202 us, so each step has 100 us, in which VGG comes back inside its
-* limit at every corner; the bench refuses its figures where it has not. pair picks the steps:
+* 102 us, and the run ends at 202 us, so each step has 100 us. pair picks the steps:
 *   1  two inputs high to one (A high, B falls) and back, the block-wide switching step
 *   2  none to all three inputs high and back, the full rail-load step
 *   3  VDDX from vddx to the other end of 1.08 V to 1.32 V in 1 us and back, one input high
@@ -31,7 +30,9 @@
 
 * Accept pivots down to 1e-20, as the regulation bench does, and hold the local truncation error to its
 * plain bound, because ngspice's default trtol of 7 lets a 200 ns step miss the sum lines' edges
-.options pivtol=1e-20 trtol=1
+* Integrate by Gear's method, because the trapezoidal rule stopped with a timestep too small in 14 of 54
+* runs of the single-loop BIASGEN, whose Q slews for microseconds after a step
+.options pivtol=1e-20 trtol=1 method=gear
 
 * Rated load with its drivers: 64 MAJ3_1, each driving one INV_1, each input driven by an INV_1
 * Keep this copy equal to benches/biasgen/driven_load.lib, which a test checks. signoff supplies
@@ -61,7 +62,12 @@ Fvbb VBB VSS Vsense_vbb {gates}
 .ends
 
 * Supply, reference and BIASGEN, with VBB tied to VSS as in the routed block
-Vvddx vddx 0 pwl(0 {vddx} 2u {vddx} 3u {far_vddx} 102u {far_vddx} 103u {vddx})
+* Scale VDDX by ramp, which the control section raises from three quarters before the transient, because a
+* plain operating point of the single-loop BIASGEN failed at ss_125 and fs_125, and the transient starts
+* from the ramp's last point.
+Vshape vddx_shape 0 pwl(0 {vddx} 2u {vddx} 3u {far_vddx} 102u {far_vddx} 103u {vddx})
+Vramp ramp 0 1
+Bvddx vddx 0 V = v(vddx_shape) * v(ramp)
 Iiref 0 iref {iref}
 Vvbb vbb 0 0
 XDUT vddx 0 iref vdd vgg vbb BIASGEN
@@ -93,8 +99,7 @@ Vtrip_supply trip_vdd 0 {vdd}
 Vtrip_gate trip_vgg 0 {vgg}
 XTRIP trip_vdd 0 0 trip_y trip_vdd 0 trip_vgg 0 MAJ3_1
 
-* Read the targets and the limits as node voltages for the control section
-Btarget_vgg target_vgg 0 V = {vgg}
+* Read the limits as node voltages for the control section
 Bkick_limit kick_limit 0 V = {kick_limit}
 Brise_limit rise_limit 0 V = {rise_limit}
 
@@ -102,7 +107,8 @@ Brise_limit rise_limit 0 V = {rise_limit}
 set num_threads=1
 set numdgt=10
 
-* Run both steps, a maximum step of 200 ns while nothing moves
+* Raise VDDX to its value, then run both steps from that point, a maximum step of 200 ns while nothing moves
+dc Vramp 0.75 1 0.01
 tran 200n 202u
 set tran_plot = $curplot
 let kick = v(kick_limit)[0]
@@ -175,8 +181,8 @@ let vdd_low = vecmin(v(vdd)) - 0.5e-3
 let vdd_high = vecmax(v(vdd)) + 0.5e-3
 let half_low = vdd_low / 2
 let half_high = vdd_high / 2
-let gate_from = v(target_vgg)[0] - 0.1
-let gate_to = v(target_vgg)[0] + 0.15
+let gate_from = 0
+let gate_to = vdd_high
 set vdd_low = "$&vdd_low"
 set vdd_high = "$&vdd_high"
 set half_low = "$&half_low"
@@ -186,11 +192,11 @@ set gate_to = "$&gate_to"
 
 * Find the inverter's threshold at each end of VDD's range: Y rises where the sum line crosses it
 alter Vtrip_supply dc = $vdd_low
-dc Vtrip_gate $gate_from $gate_to 0.5m
+dc Vtrip_gate $gate_from $gate_to 1m
 meas dc found_low find v(xtrip.sum) when v(trip_y)=$half_low rise=1
 set threshold_low = "$&found_low"
 alter Vtrip_supply dc = $vdd_high
-dc Vtrip_gate $gate_from $gate_to 0.5m
+dc Vtrip_gate $gate_from $gate_to 1m
 meas dc found_high find v(xtrip.sum) when v(trip_y)=$half_high rise=1
 set threshold_high = "$&found_high"
 
@@ -202,22 +208,14 @@ let margin_one = vecmin(v(xq1.sum) - threshold)
 let margin_two = vecmin(threshold - v(xq2.sum))
 let quiet_margin = (margin_one + margin_two - abs(margin_one - margin_two)) / 2
 
-* Give the figures only from a steady start, and only where VGG came back inside its limit after each step
-set steady = 0
+* Give the figures only from a steady start
+* Where VGG is not back inside its limit at the end of a step's 100 us, vgg_kick_share is past 1 as well,
+* so the VGG disturbance row fails there and vgg_end_share tells by how much VGG stayed out.
 if start_drift < 1e-4
-  if end_first < kick
-    if end_second < kick
-      set steady = 1
-    end
-  end
-end
-if $steady
   print vdd_overshoot vdd_undershoot vgg_kick_share vgg_end_share low_output_rise_share quiet_margin
   print margin_one margin_two rise_y rise_out kick_first kick_second
 else
-  echo "unsettled: VDD or VGG drifted before the first step, or VGG was not back inside its limit 100 us"
-  echo "after a step, so no figure is given"
-  print start_drift end_first end_second
+  echo "unsettled start: VDD or VGG drifted before the first step, so no figure is given"
 end
 .endc
 

@@ -55,11 +55,10 @@ XNMIR KP MON VSS VSS BIASGEN_NARRAY
 XPDIODE KP KP VDDX VDDX BIASGEN_PARRAY
 XPSRC E KP VDDX VDDX BIASGEN_PARRAY
 
-* Integrate the difference of I0 and Iref on E, 20 pF to VDDX in four cmim devices
-XCE1 E VDDX cap_cmim w=57.7u l=57.7u
-XCE2 E VDDX cap_cmim w=57.7u l=57.7u
-XCE3 E VDDX cap_cmim w=57.7u l=57.7u
-XCE4 E VDDX cap_cmim w=57.7u l=57.7u
+* Integrate the difference of I0 and Iref on E, 12.5 pF to VDDX in three cmim devices
+XCE1 E VDDX cap_cmim w=52.7u l=52.7u
+XCE2 E VDDX cap_cmim w=52.7u l=52.7u
+XCE3 E VDDX cap_cmim w=52.7u l=52.7u
 
 * Turn E into the reference R: a pMOS array from VDDX into a replica of the monitor over a replica of the
 * common gate, so that R sits one monitor VSG and one common-gate VGS above VSS when E carries Iref
@@ -67,14 +66,18 @@ XPE R E VDDX VDDX BIASGEN_PARRAY
 XPRR R1 R1 R R BIASGEN_PARRAY
 MRN R1 R1 VSS VSS sg13_lv_nmos w=0.8u l=2u
 
-* Hold R for the inner loop's frequencies, 5 pF
-XCR1 R VSS cap_cmim w=57.7u l=57.7u
+* Hold R for the inner loop's frequencies, 1.5 pF
+XCR1 R VSS cap_cmim w=31.6u l=31.6u
 
 * Inner loop: an nMOS common gate from VDD to Q, its gate on R, so that VDD sits one VGS below R
 MCG Q R VDD VSS sg13_lv_nmos w=8u l=2u ng=2
 
-* Pull Q up with about 10 Iref from VDDX, mirrored from XPDIODE
-MPULL Q KP VDDX VDDX sg13_lv_pmos w=3u l=2.295u ng=10
+* Pull Q up with about 10 Iref from VDDX, mirrored from Iref through one unit of each type
+* Take the pull-up from Iref, not from the monitor's mirror KP, because a pull-up that grows with I0 makes MCG
+* push more current into VDD as VDD rises, and the inner loop alone then feeds back positively.
+MNPULL KB IREF VSS VSS sg13_lv_nmos w=0.6u l=6.36u ng=2
+MPDIODE KB KB VDDX VDDX sg13_lv_pmos w=0.3u l=2.295u
+MPULL Q KB VDDX VDDX sg13_lv_pmos w=3u l=2.295u ng=10
 
 * Pass device from VDDX to VDD, with Q's zero: 200 kOhm in rhigh and 2.3 pF to VDDX
 MPASS VDD Q VDDX VDDX sg13_lv_pmos w=20u l=0.5u ng=4
