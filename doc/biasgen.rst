@@ -113,12 +113,12 @@ row                           figure                                            
                               or 9.99 V where it lies outside already at 1.32 V
 ============================  ==================================================================  ==========================
 
-``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. The table below came from ``signoff run signoff/biasgen.toml`` and ``make lib-extended`` on the sources of commit 83104bd. In the run behind it, three regulation runs with the rated load (fs_125 at VDDX 1.08 V, and ss_125 at both) reached the first point of their ramp only by ngspice's transient fallback, which signoff notes. Newton then carried each ramp to its last point. At fs_125 that point lies within 0.1% of Iref of the same bench ramped from a quarter of VDDX, as it was at commit 8ae9ff8.
+``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. The table below came from ``signoff run signoff/biasgen.toml`` and ``signoff run signoff/extended.toml --only spec`` on the sources of commit 332bde9.
 
 .. literalinclude:: biasgen_rows.txt
    :language: none
 
-The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.65% and 4.51% more than Iref. On the two-loop circuit the probe carries at most 4.69% more than Iref, at sf_125 with no rail load at VDDX 1.32 V, inside the row's 5%. The single-loop circuit missed there with 5.27%. The two-loop circuit also holds VDD and VGG closer to their targets at every corner (the target-bias rows' largest figure falls from 0.34 of the limit to 0.07). These runs do not trace the gain to a single cause. The fifth review of the plan traced that miss to the monitor's drain bias (DR25 on the Design review page). The monitor's drain sits on XNMON at VGG, while the probe's drain is at VSS, and in the review's ngspice run at the sf_125 targets a lone unit carried 0.990 of the array's current with its drain at VGG and 1.048 with its drain at VSS. Holding the monitor's drain at the probe's drain voltage, with the targets solved there, is pending as ``censusgate:todo:review5:monitor_drain_bias``.
+The probe is a single unit, while the targets are solved on the arrays, so I0 tracking carries the difference between a unit and its array. The corner study gives that difference as the unit pMOS column of its array table. It is largest at sf_125 and sf_m40, where a unit at the array's VDD carries 4.65% and 4.51% more than Iref. On the two-loop circuit the probe carries at most 4.67% more than Iref, at sf_125 with no rail load at VDDX 1.32 V, inside the row's 5%. The single-loop circuit missed there with 5.27%. The two-loop circuit also holds VDD and VGG closer to their targets at every corner (the target-bias rows' largest figure falls from 0.34 of the limit to 0.08). These runs do not trace the gain to a single cause. The fifth review of the plan traced that miss to the monitor's drain bias (DR25 on the Design review page). The monitor's drain sits on XNMON at VGG, while the probe's drain is at VSS, and in the review's ngspice run at the sf_125 targets a lone unit carried 0.990 of the array's current with its drain at VGG and 1.048 with its drain at VSS. Holding the monitor's drain at the probe's drain voltage, with the targets solved there, is pending as ``censusgate:todo:review5:monitor_drain_bias``.
 
 Load steps
 ----------
@@ -153,12 +153,25 @@ row                                           figure, the worse of a step and it
 Before the inner loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-The same bench ran on the single-loop BIASGEN of commit 6607361, whose Q moved only with currents of the order of Iref through 10 pF. ``python -m censusgate.rows --before`` tabulated that run into ``doc/biasgen_steps_before.txt``.
+``make steps-before`` runs the same bench on the single-loop BIASGEN of commit 6607361, whose Q moved only with currents of the order of Iref through 10 pF, and ``python -m censusgate.rows --before`` tabulates the runs into ``doc/biasgen_steps_before.txt``. The table below is from that command on the sources of commit 332bde9. ngspice stopped three of its 54 runs with a timestep too small, and the table gives them as n/a.
 
 .. literalinclude:: biasgen_steps_before.txt
    :language: none
 
-STEPS_COMPARISON
+Side by side at tt_27 and VDDX 1.08 V, the two circuits give these figures, the single loop's from ``doc/biasgen_steps_before.txt`` and the two loops' from ``doc/biasgen_rows.txt``.
+
+=========================================  ===========  =========
+figure at tt_27, VDDX 1.08 V               single loop  two loops
+=========================================  ===========  =========
+VDD's undershoot, pair 1 (%)               16.75        1.43
+VDD's overshoot, pair 2 (%)                49.89        2.91
+quiet margin, pair 1 (mV)                  -98.89       141.04
+low output's rise, pair 1 (limits)         56.39        0.05
+VGG's move, pair 2 (limits)                34.17        0.79
+VGG's move, pair 3 (limits)                21.01        0.49
+=========================================  ===========  =========
+
+Over every corner the single-loop circuit overshoots by up to 67.7% (sf_125) and moves VGG by up to 36.9 times its limit, and every quiet-gate margin is negative. The two-loop circuit holds VDD within 5.5% at every corner, and every step row passes with the least slack in the VGG disturbance row, 0.90 of its limit at fs_m40 from none to three inputs high. In pair 1 the single loop's VDD falls from 447.6 to 416.3 mV on the step from two inputs high to one, and its worst fall comes after the reverse step, where VDD falls to 371.9 mV.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -182,17 +195,17 @@ fs_125                 4.02                   10.71                    14.69
 The loop
 --------
 
-``python -m censusgate.biasgen`` runs ``benches/biasgen/loop_gain.sp`` at every corner, VDDX and load, and opens BIASGEN's schematic at two places. At VDD the pass device's drain moves to a new node VDDP, which gives the return ratio of both loops together. At R the common gate's gate moves to a new node, which gives the outer loop with the inner loop closed. Each is closed again through a voltage source, and Middlebrook's voltage and current injections there give the return ratio with both sides' loading. Each run first raises VDDX by a ramp and writes every node's voltage, and the second run starts from those voltages as nodesets. The run behind the table below was at commit f2efc29, whose circuit this page describes.
+``python -m censusgate.biasgen`` runs ``benches/biasgen/loop_gain.sp`` at every corner, VDDX and load, and opens BIASGEN's schematic at two places. At VDD the pass device's drain moves to a new node VDDP, which gives the return ratio of both loops together. At R the common gate's gate moves to a new node, which gives the outer loop with the inner loop closed. Each is closed again through a voltage source, and Middlebrook's voltage and current injections there give the return ratio with both sides' loading. Each run first raises VDDX by a ramp and writes every node's voltage, and the second run starts from those voltages as nodesets. The run behind the table below was at commit 332bde9, whose circuit this page describes.
 
 .. literalinclude:: biasgen_loop.txt
    :language: none
 
-Every margin is at least 60 degrees, as ``biasgen.PHASE_MARGIN_LEAST`` asks. At VDD the least margin lies with no rail load at the hot corners, where the pass device's transconductance is least, and with the rated load at -40 C, where the inner loop crosses at its highest frequency.
+Every margin is at least 60 degrees, as ``biasgen.PHASE_MARGIN_LEAST`` asks. At VDD the least margin lies with the rated load at -40 C, where the inner loop crosses at its highest frequency, and next with no rail load at the hot corners, where the pass device's transconductance is least. At R the least margin lies with no rail load at the hot corners, where R's hold capacitor and the replica stack put their pole nearest the outer loop's crossing.
 
 Sizing VDD's decoupling
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m censusgate.biasgen --decoupling 37 51.5 66`` redraws VDD's decoupling as equal cmim squares of each total and takes the least phase margin of both return ratios over every corner at VDDX 1.08 V. It wrote ``doc/biasgen_compensation.txt`` at commit f2efc29.
+``python -m censusgate.biasgen --decoupling 37 51.5 66`` redraws VDD's decoupling as equal cmim squares of each total and takes the least phase margin of both return ratios over every corner at VDDX 1.08 V. It wrote ``doc/biasgen_compensation.txt`` at commit 332bde9.
 
 .. literalinclude:: biasgen_compensation.txt
    :language: none

@@ -31,16 +31,18 @@ def test_opened_schematic_moves_only_the_pass_drain_and_the_common_gate_s_gate()
     assert lines["XMPASS"][1:5] == ["VDDP", "Q", "VDDX", "VDDX"]
     assert lines["XMCG"][1:5] == ["Q", "RG", "VDD", "VSS"]
 
-    # Keep the outer loop's source, mirror and capacitors on R
-    assert lines["XPSRC"][1] == "R"
-    assert lines["XNMIR"][1] == "R"
+    # Keep the outer loop's error node on E, and its reference array, replica stack and capacitor on R
+    assert lines["XPSRC"][1] == "E"
+    assert lines["XNSINK"][1] == "E"
+    assert lines["XPE"][1:3] == ["R", "E"]
+    assert lines["XPRR"][3] == "R"
     assert lines["XCR1"][1:3] == ["R", "VSS"]
 
     # Keep the monitor, the replica, the bleed and the decoupling on VDD
     assert lines["XPMON"][1:5] == ["MON", "VSS", "VDD", "VDD"]
     assert lines["XPREP"][1:5] == ["VGG", "VSS", "VDD", "VDD"]
     assert lines["XMBLEED"][1] == "VDD"
-    for number in range(1, 7):
+    for number in range(1, 8):
         assert lines[f"XCV{number}"][1:3] == ["VDD", "VSS"], number
 
 

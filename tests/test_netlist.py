@@ -86,8 +86,8 @@ def test_block_hierarchy_flattens_to_every_device():
     subcircuits = netlist.read_hierarchy(BIASGEN)
     devices = dict(netlist.flat_devices(subcircuits, "BIASGEN"))
 
-    # Count the pass device, the inner loop's three devices and nine arrays of 64 units
-    assert len(devices) == 4 + 9 * 64
+    # Count the pass device, the inner loop's five devices, the replica stack's nMOS and eleven arrays of 64 units
+    assert len(devices) == 7 + 11 * 64
     assert devices["MPASS"].gate == "Q"
     assert (devices["MCG"].drain, devices["MCG"].gate, devices["MCG"].source) == ("Q", "R", "VDD")
 
@@ -100,8 +100,8 @@ def test_block_hierarchy_flattens_to_every_device():
 
 def test_block_capacitors_are_read():
     capacitors = {item.name: item for item in netlist.read_hierarchy(BIASGEN)["BIASGEN"].capacitors}
-    assert set(capacitors) == ({"XCR1", "XCZ", "XCVBB"} | {f"XCVGG{index}" for index in range(1, 16)}
-                               | {f"XCV{index}" for index in range(1, 8)})
+    assert set(capacitors) == ({"XCE1", "XCE2", "XCE3", "XCR1", "XCZ", "XCVBB"}
+                               | {f"XCVGG{index}" for index in range(1, 16)} | {f"XCV{index}" for index in range(1, 8)})
     assert (capacitors["XCZ"].plus, capacitors["XCZ"].minus) == ("QZ", "VDDX")
 
 

@@ -321,7 +321,7 @@ def test_before_table_marks_a_run_without_figures(biasgen_limits):
     values = rows.read_values(VALUES.parent / "biasgen_steps_before_values.csv")
     values = [value for value in values if value.where != "tt_27 pair=1 vddx=1.08"]
     lines = rows.steps_table(values, biasgen_limits, allow_missing=True)
-    assert any(line.startswith("biasgen_vgg_disturbance") and " 1.08 2 to 1 high      n/a" in line for line in lines)
+    assert any(line.startswith("biasgen_vgg_disturbance") and " 1.08 2 to 1 high     n/a" in line for line in lines)
     with pytest.raises(rows.RowsError, match="has no value at VDDX 1.08 V, pair 1, at tt_27"):
         rows.steps_table(values, biasgen_limits)
 

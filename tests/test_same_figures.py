@@ -1,10 +1,11 @@
 # Spec figures of two runs
 
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from censusgate import rows, same_figures
+from censusgate import same_figures
 from censusgate.same_figures import Figure, FiguresError
 
 FIXTURES = Path(__file__).parent / "fixtures" / "pivot"
@@ -28,13 +29,16 @@ def test_saved_runs_hold():
     assert all(figure.holds for figure in figures)
 
 
-# Expect every row of BIASGEN's limits, at every corner, supply and load, in the saved runs
+# Expect every row of BIASGEN's regulation and lowest-supply benches, whose decks set pivtol, at every
+# corner, supply and load, in the saved runs
 def test_saved_runs_cover_every_row_and_place():
     figures = same_figures.pair(same_figures.read(BEFORE), same_figures.read(AFTER))
     places = {}
     for figure in figures:
         places.setdefault(figure.row, set()).add(figure.where)
-    assert set(places) == set(rows.read_limits(LIMITS))
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    benches = ("biasgen_regulation.", "biasgen_dropout.")
+    assert set(places) == {spec["name"] for spec in specs if spec["figure"].startswith(benches)}
     assert {row: len(found) for row, found in places.items()} == {
         "target_bias_vdd": 36, "target_bias_vgg": 36, "i0_tracking": 36, "biasgen_vgg_floor": 36,
         "biasgen_replica_headroom": 36, "biasgen_lowest_vddx": 18}
