@@ -137,7 +137,7 @@ def opened_netlist(path=SCHEMATIC, decoupling_pf=None):
     common = common_gate(top, passing.gate)
 
     # Draw the decoupling capacitors anew, when asked
-    decoupling = [item.name for item in top.capacitors if {item.plus, item.minus} == {"VDD", "VSS"}]
+    decoupling = [item.name for item in netlist.capacitors_between(top, "VDD", "VSS")]
     redrawn = []
     if decoupling_pf is not None:
         if not decoupling:

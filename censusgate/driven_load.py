@@ -120,15 +120,20 @@ def comparison_misses(comparison):
     return misses
 
 
-def vdd_decoupling(path=biasgen.SCHEMATIC):
-    """Return the capacitance in F of BIASGEN's cmim devices from VDD to VSS at cap_typ, by area and by edge."""
+def biasgen_top(path):
+    """Read BIASGEN's schematic and return its subcircuits, refusing one without BIASGEN."""
     try:
         subcircuits = netlist.read_hierarchy(path)
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
     if "BIASGEN" not in subcircuits:
         raise BenchError(f"{path}: no BIASGEN subcircuit")
-    capacitors = [item for item in subcircuits["BIASGEN"].capacitors if {item.plus, item.minus} == {"VDD", "VSS"}]
+    return subcircuits
+
+
+def vdd_decoupling(path=biasgen.SCHEMATIC):
+    """Return the capacitance in F of BIASGEN's cmim devices from VDD to VSS at cap_typ, by area and by edge."""
+    capacitors = netlist.capacitors_between(biasgen_top(path)["BIASGEN"], "VDD", "VSS")
     if not capacitors:
         raise BenchError(f"{path}: no cmim from VDD to VSS")
 
@@ -140,13 +145,8 @@ def vdd_decoupling(path=biasgen.SCHEMATIC):
 
 def bare_schematic(path=biasgen.SCHEMATIC):
     """Return BIASGEN's schematic for ngspice with a second top, BIASGEN_BARE, that lacks VDD's cmim devices."""
-    try:
-        subcircuits = netlist.read_hierarchy(path)
-    except netlist.NetlistError as error:
-        raise BenchError(str(error)) from None
-    if "BIASGEN" not in subcircuits:
-        raise BenchError(f"{path}: no BIASGEN subcircuit")
-    dropped = {item.name for item in subcircuits["BIASGEN"].capacitors if {item.plus, item.minus} == {"VDD", "VSS"}}
+    subcircuits = biasgen_top(path)
+    dropped = {item.name for item in netlist.capacitors_between(subcircuits["BIASGEN"], "VDD", "VSS")}
 
     # Copy the top's lines under the new name, leaving out the dropped devices
     text = netlist.ngspice_text(path)

@@ -295,6 +295,11 @@ def parse_instance(fields, where):
     return Instance(name=fields[0], nets=fields[1:-1], subcircuit=fields[-1], multiplier=multiplier)
 
 
+def capacitors_between(subcircuit, first, second):
+    """List a subcircuit's capacitors from one net to another, either way round."""
+    return [item for item in subcircuit.capacitors if {item.plus, item.minus} == {first, second}]
+
+
 def parse_capacitor(fields, where):
     """Read one capacitor line: name, plus, minus, model, w and l."""
     if len(fields) < 4 or fields[3] not in CAPACITOR_MODELS:

@@ -343,31 +343,47 @@ def lowest_holding(currents, holds):
     return lowest
 
 
-def biasgen_table(values, limits):
-    """Tabulate each BIASGEN row at each corner, supply and load, with the worst and where."""
+def supply_table(values, limits, table_rows, setting, choices, layout, allow_missing=False):
+    """Tabulate rows at each corner, supply and choice of a second setting, with the worst and where.
+
+    setting names the second setting and its words in messages, choices pairs its values with their
+    labels, and layout gives the row name's width, the second column's heading and the label's format.
+    With allow_missing, a run that gave no value shows as n/a, for the earlier circuit's record.
+    """
+    name, noun, short = setting
+    width, heading, label_format = layout
     names = [corner.name for corner in CI_CORNERS]
-    lines = [f"{'row':24} {'unit':5} {'VDDX':>5} {'load':>5} " + " ".join(f"{name:>7}" for name in names)
+    lines = [f"{'row':{width}} {'unit':5} {'VDDX':>5} {heading:{label_format}} " + " ".join(f"{item:>7}" for item in names)
              + f" {'worst':>7}  at"]
-    for row, factor, unit in BIASGEN_ROWS:
+    for row, factor, unit in table_rows:
         found = {}
         for value in of_row(values, row):
             corner, settings = parse_at(value.where)
-            if set(settings) != {"vddx", "load"}:
-                raise RowsError(f"row {row}: place {value.where!r} is not a corner, VDDX and load")
-            found[(corner, settings["vddx"], settings["load"])] = value.value
+            if set(settings) != {"vddx", name}:
+                raise RowsError(f"row {row}: place {value.where!r} is not a corner, VDDX and {noun}")
+            found[(corner, settings["vddx"], settings[name])] = value.value
         for vddx in BIASGEN_SUPPLIES:
-            for load in BIASGEN_LOADS:
-                keys = [(name, vddx, load) for name in names]
+            for choice, label in choices:
+                keys = [(item, vddx, choice) for item in names]
                 missing = [key[0] for key in keys if key not in found]
-                if missing:
-                    raise RowsError(f"row {row} has no value at VDDX {vddx} V, load {load}, at {', '.join(missing)}")
-                worst_key = min(keys, key=lambda key: limits[row].slack(found[key]))
+                if missing and not allow_missing:
+                    raise RowsError(f"row {row} has no value at VDDX {vddx} V, {short} {choice}, at {', '.join(missing)}")
+                present = [key for key in keys if key in found]
+                if not present:
+                    raise RowsError(f"row {row} has no value at all at VDDX {vddx} V, {short} {choice}")
+                worst_key = min(present, key=lambda key: limits[row].slack(found[key]))
                 lines.append(
-                    f"{row:24} {unit:5} {vddx:>5} {'rated' if load == '1' else 'none':>5} "
-                    + " ".join(f"{found[key] * factor:7.2f}" for key in keys)
+                    f"{row:{width}} {unit:5} {vddx:>5} {label:{label_format}} "
+                    + " ".join(f"{found[key] * factor:7.2f}" if key in found else f"{'n/a':>7}" for key in keys)
                     + f" {found[worst_key] * factor:7.2f}  {worst_key[0]}"
                 )
     return lines
+
+
+def biasgen_table(values, limits):
+    """Tabulate each BIASGEN row at each corner, supply and load, with the worst and where."""
+    loads = [(load, "rated" if load == "1" else "none") for load in BIASGEN_LOADS]
+    return supply_table(values, limits, BIASGEN_ROWS, ("load", "load", "load"), loads, (24, "load", ">5"))
 
 
 def steps_table(values, limits, allow_missing=False):
@@ -375,32 +391,8 @@ def steps_table(values, limits, allow_missing=False):
 
     With allow_missing, a run that gave no value shows as n/a, for the earlier circuit's record.
     """
-    names = [corner.name for corner in CI_CORNERS]
-    lines = [f"{'row':30} {'unit':5} {'VDDX':>5} {'steps':11} " + " ".join(f"{name:>7}" for name in names)
-             + f" {'worst':>7}  at"]
-    for row, factor, unit in STEP_ROWS:
-        found = {}
-        for value in of_row(values, row):
-            corner, settings = parse_at(value.where)
-            if set(settings) != {"vddx", "pair"}:
-                raise RowsError(f"row {row}: place {value.where!r} is not a corner, VDDX and pair of steps")
-            found[(corner, settings["vddx"], settings["pair"])] = value.value
-        for vddx in BIASGEN_SUPPLIES:
-            for pair, label in STEP_PAIRS:
-                keys = [(name, vddx, pair) for name in names]
-                missing = [key[0] for key in keys if key not in found]
-                if missing and not allow_missing:
-                    raise RowsError(f"row {row} has no value at VDDX {vddx} V, pair {pair}, at {', '.join(missing)}")
-                present = [key for key in keys if key in found]
-                if not present:
-                    raise RowsError(f"row {row} has no value at all at VDDX {vddx} V, pair {pair}")
-                worst_key = min(present, key=lambda key: limits[row].slack(found[key]))
-                lines.append(
-                    f"{row:30} {unit:5} {vddx:>5} {label:11} "
-                    + " ".join(f"{found[key] * factor:7.2f}" if key in found else f"{'n/a':>7}" for key in keys)
-                    + f" {found[worst_key] * factor:7.2f}  {worst_key[0]}"
-                )
-    return lines
+    return supply_table(values, limits, STEP_ROWS, ("pair", "pair of steps", "pair"), STEP_PAIRS, (30, "steps", "11"),
+                        allow_missing)
 
 
 STEPS_LEGEND = (

@@ -26,7 +26,8 @@ censusgate is a cell library for IHP SG13G2 for logic that runs on nanoamps, suc
 | FA_1's specification figures at each corner, against MAJ3_1's | `doc/fa1_rows.txt` | `make rows`, after `make` |
 | BIASGEN's schematic, the regulated supply and bias generator | `blocks/biasgen/BIASGEN.cdl` | hand |
 | BIASGEN's design page | `doc/biasgen.rst` | hand, from the runs it names |
-| BIASGEN's regulation figures at each corner, VDDX and load | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
+| BIASGEN's regulation figures at each corner, VDDX and load, and its step figures at each corner, VDDX and pair of steps | `doc/biasgen_rows.txt` | `make rows`, after `make` and `make lib-extended` |
+| The single-loop BIASGEN's figures on the same step bench | `doc/biasgen_steps_before.txt` | `make steps-before` |
 | BIASGEN's return ratios at VDD and at R with their phase margins, and the study of VDD's decoupling | `doc/biasgen_loop.txt`, `doc/biasgen_compensation.txt` | `make loop` |
 | BIASGEN's rated load, its rail current and the VGG decoupling it needs at each gating corner | `doc/biasgen_load.txt` | `make biasgen-load` |
 
@@ -85,11 +86,12 @@ These targets serve while you work on the library.
 | `make lib` | extracts the row cells, checks the extracted unit devices of MAJ3_1 and FA_1 against the library's unit, and characterises the cells into `build/lib` and `build/verilog` (7 minutes on 8 cores and 23 minutes on 2, most of it for FA_1, by the CI budget section of the Specification page) |
 | `make lib-extended` | characterises tt_m40, tt_150 and ff_150 into `build/lib-extended`, checks them with `signoff/extended.toml`, and runs BIASGEN's rows at 150 C |
 | `make datasheet` | characterises the kit's `sg13g2_inv_1` at the seven corners into `build/lib-kit`, writes `doc/datasheet.rst` and saves its extended and kit Liberty in `tests/fixtures/datasheet`, after `make lib-extended` (about 26 minutes on 3 workers, `make lib` and `make lib-extended` included, as the sum of its steps run one by one at commit 5406bd2, 25 of them in the characteriser, most of that for FA_1) |
-| `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias row's limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
+| `make corners` | solves each corner's target VDD and VGG with ngspice on BIASGEN's pMOS monitor array and diode-connected nMOS array, taken from `blocks/biasgen/BIASGEN.cdl`, and writes them with the target-bias, VGG disturbance and quiet-gates rows' limits into `signoff/corners.toml` and `signoff/extended_corners.toml`; CI only compares them |
 | `make pictures` | renders each row cell's layout into `doc/pictures` |
 | `make sizing` | reruns the MAJ3_1 sizing study into `doc/maj3_sizing.txt` (about 5 minutes) |
 | `make rows` | tabulates MAJ3_1's, FA_1's and BIASGEN's specification figures from the last sign-off and the last `make lib-extended` into `doc/maj3_rows.txt`, `doc/fa1_rows.txt` and `doc/biasgen_rows.txt`, and saves the runs' values in `tests/fixtures/rows` for the tests that compare them |
-| `make loop` | runs BIASGEN's loop gain at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the compensation study into `doc/biasgen_compensation.txt` (about 10 minutes on 4 workers) |
+| `make loop` | runs BIASGEN's return ratios at VDD and at R at every corner, VDDX and load into `doc/biasgen_loop.txt`, and the study of VDD's decoupling into `doc/biasgen_compensation.txt` (about a minute and a half on 4 workers, after `make lib`) |
+| `make steps-before` | runs BIASGEN's step bench on the single-loop BIASGEN of commit 6607361 and tabulates it into `doc/biasgen_steps_before.txt` (about 2 minutes on 8 cores) |
 | `make biasgen-load` | extracts MAJ3_1 and INV_1 and tabulates BIASGEN's rated load and the VGG decoupling it needs into `doc/biasgen_load.txt` (about 40 s) |
 | `make slew-study` | draws, extracts and probes the inverter and majority candidates of the inverter slew study into `doc/inverter_slew.txt` |
 | `make yardstick` | maps MAJ3_1's and FA_1's Verilog models onto the kit's cells with Yosys and ABC, one run for each cell, and prints each cell's mapped area and the kit cells that ABC chose (Row cells page, section MAJ3_1) |
