@@ -104,13 +104,14 @@ biasgen-load: cells
 # Run the step bench on the single-loop BIASGEN of commit 6607361 and tabulate it into
 # doc/biasgen_steps_before.txt, saving its values for the test that compares them (developers only)
 # Write that schematic's eight strings of each array as one instance with m=8, as BIASGEN.cdl does now,
-# which gives the same circuit and runs about four times faster.
+# which gives the same circuit and runs about four times faster. Go on past signoff's verdict, because ngspice
+# stops three of the single-loop circuit's runs, and the table gives those as n/a.
 steps-before: cells
 	mkdir -p build/before
 	git show 6607361:blocks/biasgen/BIASGEN.cdl | sed -E '/^XS[2-8] /d; s/^XS1 (.*)$$/XS \1 m=8/' > build/before/BIASGEN.cdl
 	sed 's#blocks/biasgen/BIASGEN.cdl#build/before/BIASGEN.cdl#; s#^name = "biasgen"#name = "biasgen_before"#' \
 		signoff/biasgen.toml > build/before/biasgen_before.toml
-	$(SIGNOFF) sim build/before/biasgen_before.toml biasgen_steps
+	-$(SIGNOFF) sim build/before/biasgen_before.toml biasgen_steps
 	$(PYTHON) -m censusgate.rows --before build/signoff/biasgen_before.sim.biasgen_steps/spec/biasgen_steps
 
 # Copy freshly built views and the row-fit report over the committed ones

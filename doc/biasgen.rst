@@ -165,7 +165,7 @@ figure at tt_27, VDDX 1.08 V               single loop  two loops
 =========================================  ===========  =========
 VDD's undershoot, pair 1 (%)               16.75        1.43
 VDD's overshoot, pair 2 (%)                49.89        2.91
-quiet margin, pair 1 (mV)                  -98.89       141.04
+quiet margin, pair 1 (mV)                  -97.98       134.80
 low output's rise, pair 1 (limits)         56.39        0.05
 VGG's move, pair 2 (limits)                34.17        0.79
 VGG's move, pair 3 (limits)                21.01        0.49

@@ -31,7 +31,7 @@
 * Accept pivots down to 1e-20, as the regulation bench does, and hold the local truncation error to its
 * plain bound, because ngspice's default trtol of 7 lets a 200 ns step miss the sum lines' edges
 * Integrate by Gear's method, because the trapezoidal rule stopped with a timestep too small in 14 of 54
-* runs of the single-loop BIASGEN, whose Q slews for microseconds after a step
+* runs of the single-loop BIASGEN before the DC ramp below was added
 .options pivtol=1e-20 trtol=1 method=gear
 
 * Rated load with its drivers: 64 MAJ3_1, each driving one INV_1, each input driven by an INV_1
@@ -191,12 +191,27 @@ set gate_from = "$&gate_from"
 set gate_to = "$&gate_to"
 
 * Find the inverter's threshold at each end of VDD's range: Y rises where the sum line crosses it
+* Sweep in 5 mV steps for the crossing and then in 0.1 mV steps within 6 mV of it. The sum line moves
+* fast with VGG near the crossing, so 1 mV steps put the threshold up to 8 mV off, while 0.1 mV steps
+* agree with 0.05 mV steps within 0.05 mV; and every point solves BIASGEN and the load too.
 alter Vtrip_supply dc = $vdd_low
-dc Vtrip_gate $gate_from $gate_to 1m
+dc Vtrip_gate $gate_from $gate_to 5m
+meas dc coarse_low when v(trip_y)=$half_low rise=1
+let fine_from = coarse_low - 0.006
+let fine_to = coarse_low + 0.006
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc Vtrip_gate $fine_from $fine_to 0.1m
 meas dc found_low find v(xtrip.sum) when v(trip_y)=$half_low rise=1
 set threshold_low = "$&found_low"
 alter Vtrip_supply dc = $vdd_high
-dc Vtrip_gate $gate_from $gate_to 1m
+dc Vtrip_gate $gate_from $gate_to 5m
+meas dc coarse_high when v(trip_y)=$half_high rise=1
+let fine_from = coarse_high - 0.006
+let fine_to = coarse_high + 0.006
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc Vtrip_gate $fine_from $fine_to 0.1m
 meas dc found_high find v(xtrip.sum) when v(trip_y)=$half_high rise=1
 set threshold_high = "$&found_high"
 
