@@ -113,7 +113,7 @@ row                           figure                                            
                               or 9.99 V where it lies outside already at 1.32 V
 ============================  ==================================================================  ==========================
 
-``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. The table below came from ``signoff run signoff/biasgen.toml`` and ``signoff run signoff/extended.toml --only spec`` on the sources of commit 332bde9.
+``make rows`` writes the figures from the last ``make`` and ``make lib-extended`` into ``doc/biasgen_rows.txt``, with the worst corner of each row. The table below came from ``signoff run signoff/biasgen.toml`` and ``signoff run signoff/extended.toml --only spec`` on the sources of commit cbe3c66.
 
 .. literalinclude:: biasgen_rows.txt
    :language: none
@@ -153,7 +153,7 @@ row                                           figure, the worse of a step and it
 Before the inner loop
 ~~~~~~~~~~~~~~~~~~~~~
 
-``make steps-before`` runs the same bench on the single-loop BIASGEN of commit 6607361, whose Q moved only with currents of the order of Iref through 10 pF, and ``python -m censusgate.rows --before`` tabulates the runs into ``doc/biasgen_steps_before.txt``. The table below is from that command on the sources of commit 332bde9. ngspice stopped three of its 54 runs with a timestep too small, and the table gives them as n/a.
+``make steps-before`` runs the same bench on the single-loop BIASGEN of commit 6607361, whose Q moved only with currents of the order of Iref through 10 pF, and ``python -m censusgate.rows --before`` tabulates the runs into ``doc/biasgen_steps_before.txt``. The table below is from that command on the sources of commit cbe3c66. ngspice stopped three of its 54 runs with a timestep too small, and the table gives them as n/a.
 
 .. literalinclude:: biasgen_steps_before.txt
    :language: none

@@ -211,7 +211,7 @@ Every threshold device couples its sum line into VGG, so when the 64 sum lines s
 
 A gate pushes 0.6 to 0.8 fC into VGG over an edge, about ten times the 0.07 fC that the plan expected. The threshold device is long (6.36 um) and runs in moderate inversion, so its channel charge changes by much more than its overlap charge as the sum line leaves saturation and falls to a few kT/q. At tt_27 a test runs the load on the schematic cells and integrates the kit model's gate-drain capacitance of the three threshold fingers over the sum line's swing. The hand figure must lie within 5% of the simulated charge, and it lay within 0.2% when the test was written. The extracted cells add their wiring from VGG, which the table above includes. The gate's charge on VGG depends only on its state, so both edges carry the same charge within 0.3%.
 
-The rated load needs the most VGG decoupling at fs_m40, where the limit is the smallest of the gating corners and the charge among the largest. The plan expected ss_m40 to be the hardest. The table sizes the decoupling for one input's edge between one and two inputs high. The step bench of the BIASGEN page also switches all three inputs, from none high to all three, and that swing kicks VGG about 2.3 times as hard. BIASGEN therefore draws 110 pF on VGG, fifteen cmim devices of 70 um by 70 um, because MIM.g allows at most 5625 um2 in one device. On the step bench, on the sources of commit 332bde9, that leaves the VGG disturbance row at 0.90 of its limit at fs_m40, its worst corner. The kit's low capacitor corner, which has 0.9 of the typical capacitance per area, was not simulated, and would take that figure to about the limit.
+The rated load needs the most VGG decoupling at fs_m40, where the limit is the smallest of the gating corners and the charge among the largest. The plan expected ss_m40 to be the hardest. The table sizes the decoupling for one input's edge between one and two inputs high. The step bench of the BIASGEN page also switches all three inputs, from none high to all three, and that swing kicks VGG about 2.3 times as hard. BIASGEN therefore draws 110 pF on VGG, fifteen cmim devices of 70 um by 70 um, because MIM.g allows at most 5625 um2 in one device. On the step bench, on the sources of commit cbe3c66, that leaves the VGG disturbance row at 0.90 of its limit at fs_m40, its worst corner. The kit's low capacitor corner, which has 0.9 of the typical capacitance per area, was not simulated, and would take that figure to about the limit.
 
 Kick with BIASGEN
 ~~~~~~~~~~~~~~~~~
