@@ -270,15 +270,20 @@ class Resistor:
     length: int
 
 
+def parse_size(items, where, kind):
+    """Read a passive device's w and l, refusing any other field."""
+    params = dict(item.split("=", 1) for item in items if "=" in item)
+    if set(params) != {"w", "l"} or len(items) != 2:
+        raise NetlistError(f"{where}: {kind} needs w and l and nothing else")
+    return parse_length(params["w"], where), parse_length(params["l"], where)
+
+
 def parse_resistor(fields, where):
     """Read one resistor line: name, two nets, bulk, model, w and l."""
     if len(fields) < 5 or fields[4] not in RESISTOR_MODELS:
         raise NetlistError(f"{where}: a resistor line is name, two nets, bulk, {sorted(RESISTOR_MODELS)}, w and l")
-    params = dict(item.split("=", 1) for item in fields[5:] if "=" in item)
-    if set(params) != {"w", "l"} or len(fields) != 7:
-        raise NetlistError(f"{where}: a resistor needs w and l and nothing else")
-    return Resistor(name=fields[0], plus=fields[1], minus=fields[2], bulk=fields[3],
-                    width=parse_length(params["w"], where), length=parse_length(params["l"], where))
+    width, length = parse_size(fields[5:], where, "a resistor")
+    return Resistor(name=fields[0], plus=fields[1], minus=fields[2], bulk=fields[3], width=width, length=length)
 
 
 def parse_instance(fields, where):
@@ -304,11 +309,8 @@ def parse_capacitor(fields, where):
     """Read one capacitor line: name, plus, minus, model, w and l."""
     if len(fields) < 4 or fields[3] not in CAPACITOR_MODELS:
         raise NetlistError(f"{where}: a capacitor line is name, two nets, {sorted(CAPACITOR_MODELS)}, w and l")
-    params = dict(item.split("=", 1) for item in fields[4:] if "=" in item)
-    if set(params) != {"w", "l"} or len(fields) != 6:
-        raise NetlistError(f"{where}: a capacitor needs w and l and nothing else")
-    return Capacitor(name=fields[0], plus=fields[1], minus=fields[2],
-                     width=parse_length(params["w"], where), length=parse_length(params["l"], where))
+    width, length = parse_size(fields[4:], where, "a capacitor")
+    return Capacitor(name=fields[0], plus=fields[1], minus=fields[2], width=width, length=length)
 
 
 def read_hierarchy(path, outside=None):

@@ -341,6 +341,21 @@ the spec-rows step, both runs above                  705 s    531 s
 
 The spec-rows line still does not hold on 2 cores, at 531 s against 8 minutes. The 8-core line was not measured at either commit, and the table above gives it at 4c0ea4b. The runs with the rated load at 125 C take their transient fallback at different points under each solver setting, so the slowest run moved from ss_125 at VDDX 1.32 V to ss_125 at VDDX 1.08 V, and signoff now notes a transient fallback of the lowest-supply bench too, at fs_m40 with the rated load, whose figures did not move. The method must change further before another cell is added, and ``censusgate:todo:ci_times`` says so.
 
+BIASGEN's step bench
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/biasgen/steps.sp`` adds 54 runs of 202 us to ``signoff/biasgen.toml``, each with the driven rated load, two quiet gates and two sweeps that find the quiet gates' inverter threshold. BIASGEN's arrays are now one string instance with m=8 each, which made the regulation and lowest-supply runs cheaper too. The times below are from commit c39474a.
+
+=====================================================  =======  =======
+run                                                    8 cores  2 cores
+=====================================================  =======  =======
+the step bench alone, ``signoff sim`` of its 54 runs   123 s    365 s
+``signoff run signoff/biasgen.toml``, whole            143 s    502 s
+``.ci/run`` on a fresh clone, empty HOME               865 s
+=====================================================  =======  =======
+
+The 8-core column of the first two lines and the 2-core column were each run with nothing else on the machine, the 2-core runs under ``taskset -c 0,1``. The fresh clone's 865 s is over the 14 minutes of the whole line, where it was 781 s at commit 4c0ea4b. The whole run under ``taskset -c 0,1`` was not made again. ``signoff/biasgen.toml`` took 372 s on 2 cores before the step bench, so the step bench adds about 130 s there, and the spec-rows step stays over its 8-minute line. ``censusgate:todo:ci_times`` holds both.
+
 Review cases
 ------------
 

@@ -12,19 +12,22 @@ from censusgate.corners import BenchError
 from censusgate.driven_load import Comparison, Slope
 
 CASES = Path(__file__).parent / "cases" / "driven_load"
+FIXTURES = Path(__file__).parent / "fixtures" / "driven_load"
 EXPLICIT_GATES = 8
 RATED_GATES = 64
 
 # Take VDD's first slope from 2.004 us to 2.009 us. By 2.004 us the drivers' 1 ns edge has passed and the
 # driven input B sits within 0.01 mV of VSS, and up to 2.009 us BIASGEN's Q stays within 0.6 mV of where it
-# sat before the step, so the pass device has not yet answered; a run of slope.sp with B and Q measured gave both.
+# sat before the step, so the pass device has not yet answered; a run of slope.sp with B and Q measured gave both,
+# on the schematic of commit 0988c0f. The test checks on every run that VDDX's current moves by less than 5% of
+# the load's step in the window.
 WINDOW = (2.004e-6, 2.009e-6)
 STOP_SECONDS = 2.02e-6
 
 
 def copy_case(case, folder):
     """Copy a saved run into a fresh folder."""
-    shutil.copytree(CASES / case, folder)
+    shutil.copytree(FIXTURES / case, folder)
     return folder
 
 
@@ -84,7 +87,7 @@ def test_comparison_limits_either_side(figures, missed):
 
 
 def test_comparison_reads_a_saved_run():
-    read = driven_load.read_comparison(CASES / "comparison")
+    read = driven_load.read_comparison(FIXTURES / "comparison")
     assert read.vdd_difference < 1e-7
     assert read.model_excursion < 0 and read.explicit_excursion < 0
 
@@ -212,7 +215,7 @@ def test_loop_share_either_side(supply, missed):
 
 
 def test_slope_reads_a_saved_run():
-    read = driven_load.read_slope(CASES / "slope", WINDOW[1] - WINDOW[0], RATED_GATES, 44e-12, 0.2e-12)
+    read = driven_load.read_slope(FIXTURES / "slope", WINDOW[1] - WINDOW[0], RATED_GATES, 44e-12, 0.2e-12)
     assert read.step_current > 0 and read.simulated < 0
 
 
