@@ -127,12 +127,9 @@ def opened_netlist(path=SCHEMATIC, decoupling_pf=None):
     capacitors from VDD to VSS as equal squares of that total, for the study that sizes them.
     """
     try:
-        subcircuits = netlist.read_hierarchy(path)
+        top = netlist.read_with_top(path, "BIASGEN")["BIASGEN"]
     except netlist.NetlistError as error:
         raise LoopError(str(error)) from None
-    if "BIASGEN" not in subcircuits:
-        raise LoopError(f"{path}: no BIASGEN subcircuit")
-    top = subcircuits["BIASGEN"]
     passing = pass_device(top)
     common = common_gate(top, passing.gate)
 

@@ -123,12 +123,9 @@ def comparison_misses(comparison):
 def biasgen_top(path):
     """Read BIASGEN's schematic and return its subcircuits, refusing one without BIASGEN."""
     try:
-        subcircuits = netlist.read_hierarchy(path)
+        return netlist.read_with_top(path, "BIASGEN")
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-    if "BIASGEN" not in subcircuits:
-        raise BenchError(f"{path}: no BIASGEN subcircuit")
-    return subcircuits
 
 
 def vdd_decoupling(path=biasgen.SCHEMATIC):

@@ -393,6 +393,14 @@ def read_hierarchy(path, outside=None):
     return subcircuits
 
 
+def read_with_top(path, top):
+    """Read a block's CDL as read_hierarchy does, refusing one without the named top subcircuit."""
+    subcircuits = read_hierarchy(path)
+    if top not in subcircuits:
+        raise NetlistError(f"{path}: no {top} subcircuit")
+    return subcircuits
+
+
 def flat_devices(subcircuits, top):
     """List every MOS device under a subcircuit as (hierarchical name, device), with its nets seen from the top."""
     devices = []
