@@ -172,7 +172,7 @@ Each monitor and each mirror is an array of 64 unit devices in common centroid, 
 Rated load
 ----------
 
-BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. The rating covers RCA8 (24 MAJ3 gates and 16 inverters) and the CLA8 of release 2. A block with more gates takes a second BIASGEN. BIASGEN's start-up and stability rows run on the rated load, and its VGG decoupling is sized for it.
+BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. The rating covers RCA8 (24 MAJ3 gates and 16 inverters) and the CLA8 of release 2. A block with more gates takes a second BIASGEN. Each BIASGEN supplies rows of its own, on VDD and VGG nets apart from those of every other BIASGEN, and no VDD rail is shared between two groups of rows. Two BIASGEN never drive one VDD or VGG net, because each outer loop then integrates its own monitor's offset, so that one BIASGEN turns its pass device off and the other carries the whole block. BIASGEN's start-up and stability rows run on the rated load, and its VGG decoupling is sized for it.
 
 The load model
 ~~~~~~~~~~~~~~
