@@ -87,7 +87,7 @@ BIASGEN's cmim devices total about 183 pF, about 122,000 um2 of cmim, up from ab
 Rated load
 ~~~~~~~~~~
 
-BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. A larger block takes one BIASGEN for each group of rows, each on VDD and VGG nets of its own, because two BIASGEN on one net do not share the load. The Specification page's Rated load section gives the rail current this means at every gating corner, the VGG decoupling it needs and how both were found. Its model, ``RATED_LOAD`` in ``benches/biasgen/rated_load.lib``, runs one gate and one inverter and draws 64 times their currents from VDD, VGG and VBB. The benches on this page hold the load's A input at VDD and B and C at VSS, the count of one input high, whose rail current is within 1% of the worst count at every corner.
+BIASGEN is rated for 64 MAJ3_1 gates, each driving one INV_1, all switching together. The Specification page's Rated load section gives the rail current this means at every gating corner, the VGG decoupling it needs and how both were found. Its model, ``RATED_LOAD`` in ``benches/biasgen/rated_load.lib``, runs one gate and one inverter and draws 64 times their currents from VDD, VGG and VBB. The benches on this page hold the load's A input at VDD and B and C at VSS, the count of one input high, whose rail current is within 1% of the worst count at every corner. A larger block takes one BIASGEN for each group of rows, each on VDD and VGG nets of its own, because two BIASGEN on one net do not share the load.
 
 Normal operation
 ----------------

@@ -122,7 +122,7 @@ global_connect
 
 These connections serve a block of up to 64 majority gates on one BIASGEN. A larger block splits its rows into groups of at most 64 majority gates, each group with its own BIASGEN and its own VDD and VGG nets. Two rows that meet at a VDD rail share it, so they belong to the same group. You join each group's pins to its own nets with `add_global_connection -region` or `-inst_pattern`. Two BIASGEN never drive one VDD or VGG net, for the reason that the Specification page gives in its section Rated load.
 
-Join the VGG track of each row at the row ends to BIASGEN's VGG.
+Join the VGG track of each row at the row ends to the VGG of its group's BIASGEN.
 
 No transistor of a release-1 cell uses VBB, and the Liberty gives it as 0 V. Tie each row's VBB line to VSS at both row ends. If you join the lines to BIASGEN's VBB port instead, tie that port to VSS too, because it holds only 5 pF of decoupling and nothing drives it. MAJ3B_1 of release 2 will bias its isolated p-well from VBB.
 
